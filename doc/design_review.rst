@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before any design work by working concrete cases through
+it at the worst corner. Each finding below names the case that failed, the fix
+taken into the plan, and the test or run that will show the fix holds. A row
+stays open until that test exists and passes in CI. R1 to R12 come from the
+first review. S1 and S2 came from a second reading of the plan and the
+specification, in which nothing was simulated. Neither has been simulated here
+yet, because the blocks they concern are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run, and status
+   * - R1
+     - Idle at 0.9 V. The 1/5 tail copy is NMOS and the rectifier sinks, so
+       nothing pulls X up. M1 stays on and idle is about 8.8 uA.
+     - critical
+     - The tail copy is folded by a 1:1 pfet_01v8_lvt mirror and sources
+       into X.
+     - idle bench at three corners and mismatch_idle. Open, the follower is
+       not built.
+   * - R2
+     - Idle at 0.9 V. A replica drawn at 1/10 of the width carries 26 nA in
+       the PMOS and 7.5 nA in the NMOS instead of 10 nA, because narrow and
+       wide devices differ per micron in weak inversion. The bias latches
+       high.
+     - critical
+     - Every ratio is a count of identical unit fingers. The finger
+       primitives draw one unit finger that other cells repeat.
+     - trip bench with the own row trip_ratio, and the idle bench. Open.
+   * - R3
+     - Loop at 1 pF. Mirror gates sized for replica matching load the mirror
+       node with 0.2 pF to 1.5 pF and the phase margin falls to 3 to 27
+       degrees.
+     - critical
+     - B = 1, k = 5, an internal MIM capacitor C_int of about 2 pF on the
+       output, mirrors kept in weak inversion, and sizing that solves the
+       latch probability and the pole ratio together.
+     - loop bench at 1 pF and 100 pF, both biases, three corners, and the
+       sizing tests. Open.
+   * - R4
+     - Loop at 1 pF and maximum bias with 4/2 um mirrors. The mirrors leave
+       weak inversion and the margin is 36 to 38 degrees.
+     - critical
+     - As R3, and sizing checks the maximum bias at every corner.
+     - loop bench, pm_max_bias at 1 pF. Open.
+   * - R5
+     - Idle under mismatch. With small replicas 13 % to 23 % of samples latch
+       at the maximum bias, so 20 samples fail mismatch_idle with about 93 %
+       probability.
+     - critical
+     - The replica, rectifier and folding mirrors are sized so that the 50 %
+       latch point is 4 sigma at ff_cold.
+     - mismatch_idle with 20 samples in CI, make montecarlo with 300. Open.
+   * - R6
+     - 10 kHz sine at ss_hot. With i_0 at 0.1 to 0.2 of I_min and the
+       comparator delay left out of the budget, the peak error reaches 41 mV
+       to 56 mV.
+     - critical
+     - i_0 at or below I_min/20, X isolated by cascodes, comparator delay
+       under 0.5 us, and sizing keeps the budgeted error under 30 mV at
+       ss_hot.
+     - sine bench at three corners and the crossing study. Open.
+   * - R7
+     - Reference at 750 squares. The model's effective width of 0.271 um
+       makes 262 um of res_xhigh_po_0p35 1.93 MOhm, so every bias is 22 %
+       low.
+     - major
+     - The body length is computed from the model and checked by simulating
+       the resistor alone.
+     - reference bench, and a test of the serpentine's simulated resistance
+       against the hand value. Open.
+   * - R8
+     - Reference over temperature. ngspice 45 ignores tc1 and tc2 of
+       res_xhigh_po, so the CI corners show I_ref within 46 nA to 52 nA while
+       the crossings span 0.58 to 1.62 times nominal.
+     - major
+     - The crossing study scales R explicitly, and every budget carries the
+       spread.
+     - crossing study outside CI, recorded with its figures. Open.
+   * - R9
+     - Start-up with the start-up device open. The beta multiplier starts
+       from leakage in 13 us to 63 us, so the 100 us start-up row passes and
+       the fault goes unseen.
+     - major
+     - Own row startup_reference holds the reference to 90 % within 5 us of
+       the supply settling, and the startup_open fault names it.
+     - startup bench and the startup_open fault. Open.
+   * - R10
+     - min_device_removed. If the LVS reference is written by the placement
+       code, M3 vanishes from both sides and LVS still matches.
+     - major
+     - The follower's reference netlist is written from sizing.json by a
+       netlister that shares no code with the placement.
+     - the min_device_removed fault, failing lvs. Open.
+   * - R11
+     - Slope budget. The supply current at the maximum bias is 9 uA to 13 uA,
+       not 5 uA.
+     - minor
+     - Budget corrected. The estimate stays near 8 nW/kHz/pF.
+     - slope bench. Open.
+   * - R12
+     - CI time. Each ngspice run spends 4 s to 5 s loading models, and a full
+       run holds about 200 simulations.
+     - minor
+     - Short benches, and the time of every full run is recorded with its
+       figures.
+     - the first full signoff run in CI. Open, the primitives' run is
+       recorded in the README.
+   * - S1
+     - At rest after a step, M1 opens and the tail falls from 5.2 uA to
+       0.2 uA. The i_bias/5 copy follows through one small mirror, while the
+       replica current reaches the rectifier through the slower OTA mirrors
+       (about 0.3 pF of gate each). For tens of nanoseconds the rectified
+       current exceeds the comparator reference, M1 closes again, and the
+       bias can cycle with in = out. The same lead opens M1 early at turn-on.
+     - critical if it holds
+     - To be built into the comparator: the i_bias/5 copy must lag the
+       rectified current on both transitions (for example a capacitor on the
+       folding mirror's gate), and sizing must check that lag at both biases
+       with replica mismatch.
+     - own row bias_return, listed in signoff/pending, and a sizing check
+       still to be written with the sizing step. Open, the controller is not
+       built.
+   * - S2
+     - No row shows the bias back at its minimum after a step. A buffer that
+       stays at 13 uA after every falling edge adds about the same power at
+       1 kHz and 20 kHz, so the slope passes, and settling and sine error
+       improve. The idle bench reaches 0.9 V only from power-up.
+     - major
+     - Own row bias_return: supply current at most 1.5 uA, measured well
+       after a rising and a falling step to 0.9 V, at 1 pF, 10 pF and 100 pF
+       and every corner.
+     - own row bias_return with its bench rest, listed in signoff/pending.
+       Open, the follower is not built.

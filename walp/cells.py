@@ -1,0 +1,28 @@
+import sys
+
+from walp import kit
+from walp.primitives.fet import Fet, build
+from walp.primitives.layout import ParameterError
+
+# Test sizes until walp/sizing.json sets the block's own.
+FETS = (
+    Fet("walp_nfet", "nfet_01v8", width=1.0, length=0.5, fingers=2, gate_side="top"),
+    Fet("walp_pfet", "pfet_01v8", width=1.0, length=0.5, fingers=4, gate_side="bottom"),
+    Fet("walp_nfet_lvt", "nfet_01v8_lvt", width=4.0, length=2.0, fingers=4, gate_side="top"),
+    Fet("walp_pfet_lvt", "pfet_01v8_lvt", width=2.0, length=2.0, fingers=2, gate_side="top"),
+)
+
+
+def main():
+    try:
+        for fet in FETS:
+            for path in build(fet):
+                print(path)
+    except (ParameterError, kit.KitError) as error:
+        print(f"cells: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,254 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from walp import kit
+from walp.primitives import rules as r
+from walp.primitives.layout import Drawing, ParameterError, write_text
+
+FLAVOURS = {
+    "nfet_01v8": ("n", False),
+    "nfet_01v8_lvt": ("n", True),
+    "pfet_01v8": ("p", False),
+    "pfet_01v8_lvt": ("p", True),
+}
+GATE_SIDES = ("top", "bottom")
+PORTS = ("d", "g", "s", "b")
+
+
+@dataclass(frozen=True)
+class Fet:
+    name: str
+    flavour: str
+    width: float
+    length: float
+    fingers: int
+    gate_side: str = "top"
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.flavour}"
+
+    @property
+    def polarity(self):
+        return FLAVOURS[self.flavour][0]
+
+
+def check(fet):
+    if not fet.name or not fet.name.replace("_", "").isalnum():
+        raise ParameterError(f"name: {fet.name!r} is not a cell name")
+    if fet.flavour not in FLAVOURS:
+        raise ParameterError(f"flavour: {fet.flavour!r} is not one of {', '.join(FLAVOURS)}")
+    if fet.gate_side not in GATE_SIDES:
+        raise ParameterError(f"gate_side: {fet.gate_side!r} is not one of {', '.join(GATE_SIDES)}")
+    if isinstance(fet.fingers, bool) or not isinstance(fet.fingers, int) or fet.fingers < 1:
+        raise ParameterError(f"fingers: {fet.fingers!r} is not a whole number of at least 1")
+    for field in ("width", "length"):
+        value = getattr(fet, field)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ParameterError(f"{field}: {value!r} is not a positive size in um")
+        if not r.on_grid(value):
+            raise ParameterError(f"{field}: {value} um is off the {r.GRID} um grid")
+    if not kit.in_model_range(fet.flavour, fet.width, fet.length):
+        bins = kit.model_bins(fet.flavour)
+        lengths = any(lmin <= fet.length + 1e-6 and fet.length - 1e-6 <= lmax for lmin, lmax, _, _ in bins)
+        widths = any(wmin <= fet.width + 1e-6 and fet.width - 1e-6 <= wmax for _, _, wmin, wmax in bins)
+        parameter = "width/length" if lengths and widths else "length" if not lengths else "width"
+        wmin, lmin = kit.minimum_size(fet.flavour)
+        raise ParameterError(
+            f"{parameter}: W = {fet.width} um, L = {fet.length} um is outside every bin of "
+            f"{fet.model} (smallest W {wmin:g} um, smallest L {lmin:g} um)"
+        )
+
+
+def draw(fet):
+    check(fet)
+    w, l, n = fet.width, fet.length, fet.fingers
+    d = Drawing(fet.name)
+    sd = r.DIFF_EXTENSION
+    pitch = r.snap(l + sd)
+    diff_right = r.snap(n * pitch + sd)
+    diffusion, implant, tap_implant = (
+        ("diff", "nsdm", "psdm") if fet.polarity == "n" else ("diff", "psdm", "nsdm")
+    )
+
+    # channel and implant
+    d.rect(diffusion, 0, 0, diff_right, w)
+    d.rect(implant, -r.IMPLANT_ENCLOSURE, -r.IMPLANT_ENCLOSURE, diff_right + r.IMPLANT_ENCLOSURE, w + r.IMPLANT_ENCLOSURE)
+
+    # source and drain contacts, one column a region
+    rows = max(1, r.fit(w - 2 * r.LICON_DIFF_ENCLOSURE, r.LICON, r.LICON_SPACE))
+    span = rows * r.LICON + (rows - 1) * r.LICON_SPACE
+    licon_y0 = r.snap_down((w - span) / 2)
+    licon_y1 = r.snap(licon_y0 + span)
+    mcon_rows = max(1, r.fit(span, r.MCON, r.MCON_SPACE))
+    mcon_span = mcon_rows * r.MCON + (mcon_rows - 1) * r.MCON_SPACE
+    mcon_y0 = r.snap_down((licon_y0 + licon_y1 - mcon_span) / 2)
+    centre = r.snap_down(w / 2)
+    strip_half = r.snap((r.VIA + 2 * r.MET1_VIA_ENCLOSURE_END) / 2)
+
+    source_bus = (-(0.24 + 0.30), -0.24)
+    tap = (-1.05, -0.76)
+    drains = []
+    for region in range(n + 1):
+        x0 = region * pitch
+        contact_x0 = x0 + r.LICON_DIFF_ENCLOSURE
+        for row in range(rows):
+            y = licon_y0 + row * (r.LICON + r.LICON_SPACE)
+            d.rect("licon1", contact_x0, y, contact_x0 + r.LICON, y + r.LICON)
+        li_y0 = licon_y0 - r.LI_ENCLOSURE_END
+        li_y1 = max(licon_y1 + r.LI_ENCLOSURE_END, li_y0 + r.LI_MIN_LENGTH)
+        d.rect("li1", contact_x0, li_y0, contact_x0 + r.LI_WIDTH, li_y1)
+        for row in range(mcon_rows):
+            y = mcon_y0 + row * (r.MCON + r.MCON_SPACE)
+            d.rect("mcon", contact_x0, y, contact_x0 + r.MCON, y + r.MCON)
+
+        strip_x0, strip_x1 = x0 + 0.015, x0 + 0.275
+        strip_y0 = mcon_y0 - r.MET1_MCON_ENCLOSURE_END
+        strip_y1 = mcon_y0 + mcon_span + r.MET1_MCON_ENCLOSURE_END
+        if region % 2 == 0:
+            d.rect("met1", strip_x0, source_bus[0], strip_x1, strip_y1)
+        else:
+            strip_y0 = min(strip_y0, centre - strip_half)
+            strip_y1 = max(strip_y1, centre + strip_half)
+            d.rect("met1", strip_x0, strip_y0, strip_x1, strip_y1)
+            via_x0 = r.snap(x0 + sd / 2 - r.VIA / 2)
+            d.rect("via", via_x0, centre - r.VIA / 2, via_x0 + r.VIA, centre + r.VIA / 2)
+            drains.append(via_x0)
+
+    # drain bus on metal 2
+    drain_bus = d.rect(
+        "met2",
+        drains[0] - r.MET2_VIA_ENCLOSURE_END,
+        centre - 0.15,
+        drains[-1] + r.VIA + r.MET2_VIA_ENCLOSURE_END,
+        centre + 0.15,
+    )
+    d.pin("d", "met2", drain_bus)
+
+    # source bus
+    source = d.rect("met1", 0.015, source_bus[0], n * pitch + 0.275, source_bus[1])
+    d.pin("s", "met1", source)
+
+    # gates and the poly contact bar
+    bar_y0 = w + r.POLY_CONTACT_DIFF_SPACE - r.LICON_POLY_ENCLOSURE
+    contact_y0 = w + r.POLY_CONTACT_DIFF_SPACE
+    contact_y1 = contact_y0 + r.LICON
+    gate_x = [sd + i * pitch for i in range(n)]
+    contact_x = [r.snap(x + l / 2 - r.LICON / 2) for x in gate_x]
+    for x in gate_x:
+        d.rect("poly", x, -r.POLY_ENDCAP, x + l, bar_y0)
+    bar_x0 = min(gate_x[0], contact_x[0] - r.LICON_POLY_ENCLOSURE_END)
+    bar_x1 = max(gate_x[-1] + l, contact_x[-1] + r.LICON + r.LICON_POLY_ENCLOSURE_END)
+    d.rect("poly", bar_x0, bar_y0, bar_x1, contact_y1 + r.LICON_POLY_ENCLOSURE)
+    for x in contact_x:
+        d.rect("licon1", x, contact_y0, x + r.LICON, contact_y1)
+    d.rect(
+        "npc",
+        contact_x[0] - r.NPC_ENCLOSURE,
+        contact_y0 - r.NPC_ENCLOSURE,
+        contact_x[-1] + r.LICON + r.NPC_ENCLOSURE,
+        contact_y1 + r.NPC_ENCLOSURE,
+    )
+    li_x0 = contact_x[0] - r.LI_ENCLOSURE_END
+    li_x1 = max(contact_x[-1] + r.LICON + r.LI_ENCLOSURE_END, li_x0 + r.LI_MIN_LENGTH)
+    d.rect("li1", li_x0, contact_y0, li_x1, contact_y1)
+    gate_mcons = r.fit(li_x1 - li_x0, r.MCON, r.MCON_SPACE)
+    gate_mcon_span = gate_mcons * r.MCON + (gate_mcons - 1) * r.MCON_SPACE
+    mcon_x0 = r.snap_down((li_x0 + li_x1 - gate_mcon_span) / 2)
+    for i in range(gate_mcons):
+        x = mcon_x0 + i * (r.MCON + r.MCON_SPACE)
+        d.rect("mcon", x, contact_y0, x + r.MCON, contact_y1)
+    gate_bar = d.rect(
+        "met1",
+        li_x0 - r.MET1_MCON_ENCLOSURE,
+        contact_y0 - r.MET1_MCON_ENCLOSURE_END,
+        li_x1 + r.MET1_MCON_ENCLOSURE,
+        contact_y1 + r.MET1_MCON_ENCLOSURE_END,
+    )
+    d.pin("g", "met1", gate_bar)
+
+    # body tap row
+    d.rect("tap", 0, tap[0], diff_right, tap[1])
+    d.rect(tap_implant, -r.IMPLANT_ENCLOSURE, tap[0] - r.IMPLANT_ENCLOSURE, diff_right + r.IMPLANT_ENCLOSURE, tap[1] + r.IMPLANT_ENCLOSURE)
+    tap_contacts = r.fit(diff_right - 2 * r.LICON_TAP_ENCLOSURE, r.LICON, r.LICON_SPACE)
+    tap_span = tap_contacts * r.LICON + (tap_contacts - 1) * r.LICON_SPACE
+    tap_x0 = r.snap_down((diff_right - tap_span) / 2)
+    tap_contact_y0 = r.snap((tap[0] + tap[1] - r.LICON) / 2)
+    for i in range(tap_contacts):
+        x = tap_x0 + i * (r.LICON + r.LICON_SPACE)
+        d.rect("licon1", x, tap_contact_y0, x + r.LICON, tap_contact_y0 + r.LICON)
+    d.rect("li1", tap_x0 - r.LI_ENCLOSURE_END, tap_contact_y0, tap_x0 + tap_span + r.LI_ENCLOSURE_END, tap_contact_y0 + r.LICON)
+    tap_mcons = r.fit(tap_span + 2 * r.LI_ENCLOSURE_END, r.MCON, r.MCON_SPACE)
+    tap_mcon_span = tap_mcons * r.MCON + (tap_mcons - 1) * r.MCON_SPACE
+    tap_mcon_x0 = r.snap_down((diff_right - tap_mcon_span) / 2)
+    for i in range(tap_mcons):
+        x = tap_mcon_x0 + i * (r.MCON + r.MCON_SPACE)
+        d.rect("mcon", x, tap_contact_y0, x + r.MCON, tap_contact_y0 + r.MCON)
+    body = d.rect(
+        "met1",
+        min(tap_x0 - r.LI_ENCLOSURE_END, tap_mcon_x0) - r.MET1_MCON_ENCLOSURE,
+        tap_contact_y0 - r.MET1_MCON_ENCLOSURE_END,
+        max(tap_x0 + tap_span + r.LI_ENCLOSURE_END, tap_mcon_x0 + tap_mcon_span) + r.MET1_MCON_ENCLOSURE,
+        tap_contact_y0 + r.LICON + r.MET1_MCON_ENCLOSURE_END,
+    )
+    d.pin("b", "met1", body)
+
+    # wells and threshold implant
+    if fet.polarity == "p":
+        d.rect("nwell", -r.NWELL_ENCLOSURE, tap[0] - r.NWELL_ENCLOSURE, diff_right + r.NWELL_ENCLOSURE, w + r.NWELL_ENCLOSURE)
+    if FLAVOURS[fet.flavour][1]:
+        d.rect("lvtn", -r.LVTN_ENCLOSURE, -r.LVTN_ENCLOSURE, diff_right + r.LVTN_ENCLOSURE, w + r.LVTN_ENCLOSURE)
+
+    return d.mirrored() if fet.gate_side == "bottom" else d
+
+
+def netlist(fet):
+    check(fet)
+    lines = [
+        f"* {fet.name}: {fet.fingers} x {fet.flavour} W={fet.width:g} L={fet.length:g}, "
+        "written by python3 -m walp.primitives.fet",
+        f".subckt {fet.name} {' '.join(PORTS)}",
+    ]
+    for finger in range(fet.fingers):
+        drain, source = ("d", "s") if finger % 2 == 0 else ("s", "d")
+        lines.append(f"XM{finger + 1} {drain} g {source} b {fet.model} W={fet.width:g} L={fet.length:g}")
+    lines.append(f".ends {fet.name}")
+    return "\n".join(lines) + "\n"
+
+
+def build(fet, gds_folder="build/gds", netlist_folder="build/netlist"):
+    drawing = draw(fet)
+    text = netlist(fet)
+    gds = Path(gds_folder) / f"{fet.name}.gds"
+    spice = Path(netlist_folder) / f"{fet.name}.spice"
+    drawing.write_gds(gds)
+    write_text(spice, text)
+    return gds, spice
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m walp.primitives.fet")
+    parser.add_argument("name")
+    parser.add_argument("--flavour", required=True)
+    parser.add_argument("--width", type=float, required=True)
+    parser.add_argument("--length", type=float, required=True)
+    parser.add_argument("--fingers", type=int, required=True)
+    parser.add_argument("--gate-side", default="top")
+    parser.add_argument("--gds-folder", default="build/gds")
+    parser.add_argument("--netlist-folder", default="build/netlist")
+    arguments = parser.parse_args(argv)
+    fet = Fet(arguments.name, arguments.flavour, arguments.width, arguments.length, arguments.fingers, arguments.gate_side)
+    try:
+        for path in build(fet, arguments.gds_folder, arguments.netlist_folder):
+            print(path)
+    except (ParameterError, kit.KitError) as error:
+        print(f"{fet.name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+import math
+
+# Sizes in um from the SKY130 periphery rules, named by rule. Where we draw
+# above a minimum the minimum is given in the comment.
+
+GRID = 0.005
+
+# contacts and cuts
+LICON = 0.17                      # licon.1
+LICON_SPACE = 0.17                # licon.2
+LICON_DIFF_ENCLOSURE = 0.06       # licon.5a is 0.04, licon.5c 0.06 one way
+LICON_GATE_SPACE = 0.06           # licon.11, 0.055
+LICON_TAP_ENCLOSURE = 0.12        # licon.7, one way
+LICON_POLY_ENCLOSURE = 0.05       # licon.8
+LICON_POLY_ENCLOSURE_END = 0.08   # licon.8a
+POLY_CONTACT_DIFF_SPACE = 0.30    # licon.14 is 0.19, 0.235 to p-diffusion
+NPC_ENCLOSURE = 0.10              # licon.15
+MCON = 0.17                       # ct.1
+MCON_SPACE = 0.19                 # ct.2
+VIA = 0.15                        # via.1a
+VIA_SPACE = 0.17                  # via.2
+
+# layers
+DIFF_EXTENSION = 0.29             # poly.7 is 0.25, drawn to fit a contact
+POLY_ENDCAP = 0.13                # poly.8
+POLY_SPACE = 0.21                 # poly.2
+LI_WIDTH = 0.17                   # li.1
+LI_SPACE = 0.17                   # li.3
+LI_ENCLOSURE_END = 0.08           # li.5
+LI_MIN_LENGTH = 0.34              # li.6, area 0.0561 at 0.17 width
+MET1_WIDTH = 0.14                 # m1.1
+MET1_SPACE = 0.14                 # m1.2
+MET1_MCON_ENCLOSURE = 0.03        # m1.4
+MET1_MCON_ENCLOSURE_END = 0.06    # m1.5
+MET1_VIA_ENCLOSURE = 0.055        # via.4a
+MET1_VIA_ENCLOSURE_END = 0.085    # via.5a
+MET1_MIN_AREA = 0.083             # m1.6
+MET2_VIA_ENCLOSURE = 0.055        # m2.4
+MET2_VIA_ENCLOSURE_END = 0.085    # m2.5
+IMPLANT_ENCLOSURE = 0.125         # nsd.5a, psd.5a
+NWELL_ENCLOSURE = 0.18            # diff/tap.8, diff/tap.10
+NWELL_NDIFF_SPACE = 0.34          # diff/tap.9
+LVTN_ENCLOSURE = 0.18             # lvtn.4b
+
+
+def snap(value, grid=GRID):
+    return round(round(value / grid) * grid, 6)
+
+
+def snap_down(value, grid=GRID):
+    return round(math.floor(value / grid + 1e-6) * grid, 6)
+
+
+def fit(length, size, space):
+    """How many cuts of size and space fit in length."""
+    return int(math.floor((length + space) / (size + space) + 1e-6))
+
+
+def on_grid(value, grid=GRID):
+    return abs(value / grid - round(value / grid)) < 1e-6

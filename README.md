@@ -1,0 +1,38 @@
+# WALP
+
+WALP (Workload-Adaptive Layout Primitives) is an adaptive-bias unity-gain buffer for SKY130 sensor chips, and the layout library that it is drawn from. The buffer idles at a few hundred nanoamps and raises its own tail current only while the load demands it. A replica copies the output current, a rectifier takes its magnitude, and a current comparator sets the tail high when that current exceeds a fifth of the bias current, after the positive-feedback bias control OTA of the reference paper. It runs at 1.8 V with sky130_fd_pr devices.
+
+Every cell is drawn in Python with gdstk from our own layer table, which is generated from the kit's KLayout layer properties. Each generator writes one GDS file and its own SPICE netlist under `build/`.
+
+## Set-up
+
+The project needs Python 3.11 with the packages pinned in `requirements.txt`, the sky130A kit under `$PDK_ROOT`, Magic, netgen, KLayout and ngspice, and the sign-off command `signoff`, which runs DRC, LVS, extraction and the benches. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+```
+make        # build every layout and netlist, then signoff run signoff/walp.toml
+make test   # run the tests
+```
+
+`.ci/run` installs what it uses into `build/venv`, runs `make test`, prints `signoff/pending` and runs `make`.
+
+## Cells
+
+| cell | device | drawn as | status |
+|---|---|---|---|
+| walp_nfet | nfet_01v8 | 2 fingers, W = 1 um, L = 0.5 um, gate contacts on top | DRC and LVS clean |
+| walp_pfet | pfet_01v8 | 4 fingers, W = 1 um, L = 0.5 um, gate contacts below | DRC and LVS clean |
+| walp_nfet_lvt | nfet_01v8_lvt | 4 fingers, W = 4 um, L = 2 um | DRC and LVS clean |
+| walp_pfet_lvt | pfet_01v8_lvt | 2 fingers, W = 2 um, L = 2 um | DRC and LVS clean |
+| walp_follower | the buffer | not drawn yet | listed in `signoff/pending` |
+
+The finger sizes above are test sizes until `walp/sizing.json` exists. All four come from one generator, `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
+
+A size outside every bin of the kit's model, an off-grid value or an unknown flavour stops the generator with an error that names the parameter, and no file is written.
+
+## Layer table
+
+`python3 -m walp.layermap` (or `make layers`) reads `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp` and writes `walp/layers.tsv`. The table is committed, and a test regenerates it and compares.
+
+## Notes on the runs
+
+Outside CI, the generator was also run through `signoff run --only drc,lvs` on eleven more sizes (one to six fingers, W from 0.42 um to 7 um, L from 0.15 um to 8 um, both gate sides, all four flavours), and every one passed. That run is not repeated in CI.
