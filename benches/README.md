@@ -1,0 +1,1 @@
+ngspice decks and their post scripts, one per bench of the specification.
