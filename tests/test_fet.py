@@ -4,9 +4,9 @@ from dataclasses import replace
 import gdstk
 import pytest
 
-from walp.cells import FETS
+from walp.cells import EDGE_FETS, FETS
 from walp.layermap import load_table
-from walp.primitives.fet import Fet, build, check
+from walp.primitives.fet import Fet, build, check, main
 from walp.primitives.layout import ParameterError
 
 DEVICE_LINE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) W=(\S+) L=(\S+)$")
@@ -54,7 +54,7 @@ CASES = [
 ]
 
 
-@pytest.mark.parametrize("fet", CASES + list(FETS), ids=lambda fet: f"{fet.flavour}-{fet.fingers}-{fet.gate_side}")
+@pytest.mark.parametrize("fet", CASES + list(FETS + EDGE_FETS), ids=lambda fet: f"{fet.flavour}-{fet.fingers}-{fet.gate_side}")
 def test_gds_agrees_with_netlist(fet, tmp_path):
     gds, spice = build(fet, tmp_path, tmp_path)
     gates = gates_from_gds(gds, fet.name)
@@ -87,6 +87,8 @@ GOOD = Fet("case_limits", "nfet_01v8_lvt", 0.42, 0.15, 2)
         ({"flavour": "pfet_01v8_lvt", "length": 0.345, "width": 1.0}, "length"),
         ({"width": 0.4225}, "width"),
         ({"length": 0.152}, "length"),
+        ({"width": 1010.005}, "width"),
+        ({"length": 20.205}, "length"),
         ({"width": -1.0}, "width"),
         ({"width": float("nan")}, "width"),
         ({"width": "1"}, "width"),
@@ -110,3 +112,14 @@ def test_parameter_just_past_limit_fails(change, parameter, tmp_path):
 def test_parameters_at_limit_pass():
     check(GOOD)
     check(replace(GOOD, flavour="pfet_01v8_lvt", length=0.35))
+
+
+def test_command_line_names_the_parameter(capsys, tmp_path):
+    folders = ["--gds-folder", str(tmp_path), "--netlist-folder", str(tmp_path)]
+    arguments = ["case_cli", "--flavour", "nfet_01v8_lvt", "--width", "0.415", "--length", "0.15", "--fingers", "2"]
+    assert main(arguments + folders) == 1
+    assert "width" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+    arguments[4] = "0.42"
+    assert main(arguments + folders) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["case_cli.gds", "case_cli.spice"]

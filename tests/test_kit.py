@@ -23,8 +23,15 @@ def test_bins_read_across_continuation_lines(tmp_path):
     assert kit.minimum_size("nfet_01v8", root, "sky130A") == pytest.approx((0.42, 0.15))
 
 
-def test_range_edges(tmp_path):
-    root = fake_kit(tmp_path, "models_fet.spice")
+@pytest.mark.parametrize("models", ["models_fet.spice", "models_fet_reversed.spice"])
+def test_minimum_in_either_order(tmp_path, models):
+    root = fake_kit(tmp_path, models)
+    assert kit.minimum_size("nfet_01v8", root, "sky130A") == pytest.approx((0.42, 0.15))
+
+
+@pytest.mark.parametrize("models", ["models_fet.spice", "models_fet_reversed.spice"])
+def test_range_edges(tmp_path, models):
+    root = fake_kit(tmp_path, models)
     assert kit.in_model_range("nfet_01v8", 0.42, 0.15, root, "sky130A")
     assert kit.in_model_range("nfet_01v8", 7.0, 1.0, root, "sky130A")
     assert not kit.in_model_range("nfet_01v8", 0.415, 0.15, root, "sky130A")

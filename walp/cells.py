@@ -12,10 +12,20 @@ FETS = (
     Fet("walp_pfet_lvt", "pfet_01v8_lvt", width=2.0, length=2.0, fingers=2, gate_side="top"),
 )
 
+# Smallest and largest drawn forms, signed off so that the generator's edges stay clean.
+EDGE_FETS = (
+    Fet("walp_nfet_edge_min", "nfet_01v8", width=0.42, length=0.15, fingers=1, gate_side="bottom"),
+    Fet("walp_pfet_edge_min", "pfet_01v8", width=0.42, length=0.15, fingers=5, gate_side="top"),
+    Fet("walp_nfet_lvt_edge_min", "nfet_01v8_lvt", width=0.42, length=0.15, fingers=3, gate_side="bottom"),
+    Fet("walp_pfet_lvt_edge_min", "pfet_01v8_lvt", width=0.42, length=0.35, fingers=4, gate_side="bottom"),
+    Fet("walp_nfet_edge_large", "nfet_01v8", width=7.0, length=8.0, fingers=3, gate_side="top"),
+    Fet("walp_pfet_lvt_edge_large", "pfet_01v8_lvt", width=5.0, length=4.0, fingers=6, gate_side="top"),
+)
+
 
 def main():
     try:
-        for fet in FETS:
+        for fet in FETS + EDGE_FETS:
             for path in build(fet):
                 print(path)
     except (ParameterError, kit.KitError) as error:

@@ -70,12 +70,10 @@ def draw(fet):
     sd = r.DIFF_EXTENSION
     pitch = r.snap(l + sd)
     diff_right = r.snap(n * pitch + sd)
-    diffusion, implant, tap_implant = (
-        ("diff", "nsdm", "psdm") if fet.polarity == "n" else ("diff", "psdm", "nsdm")
-    )
+    implant, tap_implant = ("nsdm", "psdm") if fet.polarity == "n" else ("psdm", "nsdm")
 
     # channel and implant
-    d.rect(diffusion, 0, 0, diff_right, w)
+    d.rect("diff", 0, 0, diff_right, w)
     d.rect(implant, -r.IMPLANT_ENCLOSURE, -r.IMPLANT_ENCLOSURE, diff_right + r.IMPLANT_ENCLOSURE, w + r.IMPLANT_ENCLOSURE)
 
     # source and drain contacts, one column a region
@@ -88,9 +86,12 @@ def draw(fet):
     mcon_y0 = r.snap_down((licon_y0 + licon_y1 - mcon_span) / 2)
     centre = r.snap_down(w / 2)
     strip_half = r.snap((r.VIA + 2 * r.MET1_VIA_ENCLOSURE_END) / 2)
+    strip_width = r.VIA + 2 * r.MET1_VIA_ENCLOSURE
 
-    source_bus = (-(0.24 + 0.30), -0.24)
+    # rows below the diffusion
+    source_bus = (-0.54, -0.24)
     tap = (-1.05, -0.76)
+    bus_half = 0.15
     drains = []
     for region in range(n + 1):
         x0 = region * pitch
@@ -105,7 +106,8 @@ def draw(fet):
             y = mcon_y0 + row * (r.MCON + r.MCON_SPACE)
             d.rect("mcon", contact_x0, y, contact_x0 + r.MCON, y + r.MCON)
 
-        strip_x0, strip_x1 = x0 + 0.015, x0 + 0.275
+        strip_x0 = r.snap(x0 + (sd - strip_width) / 2)
+        strip_x1 = strip_x0 + strip_width
         strip_y0 = mcon_y0 - r.MET1_MCON_ENCLOSURE_END
         strip_y1 = mcon_y0 + mcon_span + r.MET1_MCON_ENCLOSURE_END
         if region % 2 == 0:
@@ -122,14 +124,15 @@ def draw(fet):
     drain_bus = d.rect(
         "met2",
         drains[0] - r.MET2_VIA_ENCLOSURE_END,
-        centre - 0.15,
+        centre - bus_half,
         drains[-1] + r.VIA + r.MET2_VIA_ENCLOSURE_END,
-        centre + 0.15,
+        centre + bus_half,
     )
     d.pin("d", "met2", drain_bus)
 
     # source bus
-    source = d.rect("met1", 0.015, source_bus[0], n * pitch + 0.275, source_bus[1])
+    source_x0 = r.snap((sd - strip_width) / 2)
+    source = d.rect("met1", source_x0, source_bus[0], n * pitch + source_x0 + strip_width, source_bus[1])
     d.pin("s", "met1", source)
 
     # gates and the poly contact bar

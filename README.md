@@ -6,7 +6,7 @@ Every cell is drawn in Python with gdstk from our own layer table, which is gene
 
 ## Set-up
 
-The project needs Python 3.11 with the packages pinned in `requirements.txt`, the sky130A kit under `$PDK_ROOT`, Magic, netgen, KLayout and ngspice, and the sign-off command `signoff`, which runs DRC, LVS, extraction and the benches. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs Python 3.11 with the packages pinned in `requirements.txt` (all that the specification names are served at those versions), the sky130A kit under `$PDK_ROOT`, Magic, netgen, KLayout and ngspice, and the sign-off command `signoff`, which runs DRC, LVS, extraction and the benches. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
 make        # build every layout and netlist, then signoff run signoff/walp.toml
@@ -23,6 +23,7 @@ make test   # run the tests
 | walp_pfet | pfet_01v8 | 4 fingers, W = 1 um, L = 0.5 um, gate contacts below | DRC and LVS clean |
 | walp_nfet_lvt | nfet_01v8_lvt | 4 fingers, W = 4 um, L = 2 um | DRC and LVS clean |
 | walp_pfet_lvt | pfet_01v8_lvt | 2 fingers, W = 2 um, L = 2 um | DRC and LVS clean |
+| walp_*_edge_min, walp_*_edge_large | all four flavours | the smallest and largest drawn forms, one to six fingers, both gate sides | DRC and LVS clean |
 | walp_follower | the buffer | not drawn yet | listed in `signoff/pending` |
 
 The finger sizes above are test sizes until `walp/sizing.json` exists. All four come from one generator, `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
@@ -33,6 +34,6 @@ A size outside every bin of the kit's model, an off-grid value or an unknown fla
 
 `python3 -m walp.layermap` (or `make layers`) reads `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp` and writes `walp/layers.tsv`. The table is committed, and a test regenerates it and compares.
 
-## Notes on the runs
+The edge cells are listed in `walp/cells.py` beside the four test sizes. They hold the generator's geometry at W = 0.42 um with the kit's shortest L (0.15 um, and 0.35 um for pfet_01v8_lvt) and at large W and L, so that a change to the drawing that breaks a rule at either end fails CI.
 
-Outside CI, the generator was also run through `signoff run --only drc,lvs` on eleven more sizes (one to six fingers, W from 0.42 um to 7 um, L from 0.15 um to 8 um, both gate sides, all four flavours), and every one passed. That run is not repeated in CI.
+## Notes on the runs
