@@ -6,7 +6,7 @@ import pytest
 
 from walp.cells import EDGE_FETS, FETS
 from walp.layermap import load_table
-from walp.primitives.fet import Fet, build, check, main
+from walp.primitives.fet import Fet, build, build_all, check, main
 from walp.primitives.layout import ParameterError
 
 DEVICE_LINE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) W=(\S+) L=(\S+)$")
@@ -123,3 +123,10 @@ def test_command_line_names_the_parameter(capsys, tmp_path):
     arguments[4] = "0.42"
     assert main(arguments + folders) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == ["case_cli.gds", "case_cli.spice"]
+
+
+def test_unknown_kit_stops_the_build(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("PDK", "nokit")
+    assert build_all([GOOD], tmp_path, tmp_path) == 1
+    assert "nokit" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

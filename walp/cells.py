@@ -1,8 +1,6 @@
 import sys
 
-from walp import kit
-from walp.primitives.fet import Fet, build
-from walp.primitives.layout import ParameterError
+from walp.primitives.fet import Fet, build_all
 
 # Test sizes until walp/sizing.json sets the block's own.
 FETS = (
@@ -24,14 +22,7 @@ EDGE_FETS = (
 
 
 def main():
-    try:
-        for fet in FETS + EDGE_FETS:
-            for path in build(fet):
-                print(path)
-    except (ParameterError, kit.KitError) as error:
-        print(f"cells: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return build_all(FETS + EDGE_FETS)
 
 
 if __name__ == "__main__":

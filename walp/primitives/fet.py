@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from walp import kit
+from walp.layermap import LayerMapError
 from walp.primitives import rules as r
 from walp.primitives.layout import Drawing, ParameterError, write_text
 
@@ -232,6 +233,19 @@ def build(fet, gds_folder="build/gds", netlist_folder="build/netlist"):
     return gds, spice
 
 
+def build_all(fets, gds_folder="build/gds", netlist_folder="build/netlist"):
+    """Build each cell and print its files; returns a shell exit code."""
+    for fet in fets:
+        try:
+            paths = build(fet, gds_folder, netlist_folder)
+        except (ParameterError, kit.KitError, LayerMapError) as error:
+            print(f"{fet.name}: {error}", file=sys.stderr)
+            return 1
+        for path in paths:
+            print(path)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m walp.primitives.fet")
     parser.add_argument("name")
@@ -244,13 +258,7 @@ def main(argv=None):
     parser.add_argument("--netlist-folder", default="build/netlist")
     arguments = parser.parse_args(argv)
     fet = Fet(arguments.name, arguments.flavour, arguments.width, arguments.length, arguments.fingers, arguments.gate_side)
-    try:
-        for path in build(fet, arguments.gds_folder, arguments.netlist_folder):
-            print(path)
-    except (ParameterError, kit.KitError) as error:
-        print(f"{fet.name}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return build_all([fet], arguments.gds_folder, arguments.netlist_folder)
 
 
 if __name__ == "__main__":
