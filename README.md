@@ -37,4 +37,5 @@ A size outside every bin of the kit's model, an off-grid value or an unknown fla
 The edge cells are listed in `walp/cells.py` beside the four test sizes. They hold the generator's geometry at W = 0.42 um with the kit's shortest L (0.15 um, and 0.35 um for pfet_01v8_lvt) and at large W and L, so that a change to the drawing that breaks a rule at either end fails CI.
 
 ## Notes on the runs
+
 `.ci/run` on a clean clone of commit 5d49ad8, with an empty HOME on an 8-core machine, took 20 s in all. That covers the Python install into `build/venv`, 62 tests, the build of the ten cells and `signoff run`, whose DRC, LVS and extraction of the ten cells took about 6 s. It ended with `SIGNOFF OPEN`, because no bench exists yet and every row of the specification is listed in `signoff/pending`.
