@@ -1,5 +1,7 @@
 import re
+import tomllib
 from dataclasses import replace
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -130,3 +132,9 @@ def test_unknown_kit_stops_the_build(monkeypatch, capsys, tmp_path):
     assert build_all([GOOD], tmp_path, tmp_path) == 1
     assert "nokit" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def test_signoff_lists_every_built_cell():
+    with open(Path(__file__).parents[1] / "signoff" / "walp.toml", "rb") as handle:
+        listed = tomllib.load(handle)["library"]["cells"]
+    assert listed == [fet.name for fet in FETS + EDGE_FETS]

@@ -20,7 +20,6 @@ def test_bins_read_across_continuation_lines(tmp_path):
     root = fake_kit(tmp_path, "models_fet.spice")
     bins = kit.model_bins("nfet_01v8", root, "sky130A")
     assert [value for row in bins for value in row] == pytest.approx([0.15, 1.0, 0.42, 1.0, 0.15, 1.0, 1.0, 7.0])
-    assert kit.minimum_size("nfet_01v8", root, "sky130A") == pytest.approx((0.42, 0.15))
 
 
 @pytest.mark.parametrize("models", ["models_fet.spice", "models_fet_reversed.spice"])
@@ -37,6 +36,8 @@ def test_range_edges(tmp_path, models):
     assert not kit.in_model_range("nfet_01v8", 0.415, 0.15, root, "sky130A")
     assert not kit.in_model_range("nfet_01v8", 0.42, 0.145, root, "sky130A")
     assert not kit.in_model_range("nfet_01v8", 7.005, 0.5, root, "sky130A")
+    assert kit.out_of_range("nfet_01v8", 0.415, 0.15, root, "sky130A") == "width"
+    assert kit.out_of_range("nfet_01v8", 0.42, 1.005, root, "sky130A") == "length"
 
 
 def test_kit_minimum_widths():

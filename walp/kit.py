@@ -56,12 +56,23 @@ def model_bins(device, pdk_root=None, pdk=None):
     return _bins(str(fet_models_file(pdk_root, pdk)), device)
 
 
-def in_model_range(device, width, length, pdk_root=None, pdk=None):
+def out_of_range(device, width, length, pdk_root=None, pdk=None):
+    """None for a size that some bin covers, else the parameter to blame."""
     slack = BIN_TOLERANCE * 1e6
-    return any(
-        lmin - slack <= length <= lmax + slack and wmin - slack <= width <= wmax + slack
-        for lmin, lmax, wmin, wmax in model_bins(device, pdk_root, pdk)
-    )
+    bins = model_bins(device, pdk_root, pdk)
+    fits_length = [lmin - slack <= length <= lmax + slack for lmin, lmax, _, _ in bins]
+    fits_width = [wmin - slack <= width <= wmax + slack for _, _, wmin, wmax in bins]
+    if any(a and b for a, b in zip(fits_length, fits_width)):
+        return None
+    if not any(fits_length):
+        return "length"
+    if not any(fits_width):
+        return "width"
+    return "width/length"
+
+
+def in_model_range(device, width, length, pdk_root=None, pdk=None):
+    return out_of_range(device, width, length, pdk_root, pdk) is None
 
 
 def minimum_size(device, pdk_root=None, pdk=None):

@@ -52,11 +52,8 @@ def check(fet):
             raise ParameterError(f"{field}: {value!r} is not a positive size in um")
         if not r.on_grid(value):
             raise ParameterError(f"{field}: {value} um is off the {r.GRID} um grid")
-    if not kit.in_model_range(fet.flavour, fet.width, fet.length):
-        bins = kit.model_bins(fet.flavour)
-        lengths = any(lmin <= fet.length + 1e-6 and fet.length - 1e-6 <= lmax for lmin, lmax, _, _ in bins)
-        widths = any(wmin <= fet.width + 1e-6 and fet.width - 1e-6 <= wmax for _, _, wmin, wmax in bins)
-        parameter = "width/length" if lengths and widths else "length" if not lengths else "width"
+    parameter = kit.out_of_range(fet.flavour, fet.width, fet.length)
+    if parameter:
         wmin, lmin = kit.minimum_size(fet.flavour)
         raise ParameterError(
             f"{parameter}: W = {fet.width} um, L = {fet.length} um is outside every bin of "

@@ -26,7 +26,7 @@ make test   # run the tests
 | walp_*_edge_min, walp_*_edge_large | all four flavours | the smallest and largest drawn forms, one to six fingers, both gate sides | DRC and LVS clean |
 | walp_follower | the buffer | not drawn yet | listed in `signoff/pending` |
 
-The finger sizes above are test sizes until `walp/sizing.json` exists. All four come from one generator, `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
+The finger sizes above are test sizes until `walp/sizing.json` exists. Every cell in the table but the follower comes from one generator, `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
 
 A size outside every bin of the kit's model, an off-grid value or an unknown flavour stops the generator with an error that names the parameter, and no file is written.
 
