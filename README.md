@@ -38,4 +38,4 @@ The edge cells are listed in `walp/cells.py` beside the four test sizes. They ho
 
 ## Notes on the runs
 
-`.ci/run` on a clean clone of commit 5d49ad8, with an empty HOME on an 8-core machine, took 20 s in all. That covers the Python install into `build/venv`, 62 tests, the build of the ten cells and `signoff run`, whose DRC, LVS and extraction of the ten cells took about 6 s. It ended with `SIGNOFF OPEN`, because no bench exists yet and every row of the specification is listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 38da0ce, with an empty HOME on an 8-core machine, took 21 s in all. That covers the Python install into `build/venv`, 63 tests, the build of the ten cells and `signoff run`, whose DRC, LVS and extraction of the ten cells took about 5 s. It ended with `SIGNOFF OPEN`, because no bench exists yet and every row of the specification is listed in `signoff/pending`.
