@@ -1,19 +1,35 @@
-PYTHON ?= python3
+PYTHON311 ?= python3.11
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells layers signoff test clean
+# signoff's post scripts call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all cells layers signoff test venv clean
 
 all: signoff
 
-cells:
+venv: $(VENV)/ready
+
+# The stamp is written last, so a venv whose install failed is never taken as good.
+$(VENV)/ready: requirements.txt
+	@command -v $(PYTHON311) >/dev/null 2>&1 || { echo "make: $(PYTHON311) not found; WALP needs Python 3.11 (set PYTHON311)" >&2; exit 1; }
+	@$(PYTHON311) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { echo "make: $(PYTHON311) is not Python 3.11" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(PYTHON311) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt || { rm -rf $(VENV); exit 1; }
+	touch $@
+
+cells: venv
 	$(PYTHON) -m walp.cells
 
-layers:
+layers: venv
 	$(PYTHON) -m walp.layermap
 
 signoff: cells
 	signoff run signoff/walp.toml
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:

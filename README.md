@@ -6,14 +6,16 @@ Every cell is drawn in Python with gdstk from our own layer table, which is gene
 
 ## Set-up
 
-The project needs Python 3.11 with the packages pinned in `requirements.txt` (all that the specification names are served at those versions), the sky130A kit under `$PDK_ROOT`, Magic, netgen, KLayout and ngspice, and the sign-off command `signoff`, which runs DRC, LVS, extraction and the benches. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+Before the two commands below, the machine needs the sky130A kit under `$PDK_ROOT` (with `PDK=sky130A`), Magic, netgen, KLayout, ngspice, Python 3.11 as `python3.11` (or named by `PYTHON311`), and the sign-off command `signoff`, which runs DRC, LVS, extraction and the benches. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
 make        # build every layout and netlist, then signoff run signoff/walp.toml
 make test   # run the tests
 ```
 
-`.ci/run` installs what it uses into `build/venv`, runs `make test`, prints `signoff/pending` and runs `make`.
+The first of them to run creates `build/venv` with the packages pinned in `requirements.txt` (all that the specification names are served at those versions), and either remakes it when `requirements.txt` is newer. Nothing is installed outside the project's folder. A failed install leaves no venv behind, so the next `make` starts again.
+
+`.ci/run` checks that the tools and the kit are there, installs the system packages that it pins, and then runs exactly `make test`, prints `signoff/pending` and runs `make`.
 
 ## Cells
 
