@@ -40,4 +40,4 @@ The edge cells are listed in `walp/cells.py` beside the four test sizes. They ho
 
 ## Notes on the runs
 
-`.ci/run` on a clean clone of commit 38da0ce, with an empty HOME on an 8-core machine, took 21 s in all. That covers the Python install into `build/venv`, 63 tests, the build of the ten cells and `signoff run`, whose DRC, LVS and extraction of the ten cells took about 5 s. It ended with `SIGNOFF OPEN`, because no bench exists yet and every row of the specification is listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 3288ae7, with an empty HOME on an 8-core machine, took 21 s in all. That covers the Python install into `build/venv` by `make test`, 69 tests, the build of the ten cells and `signoff run`, whose DRC, LVS and extraction of the ten cells took about 5 s. It ended with `SIGNOFF OPEN`, because no bench exists yet and every row of the specification is listed in `signoff/pending`.
