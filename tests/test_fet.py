@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from walp.cells import EDGE_FETS, FETS
+from walp.cells import EDGE_FETS, FETS, MIM_ARRAYS, SERPENTINES
 from walp.layermap import load_table
 from walp.primitives.fet import Fet, build, build_all, check, main
 from walp.primitives.layout import ParameterError
@@ -137,4 +137,4 @@ def test_unknown_kit_stops_the_build(monkeypatch, capsys, tmp_path):
 def test_signoff_lists_every_built_cell():
     with open(Path(__file__).parents[1] / "signoff" / "walp.toml", "rb") as handle:
         listed = tomllib.load(handle)["library"]["cells"]
-    assert listed == [fet.name for fet in FETS + EDGE_FETS]
+    assert listed == [cell.name for cell in FETS + EDGE_FETS + SERPENTINES + MIM_ARRAYS]

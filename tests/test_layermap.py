@@ -37,6 +37,14 @@ def test_table_holds_the_layers_the_primitives_use():
         ("psdm", "drawing"): (94, 20),
         ("npc", "drawing"): (95, 20),
         ("lvtn", "drawing"): (125, 44),
+        ("poly", "res"): (66, 13),
+        ("urpm", "drawing"): (79, 20),
+        ("capm", "drawing"): (89, 44),
+        ("via3", "drawing"): (70, 44),
+        ("met3", "drawing"): (70, 20),
+        ("met3", "pin"): (70, 16),
+        ("met4", "drawing"): (71, 20),
+        ("met4", "pin"): (71, 16),
     }
     for key, number in expected.items():
         assert table[key] == number, key
@@ -48,9 +56,18 @@ def test_committed_table_is_current(tmp_path):
     assert fresh.read_text() == layermap.TABLE.read_text()
 
 
-def test_entries_without_purpose_are_kept(tmp_path):
+def test_single_entry_without_purpose_is_the_drawing():
     rows = layermap.read_properties(CASES / "small.lyp")
-    assert rows == {("diff", "drawing"): (65, 20), ("urpm", "unnamed_79_20"): (79, 20)}
+    assert rows == {("diff", "drawing"): (65, 20), ("urpm", "drawing"): (79, 20)}
+
+
+def test_repeated_entries_without_purpose_keep_their_numbers():
+    rows = layermap.read_properties(CASES / "unnamed_pair.lyp")
+    assert rows == {
+        ("urpm", "drawing"): (79, 20),
+        ("boundary", "unnamed_235_0"): (235, 0),
+        ("boundary", "unnamed_236_0"): (236, 0),
+    }
 
 
 @pytest.mark.parametrize(

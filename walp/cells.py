@@ -1,6 +1,9 @@
 import sys
 
+from walp.primitives import mim, serpentine
 from walp.primitives.fet import Fet, build_all
+from walp.primitives.mim import MimArray
+from walp.primitives.serpentine import Serpentine
 
 # Test sizes until walp/sizing.json sets the block's own.
 FETS = (
@@ -20,9 +23,24 @@ EDGE_FETS = (
     Fet("walp_pfet_lvt_edge_large", "pfet_01v8_lvt", width=5.0, length=4.0, fingers=6, gate_side="top"),
 )
 
+# The reference resistor near 1.5 MOhm, a shorter odd string and the smallest form.
+SERPENTINES = (
+    Serpentine("walp_res_serpentine", legs=12, leg_length=17.0),
+    Serpentine("walp_res_serpentine_odd", legs=5, leg_length=10.0),
+    Serpentine("walp_res_serpentine_edge_min", legs=1, leg_length=0.51),
+)
+
+# C_int near 2 pF, a bias decoupling capacitor and the smallest and widest units.
+MIM_ARRAYS = (
+    MimArray("walp_mim_array", unit_width=10.4, unit_length=10.4, columns=3, rows=3),
+    MimArray("walp_mim_decap", unit_width=8.0, unit_length=8.0, columns=2, rows=1),
+    MimArray("walp_mim_edge_min", unit_width=2.0, unit_length=2.0, columns=1, rows=1),
+    MimArray("walp_mim_edge_large", unit_width=30.0, unit_length=2.0, columns=2, rows=2),
+)
+
 
 def main():
-    return build_all(FETS + EDGE_FETS)
+    return build_all(FETS + EDGE_FETS) or serpentine.build_all(SERPENTINES) or mim.build_all(MIM_ARRAYS)
 
 
 if __name__ == "__main__":

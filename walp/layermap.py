@@ -35,7 +35,7 @@ def read_properties(path):
     if root.tag != "layer-properties":
         raise LayerMapError(f"{path} is not a KLayout layer properties file (root <{root.tag}>)")
 
-    rows = {}
+    entries = []
     for entry in root.iter("properties"):
         name = entry.findtext("name")
         source = entry.findtext("source")
@@ -46,13 +46,19 @@ def read_properties(path):
         if not named or not sourced:
             raise LayerMapError(f"{path}: cannot parse layer entry {name!r} / {source!r}")
         number = (int(sourced.group(1)), int(sourced.group(2)))
-        layer, purpose = named.group(1), named.group(2)
-
-        # A few entries (urpm, boundary) carry no purpose; they are keyed by their numbers.
-        if purpose is None:
-            purpose = f"unnamed_{number[0]}_{number[1]}"
         if number != (int(named.group(3)), int(named.group(4))):
             raise LayerMapError(f"{path}: entry {name!r} disagrees with its source {source!r}")
+        entries.append((named.group(1), named.group(2), number))
+
+    # A few entries carry no purpose. A layer given once that way (urpm) is its
+    # drawing; the others (boundary) are keyed by their numbers.
+    counts = {}
+    for layer, _, _ in entries:
+        counts[layer] = counts.get(layer, 0) + 1
+    rows = {}
+    for layer, purpose, number in entries:
+        if purpose is None:
+            purpose = "drawing" if counts[layer] == 1 else f"unnamed_{number[0]}_{number[1]}"
         key = (layer, purpose)
         if key in rows and rows[key] != number:
             raise LayerMapError(f"{path}: {layer}.{purpose} given twice with different numbers")

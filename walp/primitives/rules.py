@@ -42,6 +42,37 @@ NWELL_ENCLOSURE = 0.18            # diff/tap.8, diff/tap.10
 NWELL_NDIFF_SPACE = 0.34          # diff/tap.9
 LVTN_ENCLOSURE = 0.18             # lvtn.4b
 
+# precision poly resistor
+XPOLY_WIDTH = 0.35                # rpm.1b, the 0p35 device
+XPOLY_CONTACT_WIDTH = 0.19        # licon.1b
+XPOLY_CONTACT_LENGTH = 2.0        # licon.1c
+XPOLY_CONTACT_SPACE = 0.51        # licon.2c, slots side by side
+XPOLY_CONTACT_ENCLOSURE = 0.08    # licon.8a, kept on every side of the slot
+XPOLY_SPACE = 0.21                # poly.2 between precision resistors
+POLY_RESISTOR_TAP_SPACE = 0.48    # poly.9
+URPM_WIDTH = 1.27                 # urpm.1a
+URPM_ENCLOSURE = 0.20             # rpm.3
+PSDM_RESISTOR_ENCLOSURE = 0.11    # rpm.4
+NPC_RESISTOR_ENCLOSURE = 0.095    # rpm.5, and at most that by npc.5
+IMPLANT_SPACE = 0.38              # psd.2
+
+# upper metals and the MIM capacitor
+VIA2 = 0.20                       # via2.1a
+VIA3 = 0.20                       # via3.1
+VIA3_SPACE = 0.20                 # via3.2
+MET2_WIDTH = 0.14                 # m2.1
+MET2_MIN_AREA = 0.0676            # m2.6
+MET3_WIDTH = 0.30                 # m3.1
+MET3_SPACE = 0.30                 # m3.2
+MET4_WIDTH = 0.30                 # m4.1
+MET4_SPACE = 0.30                 # m4.2
+MET4_VIA3_ENCLOSURE = 0.065       # m4.3
+MET4_WIDE_SPACE = 0.40            # m4.5a, m4.5b near metal 4 over 3 um wide
+CAPM_WIDTH = 1.0                  # capm.1
+CAPM_SPACE = 0.84                 # capm.2a
+CAPM_MET3_ENCLOSURE = 0.14        # capm.3
+CAPM_VIA3_ENCLOSURE = 0.14        # capm.4
+
 
 def snap(value, grid=GRID):
     return round(round(value / grid) * grid, 6)
