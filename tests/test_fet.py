@@ -6,10 +6,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from walp.cells import EDGE_FETS, FETS
+from walp.cells import CELLS, EDGE_FETS, FETS
 from walp.layermap import load_table
-from walp.primitives.fet import Fet, build, build_all, check, main
-from walp.primitives.layout import ParameterError
+from walp.primitives.fet import Fet, check, main
+from walp.primitives.layout import ParameterError, build, build_all
 
 DEVICE_LINE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) W=(\S+) L=(\S+)$")
 
@@ -137,4 +137,4 @@ def test_unknown_kit_stops_the_build(monkeypatch, capsys, tmp_path):
 def test_signoff_lists_every_built_cell():
     with open(Path(__file__).parents[1] / "signoff" / "walp.toml", "rb") as handle:
         listed = tomllib.load(handle)["library"]["cells"]
-    assert listed == [fet.name for fet in FETS + EDGE_FETS]
+    assert listed == [cell.name for cell in CELLS]

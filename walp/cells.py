@@ -1,6 +1,8 @@
 import sys
 
-from walp.primitives.fet import Fet, build_all
+from walp.primitives.fet import Fet
+from walp.primitives.layout import build_all
+from walp.primitives.matched import DiffPair, GuardedUnit, Mirror
 
 # Test sizes until walp/sizing.json sets the block's own.
 FETS = (
@@ -21,8 +23,25 @@ EDGE_FETS = (
 )
 
 
+RINGS = (
+    GuardedUnit("walp_ring_substrate", "nfet_01v8_lvt"),
+    GuardedUnit("walp_ring_nwell", "pfet_01v8_lvt"),
+)
+
+MATCHED = (
+    Mirror("walp_mirror_cc_n_1to1", "nfet_01v8_lvt", 4, 4),
+    Mirror("walp_mirror_cc_n_1to4", "nfet_01v8_lvt", 2, 8),
+    Mirror("walp_mirror_cc_p_1to1", "pfet_01v8_lvt", 4, 4),
+    Mirror("walp_mirror_cc_p_1to5", "pfet_01v8_lvt", 4, 20),
+    DiffPair("walp_diffpair_4", 4),
+    DiffPair("walp_diffpair_8", 8),
+)
+
+CELLS = FETS + EDGE_FETS + RINGS + MATCHED
+
+
 def main():
-    return build_all(FETS + EDGE_FETS)
+    return build_all(CELLS)
 
 
 if __name__ == "__main__":

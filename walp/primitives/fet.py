@@ -2,12 +2,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from walp import kit
-from walp.layermap import LayerMapError
 from walp.primitives import rules as r
-from walp.primitives.layout import Drawing, ParameterError, write_text
+from walp.primitives.fingers import Column, contact_bar
+from walp.primitives.layout import Drawing, ParameterError, build_all
 
 FLAVOURS = {
     "nfet_01v8": ("n", False),
@@ -35,6 +34,12 @@ class Fet:
     @property
     def polarity(self):
         return FLAVOURS[self.flavour][0]
+
+    def draw(self):
+        return draw(self)
+
+    def netlist(self):
+        return netlist(self)
 
 
 def check(fet):
@@ -75,13 +80,7 @@ def draw(fet):
     d.rect(implant, -r.IMPLANT_ENCLOSURE, -r.IMPLANT_ENCLOSURE, diff_right + r.IMPLANT_ENCLOSURE, w + r.IMPLANT_ENCLOSURE)
 
     # source and drain contacts, one column a region
-    rows = max(1, r.fit(w - 2 * r.LICON_DIFF_ENCLOSURE, r.LICON, r.LICON_SPACE))
-    span = rows * r.LICON + (rows - 1) * r.LICON_SPACE
-    licon_y0 = r.snap_down((w - span) / 2)
-    licon_y1 = r.snap(licon_y0 + span)
-    mcon_rows = max(1, r.fit(span, r.MCON, r.MCON_SPACE))
-    mcon_span = mcon_rows * r.MCON + (mcon_rows - 1) * r.MCON_SPACE
-    mcon_y0 = r.snap_down((licon_y0 + licon_y1 - mcon_span) / 2)
+    column = Column.across(w)
     centre = r.snap_down(w / 2)
     strip_half = r.snap((r.VIA + 2 * r.MET1_VIA_ENCLOSURE_END) / 2)
     strip_width = r.VIA + 2 * r.MET1_VIA_ENCLOSURE
@@ -93,21 +92,7 @@ def draw(fet):
     drains = []
     for region in range(n + 1):
         x0 = region * pitch
-        contact_x0 = x0 + r.LICON_DIFF_ENCLOSURE
-        for row in range(rows):
-            y = licon_y0 + row * (r.LICON + r.LICON_SPACE)
-            d.rect("licon1", contact_x0, y, contact_x0 + r.LICON, y + r.LICON)
-        li_y0 = licon_y0 - r.LI_ENCLOSURE_END
-        li_y1 = max(licon_y1 + r.LI_ENCLOSURE_END, li_y0 + r.LI_MIN_LENGTH)
-        d.rect("li1", contact_x0, li_y0, contact_x0 + r.LI_WIDTH, li_y1)
-        for row in range(mcon_rows):
-            y = mcon_y0 + row * (r.MCON + r.MCON_SPACE)
-            d.rect("mcon", contact_x0, y, contact_x0 + r.MCON, y + r.MCON)
-
-        strip_x0 = r.snap(x0 + (sd - strip_width) / 2)
-        strip_x1 = strip_x0 + strip_width
-        strip_y0 = mcon_y0 - r.MET1_MCON_ENCLOSURE_END
-        strip_y1 = mcon_y0 + mcon_span + r.MET1_MCON_ENCLOSURE_END
+        strip_x0, strip_y0, strip_x1, strip_y1 = column.draw(d, x0)
         if region % 2 == 0:
             d.rect("met1", strip_x0, source_bus[0], strip_x1, strip_y1)
         else:
@@ -134,42 +119,11 @@ def draw(fet):
     d.pin("s", "met1", source)
 
     # gates and the poly contact bar
-    bar_y0 = w + r.POLY_CONTACT_DIFF_SPACE - r.LICON_POLY_ENCLOSURE
     contact_y0 = w + r.POLY_CONTACT_DIFF_SPACE
-    contact_y1 = contact_y0 + r.LICON
     gate_x = [sd + i * pitch for i in range(n)]
-    contact_x = [r.snap(x + l / 2 - r.LICON / 2) for x in gate_x]
     for x in gate_x:
-        d.rect("poly", x, -r.POLY_ENDCAP, x + l, bar_y0)
-    bar_x0 = min(gate_x[0], contact_x[0] - r.LICON_POLY_ENCLOSURE_END)
-    bar_x1 = max(gate_x[-1] + l, contact_x[-1] + r.LICON + r.LICON_POLY_ENCLOSURE_END)
-    d.rect("poly", bar_x0, bar_y0, bar_x1, contact_y1 + r.LICON_POLY_ENCLOSURE)
-    for x in contact_x:
-        d.rect("licon1", x, contact_y0, x + r.LICON, contact_y1)
-    d.rect(
-        "npc",
-        contact_x[0] - r.NPC_ENCLOSURE,
-        contact_y0 - r.NPC_ENCLOSURE,
-        contact_x[-1] + r.LICON + r.NPC_ENCLOSURE,
-        contact_y1 + r.NPC_ENCLOSURE,
-    )
-    li_x0 = contact_x[0] - r.LI_ENCLOSURE_END
-    li_x1 = max(contact_x[-1] + r.LICON + r.LI_ENCLOSURE_END, li_x0 + r.LI_MIN_LENGTH)
-    d.rect("li1", li_x0, contact_y0, li_x1, contact_y1)
-    gate_mcons = r.fit(li_x1 - li_x0, r.MCON, r.MCON_SPACE)
-    gate_mcon_span = gate_mcons * r.MCON + (gate_mcons - 1) * r.MCON_SPACE
-    mcon_x0 = r.snap_down((li_x0 + li_x1 - gate_mcon_span) / 2)
-    for i in range(gate_mcons):
-        x = mcon_x0 + i * (r.MCON + r.MCON_SPACE)
-        d.rect("mcon", x, contact_y0, x + r.MCON, contact_y1)
-    gate_bar = d.rect(
-        "met1",
-        li_x0 - r.MET1_MCON_ENCLOSURE,
-        contact_y0 - r.MET1_MCON_ENCLOSURE_END,
-        li_x1 + r.MET1_MCON_ENCLOSURE,
-        contact_y1 + r.MET1_MCON_ENCLOSURE_END,
-    )
-    d.pin("g", "met1", gate_bar)
+        d.rect("poly", x, -r.POLY_ENDCAP, x + l, contact_y0 - r.LICON_POLY_ENCLOSURE)
+    d.pin("g", "met1", contact_bar(d, gate_x, l, contact_y0))
 
     # body tap row
     d.rect("tap", 0, tap[0], diff_right, tap[1])
@@ -218,29 +172,6 @@ def netlist(fet):
         lines.append(f"XM{finger + 1} {drain} g {source} b {fet.model} W={fet.width:g} L={fet.length:g}")
     lines.append(f".ends {fet.name}")
     return "\n".join(lines) + "\n"
-
-
-def build(fet, gds_folder="build/gds", netlist_folder="build/netlist"):
-    drawing = draw(fet)
-    text = netlist(fet)
-    gds = Path(gds_folder) / f"{fet.name}.gds"
-    spice = Path(netlist_folder) / f"{fet.name}.spice"
-    drawing.write_gds(gds)
-    write_text(spice, text)
-    return gds, spice
-
-
-def build_all(fets, gds_folder="build/gds", netlist_folder="build/netlist"):
-    """Build each cell and print its files; returns a shell exit code."""
-    for fet in fets:
-        try:
-            paths = build(fet, gds_folder, netlist_folder)
-        except (ParameterError, kit.KitError, LayerMapError) as error:
-            print(f"{fet.name}: {error}", file=sys.stderr)
-            return 1
-        for path in paths:
-            print(path)
-    return 0
 
 
 def main(argv=None):

@@ -1,10 +1,12 @@
 import os
+import sys
 import tempfile
 from pathlib import Path
 
 import gdstk
 
-from walp.layermap import load_table
+from walp import kit
+from walp.layermap import LayerMapError, load_table
 from walp.primitives.rules import GRID, snap
 
 
@@ -20,6 +22,7 @@ class Drawing:
         self.table = load_table()
         self.shapes = []
         self.labels = []
+        self.pins = {}
 
     def number(self, layer, purpose="drawing"):
         try:
@@ -36,10 +39,23 @@ class Drawing:
         return (x0, y0, x1, y1)
 
     def pin(self, net, layer, box):
-        self.rect(layer, *box, purpose="pin")
+        box = self.rect(layer, *box, purpose="pin")
         x = snap((box[0] + box[2]) / 2)
         y = snap((box[1] + box[3]) / 2)
         self.labels.append((self.number(layer, "label"), net, (x, y)))
+        self.pins.setdefault(net, []).append((layer, box))
+
+    def bounds(self):
+        """Box around every shape drawn so far, or None for an empty drawing."""
+        if not self.shapes:
+            return None
+        boxes = [box for _, box in self.shapes]
+        return (
+            min(box[0] for box in boxes),
+            min(box[1] for box in boxes),
+            max(box[2] for box in boxes),
+            max(box[3] for box in boxes),
+        )
 
     def mirrored(self):
         """The same drawing flipped about y = 0."""
@@ -47,6 +63,9 @@ class Drawing:
         copy.name, copy.table = self.name, self.table
         copy.shapes = [(number, (x0, -y1, x1, -y0)) for number, (x0, y0, x1, y1) in self.shapes]
         copy.labels = [(number, net, (x, -y)) for number, net, (x, y) in self.labels]
+        copy.pins = {
+            net: [(layer, (x0, -y1, x1, -y0)) for layer, (x0, y0, x1, y1) in boxes] for net, boxes in self.pins.items()
+        }
         return copy
 
     def cell(self):
@@ -83,3 +102,27 @@ def write_text(path, text):
         Path(temporary).write_text(text)
 
     write_atomically(path, writer)
+
+
+def build(cell, gds_folder="build/gds", netlist_folder="build/netlist"):
+    """Write the GDS and netlist of one cell description (anything with name, draw() and netlist())."""
+    drawing = cell.draw()
+    text = cell.netlist()
+    gds = Path(gds_folder) / f"{cell.name}.gds"
+    spice = Path(netlist_folder) / f"{cell.name}.spice"
+    drawing.write_gds(gds)
+    write_text(spice, text)
+    return gds, spice
+
+
+def build_all(cells, gds_folder="build/gds", netlist_folder="build/netlist"):
+    """Build each cell and print its files; returns a shell exit code."""
+    for cell in cells:
+        try:
+            paths = build(cell, gds_folder, netlist_folder)
+        except (ParameterError, kit.KitError, LayerMapError) as error:
+            print(f"{cell.name}: {error}", file=sys.stderr)
+            return 1
+        for path in paths:
+            print(path)
+    return 0

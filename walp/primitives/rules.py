@@ -42,6 +42,10 @@ NWELL_ENCLOSURE = 0.18            # diff/tap.8, diff/tap.10
 NWELL_NDIFF_SPACE = 0.34          # diff/tap.9
 LVTN_ENCLOSURE = 0.18             # lvtn.4b
 
+# guard rings
+RING_WIDTH = 0.41                 # licon.7, 0.12 of tap around the corner contacts
+RING_CLEARANCE = 0.3              # difftap.3 0.27 to a diffusion edge that has no implant margin
+
 
 def snap(value, grid=GRID):
     return round(round(value / grid) * grid, 6)
@@ -49,6 +53,10 @@ def snap(value, grid=GRID):
 
 def snap_down(value, grid=GRID):
     return round(math.floor(value / grid + 1e-6) * grid, 6)
+
+
+def snap_up(value, grid=GRID):
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
 def fit(length, size, space):
