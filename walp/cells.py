@@ -1,7 +1,8 @@
 import sys
 
-from walp.primitives import mim, serpentine
-from walp.primitives.fet import Fet, build_all
+from walp.primitives.fet import Fet
+from walp.primitives.layout import build_all
+from walp.primitives.matched import DiffPair, GuardedUnit, Mirror
 from walp.primitives.mim import MimArray
 from walp.primitives.serpentine import Serpentine
 
@@ -23,6 +24,20 @@ EDGE_FETS = (
     Fet("walp_pfet_lvt_edge_large", "pfet_01v8_lvt", width=5.0, length=4.0, fingers=6, gate_side="top"),
 )
 
+RINGS = (
+    GuardedUnit("walp_ring_substrate", "nfet_01v8_lvt"),
+    GuardedUnit("walp_ring_nwell", "pfet_01v8_lvt"),
+)
+
+MATCHED = (
+    Mirror("walp_mirror_cc_n_1to1", "nfet_01v8_lvt", 4, 4),
+    Mirror("walp_mirror_cc_n_1to4", "nfet_01v8_lvt", 2, 8),
+    Mirror("walp_mirror_cc_p_1to1", "pfet_01v8_lvt", 4, 4),
+    Mirror("walp_mirror_cc_p_1to5", "pfet_01v8_lvt", 4, 20),
+    DiffPair("walp_diffpair_4", 4),
+    DiffPair("walp_diffpair_8", 8),
+)
+
 # The reference resistor near 1.5 MOhm, a shorter odd string and the smallest form.
 SERPENTINES = (
     Serpentine("walp_res_serpentine", legs=12, leg_length=17.0),
@@ -38,9 +53,11 @@ MIM_ARRAYS = (
     MimArray("walp_mim_edge_large", unit_width=30.0, unit_length=2.0, columns=2, rows=2),
 )
 
+CELLS = FETS + EDGE_FETS + RINGS + MATCHED + SERPENTINES + MIM_ARRAYS
+
 
 def main():
-    return build_all(FETS + EDGE_FETS) or serpentine.build_all(SERPENTINES) or mim.build_all(MIM_ARRAYS)
+    return build_all(CELLS)
 
 
 if __name__ == "__main__":

@@ -5,10 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from walp import kit_passives
-from walp.kit import KitError
-from walp.layermap import LayerMapError
 from walp.primitives import rules as r
-from walp.primitives.layout import Drawing, ParameterError, write_text
+from walp.primitives.layout import Drawing, ParameterError, build_all
 
 PORTS = ("top", "bottom")
 MODEL = kit_passives.CAPACITOR
@@ -34,6 +32,12 @@ class MimArray:
     @property
     def units(self):
         return self.columns * self.rows
+
+    def draw(self):
+        return draw(self)
+
+    def netlist(self):
+        return netlist(self)
 
 
 def check(array):
@@ -120,29 +124,6 @@ def netlist(array):
         lines.append(f"XC{unit + 1} top bottom {MODEL} W={array.unit_width:g} L={array.unit_length:g}")
     lines.append(f".ends {array.name}")
     return "\n".join(lines) + "\n"
-
-
-def build(array, gds_folder="build/gds", netlist_folder="build/netlist"):
-    drawing = draw(array)
-    text = netlist(array)
-    gds = Path(gds_folder) / f"{array.name}.gds"
-    spice = Path(netlist_folder) / f"{array.name}.spice"
-    drawing.write_gds(gds)
-    write_text(spice, text)
-    return gds, spice
-
-
-def build_all(arrays, gds_folder="build/gds", netlist_folder="build/netlist"):
-    """Build each cell and print its files; returns a shell exit code."""
-    for array in arrays:
-        try:
-            paths = build(array, gds_folder, netlist_folder)
-        except (ParameterError, KitError, LayerMapError) as error:
-            print(f"{array.name}: {error}", file=sys.stderr)
-            return 1
-        for path in paths:
-            print(path)
-    return 0
 
 
 def main(argv=None):

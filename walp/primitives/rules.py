@@ -73,6 +73,10 @@ CAPM_SPACE = 0.84                 # capm.2a
 CAPM_MET3_ENCLOSURE = 0.14        # capm.3
 CAPM_VIA3_ENCLOSURE = 0.14        # capm.4
 
+# guard rings
+RING_WIDTH = 0.41                 # licon.7, 0.12 of tap around the corner contacts
+RING_CLEARANCE = 0.3              # difftap.3 0.27 to a diffusion edge that has no implant margin
+
 
 def snap(value, grid=GRID):
     return round(round(value / grid) * grid, 6)
@@ -80,6 +84,10 @@ def snap(value, grid=GRID):
 
 def snap_down(value, grid=GRID):
     return round(math.floor(value / grid + 1e-6) * grid, 6)
+
+
+def snap_up(value, grid=GRID):
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
 def fit(length, size, space):

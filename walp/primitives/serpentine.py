@@ -5,10 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from walp import kit_passives
-from walp.kit import KitError
-from walp.layermap import LayerMapError
 from walp.primitives import rules as r
-from walp.primitives.layout import Drawing, ParameterError, write_text
+from walp.primitives.layout import Drawing, ParameterError, build_all
 from walp.primitives.ring import draw_ring
 
 PORTS = ("a", "b", "vss")
@@ -32,6 +30,12 @@ class Serpentine:
     @property
     def body_length(self):
         return r.snap(self.legs * self.leg_length)
+
+    def draw(self):
+        return draw(self)
+
+    def netlist(self):
+        return netlist(self)
 
 
 def check(serpentine):
@@ -176,29 +180,6 @@ def netlist(serpentine):
         lines.append(f"XR{leg + 1} {nodes[leg]} {nodes[leg + 1]} vss {MODEL} L={serpentine.leg_length:g}")
     lines.append(f".ends {serpentine.name}")
     return "\n".join(lines) + "\n"
-
-
-def build(serpentine, gds_folder="build/gds", netlist_folder="build/netlist"):
-    drawing = draw(serpentine)
-    text = netlist(serpentine)
-    gds = Path(gds_folder) / f"{serpentine.name}.gds"
-    spice = Path(netlist_folder) / f"{serpentine.name}.spice"
-    drawing.write_gds(gds)
-    write_text(spice, text)
-    return gds, spice
-
-
-def build_all(serpentines, gds_folder="build/gds", netlist_folder="build/netlist"):
-    """Build each cell and print its files; returns a shell exit code."""
-    for serpentine in serpentines:
-        try:
-            paths = build(serpentine, gds_folder, netlist_folder)
-        except (ParameterError, KitError, LayerMapError) as error:
-            print(f"{serpentine.name}: {error}", file=sys.stderr)
-            return 1
-        for path in paths:
-            print(path)
-    return 0
 
 
 def main(argv=None):
