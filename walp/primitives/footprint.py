@@ -1,26 +1,43 @@
-from walp.primitives.rules import snap
+from dataclasses import dataclass
+
+import gdstk
+
+from walp.primitives.layout import ParameterError
+from walp.primitives.rules import on_grid, snap
 
 
-def footprint(drawing):
-    """The box around every shape of a drawing, and each pin as (layer, box, label point)."""
-    if not drawing.shapes:
-        raise ValueError(f"{drawing.name}: nothing drawn")
-    boxes = [box for _, box in drawing.shapes]
-    outline = (
-        min(box[0] for box in boxes),
-        min(box[1] for box in boxes),
-        max(box[2] for box in boxes),
-        max(box[3] for box in boxes),
-    )
-    names = {number: key for key, number in drawing.table.items()}
-    pins = {}
-    for (number, net, (x, y)) in drawing.labels:
-        layer = names[number][0]
-        pin_number = drawing.table[(layer, "pin")]
-        for shape_number, box in drawing.shapes:
-            if shape_number == pin_number and box[0] <= x <= box[2] and box[1] <= y <= box[3]:
-                pins[net] = (layer, box, (x, y))
-                break
-        else:
-            raise ValueError(f"{drawing.name}: label {net} has no pin shape under it")
-    return tuple(snap(value) for value in outline), pins
+@dataclass(frozen=True)
+class Placed:
+    outline: tuple
+    pins: dict
+
+
+def shifted(box, origin):
+    return tuple(snap(value + origin[index % 2]) for index, value in enumerate(box))
+
+
+def place(cell_description, target, origin=(0.0, 0.0), labels=False):
+    """Draw a primitive into the gdstk cell target with its own (0, 0) at origin.
+
+    Returns its outline and its pins as net -> [(layer, box)] in target's coordinates.
+    Labels stay out unless asked for, so that the larger cell names its own nets.
+    """
+    if not isinstance(target, gdstk.Cell):
+        raise ParameterError(f"target: {target!r} is not a gdstk cell")
+    try:
+        origin = (float(origin[0]), float(origin[1]))
+    except (TypeError, ValueError, IndexError):
+        raise ParameterError(f"origin: {origin!r} is not (x, y) in um") from None
+    if not all(on_grid(value) for value in origin):
+        raise ParameterError(f"origin: {origin} is off the manufacturing grid")
+
+    drawing = cell_description.draw()
+    for (layer, datatype), box in drawing.shapes:
+        x0, y0, x1, y1 = shifted(box, origin)
+        target.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    if labels:
+        for (layer, texttype), net, (x, y) in drawing.labels:
+            target.add(gdstk.Label(net, (snap(x + origin[0]), snap(y + origin[1])), layer=layer, texttype=texttype))
+
+    pins = {net: [(layer, shifted(box, origin)) for layer, box in boxes] for net, boxes in drawing.pins.items()}
+    return Placed(shifted(drawing.bounds(), origin), pins)
