@@ -149,6 +149,10 @@ def judged(kind):
     return SOURCES if kind == "resistance" else SOURCES[:2]
 
 
+def passes(worst):
+    return abs(worst) <= TOLERANCE
+
+
 def worst_deviation(kind, hand, figures):
     """The judged figure furthest from the hand value, as a signed fraction."""
     deviations = [deviation(figures[source], hand) for source in judged(kind)]
@@ -195,7 +199,7 @@ def main(argv=None):
         scale, unit = units[kind]
         columns = " ".join(f"{figures[source] / scale:10.2f}" for source in SOURCES)
         print(f"{name:30} {kind:12} {hand / scale:10.2f} {columns} {100 * worst:+6.2f}%  {unit}")
-        failed |= abs(worst) > TOLERANCE
+        failed |= not passes(worst)
     if failed:
         print(f"passives: a judged figure is more than {100 * TOLERANCE:g} % from its hand value", file=sys.stderr)
         return 1
