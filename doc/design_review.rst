@@ -76,7 +76,8 @@ yet, because the blocks they concern are not built.
      - The body length is computed from the model and checked by simulating
        the resistor alone.
      - reference bench, and a test of the serpentine's simulated resistance
-       against the hand value. Open.
+       against the hand value. The test passes (tests/test_passives.py, see
+       Passive primitives). Open until the reference bench exists.
    * - R8
      - Reference over temperature. ngspice 45 ignores tc1 and tc2 of
        res_xhigh_po, so the CI corners show I_ref within 46 nA to 52 nA while

@@ -110,7 +110,7 @@ def test_serpentine_gds_agrees_with_netlist(cell, tmp_path):
 @pytest.mark.parametrize(
     "change, message",
     [
-        ({"leg_length": 0.505}, "rpm.1b"),
+        ({"leg_length": 0.505}, r"P\+poly.1a"),
         ({"leg_length": 0.495}, "the kit allows"),
         ({"leg_length": 10.001}, "grid"),
         ({"leg_length": -1.0}, "positive"),
@@ -129,6 +129,19 @@ def test_serpentine_past_a_limit_is_refused(change, message):
 
 def test_shortest_leg_is_accepted():
     serpentine.check(Serpentine("case", 1, 0.51))
+
+
+def test_command_line_refuses_a_short_leg(tmp_path, capsys):
+    code = serpentine.main(["case", "--legs", "3", "--leg-length", "0.505", "--gds-folder", str(tmp_path), "--netlist-folder", str(tmp_path)])
+    assert code == 1
+    assert "leg_length" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_command_line_builds_an_array(tmp_path, capsys):
+    code = mim.main(["case", "--unit-width", "5", "--unit-length", "5", "--columns", "2", "--rows", "1", "--gds-folder", str(tmp_path), "--netlist-folder", str(tmp_path)])
+    assert code == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["case.gds", "case.spice"]
 
 
 # MIM array geometry

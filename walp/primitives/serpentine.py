@@ -55,7 +55,7 @@ def check(serpentine):
     if length < SHORTEST - 1e-9:
         raise ParameterError(
             f"leg_length: {length} um is shorter than {SHORTEST:g} um, which leaves a body "
-            f"narrower than {r.XPOLY_WIDTH:g} um between the contact heads (rpm.1b)"
+            f"under the {r.XPOLY_WIDTH:g} um that Magic's P+poly.1a check needs between the contact heads"
         )
     kit_passives.resistor_leg(length)
 
