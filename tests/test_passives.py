@@ -298,3 +298,43 @@ def test_simple_resistor_reads_true(tmp_path):
 def test_simple_capacitor_reads_true(tmp_path):
     case = case_for(tmp_path, ".subckt cell top bottom\nC1 top bottom 2p\nC2 top 0 5p\n.ends cell\n", kind="capacitance")
     assert passives.measure([case])["case"] == pytest.approx(2e-12, rel=1e-6)
+
+
+# reading the kit's models
+
+def test_unknown_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit_passives.KitError, match="nokit"):
+        kit_passives.resistor_leg(17.0)
+
+
+def test_unknown_subcircuit_fails():
+    with pytest.raises(kit_passives.ModelError, match="no subcircuit"):
+        kit_passives.subcircuit("sky130_fd_pr__res_nokit")
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(kit_passives.ModelError, match="no parameter"):
+        kit_passives.instance_scope(kit_passives.CAPACITOR, {"width": 2.0})
+
+
+def test_unknown_limit_fails():
+    with pytest.raises(kit_passives.ModelError, match="no lmax"):
+        kit_passives.device_limit(kit_passives.RESISTOR, "lmax")
+
+
+@pytest.mark.parametrize("expression, message", [("1 +* 2", "cannot parse"), ("nosuch(1)", "unknown function"), ("1/0", "division"), ("a.b", "unsupported")])
+def test_garbled_expression_fails(expression, message):
+    scope = kit_passives.Scope(({}, {}), {})
+    with pytest.raises(kit_passives.ModelError, match=message):
+        kit_passives.evaluate(expression, scope)
+
+
+def test_expression_units_and_names():
+    scope = kit_passives.Scope(({"g": {"2k"}}, {}), {"w": 0.35})
+    assert kit_passives.evaluate("{g*w/1meg + 3u}", scope) == pytest.approx(2e3 * 0.35 / 1e6 + 3e-6)
+
+
+def test_unbalanced_parameters_fail():
+    with pytest.raises(kit_passives.ModelError, match="unbalanced"):
+        kit_passives._assignments("w = {1 + (2}", "case")
