@@ -1,6 +1,10 @@
 import sys
 
-from walp.primitives.fet import Fet, build_all
+from walp.primitives.fet import Fet
+from walp.primitives.layout import build_all
+from walp.primitives.matched import DiffPair, GuardedUnit, Mirror
+from walp.primitives.mim import MimArray
+from walp.primitives.serpentine import Serpentine
 
 # Test sizes until walp/sizing.json sets the block's own.
 FETS = (
@@ -20,9 +24,40 @@ EDGE_FETS = (
     Fet("walp_pfet_lvt_edge_large", "pfet_01v8_lvt", width=5.0, length=4.0, fingers=6, gate_side="top"),
 )
 
+RINGS = (
+    GuardedUnit("walp_ring_substrate", "nfet_01v8_lvt"),
+    GuardedUnit("walp_ring_nwell", "pfet_01v8_lvt"),
+)
+
+MATCHED = (
+    Mirror("walp_mirror_cc_n_1to1", "nfet_01v8_lvt", 4, 4),
+    Mirror("walp_mirror_cc_n_1to4", "nfet_01v8_lvt", 2, 8),
+    Mirror("walp_mirror_cc_p_1to1", "pfet_01v8_lvt", 4, 4),
+    Mirror("walp_mirror_cc_p_1to5", "pfet_01v8_lvt", 4, 20),
+    DiffPair("walp_diffpair_4", 4),
+    DiffPair("walp_diffpair_8", 8),
+)
+
+# The reference resistor near 1.5 MOhm, a shorter odd string and the smallest form.
+SERPENTINES = (
+    Serpentine("walp_res_serpentine", legs=12, leg_length=17.0),
+    Serpentine("walp_res_serpentine_odd", legs=5, leg_length=10.0),
+    Serpentine("walp_res_serpentine_edge_min", legs=1, leg_length=0.51),
+)
+
+# C_int near 2 pF, a bias decoupling capacitor and the smallest and widest units.
+MIM_ARRAYS = (
+    MimArray("walp_mim_array", unit_width=10.4, unit_length=10.4, columns=3, rows=3),
+    MimArray("walp_mim_decap", unit_width=8.0, unit_length=8.0, columns=2, rows=1),
+    MimArray("walp_mim_edge_min", unit_width=2.0, unit_length=2.0, columns=1, rows=1),
+    MimArray("walp_mim_edge_large", unit_width=30.0, unit_length=2.0, columns=2, rows=2),
+)
+
+CELLS = FETS + EDGE_FETS + RINGS + MATCHED + SERPENTINES + MIM_ARRAYS
+
 
 def main():
-    return build_all(FETS + EDGE_FETS)
+    return build_all(CELLS)
 
 
 if __name__ == "__main__":
