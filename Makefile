@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cells layers signoff test venv clean
+.PHONY: all benches cells layers signoff test venv clean
 
 all: signoff
 
@@ -23,10 +23,13 @@ $(VENV)/ready: requirements.txt
 cells: venv
 	$(PYTHON) -m walp.cells
 
+benches: venv
+	$(PYTHON) -m walp.benches
+
 layers: venv
 	$(PYTHON) -m walp.layermap
 
-signoff: cells
+signoff: cells benches
 	signoff run signoff/walp.toml
 
 test: venv

@@ -1,5 +1,6 @@
 import sys
 
+from walp.blocks import reference_layout, reference_netlist
 from walp.primitives.fet import Fet
 from walp.primitives.layout import build_all
 from walp.primitives.matched import DiffPair, GuardedUnit, Mirror
@@ -56,8 +57,14 @@ MIM_ARRAYS = (
 CELLS = FETS + EDGE_FETS + RINGS + MATCHED + SERPENTINES + MIM_ARRAYS
 
 
+BLOCKS = ("walp_reference",)
+
+
 def main():
-    return build_all(CELLS)
+    status = build_all(CELLS)
+    for step in (reference_netlist.main, reference_layout.main):
+        status = status or step([])
+    return status
 
 
 if __name__ == "__main__":

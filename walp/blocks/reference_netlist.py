@@ -1,0 +1,135 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from walp.primitives.layout import write_text
+
+NAME = "walp_reference"
+PORTS = ("vdd", "vss", "v_max", "v_min", "i0")
+SIZING = Path(__file__).resolve().parent.parent / "sizing.json"
+
+
+class SizingError(ValueError):
+    pass
+
+
+def field(data, *keys):
+    value = data
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise SizingError(f"sizing.json: no {'.'.join(keys[: depth + 1])}")
+        value = value[key]
+    return value
+
+
+def count(data, *keys):
+    value = field(data, *keys)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizingError(f"sizing.json: {'.'.join(keys)} = {value!r} is not a whole count of at least 1")
+    return value
+
+
+def size(data, *keys):
+    value = field(data, *keys)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizingError(f"sizing.json: {'.'.join(keys)} = {value!r} is not a positive size")
+    return float(value)
+
+
+def load(path=SIZING):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+def fingers(lines, name, drain, gate, source, body, flavour, unit, number):
+    for index in range(1, number + 1):
+        lines.append(
+            f"X{name}{index} {drain} {gate} {source} {body} sky130_fd_pr__{flavour} W={unit[0]:g} L={unit[1]:g}"
+        )
+
+
+def netlist(data):
+    reference = field(data, "reference")
+    pair = field(reference, "pair_device")
+    mirror = field(reference, "mirror_device")
+    if (pair, mirror) != ("pfet_01v8_lvt", "nfet_01v8_lvt"):
+        raise SizingError(f"sizing.json: reference pair {pair} with mirror {mirror} is not the drawn form")
+    units = {
+        flavour: (size(data, "units", flavour, "width_um"), size(data, "units", flavour, "length_um"))
+        for flavour in (pair, mirror)
+    }
+    pair_fingers = field(reference, "pair_fingers")
+    mirror_fingers = field(reference, "mirror_fingers")
+    if not (isinstance(pair_fingers, list) and isinstance(mirror_fingers, list)
+            and len(pair_fingers) == 2 and len(mirror_fingers) == 2):
+        raise SizingError("sizing.json: reference.pair_fingers and mirror_fingers must hold two counts each")
+    diode, degenerated = (count({"n": n}, "n") for n in pair_fingers)
+    mirror_in, mirror_out = (count({"n": n}, "n") for n in mirror_fingers)
+    legs = count(reference, "legs")
+    leg = size(reference, "leg_length_um")
+    model = field(reference, "resistor_model")
+    startup = field(reference, "startup")
+    p, n = units[pair], units[mirror]
+
+    lines = [
+        f"* {NAME}: beta multiplier with start-up, written from walp/sizing.json by python3 -m walp.blocks.reference_netlist",
+        f".subckt {NAME} {' '.join(PORTS)}",
+    ]
+
+    # core
+    fingers(lines, "MPD", "vp", "vp", "vdd", "vdd", pair, p, diode)
+    fingers(lines, "MPK", "vn", "vp", "vr", "vdd", pair, p, degenerated)
+    fingers(lines, "MND", "vn", "vn", "vss", "vss", mirror, n, mirror_in)
+    fingers(lines, "MNO", "vp", "vn", "vss", "vss", mirror, n, mirror_out)
+    for index in range(1, legs + 1):
+        a = "vdd" if index == 1 else f"r{index - 1}"
+        b = "vr" if index == legs else f"r{index}"
+        lines.append(f"XR{index} {a} {b} vss {model} L={leg:g}")
+
+    # bias outputs
+    fingers(lines, "MPX", "v_max", "vp", "vdd", "vdd", pair, p, count(data, "devices", "vmax_copy", "fingers"))
+    fingers(lines, "MNX", "v_max", "v_max", "vss", "vss", mirror, n, count(data, "devices", "vmax_diode", "fingers"))
+    fingers(lines, "MPN", "v_min", "vp", "vdd", "vdd", pair, p, count(data, "devices", "vmin_copy", "fingers"))
+    fingers(lines, "MNN", "v_min", "v_min", "vss", "vss", mirror, n, count(data, "devices", "vmin_diode", "fingers"))
+    fingers(lines, "MPI", "i0", "vp", "vdd", "vdd", pair, p, count(data, "devices", "i0_source", "fingers"))
+
+    # start-up
+    cap = (size(startup, "cap_width_um"), size(startup, "cap_length_um"))
+    lines.append(f"XCS st vdd sky130_fd_pr__cap_mim_m3_1 W={cap[0]:g} L={cap[1]:g}")
+    kick = (size(startup, "device_width_um"), size(startup, "device_length_um"))
+    fingers(lines, "MST", "vp", "st", "vss", "vss", mirror, kick, 1)
+    fingers(lines, "MSS", "st", "vn", "vss", "vss", mirror, n, count(startup, "sense_fingers"))
+
+    # decoupling
+    decap = field(reference, "decoupling")
+    unit = (size(decap, "unit_um"), size(decap, "unit_um"))
+    for net in ("v_max", "v_min"):
+        for index in range(1, count(decap, "units") + 1):
+            lines.append(f"XC{net[2:].upper()}{index} {net} vss sky130_fd_pr__cap_mim_m3_1 W={unit[0]:g} L={unit[1]:g}")
+
+    lines.append(f".ends {NAME}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m walp.blocks.reference_netlist")
+    parser.add_argument("--sizing", default=str(SIZING))
+    parser.add_argument("--output", default=f"build/netlist/{NAME}.spice")
+    arguments = parser.parse_args(argv)
+    try:
+        text = netlist(load(arguments.sizing))
+    except SizingError as error:
+        print(f"{NAME}: {error}", file=sys.stderr)
+        return 1
+    write_text(arguments.output, text)
+    print(arguments.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
