@@ -1,0 +1,322 @@
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from walp.layermap import TABLE, LayerMapError, load_table
+from walp.primitives import rules as r
+
+PRECISION = 1e-3
+
+# A tap opening up to twice BRIDGE still shows the ring, which is then reported open.
+BRIDGE = 1.0
+
+# how far a ring's contacts, li and metal 1 may stand outside its tap
+MARGIN = 0.3
+
+LOOPS = ("tap", "licon1", "li1", "mcon", "met1")
+
+# Cuts count as one closed chain while no gap between neighbours exceeds twice the minimum
+# space. A missing cut leaves at least a cut plus two spaces, so it opens the chain.
+CUT_GAPS = {"licon1": 2 * r.LICON_SPACE, "mcon": 2 * r.MCON_SPACE}
+
+CONDUCTORS = ("tap", "li1", "met1", "met2", "met3", "met4", "met5")
+CUTS = (
+    ("licon1", "tap", "li1"),
+    ("mcon", "li1", "met1"),
+    ("via", "met1", "met2"),
+    ("via2", "met2", "met3"),
+    ("via3", "met3", "met4"),
+    ("via4", "met4", "met5"),
+)
+KINDS = {"psdm": ("substrate", "vss"), "nsdm": ("nwell", "vdd")}
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Ring:
+    cell: str
+    kind: str
+    box: tuple
+    net: str = "-"
+    devices: int = 0
+    problems: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.problems
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL " + "; ".join(self.problems)
+        x0, y0, x1, y1 = self.box
+        return (
+            f"{self.cell} {self.kind} {self.net} {verdict} "
+            f"({self.devices} devices inside, ring {x0:g} {y0:g} {x1:g} {y1:g})"
+        )
+
+
+def check_stream(path):
+    """Walk the GDS records, so that a cut or damaged file fails instead of reading short."""
+    data = Path(path).read_bytes()
+    position, kinds = 0, []
+    while position < len(data):
+        if position + 4 > len(data):
+            raise CheckError(f"{path}: record header cut off at byte {position}")
+        length = int.from_bytes(data[position : position + 2], "big")
+        if length < 4 or length % 2 or position + length > len(data):
+            raise CheckError(f"{path}: bad record length {length} at byte {position}")
+        kinds.append(data[position + 2])
+        position += length
+        if kinds[-1] == 0x04:
+            break
+    if not kinds or kinds[0] != 0x00 or kinds[-1] != 0x04:
+        raise CheckError(f"{path}: not a GDS stream from HEADER to ENDLIB")
+    if data[position:].strip(b"\0"):
+        raise CheckError(f"{path}: data after ENDLIB")
+
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such GDS file")
+    check_stream(path)
+    try:
+        library = gdstk.read_gds(str(path), unit=1e-6)
+    except (OSError, RuntimeError) as error:
+        raise CheckError(f"{path}: unreadable GDS ({error})") from None
+    cells = library.top_level()
+    if not cells:
+        raise CheckError(f"{path}: no top cell")
+    return cells
+
+
+def union(polygons):
+    return gdstk.boolean(polygons, [], "or", precision=PRECISION) if polygons else []
+
+
+def touches_frame(polygon, frame):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    slack = PRECISION
+    return x0 <= frame[0] + slack or y0 <= frame[1] + slack or x1 >= frame[2] - slack or y1 >= frame[3] - slack
+
+
+def frame_around(polygons):
+    boxes = [polygon.bounding_box() for polygon in polygons]
+    return (
+        min(box[0][0] for box in boxes) - 1,
+        min(box[0][1] for box in boxes) - 1,
+        max(box[1][0] for box in boxes) + 1,
+        max(box[1][1] for box in boxes) + 1,
+    )
+
+
+def outside(polygons, frame):
+    """The part of the frame that can be reached from its edge without crossing polygons."""
+    rest = gdstk.boolean(gdstk.rectangle(frame[:2], frame[2:]), polygons, "not", precision=PRECISION)
+    return [polygon for polygon in rest if touches_frame(polygon, frame)]
+
+
+def area(polygons):
+    return sum(polygon.area() for polygon in polygons)
+
+
+def encloses(polygons, interior, frame):
+    if not polygons:
+        return False
+    leaks = gdstk.boolean(interior, outside(polygons, frame), "and", precision=PRECISION)
+    return area(leaks) < PRECISION**2
+
+
+def centre(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return ((x0 + x1) / 2, (y0 + y1) / 2)
+
+
+class Layout:
+    """One top cell, flattened, with its shapes merged by layer name."""
+
+    def __init__(self, cell, table):
+        self.cell = cell
+        self.table = table
+        self.shapes = {}
+        for polygon in cell.get_polygons():
+            self.shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+        self.labels = cell.get_labels()
+        self.merged = {}
+
+    def number(self, layer, purpose="drawing"):
+        try:
+            return self.table[(layer, purpose)]
+        except KeyError:
+            raise CheckError(f"layer {layer}.{purpose} is not in the layer table") from None
+
+    def drawn(self, layer):
+        return self.shapes.get(self.number(layer), [])
+
+    def merge(self, layer):
+        if layer not in self.merged:
+            self.merged[layer] = union(self.drawn(layer))
+        return self.merged[layer]
+
+    def nets(self):
+        """Label names reached from each merged conductor, through the cut layers."""
+        parent = {}
+
+        def root(node):
+            while parent.setdefault(node, node) != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        def holding(layer, point):
+            for index, polygon in enumerate(self.merge(layer)):
+                if polygon.contain(point):
+                    return (layer, index)
+            return None
+
+        for cut, lower, upper in CUTS:
+            for polygon in self.drawn(cut):
+                point = centre(polygon)
+                below, above = holding(lower, point), holding(upper, point)
+                if below and above:
+                    parent[root(below)] = root(above)
+
+        purposes = {}
+        for layer in CONDUCTORS:
+            for purpose in ("label", "pin", "drawing"):
+                if (layer, purpose) in self.table:
+                    purposes[self.table[(layer, purpose)]] = layer
+        names = {}
+        for label in self.labels:
+            layer = purposes.get((label.layer, label.texttype))
+            node = holding(layer, tuple(label.origin)) if layer else None
+            if node:
+                names.setdefault(root(node), set()).add(label.text)
+        return lambda node: names.get(root(node), set())
+
+    def gates(self):
+        return gdstk.boolean(self.merge("poly"), self.merge("diff"), "and", precision=PRECISION)
+
+
+def holes(polygon):
+    frame = frame_around([polygon])
+    rest = gdstk.boolean(gdstk.rectangle(frame[:2], frame[2:]), polygon, "not", precision=PRECISION)
+    return [piece for piece in rest if not touches_frame(piece, frame)]
+
+
+def find_rings(layout):
+    """Each tap loop of one implant, found after closing openings up to twice BRIDGE."""
+    taps = layout.merge("tap")
+    found = []
+    for implant, (kind, _) in KINDS.items():
+        implanted = gdstk.boolean(taps, layout.merge(implant), "and", precision=PRECISION)
+        if not implanted:
+            continue
+        closed = gdstk.offset(implanted, BRIDGE, join="miter", use_union=True, precision=PRECISION)
+        closed = gdstk.offset(closed, -BRIDGE, join="miter", use_union=True, precision=PRECISION)
+        for outline in closed:
+            inner = holes(outline)
+            if inner:
+                found.append((implant, kind, outline, inner, implanted))
+    return found
+
+
+def check_ring(layout, name_of, gates, implant, kind, outline, inner, implanted):
+    band = gdstk.offset(outline, MARGIN, join="miter", precision=PRECISION)
+    interior = gdstk.boolean(inner, band, "not", precision=PRECISION)
+    (x0, y0), (x1, y1) = outline.bounding_box()
+    ring = Ring(layout.cell.name, kind, (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    ring.devices = sum(1 for gate in gates if gdstk.inside([centre(gate)], inner)[0])
+    if not interior:
+        ring.problems.append("no room inside the ring")
+        return ring
+
+    # one closed loop on each layer
+    frame = frame_around(band)
+    for layer in LOOPS:
+        if layer == "tap":
+            shapes = gdstk.boolean(implanted, band, "and", precision=PRECISION)
+        elif layer in CUT_GAPS:
+            cuts = [cut for cut in layout.drawn(layer) if gdstk.inside([centre(cut)], band)[0]]
+            reach = CUT_GAPS[layer] / 2 + PRECISION
+            shapes = gdstk.offset(cuts, reach, join="miter", use_union=True, precision=PRECISION) if cuts else []
+        else:
+            shapes = gdstk.boolean(layout.merge(layer), band, "and", precision=PRECISION)
+        if not encloses(shapes, interior, frame):
+            ring.problems.append(f"open in {layer}")
+
+    # well
+    tap = gdstk.boolean(implanted, band, "and", precision=PRECISION)
+    in_well = area(gdstk.boolean(tap, layout.merge("nwell"), "and", precision=PRECISION))
+    if kind == "substrate" and in_well > PRECISION**2:
+        ring.problems.append("p-tap in an n-well")
+    if kind == "nwell" and area(tap) - in_well > PRECISION**2:
+        ring.problems.append("n-tap outside its n-well")
+
+    # tie
+    names = set()
+    for index, polygon in enumerate(layout.merge("tap")):
+        if gdstk.boolean(polygon, tap, "and", precision=PRECISION):
+            names |= name_of(("tap", index))
+    expected = KINDS[implant][1]
+    if not names:
+        ring.problems.append("untied")
+    elif len(names) > 1:
+        ring.net = ",".join(sorted(names))
+        ring.problems.append(f"labels {', '.join(sorted(names))} on one ring")
+    else:
+        (ring.net,) = names
+        if ring.net.lower() != expected:
+            ring.problems.append(f"tied to {ring.net}, not {expected}")
+    return ring
+
+
+def check_cell(cell, table):
+    layout = Layout(cell, table)
+    name_of = layout.nets()
+    gates = layout.gates()
+    rings = [check_ring(layout, name_of, gates, *found) for found in find_rings(layout)]
+    return sorted(rings, key=lambda ring: (ring.box[0], ring.box[1], ring.kind))
+
+
+def check_file(path, table):
+    return {cell.name: check_cell(cell, table) for cell in read_layout(path)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m walp.checks.guard_rings")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--layers", default=str(TABLE), help="layer table (default: walp/layers.tsv)")
+    arguments = parser.parse_args(argv)
+    try:
+        table = load_table(arguments.layers)
+    except LayerMapError as error:
+        print(f"guard_rings: {error}", file=sys.stderr)
+        return 2
+
+    status = 0
+    for path in arguments.gds:
+        try:
+            cells = check_file(path, table)
+        except CheckError as error:
+            print(f"guard_rings: {error}", file=sys.stderr)
+            status = 2
+            continue
+        for name, rings in cells.items():
+            if not rings:
+                print(f"{name} - - FAIL no guard ring found")
+                status = max(status, 1)
+            for ring in rings:
+                print(ring.line())
+                if not ring.passed:
+                    status = max(status, 1)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
