@@ -45,6 +45,8 @@ class Ring:
     box: tuple
     net: str = "-"
     devices: int = 0
+    cuts: dict = field(default_factory=dict)
+    loose: bool = False
     problems: list = field(default_factory=list)
 
     @property
@@ -54,10 +56,11 @@ class Ring:
     def line(self):
         verdict = "pass" if self.passed else "FAIL " + "; ".join(self.problems)
         x0, y0, x1, y1 = self.box
-        return (
-            f"{self.cell} {self.kind} {self.net} {verdict} "
-            f"({self.devices} devices inside, ring {x0:g} {y0:g} {x1:g} {y1:g})"
-        )
+        where = f"{x0:g} {y0:g} {x1:g} {y1:g}"
+        if self.loose:
+            return f"{self.cell} {self.kind} {self.net} {verdict} (tap {where})"
+        cuts = "".join(f", {count} {layer}" for layer, count in self.cuts.items())
+        return f"{self.cell} {self.kind} {self.net} {verdict} ({self.devices} devices inside{cuts}, ring {where})"
 
 
 def check_stream(path):
@@ -118,7 +121,8 @@ def frame_around(polygons):
 def outside(polygons, frame):
     """The part of the frame that can be reached from its edge without crossing polygons."""
     rest = gdstk.boolean(gdstk.rectangle(frame[:2], frame[2:]), polygons, "not", precision=PRECISION)
-    return [polygon for polygon in rest if touches_frame(polygon, frame)]
+    reached = [group for group in groups(rest) if any(touches_frame(piece, frame) for piece in group)]
+    return [piece for group in reached for piece in group]
 
 
 def area(polygons):
@@ -130,6 +134,38 @@ def encloses(polygons, interior, frame):
         return False
     leaks = gdstk.boolean(interior, outside(polygons, frame), "and", precision=PRECISION)
     return area(leaks) < PRECISION**2
+
+
+def touching(pieces):
+    """Pairs of pieces that touch or overlap, since a boolean result can split one connected
+    shape into pieces that only share an edge."""
+    boxes = [piece.bounding_box() for piece in pieces]
+    grown = [gdstk.offset(piece, PRECISION, join="miter", precision=PRECISION) for piece in pieces]
+    for i, ((ax0, ay0), (ax1, ay1)) in enumerate(boxes):
+        for j in range(i + 1, len(pieces)):
+            (bx0, by0), (bx1, by1) = boxes[j]
+            if bx0 > ax1 + PRECISION or ax0 > bx1 + PRECISION or by0 > ay1 + PRECISION or ay0 > by1 + PRECISION:
+                continue
+            if gdstk.boolean(grown[i], pieces[j], "and", precision=PRECISION):
+                yield i, j
+
+
+def groups(pieces):
+    """The pieces gathered into connected shapes."""
+    parent = list(range(len(pieces)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, j in touching(pieces):
+        parent[root(i)] = root(j)
+    gathered = {}
+    for i, piece in enumerate(pieces):
+        gathered.setdefault(root(i), []).append(piece)
+    return list(gathered.values())
 
 
 def centre(polygon):
@@ -179,6 +215,10 @@ class Layout:
                     return (layer, index)
             return None
 
+        for layer in CONDUCTORS:
+            for i, j in touching(self.merge(layer)):
+                parent[root((layer, i))] = root((layer, j))
+
         for cut, lower, upper in CUTS:
             for polygon in self.drawn(cut):
                 point = centre(polygon)
@@ -206,24 +246,31 @@ class Layout:
 def holes(polygon):
     frame = frame_around([polygon])
     rest = gdstk.boolean(gdstk.rectangle(frame[:2], frame[2:]), polygon, "not", precision=PRECISION)
-    return [piece for piece in rest if not touches_frame(piece, frame)]
+    enclosed = [group for group in groups(rest) if not any(touches_frame(piece, frame) for piece in group)]
+    return [piece for group in enclosed for piece in group]
 
 
 def find_rings(layout):
-    """Each tap loop of one implant, found after closing openings up to twice BRIDGE."""
+    """Each tap loop of one implant, found after closing openings up to twice BRIDGE, and
+    every piece of implanted tap that is neither in a loop nor inside one."""
     taps = layout.merge("tap")
-    found = []
+    found, loose = [], []
     for implant, (kind, _) in KINDS.items():
         implanted = gdstk.boolean(taps, layout.merge(implant), "and", precision=PRECISION)
         if not implanted:
             continue
         closed = gdstk.offset(implanted, BRIDGE, join="miter", use_union=True, precision=PRECISION)
         closed = gdstk.offset(closed, -BRIDGE, join="miter", use_union=True, precision=PRECISION)
+        covered = []
         for outline in closed:
             inner = holes(outline)
             if inner:
                 found.append((implant, kind, outline, inner, implanted))
-    return found
+                covered += [outline, *inner]
+        for pieces in groups(implanted):
+            if area(gdstk.boolean(pieces, covered, "not", precision=PRECISION)) > PRECISION**2:
+                loose.append((kind, pieces))
+    return found, loose
 
 
 def check_ring(layout, name_of, gates, implant, kind, outline, inner, implanted):
@@ -243,6 +290,7 @@ def check_ring(layout, name_of, gates, implant, kind, outline, inner, implanted)
             shapes = gdstk.boolean(implanted, band, "and", precision=PRECISION)
         elif layer in CUT_GAPS:
             cuts = [cut for cut in layout.drawn(layer) if gdstk.inside([centre(cut)], band)[0]]
+            ring.cuts[layer] = len(cuts)
             reach = CUT_GAPS[layer] / 2 + PRECISION
             shapes = gdstk.offset(cuts, reach, join="miter", use_union=True, precision=PRECISION) if cuts else []
         else:
@@ -280,7 +328,16 @@ def check_cell(cell, table):
     layout = Layout(cell, table)
     name_of = layout.nets()
     gates = layout.gates()
-    rings = [check_ring(layout, name_of, gates, *found) for found in find_rings(layout)]
+    found, loose = find_rings(layout)
+    rings = [check_ring(layout, name_of, gates, *ring) for ring in found]
+
+    # A ring opened wider than the search closes shows up only as loose tap.
+    for kind, pieces in loose:
+        boxes = [piece.bounding_box() for piece in pieces]
+        x0, y0 = min(box[0][0] for box in boxes), min(box[0][1] for box in boxes)
+        x1, y1 = max(box[1][0] for box in boxes), max(box[1][1] for box in boxes)
+        box = (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
+        rings.append(Ring(cell.name, kind, box, loose=True, problems=["tap outside every ring"]))
     return sorted(rings, key=lambda ring: (ring.box[0], ring.box[1], ring.kind))
 
 
@@ -292,6 +349,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m walp.checks.guard_rings")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--layers", default=str(TABLE), help="layer table (default: walp/layers.tsv)")
+    parser.add_argument("--rings", type=int, help="rings each top cell must hold")
     arguments = parser.parse_args(argv)
     try:
         table = load_table(arguments.layers)
@@ -308,8 +366,12 @@ def main(argv=None):
             status = 2
             continue
         for name, rings in cells.items():
-            if not rings:
+            count = sum(1 for ring in rings if not ring.loose)
+            if not count:
                 print(f"{name} - - FAIL no guard ring found")
+                status = max(status, 1)
+            elif arguments.rings is not None and count != arguments.rings:
+                print(f"{name} - - FAIL {count} rings found, {arguments.rings} expected")
                 status = max(status, 1)
             for ring in rings:
                 print(ring.line())

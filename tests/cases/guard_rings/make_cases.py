@@ -1,0 +1,229 @@
+"""Writes the guard ring test layouts: python3 tests/cases/guard_rings/make_cases.py [folder]"""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+
+from walp.layermap import load_table  # noqa: E402
+
+# Every ring is 10 um by 8 um with a 0.5 um band. Cuts sit on the band's centre line at a
+# 0.5 um pitch from each corner, so a ring holds 2 x (19 + 15) = 68 licon and 68 mcon.
+SIZE = (10.0, 8.0)
+BAND = 0.5
+PITCH = 0.5
+CUT = 0.17
+IMPLANT = 0.125
+WELL = 0.18
+SLIT = 0.005
+SLIT_X = 6.0
+MOVED_CUT = 8
+
+TABLE = load_table()
+
+
+def layer(name, purpose="drawing"):
+    number, datatype = TABLE[(name, purpose)]
+    return {"layer": number, "datatype": datatype}
+
+
+def rect(cell, name, x0, y0, x1, y1, purpose="drawing"):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), **layer(name, purpose)))
+
+
+def band(cell, name, x0, y0, x1, y1, width, gap=None):
+    """Four abutting sides; gap (x, width) cuts the bottom side open."""
+    if gap:
+        rect(cell, name, x0, y0, gap[0], y0 + width)
+        rect(cell, name, gap[0] + gap[1], y0, x1, y0 + width)
+    else:
+        rect(cell, name, x0, y0, x1, y0 + width)
+    rect(cell, name, x0, y1 - width, x1, y1)
+    rect(cell, name, x0, y0 + width, x0 + width, y1 - width)
+    rect(cell, name, x1 - width, y0 + width, x1, y1 - width)
+
+
+def chain(cell, name, x0, y0, x1, y1, moved=0.0, missing=False):
+    """Cuts on the centre line, side by side from each corner; the bottom side's cut MOVED_CUT can move or go."""
+    corners = [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+    for side, ((ax, ay), (bx, by)) in enumerate(zip(corners, corners[1:] + corners[:1])):
+        steps = round((abs(bx - ax) + abs(by - ay)) / PITCH)
+        for k in range(steps):
+            x = ax + (bx - ax) * k / steps
+            y = ay + (by - ay) * k / steps
+            if side == 0 and k == MOVED_CUT:
+                if missing:
+                    continue
+                x += moved
+            rect(cell, name, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def ring(
+    cell,
+    origin=(0.0, 0.0),
+    kind="substrate",
+    net="vss",
+    slit=None,
+    tap_gap=None,
+    moved=None,
+    missing=None,
+    well=None,
+    devices=1,
+):
+    ox, oy = origin
+    x0, y0, x1, y1 = ox, oy, ox + SIZE[0], oy + SIZE[1]
+    implant = "psdm" if kind == "substrate" else "nsdm"
+    well = kind == "nwell" if well is None else well
+
+    # band layers
+    for name in ("tap", "li1", "met1"):
+        gap = None
+        if name == slit:
+            gap = (ox + SLIT_X, SLIT)
+        if name == "tap" and tap_gap:
+            gap = (ox + SLIT_X, tap_gap)
+        band(cell, name, x0, y0, x1, y1, BAND, gap)
+    band(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT, BAND + 2 * IMPLANT)
+    if well:
+        rect(cell, "nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
+
+    # contacts
+    half = BAND / 2
+    for name in ("licon1", "mcon"):
+        chain(
+            cell,
+            name,
+            x0 + half,
+            y0 + half,
+            x1 - half,
+            y1 - half,
+            moved=(moved or {}).get(name, 0.0),
+            missing=name == missing,
+        )
+
+    # devices, one gate each
+    for index in range(devices):
+        dx = ox + 2.0 + 3.0 * index
+        rect(cell, "diff", dx, oy + 3.0, dx + 2.0, oy + 5.0)
+        rect(cell, "poly", dx + 0.8, oy + 2.7, dx + 1.2, oy + 5.3)
+
+    # tie label on the bottom side
+    if net:
+        cell.add(gdstk.Label(net, (ox + 4.0, oy + BAND / 2), **label("met1")))
+
+
+def label(name):
+    number, texttype = TABLE[(name, "label")]
+    return {"layer": number, "texttype": texttype}
+
+
+def single(name, **options):
+    cell = gdstk.Cell(name)
+    ring(cell, **options)
+    return [cell]
+
+
+def two(name, first, second):
+    cell = gdstk.Cell(name)
+    ring(cell, (0.0, 0.0), **first, devices=2)
+    ring(cell, (15.0, 0.0), **second, devices=1)
+    return [cell]
+
+
+def nested(name):
+    """The ring in a child cell, placed twice with an offset, as the follower places its rings."""
+    child = gdstk.Cell(f"{name}_ring")
+    ring(child)
+    top = gdstk.Cell(name)
+    top.add(gdstk.Reference(child, (3.0, 2.0)))
+    top.add(gdstk.Reference(child, (3.0, 22.0)))
+    return [top, child]
+
+
+def island_label(name):
+    """vss labelled on a metal 1 island inside the ring, which ties nothing."""
+    cell = gdstk.Cell(name)
+    ring(cell, net=None)
+    rect(cell, "met1", 6.0, 6.0, 7.0, 7.0)
+    cell.add(gdstk.Label("vss", (6.5, 6.5), **label("met1")))
+    return [cell]
+
+
+def two_labels(name):
+    cell = gdstk.Cell(name)
+    ring(cell)
+    cell.add(gdstk.Label("out", (3.0, 7.75), **label("met1")))
+    return [cell]
+
+
+def cases():
+    yield "closed", single("closed")
+    yield "closed_nwell", single("closed_nwell", kind="nwell", net="vdd")
+    yield "nested", nested("nested")
+    for layer in ("tap", "li1", "met1"):
+        yield f"slit_{layer}", single(f"slit_{layer}", slit=layer)
+
+    # cut chains at and one grid step past twice the minimum space
+    yield "licon1_at_limit", single("licon1_at_limit", moved={"licon1": 0.01})
+    yield "licon1_past_limit", single("licon1_past_limit", moved={"licon1": 0.015})
+    yield "mcon_at_limit", single("mcon_at_limit", moved={"mcon": 0.05})
+    yield "mcon_past_limit", single("mcon_past_limit", moved={"mcon": 0.055})
+    yield "licon1_missing", single("licon1_missing", missing="licon1")
+    yield "mcon_missing", single("mcon_missing", missing="mcon")
+
+    # a tap opening just inside and just past the widest the search still closes
+    yield "tap_gap_found", single("tap_gap_found", tap_gap=1.995)
+    yield "tap_gap_lost", single("tap_gap_lost", tap_gap=2.005)
+
+    # ties and wells
+    yield "untied", single("untied", net=None)
+    yield "island_label", island_label("island_label")
+    yield "other_net", single("other_net", net="out")
+    yield "two_labels", two_labels("two_labels")
+    yield "nwell_as_vss", single("nwell_as_vss", kind="nwell", net="vss")
+    yield "ntap_no_well", single("ntap_no_well", kind="nwell", net="vdd", well=False)
+    yield "ptap_in_well", single("ptap_in_well", well=True)
+    yield "no_ring", no_ring("no_ring")
+
+    # two rings, one open, both ways round
+    yield "two_closed", two("two_closed", {}, {})
+    yield "two_open_left", two("two_open_left", {"slit": "li1"}, {})
+    yield "two_open_right", two("two_open_right", {}, {"slit": "li1"})
+    yield "two_one_lost", two("two_one_lost", {}, {"tap_gap": 3.0})
+
+
+def no_ring(name):
+    cell = gdstk.Cell(name)
+    rect(cell, "diff", 0.0, 0.0, 2.0, 2.0)
+    rect(cell, "poly", 0.8, -0.3, 1.2, 2.3)
+    return [cell]
+
+
+def write_garbled(folder, closed):
+    data = closed.read_bytes()
+    (folder / "truncated.gds").write_bytes(data[: len(data) // 2])
+    (folder / "empty.gds").write_bytes(b"")
+    (folder / "text.gds").write_text("this is not a GDS stream\n")
+    corrupted = bytearray(data)
+    corrupted[0:2] = (7).to_bytes(2, "big")
+    (folder / "bad_header.gds").write_bytes(bytes(corrupted))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(__file__).parent
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, cells in cases():
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        for cell in cells:
+            library.add(cell)
+        library.write_gds(str(folder / f"{name}.gds"))
+    write_garbled(folder, folder / "closed.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
