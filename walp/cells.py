@@ -39,6 +39,9 @@ MATCHED = (
 
 CELLS = FETS + EDGE_FETS + RINGS + MATCHED
 
+# cells that come with a guard ring, one each
+RINGED = RINGS + MATCHED
+
 
 def main():
     return build_all(CELLS)
