@@ -3,7 +3,7 @@ import re
 import gdstk
 import pytest
 
-from walp.cells import MATCHED, RINGS
+from walp.cells import EDGE_MATCHED, MATCHED, RINGS
 from walp.layermap import load_table
 from walp.primitives.layout import Drawing, ParameterError, build
 from walp.primitives.matched import DiffPair, Mirror, centroid
@@ -65,7 +65,7 @@ def gates(path, name):
     return sizes
 
 
-@pytest.mark.parametrize("cell", MATCHED + RINGS, ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", MATCHED + EDGE_MATCHED + RINGS, ids=lambda cell: cell.name)
 def test_netlist_and_gates_agree(cell, tmp_path):
     gds, spice = build(cell, tmp_path, tmp_path)
     listed = devices(spice.read_text())

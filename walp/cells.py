@@ -37,10 +37,19 @@ MATCHED = (
     DiffPair("walp_diffpair_8", 8),
 )
 
-CELLS = FETS + EDGE_FETS + RINGS + MATCHED
+# The narrowest fingers that take three metal 2 tracks, the shortest L, and a large size.
+EDGE_MATCHED = (
+    Mirror("walp_mirror_cc_n_edge_min", "nfet_01v8_lvt", 2, 4, width=1.99, length=0.15),
+    Mirror("walp_mirror_cc_p_edge_min", "pfet_01v8_lvt", 4, 2, width=1.99, length=0.35),
+    DiffPair("walp_diffpair_edge_min", 2, width=1.99, length=0.15),
+    Mirror("walp_mirror_cc_p_edge_large", "pfet_01v8_lvt", 4, 4, width=7.0, length=8.0),
+    DiffPair("walp_diffpair_edge_large", 4, width=7.0, length=8.0),
+)
+
+CELLS = FETS + EDGE_FETS + RINGS + MATCHED + EDGE_MATCHED
 
 # cells that come with a guard ring, one each
-RINGED = RINGS + MATCHED
+RINGED = RINGS + MATCHED + EDGE_MATCHED
 
 
 def main():
