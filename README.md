@@ -26,17 +26,44 @@ The first of them to run creates `build/venv` with the packages pinned in `requi
 | walp_nfet_lvt | nfet_01v8_lvt | 4 fingers, W = 4 um, L = 2 um | DRC and LVS clean |
 | walp_pfet_lvt | pfet_01v8_lvt | 2 fingers, W = 2 um, L = 2 um | DRC and LVS clean |
 | walp_*_edge_min, walp_*_edge_large | all four flavours | the smallest and largest drawn forms, one to six fingers, both gate sides | DRC and LVS clean |
+| walp_mirror_cc_n_1to1, walp_mirror_cc_p_1to1 | nfet_01v8_lvt, pfet_01v8_lvt | 4 + 4 fingers in units BAAB, W = 4 um, L = 2 um, in a guard ring | DRC and LVS clean, ring check passes |
+| walp_mirror_cc_n_1to4 | nfet_01v8_lvt | 2 + 8 fingers in units BBABB | DRC and LVS clean, ring check passes |
+| walp_mirror_cc_p_1to5 | pfet_01v8_lvt | 4 + 20 fingers in units BBBABBBBABBB | DRC and LVS clean, ring check passes |
+| walp_diffpair_4, walp_diffpair_8 | nfet_01v8_lvt | 2 x 4 and 2 x 8 fingers in units ABAB..., W = 4 um, L = 2 um, in a guard ring | DRC and LVS clean, ring check passes |
+| walp_mirror_cc_*_edge_*, walp_diffpair_edge_* | both mirror forms and the pair | W = 1.99 um at the shortest L, and W = 7 um, L = 8 um | DRC and LVS clean, ring check passes |
+| walp_ring_substrate | p-tap ring to vss | around one two-finger nfet_01v8_lvt unit | DRC and LVS clean, ring check passes |
+| walp_ring_nwell | n-tap ring to vdd in its n-well | around one two-finger pfet_01v8_lvt unit | DRC and LVS clean, ring check passes |
 | walp_follower | the buffer | not drawn yet | listed in `signoff/pending` |
 
-The finger sizes above are test sizes until `walp/sizing.json` exists. Every cell in the table but the follower comes from one generator, `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
+The finger sizes above are test sizes until `walp/sizing.json` exists. The single-device cells come from `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
 
 A size outside every bin of the kit's model, an off-grid value or an unknown flavour stops the generator with an error that names the parameter, and no file is written.
+
+The edge cells are listed in `walp/cells.py` beside the test sizes. They hold each generator's geometry at its narrowest fingers with the kit's shortest L (0.15 um, and 0.35 um for pfet_01v8_lvt) and at large W and L, so that a change to the drawing that breaks a rule at either end fails CI.
+
+### Matched cells
+
+The mirror and the pair are rows of two-finger units on one diffusion, written by `walp/primitives/matched.py`. The two fingers of a unit share its drain, and every other region is the common source, so a row of n units has 2n fingers plus a dummy at each end. The dummies have their gates tied to the source and appear in the netlist as devices with drain, gate and source on s. Ratios are counts of identical units, never different widths.
+
+The mirror's units are placed as a palindrome with the scarcer device spread evenly over each half, so both devices share one centroid. `Mirror(name, flavour, fingers_in, fingers_out, width=4.0, length=2.0)` takes even finger counts (A is the diode, B the output) and refuses two odd unit counts, which no single row can centre. `DiffPair(name, fingers, flavour="nfet_01v8_lvt", width=4.0, length=2.0)` alternates the units ABAB with the two gate bars on opposite sides. Three metal 2 tracks run over the fingers with the source in the middle, so W must be at least 1.99 um.
+
+| cell | ports |
+|---|---|
+| walp_mirror_cc_* | in (diode drain and both gates), out, s, then vss for the nfet form or vdd for the pfet form |
+| walp_diffpair_* | d1, d2, g1, g2, s, vss |
+| walp_ring_substrate, walp_ring_nwell | d, g, s, then vss or vdd |
+
+Every matched cell sits in its own guard ring, which is the only body tie of its devices. The ring comes from `draw_ring(drawing, kind, inner_box, net, width=None)` in `walp/primitives/ring.py`, which draws a closed band of tap, li and metal 1 (0.41 um wide unless given) with licon and mcon all round, 0.3 um clear of `inner_box`, and returns the box around everything it drew. A "substrate" ring is a p-tap and ties to vss, the only net that taps the substrate. An "nwell" ring is an n-tap that ties to vdd and fills the whole box with its n-well, so it guards p-devices only. The net is labelled on the ring's metal 1.
+
+### Guard ring check
+
+Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [--rings N] FILE.gds ...` checks the rings in a layout. It finds every loop of implanted tap and shows that tap, licon, li, mcon and metal 1 each close around the devices inside and that the loop reaches exactly one label, vss for a p-tap and vdd for an n-tap. A chain of cuts is closed while no two neighbours are more than twice the minimum space apart. It prints one line per ring with the cell, kind, net and verdict, and exits with 1 on any open or wrongly tied ring, on a cell without a ring, and on tap that lies in no ring (a ring opened more than 2 um wide is only seen that way). A missing or unreadable GDS or layer table gives 2.
+
+`make test` builds every cell and runs the check on each one that has a ring, with `--rings 1`, and on the generated layouts of `tests/cases/guard_rings/make_cases.py`.
 
 ## Layer table
 
 `python3 -m walp.layermap` (or `make layers`) reads `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp` and writes `walp/layers.tsv`. The table is committed, and a test regenerates it and compares.
-
-The edge cells are listed in `walp/cells.py` beside the four test sizes. They hold the generator's geometry at W = 0.42 um with the kit's shortest L (0.15 um, and 0.35 um for pfet_01v8_lvt) and at large W and L, so that a change to the drawing that breaks a rule at either end fails CI.
 
 ## Notes on the runs
 
