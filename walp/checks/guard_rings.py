@@ -285,16 +285,24 @@ def check_ring(layout, name_of, gates, implant, kind, outline, inner, implanted)
 
     # one closed loop on each layer
     frame = frame_around(band)
+    banded = {"tap": gdstk.boolean(implanted, band, "and", precision=PRECISION)}
+    for layer in ("li1", "met1"):
+        banded[layer] = gdstk.boolean(layout.merge(layer), band, "and", precision=PRECISION)
+    landings = {cut: (lower, upper) for cut, lower, upper in CUTS}
     for layer in LOOPS:
-        if layer == "tap":
-            shapes = gdstk.boolean(implanted, band, "and", precision=PRECISION)
-        elif layer in CUT_GAPS:
-            cuts = [cut for cut in layout.drawn(layer) if gdstk.inside([centre(cut)], band)[0]]
+        if layer in CUT_GAPS:
+            # only cuts that land on the ring's layers both below and above
+            lower, upper = (banded[name] for name in landings[layer])
+            cuts = [
+                cut
+                for cut in layout.drawn(layer)
+                if lower and upper and gdstk.inside([centre(cut)], lower)[0] and gdstk.inside([centre(cut)], upper)[0]
+            ]
             ring.cuts[layer] = len(cuts)
             reach = CUT_GAPS[layer] / 2 + PRECISION
             shapes = gdstk.offset(cuts, reach, join="miter", use_union=True, precision=PRECISION) if cuts else []
         else:
-            shapes = gdstk.boolean(layout.merge(layer), band, "and", precision=PRECISION)
+            shapes = banded[layer]
         if not encloses(shapes, interior, frame):
             ring.problems.append(f"open in {layer}")
 

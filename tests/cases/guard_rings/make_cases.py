@@ -21,6 +21,7 @@ WELL = 0.18
 SLIT = 0.005
 SLIT_X = 6.0
 MOVED_CUT = 8
+SHIFT = 0.4
 
 TABLE = load_table()
 
@@ -70,6 +71,7 @@ def ring(
     tap_gap=None,
     moved=None,
     missing=None,
+    shifted=None,
     well=None,
     devices=1,
 ):
@@ -91,15 +93,15 @@ def ring(
         rect(cell, "nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
 
     # contacts
-    half = BAND / 2
     for name in ("licon1", "mcon"):
+        line = BAND / 2 - (SHIFT if name == shifted else 0.0)
         chain(
             cell,
             name,
-            x0 + half,
-            y0 + half,
-            x1 - half,
-            y1 - half,
+            x0 + line,
+            y0 + line,
+            x1 - line,
+            y1 - line,
             moved=(moved or {}).get(name, 0.0),
             missing=name == missing,
         )
@@ -173,6 +175,8 @@ def cases():
     yield "mcon_past_limit", single("mcon_past_limit", moved={"mcon": 0.055})
     yield "licon1_missing", single("licon1_missing", missing="licon1")
     yield "mcon_missing", single("mcon_missing", missing="mcon")
+    yield "licon1_off_tap", single("licon1_off_tap", shifted="licon1")
+    yield "mcon_off_li", single("mcon_off_li", shifted="mcon")
 
     # a tap opening just inside and just past the widest the search still closes
     yield "tap_gap_found", single("tap_gap_found", tap_gap=1.995)
