@@ -172,3 +172,27 @@ def test_built_cell_without_ring_fails(built, capsys, cell):
     status, lines, _ = run(capsys, built / f"{cell.name}.gds")
     assert status == 1
     assert lines[0] == f"{cell.name} - - FAIL no guard ring found"
+
+
+def test_planted_open_ring_fails_every_ringed_cell(tmp_path, capsys):
+    root = Path(__file__).resolve().parents[1]
+    tree = tmp_path / "tree"
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=root, capture_output=True, check=True).stdout
+    for name in filter(None, listed.decode().split("\0")):
+        if (root / name).is_file():
+            (tree / name).parent.mkdir(parents=True, exist_ok=True)
+            (tree / name).write_bytes((root / name).read_bytes())
+    patch = root / "tests" / "faults" / "ring_li_side_missing.patch"
+    subprocess.run(["git", "apply", str(patch)], cwd=tree, check=True)
+
+    folder = tmp_path / "cells"
+    script = (
+        "import sys; from walp.cells import RINGED; from walp.primitives.layout import build_all; "
+        f"sys.exit(build_all(RINGED, {str(folder)!r}, {str(folder)!r}))"
+    )
+    subprocess.run([sys.executable, "-c", script], cwd=tree, check=True, capture_output=True)
+    for cell in RINGED:
+        status, lines, _ = run(capsys, "--rings", 1, folder / f"{cell.name}.gds")
+        assert status == 1
+        (line,) = lines
+        assert line.startswith(f"{cell.name} {cell.kind} {cell.body} FAIL open in licon1; open in li1; open in mcon ("), line
