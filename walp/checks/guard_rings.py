@@ -307,7 +307,7 @@ def check_ring(layout, name_of, gates, implant, kind, outline, inner, implanted)
             ring.problems.append(f"open in {layer}")
 
     # well
-    tap = gdstk.boolean(implanted, band, "and", precision=PRECISION)
+    tap = banded["tap"]
     in_well = area(gdstk.boolean(tap, layout.merge("nwell"), "and", precision=PRECISION))
     if kind == "substrate" and in_well > PRECISION**2:
         ring.problems.append("p-tap in an n-well")
