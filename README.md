@@ -45,7 +45,7 @@ The edge cells are listed in `walp/cells.py` beside the test sizes. They hold ea
 
 The mirror and the pair are rows of two-finger units on one diffusion, written by `walp/primitives/matched.py`. The two fingers of a unit share its drain, and every other region is the common source, so a row of n units has 2n fingers plus a dummy at each end. The dummies have their gates tied to the source and appear in the netlist as devices with drain, gate and source on s. Ratios are counts of identical units, never different widths.
 
-The mirror's units are placed as a palindrome with the scarcer device spread evenly over each half, so both devices share one centroid. `Mirror(name, flavour, fingers_in, fingers_out, width=4.0, length=2.0)` takes even finger counts (A is the diode, B the output) and refuses two odd unit counts, which no single row can centre. `DiffPair(name, fingers, flavour="nfet_01v8_lvt", width=4.0, length=2.0)` alternates the units ABAB with the two gate bars on opposite sides. Three metal 2 tracks run over the fingers with the source in the middle, so W must be at least 1.99 um.
+The mirror's units are placed as a palindrome with the scarcer device spread evenly over each half, so both devices share one centroid. `Mirror(name, flavour, fingers_in, fingers_out, width=4.0, length=2.0)` takes even finger counts (A is the diode, B the output) and refuses two odd unit counts, which no single row can centre. `DiffPair(name, fingers, flavour="nfet_01v8_lvt", width=4.0, length=2.0)` alternates the units ABAB with the two gate bars on opposite sides. Note that ABAB puts the centroids of the two sides one unit apart, so a gradient along the row is not cancelled to first order as it is in the mirror. Three metal 2 tracks run over the fingers with the source in the middle, so W must be at least 1.99 um.
 
 | cell | ports |
 |---|---|
