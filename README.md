@@ -67,4 +67,4 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 ## Notes on the runs
 
-`.ci/run` on a clean clone of commit 3288ae7, with an empty HOME on an 8-core machine, took 21 s in all. That covers the Python install into `build/venv` by `make test`, 69 tests, the build of the ten cells and `signoff run`, whose DRC, LVS and extraction of the ten cells took about 5 s. It ended with `SIGNOFF OPEN`, because no bench exists yet and every row of the specification is listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 769caf3, with an empty HOME on an 8-core machine, took 29 s in all. That covers the Python install into `build/venv` by `make test`, 252 tests (the ring check on every cell among them), the build of the 23 cells and `signoff run`, whose DRC, LVS and extraction of the 23 cells took about 8 s. It ended with `SIGNOFF OPEN`, because no bench exists yet and every row of the specification is listed in `signoff/pending`.
