@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from walp.cells import CELLS, RINGED
+from walp.cells import CELLS, RINGED, RINGED_PASSIVES
 from walp.checks import guard_rings
 from walp.layermap import TABLE, load_table
 from walp.primitives.layout import build_all
@@ -167,7 +167,17 @@ def test_built_cell_ring_passes(built, capsys, cell):
     assert line.startswith(f"{cell.name} {cell.kind} {cell.body} pass ({devices} devices inside, ")
 
 
-@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell not in RINGED], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", RINGED_PASSIVES, ids=lambda cell: cell.name)
+def test_built_resistor_ring_passes(built, capsys, cell):
+    status, lines, errors = run(capsys, "--rings", 1, built / f"{cell.name}.gds")
+    assert status == 0, lines + [errors]
+    (line,) = lines
+    assert line.startswith(f"{cell.name} substrate vss pass (0 devices inside, ")
+
+
+@pytest.mark.parametrize(
+    "cell", [cell for cell in CELLS if cell not in RINGED + RINGED_PASSIVES], ids=lambda cell: cell.name
+)
 def test_built_cell_without_ring_fails(built, capsys, cell):
     status, lines, _ = run(capsys, built / f"{cell.name}.gds")
     assert status == 1

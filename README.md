@@ -33,9 +33,11 @@ The first of them to run creates `build/venv` with the packages pinned in `requi
 | walp_mirror_cc_*_edge_*, walp_diffpair_edge_* | both mirror forms and the pair | W = 1.99 um at the shortest L, and W = 7 um, L = 8 um | DRC and LVS clean, ring check passes |
 | walp_ring_substrate | p-tap ring to vss | around one two-finger nfet_01v8_lvt unit | DRC and LVS clean, ring check passes |
 | walp_ring_nwell | n-tap ring to vdd in its n-well | around one two-finger pfet_01v8_lvt unit | DRC and LVS clean, ring check passes |
+| walp_res_serpentine | res_xhigh_po_0p35 | 12 legs of 17 um joined on metal 1, 1.50 MOhm, substrate ring | DRC and LVS clean |
+| walp_mim_array, walp_mim_decap | cap_mim_m3_1 | 3 x 3 units of 10.4 um (2.0 pF) and 2 x 1 units of 8 um (0.27 pF) | DRC and LVS clean |
 | walp_follower | the buffer | not drawn yet | listed in `signoff/pending` |
 
-The finger sizes above are test sizes until `walp/sizing.json` exists. The single-device cells come from `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
+The passive cells and their figures are described in `doc/passives.rst`. The finger sizes above are test sizes until `walp/sizing.json` exists. The single-device cells come from `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
 
 A size outside every bin of the kit's model, an off-grid value or an unknown flavour stops the generator with an error that names the parameter, and no file is written.
 
