@@ -39,6 +39,15 @@ MATCHED = (
     DiffPair("walp_diffpair_8", 8),
 )
 
+# The narrowest fingers that take three metal 2 tracks, the shortest L, and a large size.
+EDGE_MATCHED = (
+    Mirror("walp_mirror_cc_n_edge_min", "nfet_01v8_lvt", 2, 4, width=1.99, length=0.15),
+    Mirror("walp_mirror_cc_p_edge_min", "pfet_01v8_lvt", 4, 2, width=1.99, length=0.35),
+    DiffPair("walp_diffpair_edge_min", 2, width=1.99, length=0.15),
+    Mirror("walp_mirror_cc_p_edge_large", "pfet_01v8_lvt", 4, 4, width=7.0, length=8.0),
+    DiffPair("walp_diffpair_edge_large", 4, width=7.0, length=8.0),
+)
+
 # The reference resistor near 1.5 MOhm, a shorter odd string and the smallest form.
 SERPENTINES = (
     Serpentine("walp_res_serpentine", legs=12, leg_length=17.0),
@@ -54,7 +63,11 @@ MIM_ARRAYS = (
     MimArray("walp_mim_edge_large", unit_width=30.0, unit_length=2.0, columns=2, rows=2),
 )
 
-CELLS = FETS + EDGE_FETS + RINGS + MATCHED + SERPENTINES + MIM_ARRAYS
+CELLS = FETS + EDGE_FETS + RINGS + MATCHED + EDGE_MATCHED + SERPENTINES + MIM_ARRAYS
+
+# cells that come with a guard ring, one each
+RINGED = RINGS + MATCHED + EDGE_MATCHED
+RINGED_PASSIVES = SERPENTINES
 
 
 BLOCKS = ("walp_reference",)
