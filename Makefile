@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all benches cells layers signoff test venv clean
+.PHONY: all benches cells crossings layers signoff test venv clean
 
 all: signoff
 
@@ -25,6 +25,10 @@ cells: venv
 
 benches: venv
 	$(PYTHON) -m walp.benches
+
+# the reference at the crossed corners, outside CI
+crossings: cells
+	$(PYTHON) -m walp.blocks.reference_crossings
 
 layers: venv
 	$(PYTHON) -m walp.layermap

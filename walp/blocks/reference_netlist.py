@@ -1,9 +1,8 @@
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
-
-from walp.primitives.layout import write_text
 
 NAME = "walp_reference"
 PORTS = ("vdd", "vss", "v_max", "v_min", "i0")
@@ -37,6 +36,13 @@ def size(data, *keys):
     return float(value)
 
 
+def pair_counts(data, key):
+    value = field(data, "reference", key)
+    if not (isinstance(value, list) and len(value) == 2):
+        raise SizingError(f"sizing.json: reference.{key} = {value!r} is not two counts")
+    return [count({"reference": {key: number}}, "reference", key) for number in value]
+
+
 def load(path=SIZING):
     try:
         return json.loads(Path(path).read_text())
@@ -54,26 +60,19 @@ def fingers(lines, name, drain, gate, source, body, flavour, unit, number):
 
 
 def netlist(data):
-    reference = field(data, "reference")
-    pair = field(reference, "pair_device")
-    mirror = field(reference, "mirror_device")
+    pair = field(data, "reference", "pair_device")
+    mirror = field(data, "reference", "mirror_device")
     if (pair, mirror) != ("pfet_01v8_lvt", "nfet_01v8_lvt"):
         raise SizingError(f"sizing.json: reference pair {pair} with mirror {mirror} is not the drawn form")
     units = {
         flavour: (size(data, "units", flavour, "width_um"), size(data, "units", flavour, "length_um"))
         for flavour in (pair, mirror)
     }
-    pair_fingers = field(reference, "pair_fingers")
-    mirror_fingers = field(reference, "mirror_fingers")
-    if not (isinstance(pair_fingers, list) and isinstance(mirror_fingers, list)
-            and len(pair_fingers) == 2 and len(mirror_fingers) == 2):
-        raise SizingError("sizing.json: reference.pair_fingers and mirror_fingers must hold two counts each")
-    diode, degenerated = (count({"n": n}, "n") for n in pair_fingers)
-    mirror_in, mirror_out = (count({"n": n}, "n") for n in mirror_fingers)
-    legs = count(reference, "legs")
-    leg = size(reference, "leg_length_um")
-    model = field(reference, "resistor_model")
-    startup = field(reference, "startup")
+    diode, degenerated = pair_counts(data, "pair_fingers")
+    mirror_in, mirror_out = pair_counts(data, "mirror_fingers")
+    legs = count(data, "reference", "legs")
+    leg = size(data, "reference", "leg_length_um")
+    model = field(data, "reference", "resistor_model")
     p, n = units[pair], units[mirror]
 
     lines = [
@@ -99,18 +98,18 @@ def netlist(data):
     fingers(lines, "MPI", "i0", "vp", "vdd", "vdd", pair, p, count(data, "devices", "i0_source", "fingers"))
 
     # start-up
-    cap = (size(startup, "cap_width_um"), size(startup, "cap_length_um"))
+    startup = ("reference", "startup")
+    cap = (size(data, *startup, "cap_width_um"), size(data, *startup, "cap_length_um"))
     lines.append(f"XCS st vdd sky130_fd_pr__cap_mim_m3_1 W={cap[0]:g} L={cap[1]:g}")
-    kick = (size(startup, "device_width_um"), size(startup, "device_length_um"))
+    kick = (size(data, *startup, "device_width_um"), size(data, *startup, "device_length_um"))
     fingers(lines, "MST", "vp", "st", "vss", "vss", mirror, kick, 1)
-    fingers(lines, "MSS", "st", "vn", "vss", "vss", mirror, n, count(startup, "sense_fingers"))
+    fingers(lines, "MSS", "st", "vn", "vss", "vss", mirror, n, count(data, *startup, "sense_fingers"))
 
     # decoupling
-    decap = field(reference, "decoupling")
-    unit = (size(decap, "unit_um"), size(decap, "unit_um"))
+    side = size(data, "reference", "decoupling", "unit_um")
     for net in ("v_max", "v_min"):
-        for index in range(1, count(decap, "units") + 1):
-            lines.append(f"XC{net[2:].upper()}{index} {net} vss sky130_fd_pr__cap_mim_m3_1 W={unit[0]:g} L={unit[1]:g}")
+        for index in range(1, count(data, "reference", "decoupling", "units") + 1):
+            lines.append(f"XC{net[2:].upper()}{index} {net} vss sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}")
 
     lines.append(f".ends {NAME}")
     return "\n".join(lines) + "\n"
@@ -126,7 +125,11 @@ def main(argv=None):
     except SizingError as error:
         print(f"{NAME}: {error}", file=sys.stderr)
         return 1
-    write_text(arguments.output, text)
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(f".{output.name}.partial")
+    partial.write_text(text)
+    os.replace(partial, output)
     print(arguments.output)
     return 0
 

@@ -222,6 +222,9 @@ class Layout:
         for cut, lower, upper in CUTS:
             for polygon in self.drawn(cut):
                 point = centre(polygon)
+                # via 3 over capm lands on the MIM's top plate, not on the bottom plate's metal 3
+                if cut == "via3" and holding("capm", point):
+                    continue
                 below, above = holding(lower, point), holding(upper, point)
                 if below and above:
                     parent[root(below)] = root(above)
