@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cells layers signoff test venv clean
+.PHONY: all cells layers signoff sizing test venv clean
 
 all: signoff
 
@@ -25,6 +25,9 @@ cells: venv
 
 layers: venv
 	$(PYTHON) -m walp.layermap
+
+sizing: venv
+	$(PYTHON) -m walp.sizing
 
 signoff: cells
 	signoff run signoff/walp.toml
