@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from walp import kit
 
@@ -172,7 +172,7 @@ def finger_gm(fit, current, u_t):
 
 def diode_vgs(fit, current, u_t):
     vgs = finger_vgs(fit, current, u_t)
-    for _ in range(20):
+    for _ in range(6):
         vgs = finger_vgs(fit, current, u_t, vds=vgs)
     return vgs
 
@@ -655,34 +655,25 @@ class Design:
         def mismatch(current):
             v_n = diode_vgs(fit_n, current / p_ref, u_t)
             narrow = current
-            for _ in range(30):
+            for _ in range(8):
                 v_p = diode_vgs(fit_p, narrow / p_ref, u_t)
                 narrow = p_ref * float(finger_current(fit_n, v_n, u_t, vds=vdd - v_p))
             v_p = diode_vgs(fit_p, narrow / p_ref, u_t)
             wide_vsg = finger_vgs(fit_p, current / wide, u_t, vds=vdd - current * resistance - v_n)
             return v_p - wide_vsg - current * resistance
 
-        low, high = 1e-12, 1e-5
-        if mismatch(low) * mismatch(high) > 0:
+        def balance(log_current):
+            return mismatch(math.exp(log_current))
+
+        low, high = math.log(1e-12), math.log(1e-4)
+        if balance(low) * balance(high) > 0:
             raise SizingError(f"no operating point of the reference with {resistance:.4g} ohm")
-        for _ in range(200):
-            middle = math.sqrt(low * high)
-            if mismatch(low) * mismatch(middle) <= 0:
-                high = middle
-            else:
-                low = middle
-        return math.sqrt(low * high)
+        return math.exp(brentq(balance, low, high, xtol=1e-9))
 
     def reference(self, counts):
         p_ref, k = counts["p_ref"], int(self.ref["k"])
-        low, high = 1e4, 1e9
-        for _ in range(200):
-            middle = math.sqrt(low * high)
-            if self.beta_current(middle, p_ref) > self.i_ref:
-                low = middle
-            else:
-                high = middle
-        resistance = math.sqrt(low * high)
+        resistance = math.exp(brentq(lambda log_r: math.log(self.beta_current(math.exp(log_r), p_ref) / self.i_ref),
+                                     math.log(1e5), math.log(1e9), xtol=1e-9))
         fit, u_t = self.fit(PFET, "tt"), self.u_t("tt")
         ideal = fit["n"] * u_t * math.log(k) / self.i_ref
         model = self.data["resistor"]
@@ -717,13 +708,21 @@ class Design:
     # all of it
 
     def run(self):
-        c_int = 0.0
-        for _ in range(6):
-            counts, currents_met = self.solve_currents(c_int)
+        # C_int and the currents depend on each other; a cycle between two values settles on the larger
+        c_int, seen = 0.0, []
+        for _ in range(12):
+            counts, _ = self.solve_currents(c_int)
             out, c_new, latch, ratios = self.solve_mirrors(counts)
-            if abs(c_new - c_int) < 1e-16:
+            if any(abs(c_new - c) < 1e-16 for c in seen) or abs(c_new - c_int) < 1e-16:
+                if abs(c_new - c_int) >= 1e-16:
+                    c_int = max(c_new, c_int)
+                    counts, _ = self.solve_currents(c_int)
+                    out, c_int, latch, ratios = self.solve_mirrors(counts, c_int)
                 break
-            c_int = max(c_int, c_new)
+            seen.append(c_int)
+            c_int = c_new
+        else:
+            raise SizingError("C_int and the bias currents did not settle in 12 rounds")
         c_fold, (lag_ratios, lag_margins) = self.solve_fold(out, counts)
         self.result = self.collect(counts, out, c_int, latch, ratios, c_fold, lag_ratios, lag_margins)
         return self.result
@@ -748,7 +747,7 @@ class Design:
         vdd = self.corners["tt"]["vdd"]
 
         budgets = {
-            "idle_a": {"tt": idle_nominal, "tt_spread_high": idle_high, "spread_high": self.high},
+            "idle_parts": {"tt": idle_nominal, "tt_spread_high": idle_high, "spread_high": self.high},
             "idle": target(idle_high["total"], spec["idle_current"] * 1e-6, "max"),
             "sine_error_v": target(sine, goal["sine_budget_mv"] * 1e-3, "max", corner_sine),
             "settle_s": dict(target(settle_worst, spec["settling"] * 1e-6, "max", settle_corner), corners=settle),
@@ -858,7 +857,7 @@ def report(result):
     lines.append("Capacitors: " + ", ".join(f"{name} {value * 1e12:.4g} pF" for name, value in caps.items()))
     lines.append("Devices: " + ", ".join(f"{name} {entry['fingers']}" for name, entry in result["devices"].items()))
     lines.append("Budgets:")
-    idle = result["budgets"]["idle_a"]
+    idle = result["budgets"]["idle_parts"]
     for part in idle["tt"]:
         lines.append(f"  idle {part:12s} {idle['tt'][part] * 1e9:8.4g} nA at tt, "
                      f"{idle['tt_spread_high'][part] * 1e9:8.4g} nA at {idle['spread_high']} I_ref")

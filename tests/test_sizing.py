@@ -1,0 +1,359 @@
+import copy
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from walp import kit, sizing
+
+CASES = Path(__file__).parent / "cases" / "sizing"
+LIBRARY = kit.model_library()
+
+
+@pytest.fixture(scope="session")
+def setup():
+    return sizing.load_inputs(), sizing.load_limits()
+
+
+@pytest.fixture(scope="session")
+def kit_data(setup, tmp_path_factory):
+    inputs, limits = setup
+    return sizing.kit_data(inputs, limits, tmp_path_factory.mktemp("fingers"))
+
+
+@pytest.fixture(scope="session")
+def design(setup, kit_data):
+    inputs, limits = setup
+    return sizing.Design(inputs, limits, kit_data)
+
+
+@pytest.fixture(scope="session")
+def result(design):
+    return design.run()
+
+
+def run_design(inputs, limits, kit_data):
+    return sizing.Design(inputs, limits, kit_data).run()
+
+
+def instances(prefix, count, drain, gate, source, body, flavour, unit):
+    return [f"x{prefix}{i} {drain} {gate} {source} {body} sky130_fd_pr__{flavour} "
+            f"w={unit['width_um']} l={unit['length_um']}" for i in range(count)]
+
+
+# Floors of equation (1)
+
+def test_floor_against_hand_value():
+    assert sizing.floor_power(10e-12, 1.8, 0.5, 10e3) == pytest.approx(90e-9, rel=1e-9)
+
+
+def test_floor_rows(result):
+    rows = {(row["bench"], row["load_pf"], row["khz"]): row["floor_nw"] for row in result["floors"]["rows"]}
+    assert rows[("square", 10, 10)] == pytest.approx(90)
+    assert rows[("sine", 100, 10)] == pytest.approx(900)
+    assert rows[("slope", 10, 20)] == pytest.approx(180)
+    assert result["floors"]["per_khz_pf_nw"] == pytest.approx(0.9)
+    assert "comparison only" in result["floors"]["paper_text"]
+
+
+# Second simulations
+
+def test_reference_current_against_ngspice(result, setup, tmp_path):
+    inputs, _ = setup
+    reference, units = result["reference"], inputs["units"]
+    narrow, wide = reference["pair_fingers"]
+    mirror = reference["mirror_fingers"]
+    deck = [
+        "* beta multiplier at the sized K and resistor length",
+        f".lib {LIBRARY} tt",
+        ".temp 27",
+        "vdd vdd 0 1.8",
+        "vsense vdd top 0",
+        f"xr top wide_source 0 {reference['resistor_model']} l={reference['length_um']:.4f}",
+        *instances("pa", narrow, "gp", "gp", "vdd", "vdd", reference["pair_device"], units[sizing.PFET]),
+        *instances("pb", wide, "gn", "gp", "wide_source", "wide_source", reference["pair_device"],
+                   units[sizing.PFET]),
+        *instances("na", mirror[0], "gp", "gn", "0", "0", reference["mirror_device"], units[sizing.NFET]),
+        *instances("nb", mirror[1], "gn", "gn", "0", "0", reference["mirror_device"], units[sizing.NFET]),
+        "vprobe probe 0 0.1",
+        f"xalone probe 0 0 {reference['resistor_model']} l={reference['length_um']:.4f}",
+        ".nodeset v(gp)=1.3 v(gn)=0.4",
+        ".control",
+        "op",
+        "print i(vsense) i(vprobe)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    values = sizing.printed_values(sizing.run_ngspice("\n".join(deck), tmp_path), ["i(vsense)", "i(vprobe)"])
+    assert values["i(vsense)"] == pytest.approx(result["currents"]["i_ref"], rel=0.10)
+    assert 0.1 / abs(values["i(vprobe)"]) == pytest.approx(reference["resistance_ohm"], rel=0.02)
+
+
+@pytest.mark.parametrize("flavour", sizing.FLAVOURS)
+def test_unit_finger_current_against_ngspice(flavour, setup, kit_data, tmp_path):
+    inputs, limits = setup
+    fit, u_t = kit_data["fits"][flavour]["tt"], sizing.thermal_voltage(limits["corners"]["tt"]["temp"])
+    drain = 0.6
+    vgs = sizing.finger_vgs(fit, 20e-9, u_t, vds=drain)
+    expected = float(sizing.finger_current(fit, vgs, u_t, vds=drain))
+    assert expected == pytest.approx(20e-9, rel=1e-6)
+    if flavour == sizing.NFET:
+        bias = [f"vd d 0 {drain}", f"vg g 0 {vgs}", *instances("m", 1, "d", "g", "0", "0", flavour, inputs["units"][flavour])]
+    else:
+        bias = ["vs s 0 1.8", f"vd d 0 {1.8 - drain}", f"vg g 0 {1.8 - vgs}",
+                *instances("m", 1, "d", "g", "s", "s", flavour, inputs["units"][flavour])]
+    deck = [f"* one {flavour} finger", f".lib {LIBRARY} tt", ".temp 27", *bias,
+            ".control", "op", "print i(vd)", ".endc", ".end", ""]
+    values = sizing.printed_values(sizing.run_ngspice("\n".join(deck), tmp_path), ["i(vd)"])
+    assert abs(values["i(vd)"]) == pytest.approx(expected, rel=0.10)
+
+
+def test_resistor_from_a_small_kit(tmp_path):
+    root = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (root / "rescap").mkdir(parents=True)
+    (root / "continuous").mkdir()
+    shutil.copy(CASES / "kit" / "sky130_fd_pr__model__res.model.spice", root / "rescap")
+    for name in ("models_resistors.spice", "parameters_res_nom.spice", "parameters_fet_tt.spice"):
+        shutil.copy(CASES / "kit" / name, root / "continuous")
+    model = kit.resistor("res_xhigh_po_0p35", 10.05, pdk_root=str(tmp_path), pdk="sky130A")
+    assert model["effective_width_um"] == pytest.approx(0.30)
+    assert model["length_offset_um"] == pytest.approx(0.05)
+    assert model["resistance_ohm"] == pytest.approx(1000 * 10 / 0.30 + 2 * 100 / 1.30)
+
+    shutil.copy(CASES / "kit" / "models_resistors_garbled.spice", root / "continuous" / "models_resistors.spice")
+    with pytest.raises(kit.KitError, match="cannot read"):
+        kit.resistor("res_xhigh_po_0p35", 10.05, pdk_root=str(tmp_path), pdk="sky130A")
+    with pytest.raises(kit.KitError, match="no subcircuit"):
+        kit.resistor("res_xhigh_po_0p69", 10.05, pdk_root=str(tmp_path), pdk="sky130A")
+
+
+def test_kit_mismatch_coefficients(tmp_path):
+    assert kit.vth_mismatch("pfet_01v8_lvt") == pytest.approx(10.89e-3)
+    assert kit.vth_mismatch("nfet_01v8_lvt") == pytest.approx(5.456e-3)
+    continuous = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    continuous.mkdir(parents=True)
+    shutil.copy(CASES / "kit" / "models_global.spice", continuous)
+    assert kit.vth_mismatch("nfet_01v8_lvt", str(tmp_path), "sky130A") == pytest.approx(5e-3)
+    with pytest.raises(kit.KitError, match="no threshold mismatch"):
+        kit.vth_mismatch("pfet_01v8_lvt", str(tmp_path), "sky130A")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.vth_mismatch("pfet_01v8_lvt", pdk="nokit")
+
+
+# Targets just past each limit
+
+def test_latch_sigma_just_past_reach(setup, kit_data, result):
+    inputs, limits = copy.deepcopy(setup)
+    fingers = result["devices"]["mirror_p_out"]["fingers"]
+    inputs["search"]["output_fingers_max"] = fingers
+    inputs["targets"]["latch_sigma"] = 100
+    capped = run_design(inputs, limits, kit_data)
+    assert capped["devices"]["mirror_p_out"]["fingers"] == fingers
+    reached = capped["budgets"]["latch_sigma"]["value"]
+    assert not capped["budgets"]["latch_sigma"]["met"]
+
+    inputs["targets"]["latch_sigma"] = reached * 1.001
+    missed = run_design(inputs, limits, kit_data)
+    assert not missed["budgets"]["latch_sigma"]["met"]
+    assert missed["budgets"]["latch_sigma"]["value"] == pytest.approx(reached)
+    assert "latch_sigma" in sizing.unmet(missed)
+    inputs["targets"]["latch_sigma"] = reached * 0.999
+    assert run_design(inputs, limits, kit_data)["budgets"]["latch_sigma"]["met"]
+
+
+def test_pole_ratio_just_past_reach(setup, kit_data, result):
+    inputs, limits = copy.deepcopy(setup)
+    reached = result["budgets"]["pole_ratio"]["value"]
+    inputs["search"]["c_int_max_pf"] = result["capacitors"]["c_int"] * 1e12
+    inputs["targets"]["pole_ratio"] = reached * 1.001
+    missed = run_design(inputs, limits, kit_data)
+    assert not missed["budgets"]["pole_ratio"]["met"]
+    assert missed["budgets"]["pole_ratio"]["value"] == pytest.approx(reached, rel=1e-3)
+    assert missed["capacitors"]["c_int"] == pytest.approx(result["capacitors"]["c_int"])
+
+
+def test_sine_budget_just_past_reach(setup, kit_data, design, result):
+    inputs, limits = copy.deepcopy(setup)
+    corner = inputs["targets"]["sine_corner"]
+    fit, u_t = kit_data["fits"][sizing.NFET][corner], design.u_t(corner)
+    # the switching error without i_0, which no bias current removes
+    floor = 2 * fit["n"] * u_t * math.atanh(5 / 20)
+    inputs["targets"]["sine_budget_mv"] = floor * 1e3 * 0.999
+    missed = run_design(inputs, limits, kit_data)
+    entry = missed["budgets"]["sine_error_v"]
+    assert not entry["met"] and entry["value"] > entry["limit"]
+    assert entry["value"] < result["budgets"]["sine_error_v"]["value"]
+
+
+def test_idle_just_past_limit(setup, kit_data, result):
+    inputs, limits = copy.deepcopy(setup)
+    idle = result["budgets"]["idle"]["value"]
+    limits["spec"]["idle_current"] = idle * 1e6 * 0.999
+    missed = run_design(inputs, limits, kit_data)
+    assert not missed["budgets"]["idle"]["met"]
+    assert missed["budgets"]["idle"]["value"] == pytest.approx(idle, rel=1e-6)
+    limits["spec"]["idle_current"] = idle * 1e6 * 1.001
+    assert run_design(inputs, limits, kit_data)["budgets"]["idle"]["met"]
+
+
+def test_target_sense():
+    assert sizing.target(4.0, 4.0, "min")["met"] and not sizing.target(3.999, 4.0, "min")["met"]
+    assert sizing.target(30e-3, 30e-3, "max")["met"] and not sizing.target(30.001e-3, 30e-3, "max")["met"]
+
+
+# Worst-corner picks
+
+def test_worst_in_both_orders():
+    forward = {"tt": 3.2, "ss_hot": 3.1, "ff_cold": 3.5}
+    backward = dict(reversed(list(forward.items())))
+    assert sizing.worst(forward, "min") == sizing.worst(backward, "min") == ("ss_hot", 3.1)
+    assert sizing.worst(forward, "max") == sizing.worst(backward, "max") == ("ff_cold", 3.5)
+    with pytest.raises(sizing.SizingError):
+        sizing.worst({}, "min")
+
+
+def test_design_independent_of_corner_order(setup, kit_data, result):
+    inputs, limits = copy.deepcopy(setup)
+    limits["corners"] = dict(reversed(list(limits["corners"].items())))
+    data = dict(kit_data, fits={flavour: dict(reversed(list(fits.items())))
+                                for flavour, fits in reversed(list(kit_data["fits"].items()))})
+    again = run_design(inputs, limits, data)
+    assert json.dumps(sizing.document(again), sort_keys=True) == json.dumps(sizing.document(result), sort_keys=True)
+
+
+# S1: the reference current lags the sensed current
+
+def test_lag_at_both_biases_with_mismatch(design, result):
+    out = result["devices"]["mirror_p_out"]["fingers"]
+    counts = design.counts_for(result["currents"]["i_max"] * (1 - 1e-9), result["currents"]["i_min"] * (1 - 1e-9))
+    assert counts["i_min"] == pytest.approx(result["currents"]["i_min"])
+    cases = result["budgets"]["lag_cases"]
+    assert set(cases) == {f"{bias}_bias.{corner}" for bias in ("min", "max") for corner in design.corners}
+    assert result["budgets"]["lag_down_margin"]["met"] and result["budgets"]["lag_up_dip"]["met"]
+    c_fold = result["capacitors"]["c_fold"]
+    for corner in design.corners:
+        epsilon = design.goal["lag_mismatch_sigma"] * design.sigma_replica(corner, out)
+        assert epsilon > 0.1
+        for sign in (1, -1):
+            with_cap = design.lag_margins(corner, out, counts, c_fold, sign * epsilon)
+            assert with_cap["down"] > 0
+            # without the folding mirror's capacitor the reference falls first and the comparator flips back
+            assert design.lag_margins(corner, out, counts, 0.0, sign * epsilon)["down"] < 0
+    # mismatch takes margin away after the tail steps down
+    nominal = design.lag_margins("ff_cold", out, counts, c_fold, 0.0)["down"]
+    skewed = min(design.lag_margins("ff_cold", out, counts, c_fold, s * epsilon)["down"] for s in (1, -1))
+    assert skewed < nominal
+
+
+def test_lag_ratio_against_hand_value(design, result, kit_data):
+    out = result["devices"]["mirror_p_out"]["fingers"]
+    counts = design.counts_for(result["currents"]["i_max"] * (1 - 1e-9), result["currents"]["i_min"] * (1 - 1e-9))
+    corner, fold = "tt", counts["fold"]
+    fits, u_t = kit_data["fits"], design.u_t(corner)
+    i_min = counts["i_min"]
+    n_p, n_n = fits[sizing.PFET][corner]["n"], fits[sizing.NFET][corner]["n"]
+    cgg_p, cgg_n = fits[sizing.PFET][corner]["cgg"], fits[sizing.NFET][corner]["cgg"]
+    # weak-inversion time constants C n U_T / I
+    sensed = (2 * out * cgg_p * n_p * u_t / (i_min / 2)
+              + (2 * out + out // 5) * cgg_n * n_n * u_t / (i_min / 2))
+    reference = (result["capacitors"]["c_fold"] + 2 * fold * cgg_p) * n_p * u_t / (i_min / 5)
+    assert result["budgets"]["lag_ratio"]["cases"][f"min_bias.{corner}"] == pytest.approx(reference / sensed, rel=0.10)
+
+
+# Switching ratio
+
+def test_switching_ratio(result):
+    ratio = result["budgets"]["switching_ratio"]
+    fault = result["budgets"]["switching_ratio_comparator_scale_one"]
+    i_0, i_min = result["currents"]["i_0"], result["currents"]["i_min"]
+    assert ratio["min_bias"] == pytest.approx(5 / 20 * (1 + 5 * i_0 / i_min))
+    assert fault["min_bias"] == pytest.approx(5 / 4 * (1 + i_0 / i_min))
+    assert fault["max_bias"] > 1 and not fault["reachable"]
+    assert i_0 <= i_min / 20
+
+
+# Bad input
+
+def test_garbled_inputs_fail():
+    with pytest.raises(sizing.SizingError, match="not valid TOML"):
+        sizing.load_inputs(CASES / "garbled.toml")
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.load_inputs(CASES / "absent.toml")
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("targets", "latch_sigma", None, "targets.latch_sigma missing"),
+    ("targets", "latch_sigma", "four", "targets.latch_sigma must be a positive number"),
+    ("ota", "replica_ratio", 5.5, "ota.replica_ratio must be a whole count"),
+    ("benches", "loads_pf", [], "benches.loads_pf must be a list"),
+    ("reference", "resistor", 3, "reference.resistor must be text"),
+    ("ota", "slew_share", -0.1, "ota.slew_share must be a positive number"),
+])
+def test_bad_parameter_fails(setup, section, key, value, message):
+    inputs = copy.deepcopy(setup[0])
+    if value is None:
+        del inputs[section][key]
+    else:
+        inputs[section][key] = value
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check_inputs(inputs)
+
+
+def test_bad_units_and_corners_fail(setup, kit_data):
+    inputs, limits = copy.deepcopy(setup)
+    inputs["units"]["nfet_01v8"] = inputs["units"].pop(sizing.NFET)
+    with pytest.raises(sizing.SizingError, match="units"):
+        sizing.check_inputs(inputs)
+    with pytest.raises(sizing.SizingError, match="lacks a valid temp"):
+        sizing.load_limits(CASES / "limits_no_temp.toml")
+    inputs, limits = copy.deepcopy(setup)
+    inputs["targets"]["latch_corner"] = "nokit_cold"
+    with pytest.raises(sizing.SizingError, match="nokit_cold"):
+        sizing.Design(inputs, limits, kit_data)
+
+
+def test_unit_outside_the_model_fails(setup, tmp_path):
+    inputs, limits = copy.deepcopy(setup)
+    inputs["units"][sizing.PFET]["length_um"] = 0.15
+    with pytest.raises(sizing.SizingError, match="outside the kit's model bins"):
+        sizing.characterise(inputs, limits, tmp_path)
+
+
+def test_garbled_simulator_output_fails():
+    text = (CASES / "ngspice_garbled.txt").read_text()
+    names = ["@m.xn.msky130_fd_pr__nfet_01v8_lvt[cgg]", "@m.xn.msky130_fd_pr__nfet_01v8_lvt[capbd]"]
+    with pytest.raises(sizing.SizingError, match="unparsed"):
+        sizing.printed_values(text, names)
+    with pytest.raises(sizing.SizingError, match="lacks"):
+        sizing.printed_values(text, names[:1] + ["i(vd)"])
+    with pytest.raises(sizing.SizingError, match="too few points"):
+        sizing.fit_finger([0.1, 0.2], [1e-9, 2e-9], 0.0259)
+
+
+def test_failed_simulation_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="failed"):
+        sizing.run_ngspice("* broken\nx1 a b nokit_device\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+# The committed file
+
+def test_committed_file_matches_generator(result):
+    committed = json.loads(sizing.OUTPUT.read_text())
+    assert next(iter(committed)) == "generated"
+    assert committed["generated"] == sizing.GENERATED
+    assert committed == json.loads(json.dumps(sizing.document(result)))
+
+
+def test_stable_sections(result):
+    document = sizing.document(result)
+    assert list(document) == ["generated", "units", "currents", "counts", "reference", "capacitors", "devices",
+                              "budgets", "floors"]
+    assert set(document["currents"]) == {"i_ref", "i_max", "i_min", "i_0"}
+    assert set(document["capacitors"]) == {"c_int", "c_fold", "bias_decoupling"}
+    for entry in document["counts"].values():
+        assert isinstance(entry["from"], int) and isinstance(entry["to"], int)
+    for entry in document["devices"].values():
+        assert isinstance(entry["fingers"], int) and entry["fingers"] >= 1
