@@ -101,7 +101,8 @@ def test_unit_finger_current_against_ngspice(flavour, setup, kit_data, tmp_path)
     expected = float(sizing.finger_current(fit, vgs, u_t, vds=drain))
     assert expected == pytest.approx(20e-9, rel=1e-6)
     if flavour == sizing.NFET:
-        bias = [f"vd d 0 {drain}", f"vg g 0 {vgs}", *instances("m", 1, "d", "g", "0", "0", flavour, inputs["units"][flavour])]
+        bias = [f"vd d 0 {drain}", f"vg g 0 {vgs}",
+                *instances("m", 1, "d", "g", "0", "0", flavour, inputs["units"][flavour])]
     else:
         bias = ["vs s 0 1.8", f"vd d 0 {1.8 - drain}", f"vg g 0 {1.8 - vgs}",
                 *instances("m", 1, "d", "g", "s", "s", flavour, inputs["units"][flavour])]
@@ -357,3 +358,47 @@ def test_stable_sections(result):
         assert isinstance(entry["from"], int) and isinstance(entry["to"], int)
     for entry in document["devices"].values():
         assert isinstance(entry["fingers"], int) and entry["fingers"] >= 1
+
+
+# The command
+
+def test_command_reports_unmet_and_bad_input(result, monkeypatch, tmp_path, capsys):
+    missed = copy.deepcopy(result)
+    missed["budgets"]["idle"] = sizing.target(1.6e-6, 1.5e-6, "max")
+    monkeypatch.setattr(sizing, "size", lambda **_: missed)
+    assert sizing.main([str(tmp_path / "out.json")]) == 1
+    printed = capsys.readouterr()
+    assert "idle           UNMET, best 1.6e-06 against 1.5e-06" in printed.out
+    assert "unmet targets: idle" in printed.err
+    assert json.loads((tmp_path / "out.json").read_text())["budgets"]["idle"]["met"] is False
+
+    def broken(**_):
+        raise sizing.SizingError("targets.latch_sigma missing")
+
+    monkeypatch.setattr(sizing, "size", broken)
+    assert sizing.main([str(tmp_path / "other.json")]) == 2
+    assert "targets.latch_sigma missing" in capsys.readouterr().err
+    assert not (tmp_path / "other.json").exists()
+
+
+def test_pole_ratio_cases(result):
+    cases = result["budgets"]["pole_ratio"]["cases"]
+    corners = ("tt", "ss_hot", "ff_cold")
+    assert set(cases) == {f"{bias}_bias.{corner}" for bias in ("min", "max") for corner in corners}
+    # the mirrors move toward moderate inversion at the maximum bias, which costs ratio
+    assert all(cases[f"max_bias.{c}"] < cases[f"min_bias.{c}"] for c in corners)
+    assert result["budgets"]["pole_ratio"]["value"] == min(cases.values())
+
+
+def test_budgets_carry_the_reference_spread(setup, result, design):
+    inputs, limits = setup
+    low, high = inputs["reference"]["spread"]
+    parts = result["budgets"]["idle_parts"]
+    assert parts["tt_spread_high"]["total"] == pytest.approx(high * parts["tt"]["total"])
+    assert result["budgets"]["idle"]["value"] == pytest.approx(parts["tt_spread_high"]["total"])
+    counts = design.counts_for(result["currents"]["i_max"] * (1 - 1e-9), result["currents"]["i_min"] * (1 - 1e-9))
+    c_int = result["capacitors"]["c_int"]
+    slower = sizing.Design(inputs, limits, design.data)
+    slower.low = low * 0.9
+    assert slower.sine_error("ss_hot", counts, c_int) > design.sine_error("ss_hot", counts, c_int)
+    assert slower.settle_time("ss_hot", counts, c_int) > design.settle_time("ss_hot", counts, c_int)

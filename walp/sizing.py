@@ -55,7 +55,8 @@ SCHEMA = {
     },
     "targets": {
         "sine_budget_mv": NUMBER, "sine_corner": TEXT, "latch_sigma": NUMBER, "latch_corner": TEXT,
-        "pole_ratio": NUMBER, "lag_ratio": NUMBER, "lag_dip": NUMBER, "lag_mismatch_sigma": NUMBER, "bias_step_fraction": NUMBER,
+        "pole_ratio": NUMBER, "lag_ratio": NUMBER, "lag_dip": NUMBER, "lag_mismatch_sigma": NUMBER,
+        "bias_step_fraction": NUMBER,
     },
     "search": {
         "output_fingers_max": NUMBER, "c_int_max_pf": NUMBER, "c_int_step_pf": NUMBER, "c_fold_max_pf": NUMBER,
@@ -418,6 +419,7 @@ class Design:
         copies = [self.sigma_pair(NFET, corner, counts["m3"] // self.scale, counts["m3"]),
                   self.sigma_pair(NFET, corner, counts["m2"] // self.scale, counts["m2"])]
         point = 2 * self.k / (self.rect * self.gain * self.scale)
+        # gain errors of the rectifier, fold and tail copy move the latch point by half their own spread
         total = math.sqrt(self.sigma_replica(corner, out) ** 2
                           + 0.25 * (sum(s * s for s in side) + max(copies) ** 2))
         return point / total
@@ -598,7 +600,7 @@ class Design:
             state = np.log(np.maximum(inflow(state, tail), 1e-15))
         return np.exp(state)
 
-    def lag_ratio(self, corner, out, counts, c_fold, bias, epsilon):
+    def lag_ratio(self, corner, out, counts, c_fold, bias):
         tail = counts[f"i_{bias}"]
         nodes = self.nodes(corner, out)
         sensed = sum(nodes[n][1] / self.gm(nodes[n][0], corner, self.gain * tail / 2 if n == "n_mirror" else tail / 2,
@@ -613,7 +615,7 @@ class Design:
         for corner in self.corners:
             epsilon = self.goal["lag_mismatch_sigma"] * self.sigma_replica(corner, out)
             for bias in ("min", "max"):
-                ratios[f"{bias}_bias.{corner}"] = self.lag_ratio(corner, out, counts, c_fold, bias, epsilon)
+                ratios[f"{bias}_bias.{corner}"] = self.lag_ratio(corner, out, counts, c_fold, bias)
             worst_margin = {"down": math.inf, "up": math.inf}
             for sign in (1, -1):
                 found = self.lag_margins(corner, out, counts, c_fold, sign * epsilon)
@@ -694,6 +696,7 @@ class Design:
                 "legs": legs, "leg_length_um": leg, "ideal_resistance_ohm": ideal}
 
     def decoupling(self, counts):
+        """Capacitance beyond the gate load that keeps a supply step from moving the tail by more than the target."""
         corner = "tt"
         vdds = [c["vdd"] for c in self.corners.values()]
         step = max(vdds) - min(vdds)
@@ -703,7 +706,8 @@ class Design:
         gates = {"v_max": (counts["m2"] + counts["m2"] // self.scale + counts["vmax_diode"]) * cgg,
                  "v_min": (counts["m3"] + counts["m3"] // self.scale + counts["vmin_diode"]) * cgg}
         needed = coupling * (step / allowed - 1)
-        return max(max(needed - gate, 0.0) for gate in gates.values())
+        return {"supply_step_v": step, "allowed_v": allowed, "coupling_f": coupling, "needed_f": needed,
+                "gate_load_f": gates, "added_f": max(max(needed - gate, 0.0) for gate in gates.values())}
 
     # all of it
 
@@ -808,7 +812,9 @@ class Design:
             "vmax_diode": {"device": NFET, "fingers": counts["vmax_diode"]},
             "vmin_diode": {"device": NFET, "fingers": counts["vmin_diode"]},
         }
-        capacitors = {"c_int": c_int, "c_fold": c_fold, "bias_decoupling": self.decoupling(counts)}
+        decoupling = self.decoupling(counts)
+        budgets["bias_step"] = decoupling
+        capacitors = {"c_int": c_int, "c_fold": c_fold, "bias_decoupling": decoupling["added_f"]}
         return {
             "units": units, "currents": currents, "counts": count_table, "reference": reference,
             "capacitors": capacitors, "devices": devices, "budgets": budgets,
@@ -889,10 +895,11 @@ def main(argv=None):
         return 2
     print(report(result))
     output.write_text(json.dumps(document(result), indent=1) + "\n")
+    print(f"sizing: wrote {output}")
     missed = unmet(result)
     if missed:
-        print(f"sizing: unmet targets: {', '.join(missed)}")
-    print(f"sizing: wrote {output}")
+        print(f"sizing: unmet targets: {', '.join(missed)}", file=sys.stderr)
+        return 1
     return 0
 
 
