@@ -34,7 +34,10 @@ yet, because the blocks they concern are not built.
      - critical
      - Every ratio is a count of identical unit fingers. The finger
        primitives draw one unit finger that other cells repeat.
-     - trip bench with the own row trip_ratio, and the idle bench. Open.
+     - trip bench with the own row trip_ratio, and the idle bench, open.
+       Sizing gives every ratio as a count of unit fingers
+       (test_stable_sections), and test_unit_finger_current_against_ngspice
+       holds the unit finger's model within 10 % of ngspice. Both pass.
    * - R3
      - Loop at 1 pF. Mirror gates sized for replica matching load the mirror
        node with 0.2 pF to 1.5 pF and the phase margin falls to 3 to 27
@@ -43,14 +46,18 @@ yet, because the blocks they concern are not built.
      - B = 1, k = 5, an internal MIM capacitor C_int of about 2 pF on the
        output, mirrors kept in weak inversion, and sizing that solves the
        latch probability and the pole ratio together.
-     - loop bench at 1 pF and 100 pF, both biases, three corners, and the
-       sizing tests. Open.
+     - loop bench at 1 pF and 100 pF, both biases, three corners, open. The
+       sizing tests test_pole_ratio_just_past_reach, test_pole_ratio_cases
+       and test_latch_sigma_just_past_reach pass (pole ratio 3.78, latch
+       point 4.0 sigma, from make sizing).
    * - R4
      - Loop at 1 pF and maximum bias with 4/2 um mirrors. The mirrors leave
        weak inversion and the margin is 36 to 38 degrees.
      - critical
      - As R3, and sizing checks the maximum bias at every corner.
-     - loop bench, pm_max_bias at 1 pF. Open.
+     - loop bench, pm_max_bias at 1 pF, open. test_pole_ratio_cases holds
+       the sizing's pole ratio at the maximum bias at every corner, with the
+       mirrors' gm from the kit's fits, and passes.
    * - R5
      - Idle under mismatch. With small replicas 13 % to 23 % of samples latch
        at the maximum bias, so 20 samples fail mismatch_idle with about 93 %
@@ -58,7 +65,9 @@ yet, because the blocks they concern are not built.
      - critical
      - The replica, rectifier and folding mirrors are sized so that the 50 %
        latch point is 4 sigma at ff_cold.
-     - mismatch_idle with 20 samples in CI, make montecarlo with 300. Open.
+     - mismatch_idle with 20 samples in CI, make montecarlo with 300, open.
+       test_latch_sigma_just_past_reach and test_kit_mismatch_coefficients
+       pass (4.0 sigma at ff_cold from the kit's coefficients).
    * - R6
      - 10 kHz sine at ss_hot. With i_0 at 0.1 to 0.2 of I_min and the
        comparator delay left out of the budget, the peak error reaches 41 mV
@@ -67,7 +76,9 @@ yet, because the blocks they concern are not built.
      - i_0 at or below I_min/20, X isolated by cascodes, comparator delay
        under 0.5 us, and sizing keeps the budgeted error under 30 mV at
        ss_hot.
-     - sine bench at three corners and the crossing study. Open.
+     - sine bench at three corners and the crossing study, open.
+       test_sine_budget_just_past_reach and test_switching_ratio pass
+       (29.6 mV budgeted at ss_hot, i_0 at I_min/26, from make sizing).
    * - R7
      - Reference at 750 squares. The model's effective width of 0.271 um
        makes 262 um of res_xhigh_po_0p35 1.93 MOhm, so every bias is 22 %
@@ -75,8 +86,10 @@ yet, because the blocks they concern are not built.
      - major
      - The body length is computed from the model and checked by simulating
        the resistor alone.
-     - reference bench, and a test of the serpentine's simulated resistance
-       against the hand value. Open.
+     - reference bench, open. test_reference_current_against_ngspice
+       passes: the resistor alone is within 2 % of the hand value and the
+       beta multiplier's current within 10 % of I_ref.
+       test_resistor_from_a_small_kit holds the reading of the model.
    * - R8
      - Reference over temperature. ngspice 45 ignores tc1 and tc2 of
        res_xhigh_po, so the CI corners show I_ref within 46 nA to 52 nA while
@@ -84,7 +97,10 @@ yet, because the blocks they concern are not built.
      - major
      - The crossing study scales R explicitly, and every budget carries the
        spread.
-     - crossing study outside CI, recorded with its figures. Open.
+     - crossing study outside CI, recorded with its figures, open.
+       test_budgets_carry_the_reference_spread and test_idle_just_past_limit
+       pass: sizing holds idle at 1.62 I_ref and the sine and settling
+       budgets at 0.58 I_ref.
    * - R9
      - Start-up with the start-up device open. The beta multiplier starts
        from leakage in 13 us to 63 us, so the 100 us start-up row passes and
@@ -126,9 +142,11 @@ yet, because the blocks they concern are not built.
        rectified current on both transitions (for example a capacitor on the
        folding mirror's gate), and sizing must check that lag at both biases
        with replica mismatch.
-     - own row bias_return, listed in signoff/pending, and a sizing check
-       still to be written with the sizing step. Open, the controller is not
-       built.
+     - own row bias_return, listed in signoff/pending, open, the controller
+       is not built. test_lag_at_both_biases_with_mismatch and
+       test_lag_ratio_against_hand_value pass: with C_fold of 2.1 pF the
+       reference lags at both biases and every corner with 3 sigma of
+       replica mismatch, and without it the comparator flips back.
    * - S2
      - No row shows the bias back at its minimum after a step. A buffer that
        stays at 13 uA after every falling edge adds about the same power at

@@ -32,6 +32,10 @@ The finger sizes above are test sizes until `walp/sizing.json` exists. Every cel
 
 A size outside every bin of the kit's model, an off-grid value or an unknown flavour stops the generator with an error that names the parameter, and no file is written.
 
+## Hand sizing
+
+`make sizing` (or `python -m walp.sizing` in the venv) characterises the unit fingers with ngspice on the kit, sizes the follower from equations (1) and (2) of the reference paper and the plan's budgets, prints the floors and sizes, and writes `walp/sizing.json`, which is committed. It exits with 1 when a target is unmet, after printing it with the best value. `doc/sizing.rst` describes the method, the results and every key of the file, and a test in `make test` checks that the committed file matches a fresh run.
+
 ## Layer table
 
 `python3 -m walp.layermap` (or `make layers`) reads `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp` and writes `walp/layers.tsv`. The table is committed, and a test regenerates it and compares.
