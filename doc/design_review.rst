@@ -48,8 +48,8 @@ yet, because the blocks they concern are not built.
        latch probability and the pole ratio together.
      - loop bench at 1 pF and 100 pF, both biases, three corners, open. The
        sizing tests test_pole_ratio_just_past_reach, test_pole_ratio_cases
-       and test_latch_sigma_just_past_reach pass (pole ratio 3.78, latch
-       point 4.0 sigma, from make sizing).
+       and test_latch_sigma_just_past_reach pass (pole ratio 3.02, latch
+       point 4.19 sigma, from make sizing).
    * - R4
      - Loop at 1 pF and maximum bias with 4/2 um mirrors. The mirrors leave
        weak inversion and the margin is 36 to 38 degrees.
@@ -67,7 +67,7 @@ yet, because the blocks they concern are not built.
        latch point is 4 sigma at ff_cold.
      - mismatch_idle with 20 samples in CI, make montecarlo with 300, open.
        test_latch_sigma_just_past_reach and test_kit_mismatch_coefficients
-       pass (4.0 sigma at ff_cold from the kit's coefficients).
+       pass (4.19 sigma at ff_cold from the kit's coefficients).
    * - R6
      - 10 kHz sine at ss_hot. With i_0 at 0.1 to 0.2 of I_min and the
        comparator delay left out of the budget, the peak error reaches 41 mV
@@ -78,7 +78,7 @@ yet, because the blocks they concern are not built.
        ss_hot.
      - sine bench at three corners and the crossing study, open.
        test_sine_budget_just_past_reach and test_switching_ratio pass
-       (29.6 mV budgeted at ss_hot, i_0 at I_min/26, from make sizing).
+       (28.3 mV budgeted at ss_hot, i_0 at I_min/43, from make sizing).
    * - R7
      - Reference at 750 squares. The model's effective width of 0.271 um
        makes 262 um of res_xhigh_po_0p35 1.93 MOhm, so every bias is 22 %
@@ -144,7 +144,7 @@ yet, because the blocks they concern are not built.
        with replica mismatch.
      - own row bias_return, listed in signoff/pending, open, the controller
        is not built. test_lag_at_both_biases_with_mismatch and
-       test_lag_ratio_against_hand_value pass: with C_fold of 2.1 pF the
+       test_lag_ratio_against_hand_value pass: with C_fold of 2.55 pF the
        reference lags at both biases and every corner with 3 sigma of
        replica mismatch, and without it the comparator flips back.
    * - S2

@@ -27,9 +27,11 @@ three corners of the limits file (tt at 27 C, ss at 85 C and 1.71 V, ff at
 -40 C and 1.89 V). Two DC sweeps of the gate, at half the supply and at 0.3 V
 of drain voltage, give an EKV fit (specific current, threshold and slope
 factor n between 1 nA and 1 uA) and the gate-voltage shift per volt of drain
-voltage. An operating point at 0.35 V of gate voltage gives the gate
-capacitance and the drain capacitance (with 0.5 um of drain diffusion, an
-estimate until extraction).
+voltage. Operating points at gate voltages of 0.2 V to 0.8 V give the gate
+capacitance against drain current, because a finger's gate capacitance rises
+by half or more between weak and moderate inversion. The drain capacitance
+of the bias copies is taken in weak inversion, with 0.5 um of drain
+diffusion as an estimate until extraction.
 
 The threshold mismatch coefficients are read from
 ``combined/continuous/models_global.spice`` (``sw_mm_vth0_*``, the sigma of
@@ -47,19 +49,19 @@ the kit's nominal resistor corner.
      - L (um)
      - n at tt
      - specific current at tt
-     - gate capacitance at tt
+     - gate capacitance at tt, 10 nA and 1 uA
    * - nfet_01v8_lvt
-     - 2
-     - 2
-     - 1.28
-     - 491 nA
-     - 14.8 fF
+     - 3
+     - 1.5
+     - 1.29
+     - 870 nA
+     - 14.7 fF and 20.9 fF
    * - pfet_01v8_lvt
-     - 2
-     - 2
-     - 1.74
-     - 172 nA
-     - 8.7 fF
+     - 3
+     - 1.5
+     - 1.70
+     - 299 nA
+     - 9.2 fF and 17.2 fF
 
 How the sizes are found
 -----------------------
@@ -67,7 +69,7 @@ How the sizes are found
 Equation (1) gives the ideal load power C Vdd Vsw f, and sizing prints it for
 every bench and load. Equation (2) bounds the bias current from below by the
 slew the load needs. We apply it to the settling row: I_max must slew
-10 pF plus C_int through 0.5 V in a tenth of the 10 us settling limit, with
+10 pF plus C_int through 0.5 V in 15 % of the 10 us settling limit, with
 the reference at 0.58 of its nominal current (design review R8). The rest of
 the 10 us is left for the comparator delay, the linear part at I_max, and the
 tail at I_min from the switching error down to the 5 mV band.
@@ -79,7 +81,11 @@ with dVin/dt of a 0.5 Vpp 10 kHz sine, t_delay of 0.5 us and C of 10 pF plus
 C_int. The second is the settling estimate at every corner. The idle current
 at 1.62 times the nominal reference is then held against the specification's
 1.5 uA. i_0 is one pfet finger off the reference's mirror, and the
-reference's finger count is chosen so that i_0 stays at or below I_min/20.
+reference's finger count is chosen so that i_0 stays at or below I_min/40.
+The plan allows up to I_min/20, but every bit of i_0 raises t at the minimum
+bias and with it the sine error. At rest X sits at the supply, so the
+comparator's idle current is the tail copy plus what the rectifier sinks
+from a replica mismatched by 3 sigma.
 
 The output devices, the replica and C_int are solved together (R3, R5). The
 output device grows in steps of k fingers until the 50 % latch point is
@@ -89,8 +95,8 @@ and the 1/5 tail copy, because those move the latch point by a fraction of
 itself. C_int then grows in 0.1 pF steps until the ratio of the slowest mirror
 pole to the unity-gain frequency at 1 pF is at least 3. The ratio is taken at
 both biases, every corner and both ends of the reference spread, with the
-mirrors' gm from the EKV fit, so that a mirror moving toward moderate
-inversion at I_max is seen (R4). Because C_int changes the load of the
+mirrors' gm from the EKV fit and their gate capacitance at their current, so
+that a mirror moving toward moderate inversion at I_max is seen (R4). Because C_int changes the load of the
 settling and sine budgets, the currents and C_int are iterated until they
 agree. Cascode nodes and junction capacitance of the output are not counted
 in the pole ratio; the loop bench measures the phase margin.
@@ -98,7 +104,9 @@ in the pole ratio; the loop bench measures the phase margin.
 The folding mirror's capacitor C_fold is the least value for which the
 comparator's reference current lags the sensed current (S1). Sizing
 integrates the weak-inversion diode nodes of the OTA mirrors, the
-rectifier and the folding mirror (C dI/dt = I (I_in - I) / (n U_T)) after
+rectifier and the folding mirror (C dI/dt = I (I_in - I) / (n U_T), with
+the sensed nodes at their larger and the folding mirror at its smaller gate
+capacitance) after
 the tail steps from I_max to I_min and back, with the replica mismatched by
 3 sigma in either sense. After the step down the reference must stay above
 the rectified current throughout. After the step up, with the output current
@@ -113,8 +121,9 @@ The reference is a weak-inversion beta multiplier with a pfet_01v8_lvt pair
 mirror. Its resistor is found by solving the loop with the EKV fits,
 including the drain voltages of the mirror and the pair, for a resistor
 current of I_ref. The drain-voltage shift matters. The ideal
-n U_T ln(K) / I_ref gives 2.68 MOhm, against 3.65 MOhm from the solved loop,
-which the ngspice test of the reference confirms within 10 %. The body length
+n U_T ln(K) / I_ref gives 2.62 MOhm, against 3.61 MOhm from the solved loop.
+In ngspice the beta multiplier at 3.61 MOhm carries 33.1 nA, 5 % under
+I_ref, and the test of the reference holds it within 10 %. The body length
 follows from the kit's resistor model (R7).
 
 Results
@@ -130,13 +139,13 @@ Results
      - 35 nA
      - reference current through the resistor
    * - i_max
-     - 9.92 uA
+     - 6.51 uA
      - tail limit through M2
    * - i_min
      - 303 nA
      - minimum tail current through M3
    * - i_0
-     - 11.7 nA
+     - 7 nA
      - standing current into the comparator node X
 
 .. list-table:: Counts of unit fingers
@@ -168,23 +177,23 @@ Results
      - 12
      - nfet_01v8_lvt
    * - n_max
-     - 283
+     - 186
      - 1
-     - 425
+     - 465
      - nfet_01v8_lvt
    * - i_min
      - 8.67
-     - 5
+     - 3
      - 65
      - nfet_01v8_lvt
    * - i_0
-     - 1/3
-     - 3
+     - 1/5
+     - 5
      - 1
      - pfet_01v8_lvt
    * - bias_copies
-     - 2/3
-     - 3
+     - 2/5
+     - 5
      - 2
      - pfet_01v8_lvt
 
@@ -194,19 +203,19 @@ Results
    * - item
      - value
    * - K, pair fingers
-     - 8, 3 and 24
+     - 8, 5 and 40
    * - resistor
      - sky130_fd_pr__res_xhigh_po_0p35, effective width 0.271 um
    * - resistance
-     - 3.65 MOhm
+     - 3.61 MOhm
    * - body length
-     - 495 um, or 20 legs of 24.8 um with the kit's heads per leg
+     - 489 um, or 20 legs of 24.5 um with the kit's heads per leg
    * - C_int
-     - 1.4 pF
+     - 1.3 pF
    * - C_fold
-     - 2.1 pF
+     - 2.55 pF
    * - bias decoupling added
-     - 0 pF, the gate load of M2 and M3 (7.5 pF and 1.2 pF) already exceeds the 0.12 pF needed
+     - 0 pF, the gate load of M2 and M3 (8.5 pF and 1.1 pF) already exceeds the 0.18 pF needed
 
 .. list-table:: Budgets
    :header-rows: 1
@@ -215,28 +224,28 @@ Results
      - value
      - target
      - where
-   * - idle at 1.62 I_ref (917 nA at tt)
-     - 1.49 uA
+   * - idle at 1.62 I_ref (858 nA at tt)
+     - 1.39 uA
      - at most 1.5 uA
      - tt
    * - sine error
-     - 29.6 mV
+     - 28.3 mV
      - at most 30 mV
      - ss_hot, 0.58 I_ref
    * - settling estimate
-     - 9.7 us
+     - 9.92 us
      - at most 10 us
      - ss_hot, 0.58 I_ref
    * - latch point
-     - 4.00 sigma
+     - 4.19 sigma
      - at least 4
      - ff_cold
    * - mirror pole ratio at 1 pF
-     - 3.78
+     - 3.02
      - at least 3
-     - maximum bias, ss_hot
+     - maximum bias, tt
    * - lag ratio
-     - 8.3
+     - 7.9
      - at least 2
      - maximum bias, ss_hot
    * - comparator margin after the step down
@@ -244,27 +253,29 @@ Results
      - above 0
      - ff_cold
    * - dip after the step up
-     - 4.8 %
+     - 4.9 %
      - at most 5 %
      - ss_hot
    * - switching ratio t
-     - 0.298 and 0.252
+     - 0.279 and 0.251
      - below 1
      - minimum and maximum bias
    * - t with the comparator scale at one
-     - 1.30 and 1.25
+     - 1.28 and 1.25
      - unreachable, so the bias never rises
      - minimum and maximum bias
 
 Every target is met, but with thin margins, because the solver stops at the
-least size that meets each. The idle at the high end of the spread, the
-latch point, the sine error and the settling estimate are within 1 % to 3 %
-of their targets. With the plan's first values (I_ref of 50 nA and a fifth of
-the settling time for the slew, so I_max near 5 uA), settling at 0.58 I_ref
-needs I_min of 333 nA and the idle at 1.62 I_ref comes to 1.67 uA, over the
-limit. We lowered I_ref to 35 nA and gave the slew a tenth of the settling
-time, so I_max is near 10 uA. M2 therefore has 425 fingers,
-at 23 nA each.
+least size that meets each. The settling estimate, the pole ratio and the
+dip are within 2 % of their targets, and the latch point, the sine error and
+the idle budget within 4 % to 8 %. Three choices in ``walp/sizing.toml``
+were made by running the sizing over a small grid of them (units of 2/2,
+3/1.5 and 4/1 um, the slew's share of 10 % to 20 %, I_ref of 35 nA and
+50 nA, i_0 at I_min/20 and I_min/40). With the plan's first values (I_ref of
+50 nA and i_0 near I_min/20) the idle at 1.62 I_ref comes out between
+1.51 uA and 1.89 uA, over the limit, because settling and the sine error at
+0.58 I_ref need I_min above 310 nA. The cost of the chosen point is M2, which
+has 465 fingers at 14 nA each, because the v_max copy carries only 14 nA.
 
 Floors
 ------

@@ -256,12 +256,23 @@ def test_lag_ratio_against_hand_value(design, result, kit_data):
     fits, u_t = kit_data["fits"], design.u_t(corner)
     i_min = counts["i_min"]
     n_p, n_n = fits[sizing.PFET][corner]["n"], fits[sizing.NFET][corner]["n"]
-    cgg_p, cgg_n = fits[sizing.PFET][corner]["cgg"], fits[sizing.NFET][corner]["cgg"]
+    cgg_p = sizing.finger_cgg(fits[sizing.PFET][corner], i_min / 2 / out)
+    cgg_n = sizing.finger_cgg(fits[sizing.NFET][corner], i_min / 2 / out)
+    cgg_fold = sizing.finger_cgg(fits[sizing.PFET][corner], i_min / 5 / fold)
     # weak-inversion time constants C n U_T / I
     sensed = (2 * out * cgg_p * n_p * u_t / (i_min / 2)
               + (2 * out + out // 5) * cgg_n * n_n * u_t / (i_min / 2))
-    reference = (result["capacitors"]["c_fold"] + 2 * fold * cgg_p) * n_p * u_t / (i_min / 5)
+    reference = (result["capacitors"]["c_fold"] + 2 * fold * cgg_fold) * n_p * u_t / (i_min / 5)
     assert result["budgets"]["lag_ratio"]["cases"][f"min_bias.{corner}"] == pytest.approx(reference / sensed, rel=0.10)
+
+
+def test_gate_capacitance_rises_with_current(kit_data):
+    for flavour in sizing.FLAVOURS:
+        fit = kit_data["fits"][flavour]["tt"]
+        weak, strong = sizing.finger_cgg(fit, 5e-9), sizing.finger_cgg(fit, 2e-6)
+        assert strong > 1.2 * weak
+        table = fit["cgg_table"]
+        assert sizing.finger_cgg(fit, table[0][0] / 10) == pytest.approx(table[0][1])
 
 
 # Switching ratio
@@ -328,6 +339,10 @@ def test_garbled_simulator_output_fails():
     names = ["@m.xn.msky130_fd_pr__nfet_01v8_lvt[cgg]", "@m.xn.msky130_fd_pr__nfet_01v8_lvt[capbd]"]
     with pytest.raises(sizing.SizingError, match="unparsed"):
         sizing.printed_values(text, names)
+    with pytest.raises(sizing.SizingError, match="unparsed"):
+        sizing.printed_series(text, names)
+    with pytest.raises(sizing.SizingError, match="operating points"):
+        sizing.printed_series(text, names[:1])
     with pytest.raises(sizing.SizingError, match="lacks"):
         sizing.printed_values(text, names[:1] + ["i(vd)"])
     with pytest.raises(sizing.SizingError, match="too few points"):

@@ -28,7 +28,7 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 # characterisation of one finger
 FIT_CURRENT_RANGE = (1e-9, 1e-6)
 LOW_DRAIN_V = 0.3
-CAP_BIAS_V = 0.35
+CAP_GATE_V = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 
 
 class SizingError(Exception):
@@ -171,6 +171,12 @@ def finger_gm(fit, current, u_t):
     return current * (-math.expm1(-q)) / (q * fit["n"] * u_t)
 
 
+def finger_cgg(fit, current):
+    """Gate capacitance of one finger at a drain current, interpolated in log current and held at the table's ends."""
+    table = np.asarray(fit["cgg_table"], float)
+    return float(np.interp(math.log(current), np.log(table[:, 0]), table[:, 1]))
+
+
 def diode_vgs(fit, current, u_t):
     vgs = finger_vgs(fit, current, u_t)
     for _ in range(6):
@@ -242,6 +248,22 @@ def printed_values(text, names):
     return values
 
 
+def printed_series(text, names):
+    """Every printed value of each name, in order; all names must be printed equally often."""
+    series = {name: [] for name in names}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in series:
+            try:
+                series[parts[0].strip()].append(float(parts[1]))
+            except ValueError:
+                raise SizingError(f"ngspice printed an unparsed value: {line!r}") from None
+    lengths = {len(values) for values in series.values()}
+    if lengths != {len(CAP_GATE_V)}:
+        raise SizingError(f"ngspice printed {sorted(lengths)} operating points, expected {len(CAP_GATE_V)} of each value")
+    return series
+
+
 def finger_line(name, flavour, drain, gate, source, body, unit, diffusion):
     width, length = unit["width_um"], unit["length_um"]
     area, perimeter = width * diffusion, 2 * (width + diffusion)
@@ -260,8 +282,9 @@ def characterise(inputs, limits, folder, pdk_root=None, pdk=None):
     fits = {flavour: {} for flavour in FLAVOURS}
     for name, corner in sorted(limits["corners"].items()):
         vdd, half = corner["vdd"], corner["vdd"] / 2
-        caps = [f"@m.x{device}.msky130_fd_pr__{flavour}[{cap}]"
-                for device, flavour in (("n", NFET), ("p", PFET)) for cap in ("cgg", "cgd", "capbd")]
+        caps = ["i(vdn)", "i(vdp)"] + [f"@m.x{device}.msky130_fd_pr__{flavour}[{cap}]"
+                                       for device, flavour in (("n", NFET), ("p", PFET))
+                                       for cap in ("cgg", "cgd", "capbd")]
         deck = "\n".join([
             f"* unit fingers at {name}",
             f".lib {library} {corner['process']}",
@@ -283,16 +306,18 @@ def characterise(inputs, limits, folder, pdk_root=None, pdk=None):
             "wrdata sweep_low.txt i(vdn) i(vdp)",
             f"alter vdn dc = {half}",
             f"alter vdp dc = {half}",
-            f"alter vg dc = {CAP_BIAS_V}",
+            f"foreach gate {' '.join(str(v) for v in CAP_GATE_V)}",
+            "alter vg dc = $gate",
             "op",
             "print " + " ".join(caps),
+            "end",
             ".endc",
             ".end",
             "",
         ])
         run = Path(folder) / f"fingers_{name}"
         text = run_ngspice(deck, run)
-        values = printed_values(text, caps)
+        values = printed_series(text, caps)
         sweeps = []
         for file in ("sweep.txt", "sweep_low.txt"):
             try:
@@ -311,8 +336,12 @@ def characterise(inputs, limits, folder, pdk_root=None, pdk=None):
             fit["vds"] = half
             fit["dibl"] = dibl(fit, high[:, 0], high[:, column], low[:, column], half, LOW_DRAIN_V, u_t)
             prefix = f"@m.x{device}.msky130_fd_pr__{flavour}"
-            fit["cgg"] = abs(values[f"{prefix}[cgg]"])
-            fit["c_drain"] = abs(values[f"{prefix}[cgd]"]) + abs(values[f"{prefix}[capbd]"])
+            currents = np.abs(values[f"i(vd{device})"])
+            if np.any(np.diff(currents) <= 0):
+                raise SizingError(f"{run}: drain current of {flavour} does not rise with the gate voltage")
+            fit["cgg_table"] = [[float(i), abs(c)] for i, c in zip(currents, values[f"{prefix}[cgg]"])]
+            # drain capacitance in weak inversion, where the bias copies sit
+            fit["c_drain"] = abs(values[f"{prefix}[cgd]"][1]) + abs(values[f"{prefix}[capbd]"][1])
             fits[flavour][name] = fit
     return fits
 
@@ -426,22 +455,26 @@ class Design:
 
     # nodes of the OTA
 
-    def nodes(self, corner, out):
+    def cgg(self, flavour, corner, current):
+        return finger_cgg(self.fit(flavour, corner), current)
+
+    def nodes(self, corner, out, tail):
+        """Mirror gate nodes: flavour, capacitance, diode fingers and diode current at a tail current."""
         rep = out // self.k
-        cgg = {f: self.fit(f, corner)["cgg"] for f in FLAVOURS}
+        branch = tail / 2
+        p_finger = self.cgg(PFET, corner, branch / out)
+        n_finger = self.cgg(NFET, corner, self.gain * branch / out)
         return {
-            "p_left": (PFET, out * (1 + self.gain) * cgg[PFET], out),
-            "p_right": (PFET, (out * (1 + self.gain) + rep * self.gain) * cgg[PFET], out),
-            "n_mirror": (NFET, (2 * out + rep) * cgg[NFET], out),
+            "p_left": (PFET, out * (1 + self.gain) * p_finger, out, branch),
+            "p_right": (PFET, (out * (1 + self.gain) + rep * self.gain) * p_finger, out, branch),
+            "n_mirror": (NFET, (2 * out + rep) * n_finger, out, self.gain * branch),
         }
 
     def pole_ratio(self, corner, out, c_int, tail):
         load = self.bench["phase_load_pf"] * 1e-12 + c_int
         unity = self.gain * self.gm(NFET, corner, tail / 2, self.pair) / load
-        poles = []
-        for name, (flavour, cap, fingers) in self.nodes(corner, out).items():
-            branch = tail / 2 if name != "n_mirror" else self.gain * tail / 2
-            poles.append(self.gm(flavour, corner, branch, fingers) / cap)
+        poles = [self.gm(flavour, corner, current, fingers) / cap
+                 for flavour, cap, fingers, current in self.nodes(corner, out, tail).values()]
         return min(poles) / unity
 
     def pole_ratios(self, out, c_int, counts):
@@ -500,13 +533,17 @@ class Design:
                 "i_min": m3 * per_vmin, "i_max": m2 * per_vmax, "i_0": int(self.ref["i0_fingers"]) * unit,
                 "copy": copy, "vmax_diode": vmax_diode, "vmin_diode": vmin_diode}
 
-    def idle(self, counts, spread):
+    def idle(self, counts, spread, out):
         i_min = spread * counts["i_min"]
+        # At rest X sits at the supply, so its branch carries only what the rectifier sinks from the
+        # replica's mismatch, taken at the sigma of the lag check.
+        mismatch = self.goal["lag_mismatch_sigma"] * self.sigma_replica("tt", out)
+        rectified = self.rect * mismatch * self.gain * i_min / (2 * self.k)
         parts = {
             "reference": 2 * spread * self.i_ref,
             "ota": (1 + self.gain) * i_min,
             "replica": self.gain * i_min / self.k,
-            "comparator": 2 * i_min / self.scale + spread * counts["i_0"],
+            "comparator": i_min / self.scale + min(rectified, i_min / self.scale + spread * counts["i_0"]),
             "bias_copies": 2 * counts["copy"] * spread * counts["unit"],
         }
         parts["total"] = sum(parts.values())
@@ -555,10 +592,11 @@ class Design:
         """Worst relative comparator margin after the tail steps down and up, with replica mismatch epsilon."""
         rep, fold = out // self.k, counts["fold"]
         n_u_t = {f: self.fit(f, corner)["n"] * self.u_t(corner) for f in FLAVOURS}
-        nodes = self.nodes(corner, out)
+        # sensed nodes take their larger capacitance and the fold its smaller, so the reference is not flattered
+        nodes = self.nodes(corner, out, counts["i_max"])
         cap = {name: nodes[name][1] for name in nodes}
-        cap["fold"] = c_fold + 2 * fold * self.fit(PFET, corner)["cgg"]
-        cap["rect"] = (1 + self.rect) * rep * self.fit(NFET, corner)["cgg"]
+        cap["fold"] = c_fold + 2 * fold * self.cgg(PFET, corner, counts["i_min"] / self.scale / fold)
+        cap["rect"] = (1 + self.rect) * rep * self.cgg(NFET, corner, self.gain * counts["i_max"] / (2 * self.k * rep))
         kind = {"p_left": PFET, "p_right": PFET, "n_mirror": NFET, "fold": PFET, "rect": NFET}
         names = ("p_left", "p_right", "n_mirror", "rect", "fold")
         margins = {}
@@ -602,11 +640,11 @@ class Design:
 
     def lag_ratio(self, corner, out, counts, c_fold, bias):
         tail = counts[f"i_{bias}"]
-        nodes = self.nodes(corner, out)
-        sensed = sum(nodes[n][1] / self.gm(nodes[n][0], corner, self.gain * tail / 2 if n == "n_mirror" else tail / 2,
-                                             nodes[n][2]) for n in ("p_left", "n_mirror"))
+        nodes = self.nodes(corner, out, tail)
+        sensed = sum(cap / self.gm(flavour, corner, current, fingers)
+                     for name, (flavour, cap, fingers, current) in nodes.items() if name != "p_right")
         fold = counts["fold"]
-        reference = ((c_fold + 2 * fold * self.fit(PFET, corner)["cgg"])
+        reference = ((c_fold + 2 * fold * self.cgg(PFET, corner, tail / self.scale / fold))
                      / self.gm(PFET, corner, tail / self.scale, fold))
         return reference / sensed
 
@@ -702,9 +740,11 @@ class Design:
         step = max(vdds) - min(vdds)
         allowed = self.fit(NFET, corner)["n"] * self.u_t(corner) * math.log(1 + self.goal["bias_step_fraction"])
         coupling = counts["copy"] * self.fit(PFET, corner)["c_drain"]
-        cgg = self.fit(NFET, corner)["cgg"]
-        gates = {"v_max": (counts["m2"] + counts["m2"] // self.scale + counts["vmax_diode"]) * cgg,
-                 "v_min": (counts["m3"] + counts["m3"] // self.scale + counts["vmin_diode"]) * cgg}
+        gates = {}
+        for node, device, diode in (("v_max", "m2", "vmax_diode"), ("v_min", "m3", "vmin_diode")):
+            per_finger = counts[f"i_{node[2:]}"] / counts[device]
+            fingers = counts[device] + counts[device] // self.scale + counts[diode]
+            gates[node] = fingers * self.cgg(NFET, corner, per_finger)
         needed = coupling * (step / allowed - 1)
         return {"supply_step_v": step, "allowed_v": allowed, "coupling_f": coupling, "needed_f": needed,
                 "gate_load_f": gates, "added_f": max(max(needed - gate, 0.0) for gate in gates.values())}
@@ -743,7 +783,7 @@ class Design:
         lag_key, lag_worst = worst(lag_ratios, "min")
         down_key, down_worst = worst({k: v for k, v in lag_margins.items() if k.startswith("min_bias")}, "min")
         up_key, up_worst = worst({k: v for k, v in lag_margins.items() if k.startswith("max_bias")}, "min")
-        idle_nominal, idle_high = self.idle(counts, 1.0), self.idle(counts, self.high)
+        idle_nominal, idle_high = self.idle(counts, 1.0, out), self.idle(counts, self.high, out)
         t_values = {bias: self.switching_ratio(self.scale, counts["i_0"] / counts[f"i_{bias}"])
                     for bias in ("min", "max")}
         t_fault = {bias: self.switching_ratio(1, counts["i_0"] / counts[f"i_{bias}"]) for bias in ("min", "max")}
