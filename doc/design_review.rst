@@ -47,9 +47,10 @@ yet, because the blocks they concern are not built.
        output, mirrors kept in weak inversion, and sizing that solves the
        latch probability and the pole ratio together.
      - loop bench at 1 pF and 100 pF, both biases, three corners, open. The
-       sizing tests test_pole_ratio_just_past_reach, test_pole_ratio_cases
-       and test_latch_sigma_just_past_reach pass (pole ratio 3.02, latch
-       point 4.19 sigma, from make sizing).
+       sizing tests test_pole_ratio_just_past_reach, test_pole_ratio_cases,
+       test_pole_ratio_against_hand_value and
+       test_latch_sigma_just_past_reach pass (pole ratio 3.02, latch point
+       4.19 sigma, from make sizing).
    * - R4
      - Loop at 1 pF and maximum bias with 4/2 um mirrors. The mirrors leave
        weak inversion and the margin is 36 to 38 degrees.

@@ -374,7 +374,11 @@ Tests
 kit's res_xhigh_po_0p35 at the computed length and the sized pair at K, and
 holds the resistor current within 10 % of I_ref and the resistor alone within
 2 % of its hand value. It holds one unit finger of each flavour within 10 % of
-the fit at 20 nA and 0.6 V of drain voltage. Targets just past the latch
+the fit at 20 nA and 0.6 V of drain voltage. The pole ratio and the lag
+ratio at the minimum bias must agree within 10 % with the weak-inversion hand
+forms, (C_L + C_int) gm_p / (B C_mirror gm_n) and C n U_T / I per node.
+Without C_fold the comparator must flip back after the step down at every
+corner. Targets just past the latch
 point, the pole ratio, the sine budget and the idle budget must come out
 unmet with the best value. The design must not change when the corners are
 given in the other order, and garbled inputs, kit files and simulator output

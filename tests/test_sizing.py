@@ -405,6 +405,19 @@ def test_pole_ratio_cases(result):
     assert result["budgets"]["pole_ratio"]["value"] == min(cases.values())
 
 
+def test_pole_ratio_against_hand_value(design, result, kit_data):
+    out = result["devices"]["mirror_p_out"]["fingers"]
+    corner, tail = "tt", result["currents"]["i_min"]
+    fits = kit_data["fits"]
+    n_p, n_n = fits[sizing.PFET][corner]["n"], fits[sizing.NFET][corner]["n"]
+    cgg_p = sizing.finger_cgg(fits[sizing.PFET][corner], tail / 2 / out)
+    cgg_n = sizing.finger_cgg(fits[sizing.NFET][corner], tail / 2 / out)
+    load = 1e-12 + result["capacitors"]["c_int"]
+    # weak inversion: (C_L + C_int) gm_p / (B C_mirror gm_n) with gm = I / (n U_T)
+    hand = min(load * n_n / (n_p * (2 * out + out // 5) * cgg_p), load / ((2 * out + out // 5) * cgg_n))
+    assert design.pole_ratio(corner, out, result["capacitors"]["c_int"], tail) == pytest.approx(hand, rel=0.10)
+
+
 def test_budgets_carry_the_reference_spread(setup, result, design):
     inputs, limits = setup
     low, high = inputs["reference"]["spread"]
