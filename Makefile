@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all benches cells crossings layers signoff test venv clean
+.PHONY: all benches cells crossings layers signoff sizing test venv clean
 
 all: signoff
 
@@ -32,6 +32,9 @@ crossings: cells
 
 layers: venv
 	$(PYTHON) -m walp.layermap
+
+sizing: venv
+	$(PYTHON) -m walp.sizing
 
 signoff: cells benches
 	signoff run signoff/walp.toml

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from walp.cells import CELLS, EDGE_FETS, FETS
+from walp.cells import BLOCKS, CELLS, EDGE_FETS, FETS
 from walp.layermap import load_table
 from walp.primitives.fet import Fet, check, main
 from walp.primitives.layout import ParameterError, build, build_all
@@ -137,4 +137,4 @@ def test_unknown_kit_stops_the_build(monkeypatch, capsys, tmp_path):
 def test_signoff_lists_every_built_cell():
     with open(Path(__file__).parents[1] / "signoff" / "walp.toml", "rb") as handle:
         listed = tomllib.load(handle)["library"]["cells"]
-    assert listed == [cell.name for cell in CELLS]
+    assert listed == [cell.name for cell in CELLS] + list(BLOCKS)

@@ -128,6 +128,11 @@ def test_every_ring_of_the_layout_is_closed_and_tied(layout, capsys):
     assert kinds == [["nwell", "vdd", "pass"], ["substrate", "vss", "pass"], ["substrate", "vss", "pass"]]
 
 
+def test_wide_side_body_is_on_vdd():
+    wide = [fields for fields in instances(reference_netlist.netlist(SIZING)) if fields[0].startswith("XMPK")]
+    assert wide and all(fields[3] == "vr" and fields[4] == "vdd" for fields in wide)
+
+
 def test_layout_labels_every_port(layout):
     import gdstk
 
@@ -160,3 +165,58 @@ def test_bench_renderer_fails_on_missing_key(tmp_path):
     assert result.returncode == 1
     assert "devices.m2" in result.stderr
     assert not (tmp_path / "out" / "reference.sp").exists()
+
+
+def test_currents_against_sizing_in_ngspice(tmp_path):
+    # the drawn circuit's schematic at tt, with the string's current sensed at its top
+    text = reference_netlist.netlist(SIZING).replace("XR1 vdd ", "XR1 string_top ", 1)
+    text = text.replace(".ends walp_reference", "Vstring vdd string_top 0\n.ends walp_reference")
+    (tmp_path / "reference.spice").write_text(text)
+    unit = SIZING["units"]["nfet_01v8_lvt"]
+    tail = SIZING["conditions"]["tail_v"]
+    library = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    (tmp_path / "deck.sp").write_text(
+        f"""* reference currents against sizing
+.lib {library} tt
+.include reference.spice
+.temp 27
+Vdd vdd 0 pwl(0 0 10u 1.8)
+Vi0 i0 0 {SIZING['conditions']['x_v']}
+Vmax drain_max 0 {tail}
+Vmin drain_min 0 {tail}
+Xdut vdd 0 v_max v_min i0 walp_reference
+XMmax drain_max v_max 0 0 sky130_fd_pr__nfet_01v8_lvt W={unit['width_um']} L={unit['length_um']}
+XMmin drain_min v_min 0 0 sky130_fd_pr__nfet_01v8_lvt W={unit['width_um']} L={unit['length_um']}
+.control
+tran 20n 40u
+meas tran string avg i(v.xdut.vstring) from=30u to=40u
+meas tran unit_max avg i(Vmax) from=30u to=40u
+meas tran unit_min avg i(Vmin) from=30u to=40u
+meas tran source avg i(Vi0) from=30u to=40u
+quit
+.endc
+.end
+"""
+    )
+    result = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, check=False,
+        env=dict(__import__("os").environ, OMP_NUM_THREADS="1"),
+    )
+    values = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "=" and fields[0] in ("string", "unit_max", "unit_min", "source"):
+            values[fields[0]] = abs(float(fields[2]))
+    assert set(values) == {"string", "unit_max", "unit_min", "source"}, result.stdout[-2000:]
+    currents, devices = SIZING["currents"], SIZING["devices"]
+    assert values["string"] == pytest.approx(currents["i_ref"], rel=0.10)
+    assert values["unit_max"] * devices["m2"]["fingers"] == pytest.approx(currents["i_max"], rel=0.10)
+    assert values["unit_min"] * devices["m3"]["fingers"] == pytest.approx(currents["i_min"], rel=0.10)
+    assert values["source"] == pytest.approx(currents["i_0"], rel=0.10)
+
+
+def test_startup_fault_still_applies():
+    patch = ROOT / "tests" / "faults" / "startup_open.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr

@@ -31,6 +31,10 @@ def context(data):
         "i0_fingers": get("devices", "i0_source", "fingers"),
         "m2_fingers": get("devices", "m2", "fingers"),
         "m3_fingers": get("devices", "m3", "fingers"),
+        "tail_v": get("conditions", "tail_v"),
+        "legs": get("reference", "legs"),
+        "leg_length": get("reference", "leg_length_um"),
+        "resistor_model": get("reference", "resistor_model"),
     }
 
 

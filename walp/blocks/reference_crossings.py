@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -13,7 +12,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import startup  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "walp_reference.spice"
-SIZING = ROOT / "walp" / "sizing.json"
 RESISTOR_MODEL = "continuous/models_resistors.spice"
 RESISTOR_SHEET = "continuous/parameters_res_{}.spice"
 
@@ -85,10 +83,14 @@ def scaled_netlist(text, scale, offset):
             if count != 1:
                 raise StudyError(f"resistor line not understood: {line}")
         lines.append(line)
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+
+    # the string's current, sensed at its top
+    text = text.replace("XR1 vdd ", "XR1 string_top ", 1)
+    return text.replace(".ends walp_reference", "Vstring vdd string_top 0\n.ends walp_reference")
 
 
-def run_point(point, netlist, ratio, kit, folder):
+def run_point(point, netlist, kit, folder):
     name, process, supply, temperature, corner = point
     offset = temperature_model(kit)[0]
     scale = resistor_scale(corner, temperature, kit)
@@ -109,8 +111,8 @@ set wr_singlescale
 set wr_vecnames
 tran 10n 60u
 let supply = -i(Vdd)
-let output = i(Vi0)
-wrdata {table} v(vdd) supply output
+let string = i(v.xdut.vstring)
+wrdata {table} v(vdd) supply string
 quit
 .endc
 .end
@@ -126,26 +128,23 @@ quit
     time = columns["time"]
     start = startup.supply_settled_at(time, columns["v(vdd)"])
     settle, final = startup.settle_time(time, columns["supply"], start)
-    tail = [value for t, value in zip(time, columns["output"]) if t >= time[-1] - 10e-6]
-    i_ref = sum(tail) / len(tail) * ratio
+    tail = [value for t, value in zip(time, columns["string"]) if t >= time[-1] - 10e-6]
+    i_ref = sum(tail) / len(tail)
     return name, process, supply, temperature, corner, scale, i_ref, final, settle
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m walp.blocks.reference_crossings")
     parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--sizing", default=str(SIZING))
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     kit = kit_folder()
     try:
         netlist = Path(arguments.netlist).read_text()
-        sizing = json.loads(Path(arguments.sizing).read_text())
-        ratio = sizing["reference"]["pair_fingers"][0] / sizing["devices"]["i0_source"]["fingers"]
         with tempfile.TemporaryDirectory(prefix="crossings.") as folder:
             with ThreadPoolExecutor(arguments.jobs) as pool:
-                rows = list(pool.map(lambda point: run_point(point, netlist, ratio, kit, folder), POINTS))
-    except (OSError, KeyError, ValueError, StudyError, startup.StartupError) as error:
+                rows = list(pool.map(lambda point: run_point(point, netlist, kit, folder), POINTS))
+    except (OSError, ValueError, StudyError, startup.StartupError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 

@@ -64,6 +64,10 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 `make test` builds every cell into a temporary folder and runs the check on each one, with `--rings 1` on those that have a ring, and on the layouts that `tests/cases/guard_rings/make_cases.py` writes.
 
+## Hand sizing
+
+`make sizing` (or `python -m walp.sizing` in the venv) characterises the unit fingers with ngspice on the kit, sizes the follower from equations (1) and (2) of the reference paper and the plan's budgets, prints the floors and sizes, and writes `walp/sizing.json`, which is committed. It exits with 1 when a target is unmet, after printing it with the best value. `doc/sizing.rst` describes the method, the results and every key of the file, and a test in `make test` checks that the committed file matches a fresh run.
+
 ## Layer table
 
 `python3 -m walp.layermap` (or `make layers`) reads `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp` and writes `walp/layers.tsv`. The table is committed, and a test regenerates it and compares.
