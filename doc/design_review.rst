@@ -68,7 +68,7 @@ yet, because the blocks they concern are not built.
        latch point is 4 sigma at ff_cold.
      - mismatch_idle with 20 samples in CI, make montecarlo with 300, open.
        test_latch_sigma_just_past_reach and test_kit_mismatch_coefficients
-       pass (4.19 sigma at ff_cold from the kit's coefficients).
+       pass (4.22 sigma at ff_cold from the kit's coefficients).
    * - R6
      - 10 kHz sine at ss_hot. With i_0 at 0.1 to 0.2 of I_min and the
        comparator delay left out of the budget, the peak error reaches 41 mV
@@ -79,7 +79,7 @@ yet, because the blocks they concern are not built.
        ss_hot.
      - sine bench at three corners and the crossing study, open.
        test_sine_budget_just_past_reach and test_switching_ratio pass
-       (28.3 mV budgeted at ss_hot, i_0 at I_min/43, from make sizing).
+       (28.2 mV budgeted at ss_hot, i_0 at I_min/45, from make sizing).
    * - R7
      - Reference at 750 squares. The model's effective width of 0.271 um
        makes 262 um of res_xhigh_po_0p35 1.93 MOhm, so every bias is 22 %
@@ -87,12 +87,16 @@ yet, because the blocks they concern are not built.
      - major
      - The body length is computed from the model and checked by simulating
        the resistor alone.
-     - reference bench, open. The serpentine's simulated resistance is within
-       5 % of the hand value (tests/test_passives.py, see Passive
-       primitives). test_reference_current_against_ngspice passes: the
-       resistor alone is within 2 % of the hand value and the beta
-       multiplier's current within 10 % of I_ref.
-       test_resistor_from_a_small_kit holds the reading of the model.
+     - The reference bench gives I_ref of 35.0 nA at tt on the extracted
+       walp_reference against 35 nA sized (signoff sim, see Reference).
+       test_currents_against_sizing_in_ngspice holds I_ref, I_max, I_min
+       and i_0 of the drawn schematic within 10 % of sizing.json. The
+       serpentine's simulated resistance is within 5 % of the hand value
+       (tests/test_passives.py, see Passive primitives).
+       test_reference_current_against_ngspice passes: the resistor alone is
+       within 2 % of the hand value and the beta multiplier's current within
+       10 % of I_ref. test_resistor_from_a_small_kit holds the reading of
+       the model.
    * - R8
      - Reference over temperature. ngspice 45 ignores tc1 and tc2 of
        res_xhigh_po, so the CI corners show I_ref within 46 nA to 52 nA while
@@ -100,7 +104,9 @@ yet, because the blocks they concern are not built.
      - major
      - The crossing study scales R explicitly, and every budget carries the
        spread.
-     - crossing study outside CI, recorded with its figures, open.
+     - The reference's crossing study (make crossings, see Reference) gives
+       0.59 to 1.64 times tt, so fast and hot at low supply lies 1 % beyond
+       the budgets' 1.62. Open until the follower's idle bench runs there.
        test_budgets_carry_the_reference_spread and test_idle_just_past_limit
        pass: sizing holds idle at 1.62 I_ref and the sine and settling
        budgets at 0.58 I_ref.
@@ -111,14 +117,20 @@ yet, because the blocks they concern are not built.
      - major
      - Own row startup_reference holds the reference to 90 % within 5 us of
        the supply settling, and the startup_open fault names it.
-     - startup bench and the startup_open fault. Open.
+     - The startup bench holds startup_reference at 1.3 us to 2.1 us on the
+       extracted reference, and the startup_open fault fails it at ff_cold
+       (9.15 us), both in make. Without its start-up the loop starts within
+       about 1 us at tt and ss_hot, far sooner than the 13 us to 63 us found
+       here, so the fault is seen at one corner only.
    * - R10
      - min_device_removed. If the LVS reference is written by the placement
        code, M3 vanishes from both sides and LVS still matches.
      - major
      - The follower's reference netlist is written from sizing.json by a
        netlister that shares no code with the placement.
-     - the min_device_removed fault, failing lvs. Open.
+     - the min_device_removed fault, failing lvs, open. For the reference
+       the same split holds: test_netlister_shares_no_code_with_the_placement
+       checks that its netlister imports nothing of the layout code.
    * - R11
      - Slope budget. The supply current at the maximum bias is 9 uA to 13 uA,
        not 5 uA.

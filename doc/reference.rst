@@ -23,47 +23,56 @@ i0        output     current i_0 sourced from vdd, for node X of the comparator
 Circuit
 -------
 
-The degenerated pair is pfet_01v8_lvt. The diode MPD (3 unit fingers) and MPK
-(24 fingers, K = 8) share the gate vp, and MPK's source sits on the resistor
-string to vdd. A 1:1 nfet_01v8_lvt mirror (MND, MNO) forces equal currents, so
-that I_ref = n U_T ln(K) / R. The pair's n-well is tied to vdd, so MPK sees the
-body effect of the resistor's drop, which sizing includes in R. Copies of the
-PMOS diode feed the two output diodes and i_0:
+The degenerated pair is pfet_01v8_lvt. The diode MPD (9 unit fingers) and MPK
+(72 fingers, K = 8) share the gate vp, and MPK's source sits on the resistor
+string to vdd. A 1:1 nfet_01v8_lvt mirror (MND, MNO) closes the loop. In weak
+inversion the resistor's drop is about n U_T ln(K), so I_ref = n U_T ln(K) / R
+to first order. All pfets share one n-well on vdd, so MPK's threshold rises
+with the resistor's drop. MNO works at a drain voltage near vdd while MND sits
+at a few hundred millivolts, so MPD carries more than the resistor. Sizing
+models both terms and finishes R with two ngspice steps on this circuit (see
+Hand sizing). Copies of MPD feed the two output diodes and i_0:
 
-=================  ==================  ==========================
-device             fingers (unit)      current
-=================  ==================  ==========================
-MPX into MNX       2 into 1            v_max, 2/3 I_ref in one finger
-MPN into MNN       2 into 5            v_min, 2/3 I_ref in five fingers
-MPI                1                   i_0 = I_ref / 3
-=================  ==================  ==========================
+=================  ==================  ==========================================
+device             fingers (unit)      output
+=================  ==================  ==========================================
+MPX into MNX       2 into 1            v_max, I_max through M2's 400 fingers
+MPN into MNN       2 into 5            v_min, I_min through M3's 90 fingers
+MPI                1                   i_0, about I_min / 45
+=================  ==================  ==========================================
 
-The resistor is one walp_res_serpentine string with the legs and leg length of
-``sizing.json``. Two small MIM arrays decouple v_max and v_min to vss.
+The resistor is one string of res_xhigh_po_0p35 legs drawn by the serpentine
+generator, with the legs and leg length of ``sizing.json`` (15 legs of
+23.5 um, 2.60 MOhm). Two 8 um MIM units decouple each of v_max and v_min to
+vss, which holds the 0.18 pF that sizing asks of a bias node without the
+follower's gates on it.
 
 Start-up
 --------
 
-A MIM capacitor CS couples st to vdd. While the supply rises and the loop is
-still off, st follows vdd and the kick device MST (W = 0.42 um, L = 1 um)
-pulls vp down, which turns the PMOS devices on. As soon as the loop carries
-current, vn rises and eight sense fingers MSS discharge st, so MST turns off.
+A MIM capacitor CS (10 um by 5 um, about 0.1 pF) couples st to vdd. While
+the supply rises and the loop is still off, st follows vdd and the kick device
+MST (W = 0.42 um, L = 1 um) pulls vp down, which turns the PMOS devices on. As
+soon as the loop carries current, vn rises and sixteen sense fingers MSS
+discharge st, so MST turns off.
 At rest st sits at vss, MST carries only leakage and the start-up draws no
 static current (the reference bench prints st as startup_gate_mv). The sizes
 of CS, MST and MSS are in the reference's startup section of ``sizing.json``.
 
 The capacitor was first 0.6 pF with two sense fingers. The sense devices then
 took about 20 us to discharge st, and MST held the current high meanwhile,
-so the start-up itself missed the 5 us row. A 0.2 pF capacitor with eight sense
-fingers settles within the ramp. These were schematic runs of a deck like the
-start-up bench at the three corners, made before the layout existed and not
-kept.
+so the start-up itself missed the 5 us row. With the final sizing each sense
+finger carries only a few nanoamps, and in an intermediate form of the block
+0.2 pF with eight fingers took 6.5 us at slow and cold. A 0.1 pF capacitor with sixteen fingers settles
+within 1.2 us at every crossing below. These were schematic runs of decks
+like the start-up bench, made while the block was sized and not kept.
 
 Without its start-up the loop still starts from leakage and the ramp's
 displacement current, which is why the start-up row is our own
 startup_reference at 5 us and not the follower's 100 us. The startup_open fault
 ties MST's gate to vss in both the layout and the schematic and must fail that
-row.
+row. In the signoff run it does so at ff_cold only (9.15 us), because at tt
+and ss_hot the loop starts from the ramp alone within about 1 us.
 
 A supply that rises far more slowly than 10 us couples less charge into st.
 In schematic runs with 100 us and 1 ms ramps the reference still reached 90 %
@@ -89,7 +98,36 @@ of the reference too. A test holds that.
 Results
 -------
 
-RESULTS
+The figures below are from ``signoff sim signoff/walp.toml reference`` and
+``signoff sim signoff/walp.toml startup`` on the extracted netlist. I_ref is
+the string's current, read from its drop and a copy of the string in the
+bench. I_max and I_min are one unit finger on v_max and on v_min, at 0.5 V of
+drain voltage, times the finger counts of M2 and M3. The supply current
+includes i_0, which the bench sinks at 0.9 V, and the bias copies.
+
+==========================  =======  =======  ========  =========
+figure                      tt       ss_hot   ff_cold   sizing
+==========================  =======  =======  ========  =========
+I_ref (nA)                  35.0     33.1     39.2      35
+I_max (uA)                  6.45     5.71     7.85      6.51
+I_min (nA)                  300      266      365       303
+i_0 (nA)                    6.70     5.94     8.17      6.69
+supply (nA)                 123      112      145
+supply change, 1.71 V to
+1.89 V (%)                  7.2      6.5      8.3
+reference_us (us)           1.76     2.10     1.32
+==========================  =======  =======  ========  =========
+
+The own rows startup_reference (at most 5 us) and reference_supply (at most
+200 nA, the reference's share of the idle budget) hold at all three corners
+in ``make``. The reference bench also prints st at rest (startup_gate_mv),
+which stays within a microvolt of vss, so MST draws only leakage. The test
+``test_currents_against_sizing_in_ngspice`` holds the schematic's I_ref,
+I_max, I_min and i_0 at tt within 10 % of ``sizing.json``.
+
+The supply sensitivity is that of single devices without cascodes, at L of
+1.5 um. i_0 moves by about 11 % over the supply range, because its own source
+sees the full change in drain voltage.
 
 Crossed corners
 ---------------
@@ -102,4 +140,27 @@ the kit's model files (tc1 = -2.47e-3 per K and tc2 = 2.7e-6 per K^2 at the
 nominal sheet). It uses the start-up bench's supply ramp and reads I_ref from
 i_0.
 
-CROSSINGS
+The table is the output of ``make crossings`` (``python3 -m
+walp.blocks.reference_crossings``), relative to the tt row. The resistor
+scale is the sheet resistance against nominal times the tc1 and tc2 term.
+
+==============================  =======  =====  ======  ========  =======  ========  ============
+point                           process  vdd    temp    resistor  R scale  I_ref     reference_us
+==============================  =======  =====  ======  ========  =======  ========  ============
+tt                              tt       1.80   27      nom       0.995    35.2 nA   0.38
+ss_hot                          ss       1.71   85      high      0.980    39.0 nA   0.31
+ff_cold                         ff       1.89   -40     low       0.988    33.3 nA   0.36
+slow and cold                   ss       1.71   -40     high      1.359    20.7 nA   1.12
+fast and hot, low supply        ff       1.71   85      low       0.740    57.8 nA   0.05
+slow devices, low resistor      ss       1.71   85      low       0.740    52.0 nA   0.13
+fast devices, high resistor     ff       1.89   -40     high      1.359    23.6 nA   0.78
+==============================  =======  =====  ======  ========  =======  ========  ============
+
+The spread runs from 0.59 to 1.64 times tt. The budgets carry 0.58 to 1.62,
+so fast and hot at low supply lies 1 % beyond them. Sizing's idle at the
+spread's high end (1.42 uA against 1.5 uA) scales to about 1.44 uA there,
+which still holds, but the margin is thin, and the follower's idle bench must
+run at this crossing. The start-up holds its 5 us at every point. Note that
+the CI corners pair the hot corner with the high resistor and the cold one with
+the low, so with tc1 and tc2 applied their resistance is within 2 % of
+nominal, and I_ref moves by only -5 % to +11 % between them.

@@ -27,7 +27,9 @@ three corners of the limits file (tt at 27 C, ss at 85 C and 1.71 V, ff at
 -40 C and 1.89 V). Two DC sweeps of the gate, at half the supply and at 0.3 V
 of drain voltage, give an EKV fit (specific current, threshold and slope
 factor n between 1 nA and 1 uA) and the gate-voltage shift per volt of drain
-voltage. Operating points at gate voltages of 0.2 V to 0.8 V give the gate
+voltage. A third pfet finger, with its source 0.1 V below its n-well, gives the
+threshold's rise per volt of source below the well (the body coefficient,
+0.26 at tt). Operating points at gate voltages of 0.2 V to 0.8 V give the gate
 capacitance against drain current, because a finger's gate capacitance rises
 by half or more between weak and moderate inversion. The drain capacitance
 of the bias copies is taken in weak inversion, with 0.5 um of drain
@@ -83,7 +85,13 @@ at 1.62 times the nominal reference is then held against the specification's
 1.5 uA. i_0 is one pfet finger off the reference's mirror, and the
 reference's finger count is chosen so that i_0 stays at or below I_min/40.
 The plan allows up to I_min/20, but every bit of i_0 raises t at the minimum
-bias and with it the sine error. At rest X sits at the supply, so the
+bias and with it the sine error. The copies that feed v_max, v_min and i_0
+mirror the pair's diode, which carries more than I_ref because the nfet
+mirror under it works at a drain voltage near vdd against its own diode's
+few hundred millivolts. Sizing therefore takes every copy's current from the
+diode's modelled current at the copy's own drain voltage, and the tail
+fingers' current at 0.5 V of drain voltage (``tail_v`` in ``[ota]``), which
+is where the tail sits with the input at 0.9 V. At rest X sits at the supply, so the
 comparator's idle current is the tail copy plus what the rectifier sinks
 from a replica mismatched by 3 sigma.
 
@@ -117,14 +125,17 @@ Without C_fold the step down flips the comparator back at every corner, as
 the test ``test_lag_at_both_biases_with_mismatch`` shows.
 
 The reference is a weak-inversion beta multiplier with a pfet_01v8_lvt pair
-(each device in its own n-well with body on source) and an nfet_01v8_lvt
-mirror. Its resistor is found by solving the loop with the EKV fits,
-including the drain voltages of the mirror and the pair, for a resistor
-current of I_ref. The drain-voltage shift matters. The ideal
-n U_T ln(K) / I_ref gives 2.62 MOhm, against 3.61 MOhm from the solved loop.
-In ngspice the beta multiplier at 3.61 MOhm carries 33.1 nA, 5 % under
-I_ref, and the test of the reference holds it within 10 %. The body length
-follows from the kit's resistor model (R7).
+in one n-well on vdd and an nfet_01v8_lvt mirror, as drawn in
+walp_reference. The wide side's source sits the resistor's drop below its
+well, so its threshold rises by the body coefficient times that drop. The
+resistor is first found by solving the loop with the EKV fits, including the
+drain voltages of the mirror and the pair and the body term, for a resistor
+current of I_ref (``analytic_resistance_ohm``, 2.87 MOhm). That model still
+reads the current about 10 % high, so two steps of R I_sim / I_ref on the
+drawn circuit in ngspice at tt finish the resistor at 2.60 MOhm. The ideal
+n U_T ln(K) / I_ref gives 2.62 MOhm, close by chance, because the drain
+and body terms push in opposite directions. The body length follows from the
+kit's resistor model (R7).
 
 Results
 -------
@@ -145,7 +156,7 @@ Results
      - 303 nA
      - minimum tail current through M3
    * - i_0
-     - 7 nA
+     - 6.7 nA
      - standing current into the comparator node X
 
 .. list-table:: Counts of unit fingers
@@ -168,8 +179,8 @@ Results
      - both
    * - comparator_scale
      - 1/5
-     - 65
-     - 13
+     - 90
+     - 18
      - nfet_01v8_lvt
    * - rectifier_gain
      - 4
@@ -179,21 +190,21 @@ Results
    * - n_max
      - 186
      - 1
-     - 465
+     - 400
      - nfet_01v8_lvt
    * - i_min
-     - 8.67
-     - 3
-     - 65
+     - 8.65
+     - 5
+     - 90
      - nfet_01v8_lvt
    * - i_0
-     - 1/5
-     - 5
+     - 0.19
+     - 9
      - 1
      - pfet_01v8_lvt
    * - bias_copies
-     - 2/5
-     - 5
+     - 2/9
+     - 9
      - 2
      - pfet_01v8_lvt
 
@@ -203,19 +214,21 @@ Results
    * - item
      - value
    * - K, pair fingers
-     - 8, 5 and 40
+     - 8, 9 and 72
    * - resistor
      - sky130_fd_pr__res_xhigh_po_0p35, effective width 0.271 um
    * - resistance
-     - 3.61 MOhm
+     - 2.60 MOhm
    * - body length
-     - 489 um, or 20 legs of 24.5 um with the kit's heads per leg
+     - 352 um, or 15 legs of 23.5 um with the kit's heads per leg
    * - C_int
      - 1.3 pF
    * - C_fold
-     - 2.55 pF
+     - 2.45 pF
    * - bias decoupling added
-     - 0 pF, the gate load of M2 and M3 (8.5 pF and 1.1 pF) already exceeds the 0.18 pF needed
+     - 0 pF in the follower, where the gate load of M2 and M3 (7.4 pF and 1.5 pF) already exceeds the 0.18 pF needed
+   * - decoupling in walp_reference
+     - two 8 um units on each of v_max and v_min, which holds the 0.18 pF without the follower's gates
 
 .. list-table:: Budgets
    :header-rows: 1
@@ -224,20 +237,20 @@ Results
      - value
      - target
      - where
-   * - idle at 1.62 I_ref (858 nA at tt)
-     - 1.39 uA
+   * - idle at 1.62 I_ref (876 nA at tt)
+     - 1.42 uA
      - at most 1.5 uA
      - tt
    * - sine error
-     - 28.3 mV
+     - 28.2 mV
      - at most 30 mV
      - ss_hot, 0.58 I_ref
    * - settling estimate
-     - 9.92 us
+     - 9.91 us
      - at most 10 us
      - ss_hot, 0.58 I_ref
    * - latch point
-     - 4.19 sigma
+     - 4.22 sigma
      - at least 4
      - ff_cold
    * - mirror pole ratio at 1 pF
@@ -245,7 +258,7 @@ Results
      - at least 3
      - maximum bias, tt
    * - lag ratio
-     - 7.9
+     - 7.7
      - at least 2
      - maximum bias, ss_hot
    * - comparator margin after the step down
@@ -257,7 +270,7 @@ Results
      - at most 5 %
      - ss_hot
    * - switching ratio t
-     - 0.279 and 0.251
+     - 0.278 and 0.251
      - below 1
      - minimum and maximum bias
    * - t with the comparator scale at one
@@ -275,7 +288,8 @@ were made by running the sizing over a small grid of them (units of 2/2,
 50 nA and i_0 near I_min/20) the idle at 1.62 I_ref comes out between
 1.51 uA and 1.89 uA, over the limit, because settling and the sine error at
 0.58 I_ref need I_min above 310 nA. The cost of the chosen point is M2, which
-has 465 fingers at 14 nA each, because the v_max copy carries only 14 nA.
+has 400 fingers at about 16 nA each, because the v_max copy carries only that
+much.
 
 Floors
 ------
@@ -324,7 +338,8 @@ names a unit, and are rounded to four significant figures.
        ``length_um``, and ``fit`` per corner with ``i_spec``, ``v_t0``, ``n``,
        ``fit_error`` (largest log error of the fit), ``vds`` and ``dibl``
        (gate-voltage shift per volt of drain voltage from ``vds``), ``cgg``
-       and ``c_drain``
+       and ``c_drain``, and for pfet_01v8_lvt ``body`` (threshold rise per
+       volt of source below the well)
    * - currents
      - ``i_ref``, ``i_max``, ``i_min``, ``i_0``
    * - counts
@@ -340,7 +355,11 @@ names a unit, and are rounded to four significant figures.
        ``mirror_fingers``, ``resistor_model``, ``w_eff_um``, ``sheet_ohm``,
        ``head_ohm``, ``resistance_ohm``, ``length_um`` (one body),
        ``legs`` and ``leg_length_um`` (a serpentine with the heads of every
-       leg counted), ``ideal_resistance_ohm`` (n U_T ln(K) / I_ref)
+       leg counted), ``ideal_resistance_ohm`` (n U_T ln(K) / I_ref),
+       ``analytic_resistance_ohm`` (the model's value before the ngspice
+       steps), ``startup`` (the start-up capacitor and kick device sizes and
+       the sense fingers, from ``[startup]`` of ``walp/sizing.toml``) and
+       ``decoupling`` (unit size and units on each bias node)
    * - capacitors
      - ``c_int``, ``c_fold`` (the folding mirror's gate, S1),
        ``bias_decoupling`` (added on v_max and v_min beyond their gate load)
@@ -362,6 +381,9 @@ names a unit, and are rounded to four significant figures.
        ``lag_cases``, ``switching_ratio`` and
        ``switching_ratio_comparator_scale_one`` at both biases;
        ``bias_step`` with the decoupling calculation
+   * - conditions
+     - ``tail_v`` and ``x_v``, the drain voltages at which the tail fingers
+       and the i_0 source are taken
    * - floors
      - ``rows`` (``bench``, ``load_pf``, ``khz``, ``floor_nw``),
        ``per_khz_pf_nw``, ``paper_text``
@@ -371,8 +393,8 @@ Tests
 
 ``tests/test_sizing.py`` runs in ``make test``. It holds the floor at 10 pF,
 1.8 V, 0.5 V and 10 kHz to 90 nW. It simulates the beta multiplier with the
-kit's res_xhigh_po_0p35 at the computed length and the sized pair at K, and
-holds the resistor current within 10 % of I_ref and the resistor alone within
+kit's res_xhigh_po_0p35 at the computed length and the sized pair at K, the
+wide side's body on vdd, and holds the resistor current within 10 % of I_ref and the resistor alone within
 2 % of its hand value. It holds one unit finger of each flavour within 10 % of
 the fit at 20 nA and 0.6 V of drain voltage. The pole ratio and the lag
 ratio at the minimum bias must agree within 10 % with the weak-inversion hand
@@ -383,4 +405,4 @@ point, the pole ratio, the sine budget and the idle budget must come out
 unmet with the best value. The design must not change when the corners are
 given in the other order, and garbled inputs, kit files and simulator output
 must fail. The committed ``sizing.json`` must equal a fresh run. The ngspice
-runs use one thread, and the file takes about 20 s.
+runs use one thread, and the file takes about a minute.

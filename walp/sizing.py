@@ -758,12 +758,8 @@ class Design:
             raise SizingError(f"no operating point of the reference with {resistance:.4g} ohm")
         return math.exp(brentq(balance, low, high, xtol=1e-9))
 
-    def reference(self, counts):
-        p_ref, k = counts["p_ref"], int(self.ref["k"])
-        resistance = math.exp(brentq(lambda log_r: math.log(self.beta_current(math.exp(log_r), p_ref) / self.i_ref),
-                                     math.log(1e5), math.log(1e9), xtol=1e-9))
-        fit, u_t = self.fit(PFET, "tt"), self.u_t("tt")
-        ideal = fit["n"] * u_t * math.log(k) / self.i_ref
+    def string(self, resistance):
+        """Body length, legs and leg length of a serpentine of the given resistance, heads counted per leg."""
         model = self.data["resistor"]
         per_um = model["sheet_ohm"] / model["effective_width_um"]
         body = (resistance - 2 * model["head_ohm"]) / per_um + model["length_offset_um"]
@@ -775,11 +771,54 @@ class Design:
             legs += 1
         if leg <= model["length_offset_um"]:
             raise SizingError(f"reference resistor of {resistance:.4g} ohm is too short for the heads of one leg")
+        return body, legs, leg
+
+    def simulated_current(self, resistance, p_ref):
+        """Resistor current of the drawn beta multiplier in ngspice at tt, the wide side's body on vdd."""
+        units, diffusion, k = self.inputs["units"], self.search["diffusion_length_um"], int(self.ref["k"])
+        _, legs, leg = self.string(resistance)
+        corner = self.corners["tt"]
+        deck = [
+            "* beta multiplier as drawn, for the resistor's last step",
+            f".lib {kit.model_library()} {corner['process']}",
+            f".temp {corner['temp']}",
+            f"vdd vdd 0 {corner['vdd']}",
+            "vsense vdd r0 0",
+        ]
+        for index in range(legs):
+            end = "wide_source" if index == legs - 1 else f"r{index + 1}"
+            deck.append(f"xr{index} r{index} {end} 0 {self.data['resistor']['model']} l={leg:.4f}")
+        for index in range(p_ref):
+            deck.append(finger_line(f"pa{index}", PFET, "gp", "gp", "vdd", "vdd", units[PFET], diffusion))
+            deck.append(finger_line(f"na{index}", NFET, "gp", "gn", "0", "0", units[NFET], diffusion))
+            deck.append(finger_line(f"nb{index}", NFET, "gn", "gn", "0", "0", units[NFET], diffusion))
+        for index in range(k * p_ref):
+            deck.append(finger_line(f"pb{index}", PFET, "gn", "gp", "wide_source", "vdd", units[PFET], diffusion))
+        deck += [".nodeset v(gp)=1.3 v(gn)=0.35", ".control", "op", "print i(vsense)", ".endc", ".end", ""]
+        with tempfile.TemporaryDirectory(prefix="walp_reference.") as folder:
+            text = run_ngspice("\n".join(deck), Path(folder))
+        return abs(printed_values(text, ["i(vsense)"])["i(vsense)"])
+
+    def reference(self, counts):
+        p_ref, k = counts["p_ref"], int(self.ref["k"])
+        resistance = math.exp(brentq(lambda log_r: math.log(self.beta_current(math.exp(log_r), p_ref) / self.i_ref),
+                                     math.log(1e5), math.log(1e9), xtol=1e-9))
+        analytic = resistance
+
+        # The model misses the pair's drain and body terms by several percent, so two steps of
+        # R I_sim / I_ref on the drawn circuit in ngspice finish the resistor.
+        for _ in range(2):
+            resistance *= self.simulated_current(resistance, p_ref) / self.i_ref
+        fit, u_t = self.fit(PFET, "tt"), self.u_t("tt")
+        ideal = fit["n"] * u_t * math.log(k) / self.i_ref
+        model = self.data["resistor"]
+        body, legs, leg = self.string(resistance)
         return {"k": k, "pair_device": PFET, "pair_fingers": [p_ref, k * p_ref], "mirror_device": NFET,
                 "mirror_fingers": [p_ref, p_ref], "resistor_model": model["model"],
                 "w_eff_um": model["effective_width_um"], "sheet_ohm": model["sheet_ohm"],
                 "head_ohm": model["head_ohm"], "resistance_ohm": resistance, "length_um": body,
-                "legs": legs, "leg_length_um": leg, "ideal_resistance_ohm": ideal}
+                "legs": legs, "leg_length_um": leg, "ideal_resistance_ohm": ideal,
+                "analytic_resistance_ohm": analytic}
 
     def decoupling(self, counts):
         """Capacitance beyond the gate load that keeps a supply step from moving the tail by more than the target."""
