@@ -117,9 +117,9 @@ yet, because the blocks they concern are not built.
      - major
      - Own row startup_reference holds the reference to 90 % within 5 us of
        the supply settling, and the startup_open fault names it.
-     - The startup bench holds startup_reference at 1.3 us to 2.1 us on the
+     - The startup bench holds startup_reference at 1.3 us to 2.0 us on the
        extracted reference, and the startup_open fault fails it at ff_cold
-       (9.15 us), both in make. Without its start-up the loop starts within
+       (9.49 us), both in make. Without its start-up the loop starts within
        about 1 us at tt and ss_hot, far sooner than the 13 us to 63 us found
        here, so the fault is seen at one corner only.
    * - R10

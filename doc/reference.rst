@@ -71,7 +71,7 @@ Without its start-up the loop still starts from leakage and the ramp's
 displacement current, which is why the start-up row is our own
 startup_reference at 5 us and not the follower's 100 us. The startup_open fault
 ties MST's gate to vss in both the layout and the schematic and must fail that
-row. In the signoff run it does so at ff_cold only (9.15 us), because at tt
+row. In the signoff run it does so at ff_cold only (9.49 us), because at tt
 and ss_hot the loop starts from the ramp alone within about 1 us.
 
 A supply that rises far more slowly than 10 us couples less charge into st.
@@ -83,17 +83,23 @@ covers that case.
 Layout
 ------
 
-The n devices form one row in a substrate ring, gates up, and the p devices one
-row in an n-well ring, gates down. Each device is drawn by the finger generator
-with its own body tap row, and a single implant joins the taps to their ring.
+The n devices form one row in a substrate ring, gates up, and the p devices two
+rows in an n-well ring, gates down. MPK is split over the two p rows, so that
+the p block is no longer than the n row. Each device is drawn by the finger
+generator with its own body tap row. A single implant joins the outer taps to
+their ring, and the inner p row's taps reach vdd through the channel, with
+their implant carried across to the ring's sides.
 Between the rows runs a channel with one metal 2 track per net. Every pin
 reaches its track by a metal 3 drop at an x position of its own, so that no
-two drops can touch. The serpentine with its own ring sits beside the p row,
+two drops can touch. The narrowest pins are placed first, and a one-finger
+device's gate bar and drain bus are carried out along the device so that each
+has room for its drop. The serpentine with its own ring sits beside the p row,
 and the MIM arrays beside the n row, each keeping 2 um of clearance to any
 other metal 3. The layout is written by ``walp/blocks/reference_layout.py``,
 and the LVS netlist by ``walp/blocks/reference_netlist.py``, which imports
 nothing of the layout code, so a device dropped from the layout cannot drop out
-of the reference too. A test holds that.
+of the reference too. A test holds that. The cell is 7860 um^2 with 434 fF of
+wiring capacitance (walp_reference.area_um2 and wiring_fF of ``make``).
 
 Results
 -------
@@ -115,7 +121,7 @@ i_0 (nA)                    6.70     5.94     8.17      6.69
 supply (nA)                 123      112      145
 supply change, 1.71 V to
 1.89 V (%)                  7.2      6.5      8.3
-reference_us (us)           1.76     2.10     1.32
+reference_us (us)           1.73     2.04     1.29
 ==========================  =======  =======  ========  =========
 
 The own rows startup_reference (at most 5 us) and reference_supply (at most

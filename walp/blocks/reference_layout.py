@@ -34,6 +34,7 @@ class Router:
 
     def __init__(self, drawing):
         self.drawing = drawing
+        self.requests = []
         self.drops = []
         self.taken = []
 
@@ -43,6 +44,10 @@ class Router:
     def drop(self, net, layer, box, x=None):
         if layer not in LAYERS:
             raise ParameterError(f"{net}: no drop from {layer}")
+        self.requests.append((net, layer, box, x))
+
+    def place(self, net, layer, box, x):
+        """The free x nearest the wanted one over the pin; narrow pins are placed first."""
         x0, y0, x1, y1 = box
         low, high = x0 + VIA_PAD / 2, x1 - VIA_PAD / 2
         if x is None:
@@ -75,6 +80,8 @@ class Router:
 
     def route(self, tracks):
         d = self.drawing
+        for net, layer, box, x in sorted(self.requests, key=lambda request: request[2][2] - request[2][0]):
+            self.place(net, layer, box, x)
         spans = {}
         for net, layer, x, y in self.drops:
             if net not in tracks:
@@ -147,12 +154,19 @@ def devices(get):
     mirror_in, mirror_out = get("reference", "mirror_fingers")
     startup = get("reference", "startup")
     kick = (startup["device_width_um"], startup["device_length_um"])
+    # the wide side is split over two rows, so that the p block is no longer than the n row
+    half = degenerated // 2
     upper = [
-        ("pd", pair, *p, diode, "vp", "vp", "vdd"),
-        ("pk", pair, *p, degenerated, "vn", "vp", "vr"),
-        ("px", pair, *p, get("devices", "vmax_copy", "fingers"), "v_max", "vp", "vdd"),
-        ("pn", pair, *p, get("devices", "vmin_copy", "fingers"), "v_min", "vp", "vdd"),
-        ("pi", pair, *p, get("devices", "i0_source", "fingers"), "i0", "vp", "vdd"),
+        [
+            ("pd", pair, *p, diode, "vp", "vp", "vdd"),
+            ("pk_a", pair, *p, half, "vn", "vp", "vr"),
+        ],
+        [
+            ("pk_b", pair, *p, degenerated - half, "vn", "vp", "vr"),
+            ("px", pair, *p, get("devices", "vmax_copy", "fingers"), "v_max", "vp", "vdd"),
+            ("pn", pair, *p, get("devices", "vmin_copy", "fingers"), "v_min", "vp", "vdd"),
+            ("pi", pair, *p, get("devices", "i0_source", "fingers"), "i0", "vp", "vdd"),
+        ],
     ]
     lower = [
         ("nd", mirror, *n, mirror_in, "vn", "vn", "vss"),
@@ -184,7 +198,10 @@ def place_row(d, router, row, gate_side, y, rail):
             d.rect("met1", max(s[0], b[0]), min(s[1], b[1]), min(s[2], b[2]), max(s[3], b[3]))
         else:
             router.drop(source, "met1", s)
+        # a short drain bus is carried across the whole device, where metal 2 is free
         drain_box = pin_box(pins, "d")[1]
+        if drain_box[2] - drain_box[0] < 2 * PITCH:
+            drain_box = d.rect("met2", box[0] + 0.2, drain_box[1], box[2] - 0.2, drain_box[3])
         router.drop(drain, "met2", drain_box, x=drain_box[2])
 
         # a one-finger bar is too short for two drops, so it is carried out to the left
@@ -224,23 +241,37 @@ def draw(sizing_path=SIZING):
     tracks = {net: r.snap(channel_y0 + index * PITCH) for index, net in enumerate(nets)}
     channel_y1 = tracks[nets[-1]] + CHANNEL_MARGIN
 
-    # upper row: p devices, gates down, taps up; the ring's well must clear the lower ring
-    upper_y = r.snap(channel_y1 + 2.0)
-    upper_box, upper_devices, upper_taps = place_row(d, router, upper, "bottom", upper_y, "vdd")
+    # upper rows: p devices, gates down, taps up; the ring's well must clear the lower ring
+    y = r.snap(channel_y1 + 2.0)
+    upper_rows = []
+    for row in upper:
+        upper_rows.append(place_row(d, router, row, "bottom", y, "vdd"))
+        y = r.snap(upper_rows[-1][0][3] + DEVICE_GAP)
+    upper_box = bounds_of([box for box, _, _ in upper_rows])
     upper_ring = draw_ring(d, "nwell", upper_box, "vdd")
-    join_tap_implants(d, upper_box, upper_taps, "nsdm", "high")
+    *inner_rows, (top_box, top_devices, top_taps) = upper_rows
+    join_tap_implants(d, upper_box, top_taps, "nsdm", "high")
+
+    # An inner row's taps face the next row, so they reach vdd through the channel, and their
+    # implant runs across the ring to keep psd.2 from its sides.
+    for _, _, taps in inner_rows:
+        y0 = max(tap[1] for tap in taps) - r.IMPLANT_ENCLOSURE
+        y1 = min(tap[3] for tap in taps) + r.IMPLANT_ENCLOSURE
+        d.rect("nsdm", upper_box[0] - r.RING_CLEARANCE, y0, upper_box[2] + r.RING_CLEARANCE, y1)
+        for tap in taps:
+            router.drop("vdd", "met1", tap)
 
     # body taps to the rings
     for box in lower_devices:
         middle = r.snap((box[0] + box[2]) / 2)
         d.rect("met1", middle - 0.5, lower_ring[1] + 0.2, middle + 0.5, box[1] + 0.3)
-    for box in upper_devices:
+    for box in top_devices:
         middle = r.snap((box[0] + box[2]) / 2)
         d.rect("met1", middle - 0.5, box[3] - 0.3, middle + 0.5, upper_ring[3] - 0.2)
     router.drop("vss", "met1", band(lower_ring, r.IMPLANT_ENCLOSURE, "top"))
     router.drop("vdd", "met1", band(upper_ring, r.NWELL_ENCLOSURE, "bottom"))
 
-    # resistor above the channel, right of the p row
+    # resistor above the channel, right of the p rows
     legs, leg = get("reference", "legs"), get("reference", "leg_length_um")
     resistor = Serpentine(f"{NAME}_resistor", int(legs), float(leg)).draw()
     rx0, ry0, rx1, ry1 = resistor.bounds()
