@@ -74,4 +74,4 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 ## Notes on the runs
 
-`.ci/run` on a clean clone of commit 769caf3, with an empty HOME on an 8-core machine, took 29 s in all. That covers the Python install into `build/venv` by `make test`, 252 tests (the ring check on every cell among them), the build of the 23 cells and `signoff run`, whose DRC, LVS and extraction of the 23 cells took about 8 s. It ended with `SIGNOFF OPEN`, because no bench exists yet and every row of the specification is listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 79b9da3, with an empty HOME on an 8-core machine, took 159 s in all. That covers the Python install into `build/venv` by `make test`, 398 tests in 126 s (the sizing and reference tests run ngspice on the kit, and the ring check runs on every cell), the build of the 31 cells and `signoff run`. Its DRC, LVS and extraction of the 31 cells took about 14 s, the reference and start-up benches at three corners 7 s, and the startup_open fault 5 s. It ended with `SIGNOFF OPEN`, because the follower and its benches do not exist yet and their rows are listed in `signoff/pending`.
