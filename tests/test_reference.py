@@ -220,3 +220,36 @@ def test_startup_fault_still_applies():
     assert patch.read_text().startswith("Deliberate test bug")
     result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("narrow_first", [True, False])
+def test_router_places_the_narrow_pin_first_in_either_order(narrow_first):
+    from walp.primitives.layout import Drawing
+
+    router = reference_layout.Router(Drawing("router_case"))
+    requests = [("a", "met2", (0.0, 0.0, 0.4, 0.3), None), ("b", "met2", (0.0, 5.0, 4.0, 5.3), 0.2)]
+    for request in requests if narrow_first else requests[::-1]:
+        router.drop(*request)
+    router.route({"a": 2.0, "b": 3.0})
+    x = {net: x for net, _, x, _ in router.drops}
+    assert x["a"] == pytest.approx(0.2)
+    assert abs(x["b"] - x["a"]) >= reference_layout.PITCH - 1e-9
+
+
+def test_router_refuses_two_narrow_pins_at_one_place():
+    from walp.primitives.layout import Drawing
+
+    router = reference_layout.Router(Drawing("router_case"))
+    router.drop("a", "met2", (0.0, 0.0, 0.4, 0.3))
+    router.drop("b", "met2", (0.1, 5.0, 0.5, 5.3))
+    with pytest.raises(ParameterError, match="no free drop position"):
+        router.route({"a": 2.0, "b": 3.0})
+
+
+def test_router_refuses_a_net_without_a_track():
+    from walp.primitives.layout import Drawing
+
+    router = reference_layout.Router(Drawing("router_case"))
+    router.drop("a", "met2", (0.0, 0.0, 4.0, 0.3))
+    with pytest.raises(ParameterError, match="no track"):
+        router.route({"b": 3.0})

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import jinja2
 
+from walp import sizing_file
 from walp.primitives.layout import write_text
 
 SIZING = Path(__file__).resolve().parent / "sizing.json"
@@ -16,14 +17,7 @@ class BenchError(ValueError):
 
 
 def context(data):
-    def get(*keys):
-        value = data
-        for key in keys:
-            if not isinstance(value, dict) or key not in value:
-                raise BenchError(f"sizing.json: no {'.'.join(keys)}")
-            value = value[key]
-        return value
-
+    get = sizing_file.lookup(data)
     return {
         "unit_width": get("units", "nfet_01v8_lvt", "width_um"),
         "unit_length": get("units", "nfet_01v8_lvt", "length_um"),
@@ -40,7 +34,10 @@ def context(data):
 
 def render(template, data):
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    values = context(data)
+    try:
+        values = context(data)
+    except sizing_file.SizingFileError as error:
+        raise BenchError(str(error)) from None
     values["generated"] = f"generated from {template.name} and walp/sizing.json by python3 -m walp.benches"
     try:
         return environment.from_string(template.read_text()).render(values)

@@ -1,11 +1,12 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
+from walp import sizing_file
 from walp.primitives import rules as r
 from walp.primitives.fet import Fet
 from walp.primitives.fet import draw as draw_fet
+from walp.primitives.footprint import stamp
 from walp.primitives.layout import Drawing, ParameterError
 from walp.primitives.mim import MimArray
 from walp.primitives.ring import draw_ring
@@ -98,19 +99,6 @@ class Router:
         return boxes
 
 
-def stamp(target, source, dx, dy):
-    """Copy source's shapes into target moved by (dx, dy); pins come back as net -> [(layer, box)]."""
-    pin_numbers = {target.number(layer, "pin") for layer in LAYERS}
-    for number, (x0, y0, x1, y1) in source.shapes:
-        if number in pin_numbers:
-            continue
-        target.shapes.append((number, (r.snap(x0 + dx), r.snap(y0 + dy), r.snap(x1 + dx), r.snap(y1 + dy))))
-    return {
-        net: [(layer, (r.snap(b[0] + dx), r.snap(b[1] + dy), r.snap(b[2] + dx), r.snap(b[3] + dy))) for layer, b in boxes]
-        for net, boxes in source.pins.items()
-    }
-
-
 def pin_box(pins, net):
     return pins[net][0]
 
@@ -128,21 +116,17 @@ def bounds_of(boxes):
 
 def read_sizing(path):
     try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ParameterError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise ParameterError(f"{path}: {error}") from None
+        get = sizing_file.reader(path)
+    except sizing_file.SizingFileError as error:
+        raise ParameterError(str(error)) from None
 
-    def get(*keys):
-        value = data
-        for key in keys:
-            if not isinstance(value, dict) or key not in value:
-                raise ParameterError(f"sizing.json: no {'.'.join(keys)}")
-            value = value[key]
-        return value
+    def checked(*keys):
+        try:
+            return get(*keys)
+        except sizing_file.SizingFileError as error:
+            raise ParameterError(str(error)) from None
 
-    return get
+    return checked
 
 
 def devices(get):

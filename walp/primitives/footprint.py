@@ -41,3 +41,16 @@ def place(cell_description, target, origin=(0.0, 0.0), labels=False):
 
     pins = {net: [(layer, shifted(box, origin)) for layer, box in boxes] for net, boxes in drawing.pins.items()}
     return Placed(shifted(drawing.bounds(), origin), pins)
+
+
+def stamp(target, source, dx, dy):
+    """Copy a drawing's shapes into another drawing moved by (dx, dy), leaving out pin shapes and labels.
+
+    Returns the source's pins as net -> [(layer, box)] in the target's coordinates.
+    """
+    origin = (dx, dy)
+    pin_numbers = {number for (layer, purpose), number in target.table.items() if purpose == "pin"}
+    for number, box in source.shapes:
+        if number not in pin_numbers:
+            target.shapes.append((number, shifted(box, origin)))
+    return {net: [(layer, shifted(box, origin)) for layer, box in boxes] for net, boxes in source.pins.items()}
