@@ -31,7 +31,9 @@ leg is R_s (L - 0.0592 um) / w_eff plus a head resistance of about 112 ohm at
 each end, with R_s = 2 kOhm per square. The generator evaluates w_eff from the
 model (0.271 um, including the current-crowding term for widths under
 0.69 um), which gives about 7.4 kOhm per micron of body. Twelve legs of 17 um
-give 204 um of body and 1.502 MOhm, the reference's 1.5 MOhm.
+give 204 um of body and 1.502 MOhm, the plan's first value for the reference.
+Hand sizing later settled the reference on 2.60 MOhm, which walp_reference
+draws with the same generator (see Reference).
 
 MIM array
 ---------
@@ -59,7 +61,7 @@ perimeter, plus 0.045 fF a unit.
      - use
    * - walp_res_serpentine
      - 12 legs of 17 um
-     - the reference resistor
+     - the plan's first reference resistor
    * - walp_res_serpentine_odd
      - 5 legs of 10 um
      - an odd string, pins at opposite ends
@@ -68,7 +70,7 @@ perimeter, plus 0.045 fF a unit.
      - the shortest leg the generator draws
    * - walp_mim_array
      - 3 x 3 units of 10.4 x 10.4 um
-     - C_int
+     - the plan's first C_int (sizing now asks for 1.3 pF)
    * - walp_mim_decap
      - 2 x 1 units of 8 x 8 um
      - decoupling of v_max or v_min

@@ -48,14 +48,14 @@ EDGE_MATCHED = (
     DiffPair("walp_diffpair_edge_large", 4, width=7.0, length=8.0),
 )
 
-# The reference resistor near 1.5 MOhm, a shorter odd string and the smallest form.
+# The plan's first reference resistor near 1.5 MOhm, a shorter odd string and the smallest form.
 SERPENTINES = (
     Serpentine("walp_res_serpentine", legs=12, leg_length=17.0),
     Serpentine("walp_res_serpentine_odd", legs=5, leg_length=10.0),
     Serpentine("walp_res_serpentine_edge_min", legs=1, leg_length=0.51),
 )
 
-# C_int near 2 pF, a bias decoupling capacitor and the smallest and widest units.
+# The plan's first C_int near 2 pF, a bias decoupling capacitor and the smallest and widest units.
 MIM_ARRAYS = (
     MimArray("walp_mim_array", unit_width=10.4, unit_length=10.4, columns=3, rows=3),
     MimArray("walp_mim_decap", unit_width=8.0, unit_length=8.0, columns=2, rows=1),

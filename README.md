@@ -38,7 +38,7 @@ The first of them to run creates `build/venv` with the packages pinned in `requi
 | walp_reference | beta multiplier with start-up | pfet_01v8_lvt pair with K = 8 and a res_xhigh_po_0p35 string, bias outputs v_max, v_min and i0, sizes from `walp/sizing.json` | DRC, LVS and extraction clean, ring check passes, own rows startup_reference and reference_supply |
 | walp_follower | the buffer | not drawn yet | listed in `signoff/pending` |
 
-The passive cells and their figures are described in `doc/passives.rst`, and the reference in `doc/reference.rst`, whose crossed-corner study runs outside CI by `make crossings`. The finger sizes above are test sizes until `walp/sizing.json` exists. The single-device cells come from `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
+The passive cells and their figures are described in `doc/passives.rst`, and the reference in `doc/reference.rst`, whose crossed-corner study runs outside CI by `make crossings`. The primitive cells above carry test sizes, while walp_reference takes every count from `walp/sizing.json`, as the follower will. The single-device cells come from `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
 
 A size outside every bin of the kit's model, an off-grid value or an unknown flavour stops the generator with an error that names the parameter, and no file is written.
 
