@@ -6,8 +6,8 @@ it at the worst corner. Each finding below names the case that failed, the fix
 taken into the plan, and the test or run that will show the fix holds. A row
 stays open until that test exists and passes in CI. R1 to R12 come from the
 first review. S1 and S2 came from a second reading of the plan and the
-specification, in which nothing was simulated. Neither has been simulated here
-yet, because the blocks they concern are not built.
+specification, in which nothing was simulated. Neither has been simulated at
+transistor level here yet, because the blocks they concern are not built.
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +143,9 @@ yet, because the blocks they concern are not built.
      - minor
      - Short benches, and the time of every full run is recorded with its
        figures.
-     - the first full signoff run in CI. Open, the primitives' run is
-       recorded in the README.
+     - the first full signoff run in CI. Open, the run of the primitives and
+       the reference, with its two benches at three corners, is recorded in
+       the README.
    * - S1
      - At rest after a step, M1 opens and the tail falls from 5.2 uA to
        0.2 uA. The i_bias/5 copy follows through one small mirror, while the
@@ -159,7 +160,7 @@ yet, because the blocks they concern are not built.
        with replica mismatch.
      - own row bias_return, listed in signoff/pending, open, the controller
        is not built. test_lag_at_both_biases_with_mismatch and
-       test_lag_ratio_against_hand_value pass: with C_fold of 2.55 pF the
+       test_lag_ratio_against_hand_value pass: with C_fold of 2.45 pF the
        reference lags at both biases and every corner with 3 sigma of
        replica mismatch, and without it the comparator flips back.
    * - S2
