@@ -55,8 +55,9 @@ the supply rises and the loop is still off, st follows vdd and the kick device
 MST (W = 0.42 um, L = 1 um) pulls vp down, which turns the PMOS devices on. As
 soon as the loop carries current, vn rises and sixteen sense fingers MSS
 discharge st, so MST turns off.
-At rest st sits at vss, MST carries only leakage and the start-up draws no
-static current (the reference bench prints st as startup_gate_mv). The sizes
+At rest st sits at vss and MST carries only leakage, 1 pA to 13 pA in the
+crossing study below, so the start-up adds nothing measurable to the idle
+current (the reference bench prints st as startup_gate_mv). The sizes
 of CS, MST and MSS are in the reference's startup section of ``sizing.json``.
 
 The capacitor was first 0.6 pF with two sense fingers. The sense devices then
@@ -148,19 +149,20 @@ i_0.
 
 The table is the output of ``make crossings`` (``python3 -m
 walp.blocks.reference_crossings``), relative to the tt row. The resistor
-scale is the sheet resistance against nominal times the tc1 and tc2 term.
+scale is the sheet resistance against nominal times the tc1 and tc2 term, and
+MST is the kick device's drain current at rest, sensed in the schematic.
 
-==============================  =======  =====  ======  ========  =======  ========  ============
-point                           process  vdd    temp    resistor  R scale  I_ref     reference_us
-==============================  =======  =====  ======  ========  =======  ========  ============
-tt                              tt       1.80   27      nom       0.995    35.2 nA   0.38
-ss_hot                          ss       1.71   85      high      0.980    39.0 nA   0.31
-ff_cold                         ff       1.89   -40     low       0.988    33.3 nA   0.36
-slow and cold                   ss       1.71   -40     high      1.359    20.7 nA   1.12
-fast and hot, low supply        ff       1.71   85      low       0.740    57.8 nA   0.05
-slow devices, low resistor      ss       1.71   85      low       0.740    52.0 nA   0.13
-fast devices, high resistor     ff       1.89   -40     high      1.359    23.6 nA   0.78
-==============================  =======  =====  ======  ========  =======  ========  ============
+==============================  =======  =====  ======  ========  =======  ========  ============  =======
+point                           process  vdd    temp    resistor  R scale  I_ref     reference_us  MST
+==============================  =======  =====  ======  ========  =======  ========  ============  =======
+tt                              tt       1.80   27      nom       0.995    35.2 nA   0.38          1.8 pA
+ss_hot                          ss       1.71   85      high      0.980    39.0 nA   0.31          3.3 pA
+ff_cold                         ff       1.89   -40     low       0.988    33.3 nA   0.36          1.6 pA
+slow and cold                   ss       1.71   -40     high      1.359    20.7 nA   1.12          1.3 pA
+fast and hot, low supply        ff       1.71   85      low       0.740    57.8 nA   0.05          13 pA
+slow devices, low resistor      ss       1.71   85      low       0.740    52.0 nA   0.13          3.3 pA
+fast devices, high resistor     ff       1.89   -40     high      1.359    23.6 nA   0.78          1.6 pA
+==============================  =======  =====  ======  ========  =======  ========  ============  =======
 
 The spread runs from 0.59 to 1.64 times tt. The budgets carry 0.58 to 1.62,
 so fast and hot at low supply lies 1 % beyond them. Sizing's idle at the

@@ -85,9 +85,12 @@ def scaled_netlist(text, scale, offset):
         lines.append(line)
     text = "\n".join(lines) + "\n"
 
-    # the string's current, sensed at its top
-    text = text.replace("XR1 vdd ", "XR1 string_top ", 1)
-    return text.replace(".ends walp_reference", "Vstring vdd string_top 0\n.ends walp_reference")
+    # the string's current, sensed at its top, and the kick device's, sensed at its drain
+    if "XR1 vdd " not in text or "XMST1 vp " not in text:
+        raise StudyError("the netlist has no resistor string from vdd or no kick device on vp")
+    text = text.replace("XR1 vdd ", "XR1 string_top ", 1).replace("XMST1 vp ", "XMST1 kick_drain ", 1)
+    sense = "Vstring vdd string_top 0\nVkick vp kick_drain 0\n"
+    return text.replace(".ends walp_reference", sense + ".ends walp_reference")
 
 
 def run_point(point, netlist, kit, folder):
@@ -112,7 +115,8 @@ set wr_vecnames
 tran 10n 60u
 let supply = -i(Vdd)
 let string = i(v.xdut.vstring)
-wrdata {table} v(vdd) supply string
+let kick = i(v.xdut.vkick)
+wrdata {table} v(vdd) supply string kick
 quit
 .endc
 .end
@@ -128,9 +132,10 @@ quit
     time = columns["time"]
     start = startup.supply_settled_at(time, columns["v(vdd)"])
     settle, final = startup.settle_time(time, columns["supply"], start)
-    tail = [value for t, value in zip(time, columns["string"]) if t >= time[-1] - 10e-6]
-    i_ref = sum(tail) / len(tail)
-    return name, process, supply, temperature, corner, scale, i_ref, final, settle
+    window = [index for index, t in enumerate(time) if t >= time[-1] - 10e-6]
+    i_ref = sum(columns["string"][index] for index in window) / len(window)
+    kick = sum(columns["kick"][index] for index in window) / len(window)
+    return name, process, supply, temperature, corner, scale, i_ref, final, settle, kick
 
 
 def main(argv=None):
@@ -149,11 +154,11 @@ def main(argv=None):
         return 1
 
     nominal = rows[0][6]
-    print("point process vdd_v temp_c resistor r_scale i_ref_na i_ref_relative supply_na reference_us")
-    for name, process, supply, temperature, corner, scale, i_ref, final, settle in rows:
+    print("point process vdd_v temp_c resistor r_scale i_ref_na i_ref_relative supply_na reference_us kick_pa")
+    for name, process, supply, temperature, corner, scale, i_ref, final, settle, kick in rows:
         print(
             f"{name} {process} {supply:.2f} {temperature} {corner} {scale:.3f} "
-            f"{i_ref * 1e9:.1f} {i_ref / nominal:.2f} {final * 1e9:.1f} {settle * 1e6:.2f}"
+            f"{i_ref * 1e9:.1f} {i_ref / nominal:.2f} {final * 1e9:.1f} {settle * 1e6:.2f} {kick * 1e12:.3g}"
         )
     return 0
 
