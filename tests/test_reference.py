@@ -253,3 +253,19 @@ def test_router_refuses_a_net_without_a_track():
     router.drop("a", "met2", (0.0, 0.0, 4.0, 0.3))
     with pytest.raises(ParameterError, match="no track"):
         router.route({"b": 3.0})
+
+
+def test_sizing_file_reader_fails_on_bad_files(tmp_path):
+    from walp import sizing_file
+
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"reference": ')
+    for path in (garbled, tmp_path / "absent.json"):
+        with pytest.raises(sizing_file.SizingFileError, match=str(path.name)):
+            sizing_file.reader(path)
+    get = sizing_file.lookup({"reference": {"legs": 3}})
+    assert get("reference", "legs") == 3
+    with pytest.raises(sizing_file.SizingFileError, match=r"no reference\.leg_length_um"):
+        get("reference", "leg_length_um")
+    with pytest.raises(sizing_file.SizingFileError, match=r"no reference\.legs\.count"):
+        get("reference", "legs", "count")
