@@ -54,6 +54,34 @@ VERDICTS = {
     "two_open_left": (1, ["two_open_left substrate vss FAIL open in li1", "two_open_left substrate vss pass"]),
     "two_open_right": (1, ["two_open_right substrate vss pass", "two_open_right substrate vss FAIL open in li1"]),
     "two_one_lost": (1, ["two_one_lost substrate vss pass", "two_one_lost substrate - FAIL tap outside every ring"]),
+    "two_near": (0, ["two_near substrate vss pass (2 devices inside", "two_near substrate vss pass (1 devices inside"]),
+    "two_near_open_left": (
+        1,
+        ["two_near_open_left substrate vss FAIL open in li1 (2 devices", "two_near_open_left substrate vss pass (1 devices"],
+    ),
+    "two_near_open_right": (
+        1,
+        ["two_near_open_right substrate vss pass (2 devices", "two_near_open_right substrate vss FAIL open in li1 (1 devices"],
+    ),
+    "two_near_other_net": (
+        1,
+        ["two_near_other_net substrate vss pass", "two_near_other_net substrate out FAIL tied to out, not vss"],
+    ),
+    "two_near_tap_gap": (
+        1,
+        ["two_near_tap_gap substrate vss pass", "two_near_tap_gap substrate vss FAIL open in tap; open in licon1"],
+    ),
+    "shared_side": (0, ["shared_side substrate vss pass (3 devices inside"]),
+    "nothing_inside": (1, ["nothing_inside substrate vss FAIL nothing inside (0 devices inside"]),
+    "diff_outside": (1, ["diff_outside substrate vss FAIL nothing inside (0 devices inside"]),
+    "poly_only": (0, ["poly_only substrate vss pass (0 devices inside"]),
+    "capm_only": (0, ["capm_only substrate vss pass (0 devices inside"]),
+    "diff_only": (0, ["diff_only substrate vss pass (0 devices inside"]),
+    "corner_tap": (1, ["corner_tap substrate vss FAIL open in tap"]),
+    "corner_li1": (1, ["corner_li1 substrate vss FAIL open in li1"]),
+    "corner_met1": (1, ["corner_met1 substrate vss FAIL open in met1"]),
+    "corner_label": (1, ["corner_label substrate - FAIL untied"]),
+    "edge_label": (0, ["edge_label substrate vss pass"]),
 }
 
 
@@ -64,7 +92,7 @@ def test_verdict(cases, capsys, name):
     assert status == expected_status, lines
     assert len(lines) == len(expected), lines
     for line, start in zip(lines, expected):
-        assert line == start or line.startswith(start + " ("), line
+        assert line == start or line.startswith(start if "(" in start else start + " ("), line
     assert errors == ""
 
 
@@ -74,9 +102,10 @@ def test_open_ring_fails_a_run_of_several_files(cases, capsys):
     assert [line.split()[3] for line in lines] == ["pass", "FAIL", "pass"]
 
 
+@pytest.mark.parametrize("name", ["two_closed", "two_near"])
 @pytest.mark.parametrize("count, status", [(2, 0), (1, 1), (3, 1)])
-def test_ring_count(cases, capsys, count, status):
-    got, lines, _ = run(capsys, "--rings", count, cases / "two_closed.gds")
+def test_ring_count(cases, capsys, name, count, status):
+    got, lines, _ = run(capsys, "--rings", count, cases / f"{name}.gds")
     assert got == status, lines
 
 

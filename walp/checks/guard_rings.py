@@ -136,9 +136,20 @@ def encloses(polygons, interior, frame):
     return area(leaks) < PRECISION**2
 
 
-def touching(pieces):
+def along_edge(overlap):
+    """Whether an overlap of a piece grown by PRECISION runs along an edge: a touch at one
+    corner leaves a square of PRECISION or so, an edge on the 5 nm grid at least 5 PRECISION."""
+    for polygon in overlap:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if max(x1 - x0, y1 - y0) > 3 * PRECISION:
+            return True
+    return False
+
+
+def touching(pieces, corners=True):
     """Pairs of pieces that touch or overlap, since a boolean result can split one connected
-    shape into pieces that only share an edge."""
+    shape into pieces that only share an edge. Without corners, pieces that meet only at a
+    corner are not a pair."""
     boxes = [piece.bounding_box() for piece in pieces]
     grown = [gdstk.offset(piece, PRECISION, join="miter", precision=PRECISION) for piece in pieces]
     for i, ((ax0, ay0), (ax1, ay1)) in enumerate(boxes):
@@ -146,12 +157,13 @@ def touching(pieces):
             (bx0, by0), (bx1, by1) = boxes[j]
             if bx0 > ax1 + PRECISION or ax0 > bx1 + PRECISION or by0 > ay1 + PRECISION or ay0 > by1 + PRECISION:
                 continue
-            if gdstk.boolean(grown[i], pieces[j], "and", precision=PRECISION):
+            overlap = gdstk.boolean(grown[i], pieces[j], "and", precision=PRECISION)
+            if overlap and (corners or along_edge(overlap)):
                 yield i, j
 
 
 def groups(pieces):
-    """The pieces gathered into connected shapes."""
+    """The pieces gathered into shapes that touch, corners included."""
     parent = list(range(len(pieces)))
 
     def root(i):
@@ -215,8 +227,9 @@ class Layout:
                     return (layer, index)
             return None
 
+        # A corner touch is no connection in silicon.
         for layer in CONDUCTORS:
-            for i, j in touching(self.merge(layer)):
+            for i, j in touching(self.merge(layer), corners=False):
                 parent[root((layer, i))] = root((layer, j))
 
         for cut, lower, upper in CUTS:
@@ -247,10 +260,56 @@ class Layout:
 
 
 def holes(polygon):
+    """Each hole of the polygon, as the pieces that make it up."""
     frame = frame_around([polygon])
     rest = gdstk.boolean(gdstk.rectangle(frame[:2], frame[2:]), polygon, "not", precision=PRECISION)
-    enclosed = [group for group in groups(rest) if not any(touches_frame(piece, frame) for piece in group)]
-    return [piece for group in enclosed for piece in group]
+    return [group for group in groups(rest) if not any(touches_frame(piece, frame) for piece in group)]
+
+
+def close(polygons):
+    closed = gdstk.offset(polygons, BRIDGE, join="miter", use_union=True, precision=PRECISION)
+    return gdstk.offset(closed, -BRIDGE, join="miter", use_union=True, precision=PRECISION)
+
+
+def overlaps(first, second):
+    return area(gdstk.boolean(first, second, "and", precision=PRECISION)) > PRECISION**2
+
+
+def split_rings(outline, inner, implanted):
+    """Loops that closing has joined because they stand less than twice BRIDGE apart, told
+    apart by their tap. Holes bordered by one connected tap are one ring (a ring with a bar
+    across it), and each ring is closed again from its own tap alone."""
+    if len(inner) == 1:
+        return [(outline, inner[0], implanted)]
+    pieces = [group for group in groups(implanted) if overlaps(group, [outline])]
+
+    # holes gathered by the tap around them
+    clusters = []
+    for hole in inner:
+        rim = gdstk.offset(hole, PRECISION, join="miter", use_union=True, precision=PRECISION)
+        members = [hole]
+        taken = {i for i, group in enumerate(pieces) if gdstk.boolean(group, rim, "and", precision=PRECISION)}
+        for cluster in [cluster for cluster in clusters if cluster[1] & taken]:
+            clusters.remove(cluster)
+            members += cluster[0]
+            taken |= cluster[1]
+        clusters.append((members, taken))
+    if len(clusters) == 1:
+        return [(outline, [piece for hole in inner for piece in hole], implanted)]
+
+    # each ring closed from its own tap
+    rings = []
+    for members, taken in clusters:
+        tap = [piece for i in sorted(taken) for piece in pieces[i]]
+        wanted = [piece for hole in members for piece in hole]
+        own = []
+        for polygon in close(tap) if tap else []:
+            found = [piece for hole in holes(polygon) if overlaps(hole, wanted) for piece in hole]
+            if found:
+                own.append((polygon, found, tap))
+        # Where its tap alone does not close round its holes, the ring keeps the shared outline.
+        rings += own if len(own) == 1 else [(outline, wanted, implanted)]
+    return rings
 
 
 def find_rings(layout):
@@ -262,14 +321,12 @@ def find_rings(layout):
         implanted = gdstk.boolean(taps, layout.merge(implant), "and", precision=PRECISION)
         if not implanted:
             continue
-        closed = gdstk.offset(implanted, BRIDGE, join="miter", use_union=True, precision=PRECISION)
-        closed = gdstk.offset(closed, -BRIDGE, join="miter", use_union=True, precision=PRECISION)
         covered = []
-        for outline in closed:
+        for outline in close(implanted):
             inner = holes(outline)
             if inner:
-                found.append((implant, kind, outline, inner, implanted))
-                covered += [outline, *inner]
+                found += [(implant, kind, *ring) for ring in split_rings(outline, inner, implanted)]
+                covered += [outline, *(piece for hole in inner for piece in hole)]
         for pieces in groups(implanted):
             if area(gdstk.boolean(pieces, covered, "not", precision=PRECISION)) > PRECISION**2:
                 loose.append((kind, pieces))
@@ -285,6 +342,12 @@ def check_ring(layout, name_of, gates, implant, kind, outline, inner, implanted)
     if not interior:
         ring.problems.append("no room inside the ring")
         return ring
+
+    # A resistor ring holds poly and no transistor, so only a ring around no diffusion, poly or
+    # MIM plate at all is empty.
+    contents = [polygon for layer in ("diff", "poly", "capm") for polygon in layout.merge(layer)]
+    if not overlaps(contents, inner):
+        ring.problems.append("nothing inside")
 
     # one closed loop on each layer
     frame = frame_around(band)

@@ -22,6 +22,10 @@ SLIT = 0.005
 SLIT_X = 6.0
 MOVED_CUT = 8
 SHIFT = 0.4
+CORNER_X = 6.0
+CORNER_STEP = 0.3
+CORNER_NOTCH = 0.1
+NEAR = 1.0
 
 TABLE = load_table()
 
@@ -35,16 +39,31 @@ def rect(cell, name, x0, y0, x1, y1, purpose="drawing"):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), **layer(name, purpose)))
 
 
-def band(cell, name, x0, y0, x1, y1, width, gap=None):
-    """Four abutting sides; gap (x, width) cuts the bottom side open."""
+def band(cell, name, x0, y0, x1, y1, width, gap=None, corner=None):
+    """Four abutting sides; gap (x, width) cuts the bottom side open, and corner (x) breaks the
+    bottom and top sides into two pieces that meet only at one corner on each side."""
     if gap:
         rect(cell, name, x0, y0, gap[0], y0 + width)
         rect(cell, name, gap[0] + gap[1], y0, x1, y0 + width)
+    elif corner:
+        step(cell, name, x0, x1, corner, y0, y0 + CORNER_STEP, y0 + width)
     else:
         rect(cell, name, x0, y0, x1, y0 + width)
-    rect(cell, name, x0, y1 - width, x1, y1)
+    if corner:
+        step(cell, name, x0, x1, corner, y1, y1 - CORNER_STEP, y1 - width)
+    else:
+        rect(cell, name, x0, y1 - width, x1, y1)
     rect(cell, name, x0, y0 + width, x0 + width, y1 - width)
     rect(cell, name, x1 - width, y0 + width, x1, y1 - width)
+
+
+def step(cell, name, x0, x1, x, outer, middle, inner):
+    """One side split at x: the left piece's outer half and the right piece's inner half
+    reach x, and the other halves stop a notch short of it."""
+    rect(cell, name, x0, outer, x, middle)
+    rect(cell, name, x0, middle, x - CORNER_NOTCH, inner)
+    rect(cell, name, x + CORNER_NOTCH, outer, x1, middle)
+    rect(cell, name, x, middle, x1, inner)
 
 
 def chain(cell, name, x0, y0, x1, y1, moved=0.0, missing=False):
@@ -68,6 +87,7 @@ def ring(
     kind="substrate",
     net="vss",
     slit=None,
+    corner=None,
     tap_gap=None,
     moved=None,
     missing=None,
@@ -87,7 +107,7 @@ def ring(
             gap = (ox + SLIT_X, SLIT)
         if name == "tap" and tap_gap:
             gap = (ox + SLIT_X, tap_gap)
-        band(cell, name, x0, y0, x1, y1, BAND, gap)
+        band(cell, name, x0, y0, x1, y1, BAND, gap, ox + CORNER_X if name == corner else None)
     band(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT, BAND + 2 * IMPLANT)
     if well:
         rect(cell, "nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
@@ -128,10 +148,35 @@ def single(name, **options):
     return [cell]
 
 
-def two(name, first, second):
+def two(name, first, second, spacing=5.0):
     cell = gdstk.Cell(name)
     ring(cell, (0.0, 0.0), **first, devices=2)
-    ring(cell, (15.0, 0.0), **second, devices=1)
+    ring(cell, (SIZE[0] + spacing, 0.0), **second, devices=1)
+    return [cell]
+
+
+def holding(name, layers):
+    """A ring around plain shapes and no transistor."""
+    cell = gdstk.Cell(name)
+    ring(cell, devices=0)
+    for layer in layers:
+        rect(cell, layer, 3.0, 3.0, 7.0, 5.0)
+    return [cell]
+
+
+def outside_label(name, overlap):
+    """vss labelled on a metal 1 square below the ring's outer corner, reaching overlap past it."""
+    cell = gdstk.Cell(name)
+    ring(cell, net=None)
+    rect(cell, "met1", -1.0, -1.0, overlap, 0.0)
+    cell.add(gdstk.Label("vss", (-0.5, -0.5), **label("met1")))
+    return [cell]
+
+
+def diff_outside(name):
+    cell = gdstk.Cell(name)
+    ring(cell, devices=0)
+    rect(cell, "diff", SIZE[0] + 1.0, 3.0, SIZE[0] + 3.0, 5.0)
     return [cell]
 
 
@@ -197,6 +242,27 @@ def cases():
     yield "two_open_left", two("two_open_left", {"slit": "li1"}, {})
     yield "two_open_right", two("two_open_right", {}, {"slit": "li1"})
     yield "two_one_lost", two("two_one_lost", {}, {"tap_gap": 3.0})
+
+    # two rings closer than the widest opening the search closes
+    yield "two_near", two("two_near", {}, {}, NEAR)
+    yield "two_near_open_left", two("two_near_open_left", {"slit": "li1"}, {}, NEAR)
+    yield "two_near_open_right", two("two_near_open_right", {}, {"slit": "li1"}, NEAR)
+    yield "two_near_other_net", two("two_near_other_net", {}, {"net": "out"}, NEAR)
+    yield "two_near_tap_gap", two("two_near_tap_gap", {}, {"tap_gap": 1.5}, NEAR)
+    yield "shared_side", two("shared_side", {}, {}, -BAND)
+
+    # rings around nothing, a resistor's poly and a MIM plate
+    yield "nothing_inside", holding("nothing_inside", [])
+    yield "poly_only", holding("poly_only", ["poly"])
+    yield "capm_only", holding("capm_only", ["capm"])
+    yield "diff_only", holding("diff_only", ["diff"])
+    yield "diff_outside", diff_outside("diff_outside")
+
+    # pieces that meet only at a corner
+    for layer in ("tap", "li1", "met1"):
+        yield f"corner_{layer}", single(f"corner_{layer}", corner=layer)
+    yield "corner_label", outside_label("corner_label", 0.0)
+    yield "edge_label", outside_label("edge_label", 0.005)
 
 
 def no_ring(name):
