@@ -58,8 +58,9 @@ def band(cell, name, x0, y0, x1, y1, width, gap=None, corner=None):
 
 
 def step(cell, name, x0, x1, x, outer, middle, inner):
-    """One side split at x: the left piece's outer half and the right piece's inner half
-    reach x, and the other halves stop a notch short of it."""
+    """One side split at x: the left piece's outer part and the right piece's inner part
+    reach x, and the other parts stop a notch short of it. The step lies off the cut line, so
+    every cut stays on the band."""
     rect(cell, name, x0, outer, x, middle)
     rect(cell, name, x0, middle, x - CORNER_NOTCH, inner)
     rect(cell, name, x + CORNER_NOTCH, outer, x1, middle)

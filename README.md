@@ -60,7 +60,7 @@ Every matched cell sits in its own guard ring, which is the only body tie of its
 
 ### Guard ring check
 
-Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [--rings N] FILE.gds ...` checks the rings in a layout. It finds every loop of implanted tap and shows that tap, licon, li, mcon and metal 1 each close around the devices inside and that the loop reaches exactly one label, vss for a p-tap and vdd for an n-tap. A chain of cuts is closed while no two neighbours are more than twice the minimum space apart. It prints one line per ring with the cell, kind, net and verdict, and exits with 1 on any open or wrongly tied ring, on a cell without a ring, and on tap that lies in no ring (a ring opened more than 2 um wide is only seen that way). A missing or unreadable GDS or layer table gives 2.
+Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [--rings N] FILE.gds ...` checks the rings in a layout. It finds every loop of implanted tap and shows that tap, licon, li, mcon and metal 1 each close around the devices inside and that the loop reaches exactly one label, vss for a p-tap and vdd for an n-tap. A chain of cuts is closed while no two neighbours are more than twice the minimum space apart. Shapes that meet only at a corner are not connected. Loops that stand less than 2 um apart are told apart by their tap and reported as separate rings, while a loop with a tap bar across it stays one ring. A ring around no diffusion, poly or MIM plate at all fails as empty, so a resistor ring with its poly and no transistor passes. It prints one line per ring with the cell, kind, net and verdict, and exits with 1 on any open, empty or wrongly tied ring, on a cell without a ring, and on tap that lies in no ring (a ring opened more than 2 um wide is only seen that way). A missing or unreadable GDS or layer table gives 2.
 
 `make test` builds every cell into a temporary folder and runs the check on each one, with `--rings 1` on those that have a ring, and on the layouts that `tests/cases/guard_rings/make_cases.py` writes.
 
