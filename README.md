@@ -74,4 +74,4 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 ## Notes on the runs
 
-`.ci/run` on a clean clone of commit 79b9da3, with an empty HOME on an 8-core machine, took 159 s in all. That covers the Python install into `build/venv` by `make test`, 398 tests in 126 s (the sizing and reference tests run ngspice on the kit, and the ring check runs on every cell), the build of the 31 cells and `signoff run`. Its DRC, LVS and extraction of the 31 cells took about 14 s, the reference and start-up benches at three corners 7 s, and the startup_open fault 5 s. It ended with `SIGNOFF OPEN`, because the follower and its benches do not exist yet and their rows are listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 7175650, with an empty HOME on an 8-core machine, took 153 s in all. That covers the Python install into `build/venv` by `make test`, 430 tests in 122 s (the sizing and reference tests run ngspice on the kit, and the ring check runs on every cell), the build of the 31 cells and `signoff run`. Its DRC, LVS and extraction of the 31 cells took about 14 s, the reference and start-up benches at three corners 7 s, and the startup_open fault 5 s. It ended with `SIGNOFF OPEN`, because the follower and its benches do not exist yet and their rows are listed in `signoff/pending`.
