@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from walp import benches
+from walp import benches, kit, sizing
 from walp.blocks import reference_layout, reference_netlist
 from walp.checks import guard_rings
 from walp.primitives.layout import ParameterError
@@ -174,11 +174,9 @@ def test_currents_against_sizing_in_ngspice(tmp_path):
     (tmp_path / "reference.spice").write_text(text)
     unit = SIZING["units"]["nfet_01v8_lvt"]
     tail = SIZING["conditions"]["tail_v"]
-    library = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    (tmp_path / "deck.sp").write_text(
-        f"""* reference currents against sizing
-.lib {library} tt
-.include reference.spice
+    deck = f"""* reference currents against sizing
+.lib {kit.model_library()} tt
+.include {tmp_path / "reference.spice"}
 .temp 27
 Vdd vdd 0 pwl(0 0 10u 1.8)
 Vi0 i0 0 {SIZING['conditions']['x_v']}
@@ -193,21 +191,14 @@ meas tran string avg i(v.xdut.vstring) from=30u to=40u
 meas tran unit_max avg i(Vmax) from=30u to=40u
 meas tran unit_min avg i(Vmin) from=30u to=40u
 meas tran source avg i(Vi0) from=30u to=40u
+print string unit_max unit_min source
 quit
 .endc
 .end
 """
-    )
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, check=False,
-        env=dict(__import__("os").environ, OMP_NUM_THREADS="1"),
-    )
-    values = {}
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[1] == "=" and fields[0] in ("string", "unit_max", "unit_min", "source"):
-            values[fields[0]] = abs(float(fields[2]))
-    assert set(values) == {"string", "unit_max", "unit_min", "source"}, result.stdout[-2000:]
+    names = ["string", "unit_max", "unit_min", "source"]
+    printed = sizing.printed_values(sizing.run_ngspice(deck, tmp_path / "run"), names)
+    values = {name: abs(value) for name, value in printed.items()}
     currents, devices = SIZING["currents"], SIZING["devices"]
     assert values["string"] == pytest.approx(currents["i_ref"], rel=0.10)
     assert values["unit_max"] * devices["m2"]["fingers"] == pytest.approx(currents["i_max"], rel=0.10)

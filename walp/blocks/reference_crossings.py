@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import startup  # noqa: E402
+
+from walp.sizing import SizingError, run_ngspice  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "walp_reference.spice"
 RESISTOR_MODEL = "continuous/models_resistors.spice"
@@ -101,7 +102,7 @@ def run_point(point, netlist, kit, folder):
     work.mkdir()
     (work / "reference.spice").write_text(scaled_netlist(netlist, scale, offset))
     table = work / "startup.txt"
-    (work / "deck.sp").write_text(
+    deck = (
         f"""* crossing {name}
 .lib {kit / 'sky130.lib.spice'} {process}
 .include {work / 'reference.spice'}
@@ -122,12 +123,13 @@ quit
 .end
 """
     )
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", str(work / "deck.sp")], capture_output=True, text=True, env=environment, check=False
-    )
-    if result.returncode != 0 or not table.exists():
-        raise StudyError(f"{name}: ngspice failed, see {work}")
+    # one thread and a time limit, as every other ngspice run of the project
+    try:
+        run_ngspice(deck, work)
+    except SizingError as error:
+        raise StudyError(f"{name}: {error}") from None
+    if not table.exists():
+        raise StudyError(f"{name}: ngspice wrote no {table.name}, see {work}")
     columns = startup.read_table(table)
     time = columns["time"]
     start = startup.supply_settled_at(time, columns["v(vdd)"])
