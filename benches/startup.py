@@ -4,6 +4,10 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from walp.waveforms import WaveformError, read_table  # noqa: E402
+
 SUPPLY_SETTLED = 1e-3   # fraction of the final supply that counts as reached
 BAND = 0.10             # reference current within 10 % of its final value
 FINAL_WINDOW = 0.1      # last tenth of the record gives the final value
@@ -11,34 +15,6 @@ FINAL_WINDOW = 0.1      # last tenth of the record gives the final value
 
 class StartupError(Exception):
     pass
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise StartupError(f"{path}: {error.strerror}") from None
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise StartupError(f"{path}: empty")
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise StartupError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise StartupError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise StartupError(f"{path}:{number}: not a finite number in {line.strip()!r}")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if len(columns[names[0]]) < 10:
-        raise StartupError(f"{path}: only {len(columns[names[0]])} points")
-    return columns
 
 
 def column(columns, name, path):
@@ -91,7 +67,7 @@ def main(argv=None):
         time = column(columns, arguments.time, path)
         start = supply_settled_at(time, column(columns, arguments.supply, path))
         settle, final = settle_time(time, column(columns, arguments.current, path), start)
-    except StartupError as error:
+    except (StartupError, WaveformError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     print(f"reference_final_na = {final * 1e9:.4g}")

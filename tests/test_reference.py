@@ -29,7 +29,10 @@ def instances(text):
 
 def test_netlist_counts_follow_sizing():
     devices = instances(reference_netlist.netlist(SIZING))
-    names = Counter("".join(c for c in fields[0] if not c.isdigit()) for fields in devices)
+    names = Counter()
+    for fields in devices:
+        multiplier = [int(field[2:]) for field in fields if field.startswith("m=")]
+        names["".join(c for c in fields[0] if not c.isdigit())] += multiplier[0] if multiplier else 1
     reference = SIZING["reference"]
     assert names["XMPD"] == reference["pair_fingers"][0]
     assert names["XMPK"] == reference["pair_fingers"][1]
@@ -52,8 +55,12 @@ def test_netlist_resistor_is_one_string_from_vdd_to_vr():
     assert body == pytest.approx(SIZING["reference"]["legs"] * SIZING["reference"]["leg_length_um"])
 
 
-def test_netlist_has_no_multiplier():
-    assert " m=" not in reference_netlist.netlist(SIZING).lower()
+def test_netlist_multiplies_only_kit_models():
+    for fields in instances(reference_netlist.netlist(SIZING)):
+        parameters = dict(field.split("=") for field in fields if "=" in field)
+        if "m" in parameters:
+            assert any(field.startswith("sky130_fd_pr__") for field in fields)
+            assert parameters["mult"] == parameters["m"]
 
 
 @pytest.mark.parametrize(

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from walp import kit, sizing
+from walp import controller, kit, sizing
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 LIBRARY = kit.model_library()
@@ -176,17 +176,26 @@ def test_pole_ratio_just_past_reach(setup, kit_data, result):
     assert missed["capacitors"]["c_int"] == pytest.approx(result["capacitors"]["c_int"])
 
 
-def test_sine_budget_just_past_reach(setup, kit_data, design, result):
+def test_sine_budget_just_past_reach(design, result):
+    # the search returns the least minimum bias on its 2 % grid that meets the sine budget
+    counts = result_counts(design, result)
+    c_int = result["capacitors"]["c_int"]
+    corner, budget = design.goal["sine_corner"], design.goal["sine_budget_mv"] * 1e-3
+    i_max = result["currents"]["i_max"] * (1 - 1e-9)
+    assert design.sine_error(corner, counts, c_int) <= budget
+    below = design.counts_for(i_max, result["currents"]["i_min"] / 1.02)
+    assert below["i_min"] < counts["i_min"]
+    assert design.sine_error(corner, below, c_int) > budget or not all(
+        design.settle_time(c, below, c_int) <= design.limits["spec"]["settling"] * 1e-6 for c in design.corners)
+
+
+def test_sine_budget_out_of_reach(setup, kit_data):
     inputs, limits = copy.deepcopy(setup)
-    corner = inputs["targets"]["sine_corner"]
-    fit, u_t = kit_data["fits"][sizing.NFET][corner], design.u_t(corner)
-    # the switching error without i_0, which no bias current removes
-    floor = 2 * fit["n"] * u_t * math.atanh(5 / 20)
-    inputs["targets"]["sine_budget_mv"] = floor * 1e3 * 0.999
+    inputs["targets"]["sine_budget_mv"] = 1
     missed = run_design(inputs, limits, kit_data)
     entry = missed["budgets"]["sine_error_v"]
     assert not entry["met"] and entry["value"] > entry["limit"]
-    assert entry["value"] < result["budgets"]["sine_error_v"]["value"]
+    assert "sine_error_v" in sizing.unmet(missed)
 
 
 def test_idle_just_past_limit(setup, kit_data, result):
@@ -240,36 +249,56 @@ def test_lag_at_both_biases_with_mismatch(design, result):
     cases = result["budgets"]["lag_cases"]
     assert set(cases) == {f"{bias}_bias.{corner}" for bias in ("min", "max") for corner in design.corners}
     assert result["budgets"]["lag_down_margin"]["met"] and result["budgets"]["lag_up_dip"]["met"]
-    c_fold = result["capacitors"]["c_fold"]
-    for corner in design.corners:
-        epsilon = design.goal["lag_mismatch_sigma"] * design.sigma_replica(corner, out)
-        assert epsilon > 0.1
-        for sign in (1, -1):
-            with_cap = design.lag_margins(corner, out, counts, c_fold, sign * epsilon)
-            assert with_cap["down"] > 0
-            # without the folding mirror's capacitor the reference falls first and the comparator flips back
-            assert design.lag_margins(corner, out, counts, 0.0, sign * epsilon)["down"] < 0
+    delay = controller.delay_cell(design, counts)
+    assert delay == pytest.approx(result["budgets"]["copy_delay_s"]["value"], rel=1e-3)
+    assert controller.lag_met(design, controller.lag_checks(design, out, counts, delay))
+    # without the delay the reference falls first and the comparator flips back
+    assert not controller.lag_met(design, controller.lag_checks(design, out, counts, 0.0))
+    epsilon = design.goal["lag_mismatch_sigma"] * design.sigma_replica("ff_cold", out)
+    assert epsilon > 0.1
     # mismatch takes margin away after the tail steps down
-    nominal = design.lag_margins("ff_cold", out, counts, c_fold, 0.0)["down"]
-    skewed = min(design.lag_margins("ff_cold", out, counts, c_fold, s * epsilon)["down"] for s in (1, -1))
+    nominal = controller.lag_margins(design, "ff_cold", out, counts, delay, 0.0)["down"]
+    skewed = min(controller.lag_margins(design, "ff_cold", out, counts, delay, s * epsilon)["down"] for s in (1, -1))
     assert skewed < nominal
 
 
-def test_lag_ratio_against_hand_value(design, result, kit_data):
+def test_needed_delay_just_past_the_lag(design, result):
     out = result["devices"]["mirror_p_out"]["fingers"]
     counts = result_counts(design, result)
-    corner, fold = "tt", counts["fold"]
-    fits, u_t = kit_data["fits"], design.u_t(corner)
-    i_min = counts["i_min"]
-    n_p, n_n = fits[sizing.PFET][corner]["n"], fits[sizing.NFET][corner]["n"]
-    cgg_p = sizing.finger_cgg(fits[sizing.PFET][corner], i_min / 2 / out)
-    cgg_n = sizing.finger_cgg(fits[sizing.NFET][corner], i_min / 2 / out)
-    cgg_fold = sizing.finger_cgg(fits[sizing.PFET][corner], i_min / 5 / fold)
-    # weak-inversion time constants C n U_T / I
-    sensed = (2 * out * cgg_p * n_p * u_t / (i_min / 2)
-              + (2 * out + out // 5) * cgg_n * n_n * u_t / (i_min / 2))
-    reference = (result["capacitors"]["c_fold"] + 2 * fold * cgg_fold) * n_p * u_t / (i_min / 5)
-    assert result["budgets"]["lag_ratio"]["cases"][f"min_bias.{corner}"] == pytest.approx(reference / sensed, rel=0.10)
+    needed = result["budgets"]["copy_delay_s"]["needed"]
+    assert controller.lag_met(design, controller.lag_checks(design, out, counts, needed))
+    assert not controller.lag_met(design, controller.lag_checks(design, out, counts, needed - controller.DELAY_STEP))
+
+
+def test_delay_cell_against_hand_value(design, result):
+    counts = result_counts(design, result)
+    follower, vdd = design.follower, design.corners["tt"]["vdd"]
+    per_finger = follower["bias_fingers"] * result["currents"]["i_min"] / result["devices"]["m3"]["fingers"]
+    # two stages, each taking its MIM through half the supply on delay_fingers of the bias line
+    hand = 2 * result["capacitors"]["c_delay"] * vdd / 2 / (follower["delay_fingers"] * per_finger)
+    assert controller.delay_cell(design, counts) == pytest.approx(hand, rel=1e-3)
+
+
+def test_sine_transient_against_hand_value(design, result):
+    counts = dict(result_counts(design, result))
+    corner, c_int = "tt", result["capacitors"]["c_int"]
+    # a minimum bias so large that the comparator never fires: the follower tracks with the
+    # small-signal lag of a first-order loop, |e| = w A tau / sqrt(1 + (w tau)^2), tau = C 2 n U_T / I
+    counts["i_min"] = 50e-6
+    load = design.bench["sine_load_pf"] * 1e-12 + c_int
+    omega, amplitude = 2 * math.pi * design.bench["sine_khz"] * 1e3, design.bench["swing_v"] / 2
+    tau = load * 2 * design.fit(sizing.NFET, corner)["n"] * design.u_t(corner) / counts["i_min"]
+    hand = omega * amplitude * tau / math.sqrt(1 + (omega * tau) ** 2)
+    assert controller.sine_error(design, corner, counts, c_int) == pytest.approx(hand, rel=0.05)
+
+
+def test_sine_transient_grows_with_the_sensing_delay(setup, kit_data, design, result):
+    inputs, limits = copy.deepcopy(setup)
+    counts = result_counts(design, result)
+    c_int = result["capacitors"]["c_int"]
+    inputs["ota"]["sense_charge_fc"] *= 2
+    slower = sizing.Design(inputs, limits, kit_data)
+    assert slower.sine_error("ss_hot", counts, c_int) > design.sine_error("ss_hot", counts, c_int) + 2e-3
 
 
 def test_gate_capacitance_rises_with_current(kit_data):
@@ -287,8 +316,9 @@ def test_switching_ratio(result):
     ratio = result["budgets"]["switching_ratio"]
     fault = result["budgets"]["switching_ratio_comparator_scale_one"]
     i_0, i_min = result["currents"]["i_0"], result["currents"]["i_min"]
-    assert ratio["min_bias"] == pytest.approx(5 / 20 * (1 + 5 * i_0 / i_min))
-    assert fault["min_bias"] == pytest.approx(5 / 4 * (1 + i_0 / i_min))
+    k, rect, scale = 5, 5, 5
+    assert ratio["min_bias"] == pytest.approx(k / (rect * scale) * (1 + scale * i_0 / i_min))
+    assert fault["min_bias"] == pytest.approx(k / rect * (1 + i_0 / i_min))
     assert fault["max_bias"] > 1 and not fault["reachable"]
     assert i_0 <= i_min / 20
 
@@ -372,9 +402,10 @@ def test_committed_file_matches_generator(result):
 def test_stable_sections(result):
     document = sizing.document(result)
     assert list(document) == ["generated", "units", "currents", "counts", "reference", "capacitors", "devices",
-                              "budgets", "conditions", "floors"]
+                              "follower", "budgets", "conditions", "floors"]
     assert set(document["currents"]) == {"i_ref", "i_max", "i_min", "i_0"}
-    assert set(document["capacitors"]) == {"c_int", "c_fold", "bias_decoupling"}
+    assert set(document["capacitors"]) == {"c_int", "c_int_units", "c_cancel", "c_delay", "c_on_level",
+                                           "bias_decoupling"}
     for entry in document["counts"].values():
         assert isinstance(entry["from"], int) and isinstance(entry["to"], int)
     for entry in document["devices"].values():
@@ -434,5 +465,6 @@ def test_budgets_carry_the_reference_spread(setup, result, design):
     c_int = result["capacitors"]["c_int"]
     slower = sizing.Design(inputs, limits, design.data)
     slower.low = low * 0.9
-    assert slower.sine_error("ss_hot", counts, c_int) > design.sine_error("ss_hot", counts, c_int)
     assert slower.settle_time("ss_hot", counts, c_int) > design.settle_time("ss_hot", counts, c_int)
+    assert (design.sine_error("ss_hot", counts, c_int, spread=low)
+            > design.sine_error("ss_hot", counts, c_int, spread=1.0))

@@ -11,6 +11,15 @@ from walp.primitives.layout import write_text
 SIZING = Path(__file__).resolve().parent / "sizing.json"
 TEMPLATES = Path(__file__).resolve().parent.parent / "benches"
 
+# The first input edge waits for v_max, which reaches 98 % of its final value near 300 us at ss_hot.
+FIRST_EDGE_US = 300
+
+# decks rendered more than once, one per load; the plain name is the 10 pF bench of the specification
+VARIANTS = {
+    "step": {"step": "10p", "step_1p": "1p", "step_100p": "100p"},
+    "sine": {"sine": "10p", "sine_1p": "1p", "sine_100p": "100p"},
+}
+
 
 class BenchError(ValueError):
     pass
@@ -29,15 +38,17 @@ def context(data):
         "legs": get("reference", "legs"),
         "leg_length": get("reference", "leg_length_um"),
         "resistor_model": get("reference", "resistor_model"),
+        "first_edge_us": FIRST_EDGE_US,
     }
 
 
-def render(template, data):
+def render(template, data, **extra):
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     try:
         values = context(data)
     except sizing_file.SizingFileError as error:
         raise BenchError(str(error)) from None
+    values.update(extra)
     values["generated"] = f"generated from {template.name} and walp/sizing.json by python3 -m walp.benches"
     try:
         return environment.from_string(template.read_text()).render(values)
@@ -53,9 +64,11 @@ def main(argv=None):
     try:
         data = json.loads(Path(arguments.sizing).read_text())
         for template in sorted(TEMPLATES.glob("*.sp.j2")):
-            path = Path(arguments.output) / template.name.removesuffix(".j2")
-            write_text(path, render(template, data))
-            print(path)
+            bench = template.name.removesuffix(".sp.j2")
+            for name, cload in VARIANTS.get(bench, {bench: None}).items():
+                path = Path(arguments.output) / f"{name}.sp"
+                write_text(path, render(template, data, **({"cload": cload} if cload else {})))
+                print(path)
     except (OSError, json.JSONDecodeError, BenchError) as error:
         print(f"benches: {error}", file=sys.stderr)
         return 1

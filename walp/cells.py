@@ -1,6 +1,6 @@
 import sys
 
-from walp.blocks import reference_layout, reference_netlist
+from walp.blocks import follower_netlist, reference_layout, reference_netlist
 from walp.primitives.fet import Fet
 from walp.primitives.layout import build_all
 from walp.primitives.matched import DiffPair, GuardedUnit, Mirror
@@ -75,7 +75,7 @@ BLOCKS = ("walp_reference",)
 
 def main():
     status = build_all(CELLS)
-    for step in (reference_netlist.main, reference_layout.main):
+    for step in (reference_netlist.main, reference_layout.main, follower_netlist.main):
         status = status or step([])
     return status
 

@@ -13,7 +13,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 
-from walp import kit, kit_passives
+from walp import controller, kit, kit_passives
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUTS = Path(__file__).with_name("sizing.toml")
@@ -47,7 +47,7 @@ SCHEMA = {
     },
     "ota": {
         "mirror_gain": NUMBER, "replica_ratio": NUMBER, "comparator_scale": NUMBER, "rectifier_gain": NUMBER,
-        "pair_width_um": NUMBER, "switch_fingers": NUMBER, "comparator_delay_us": NUMBER, "slew_share": NUMBER,
+        "pair_width_um": NUMBER, "switch_fingers": NUMBER, "sense_charge_fc": NUMBER, "slew_share": NUMBER,
         "i0_fraction_max": NUMBER, "tail_v": NUMBER, "x_v": NUMBER,
     },
     "reference": {
@@ -58,19 +58,33 @@ SCHEMA = {
         "cap_width_um": NUMBER, "cap_length_um": NUMBER, "device_width_um": NUMBER, "device_length_um": NUMBER,
         "sense_fingers": NUMBER, "decoupling_unit_um": NUMBER,
     },
+    "follower": {
+        "rectifier_fingers": NUMBER, "rectifier_gate_fingers": NUMBER, "rectifier_bias_fingers": NUMBER,
+        "fold_cascode_fingers": NUMBER, "rectifier_cascode_fingers": NUMBER, "cascode_copy_fingers": NUMBER,
+        "cascode_bias_width_um": NUMBER, "cascode_bias_length_um": NUMBER, "bias_fingers": NUMBER,
+        "comparator_load_fingers": NUMBER, "driver_load_fingers": NUMBER, "switch_starve_fingers": NUMBER,
+        "delay_fingers": NUMBER, "ramp_fingers": NUMBER, "ramp_copy_fingers": NUMBER, "on_level_stack": NUMBER,
+        "c_int_unit_um": NUMBER, "c_cancel_um": NUMBER, "c_delay_um": NUMBER, "c_on_level_um": NUMBER,
+        "comparator_input_um": NUMBERS, "comparator_follower_um": NUMBERS, "logic_n_um": NUMBERS,
+        "logic_p_um": NUMBERS, "drive_p_um": NUMBERS, "drive_copy_p_um": NUMBERS,
+    },
     "targets": {
         "sine_budget_mv": NUMBER, "sine_corner": TEXT, "latch_sigma": NUMBER, "latch_corner": TEXT,
-        "pole_ratio": NUMBER, "lag_ratio": NUMBER, "lag_dip": NUMBER, "lag_mismatch_sigma": NUMBER,
+        "pole_ratio": NUMBER, "lag_dip": NUMBER, "lag_mismatch_sigma": NUMBER,
         "bias_step_fraction": NUMBER,
     },
     "search": {
-        "output_fingers_max": NUMBER, "c_int_max_pf": NUMBER, "c_int_step_pf": NUMBER, "c_fold_max_pf": NUMBER,
-        "c_fold_step_pf": NUMBER, "diffusion_length_um": NUMBER,
+        "output_fingers_max": NUMBER, "c_int_max_pf": NUMBER, "diffusion_length_um": NUMBER,
     },
 }
 COUNTS = ("mirror_gain", "replica_ratio", "comparator_scale", "rectifier_gain", "switch_fingers", "k",
           "copy_fingers", "vmax_diode_fingers", "vmin_diode_fingers_max", "i0_fingers", "output_fingers_max",
-          "sense_fingers")
+          "sense_fingers", "rectifier_fingers", "rectifier_gate_fingers", "rectifier_bias_fingers",
+          "fold_cascode_fingers", "rectifier_cascode_fingers", "cascode_copy_fingers", "bias_fingers",
+          "comparator_load_fingers", "driver_load_fingers", "switch_starve_fingers", "delay_fingers", "ramp_fingers",
+          "ramp_copy_fingers", "on_level_stack")
+SIZE_PAIRS = ("comparator_input_um", "comparator_follower_um", "logic_n_um", "logic_p_um", "drive_p_um",
+              "drive_copy_p_um")
 
 
 def _is_number(value):
@@ -105,6 +119,9 @@ def check_inputs(inputs, where="sizing inputs"):
                 raise SizingError(f"{where}: {name} must be a list of positive numbers, got {value!r}")
             if key in COUNTS and value != int(value):
                 raise SizingError(f"{where}: {name} must be a whole count, got {value!r}")
+    for key in SIZE_PAIRS:
+        if len(inputs["follower"][key]) != 2:
+            raise SizingError(f"{where}: follower.{key} must be [width, length]")
     units = inputs.get("units")
     if not isinstance(units, dict) or set(units) != set(FLAVOURS):
         raise SizingError(f"{where}: [units] must name exactly {', '.join(FLAVOURS)}")
@@ -365,10 +382,13 @@ def kit_data(inputs, limits, folder, pdk_root=None, pdk=None):
     try:
         mismatch = {flavour: kit.vth_mismatch(flavour, pdk_root, pdk) for flavour in FLAVOURS}
         resistor = kit.resistor(inputs["reference"]["resistor"], 1.0, pdk_root=pdk_root, pdk=pdk)
+        mims = {key: kit_passives.mim_unit(inputs["follower"][key], inputs["follower"][key], pdk_root=pdk_root,
+                                           pdk=pdk).capacitance
+                for key in ("c_int_unit_um", "c_cancel_um", "c_delay_um", "c_on_level_um")}
     except kit.KitError as error:
         raise SizingError(str(error)) from None
     return {"fits": characterise(inputs, limits, folder, pdk_root, pdk), "mismatch": mismatch,
-            "resistor": resistor}
+            "resistor": resistor, "mims": mims}
 
 
 # Picks over corners
@@ -416,6 +436,10 @@ class Design:
         self.inputs, self.limits, self.data = inputs, limits, data
         self.corners = limits["corners"]
         self.ota, self.ref, self.goal = inputs["ota"], inputs["reference"], inputs["targets"]
+        self.follower = inputs["follower"]
+        self.rect_in = int(self.follower["rectifier_fingers"])
+        self.c_delay = data["mims"]["c_delay_um"]
+        self.sine_cache = {}
         self.bench, self.search = inputs["benches"], inputs["search"]
         for name in (self.goal["sine_corner"], self.goal["latch_corner"]):
             if name not in self.corners:
@@ -457,8 +481,8 @@ class Design:
         return math.hypot(self.sigma_pair(PFET, corner, rep, out), self.sigma_pair(NFET, corner, rep, out))
 
     def latch_sigma(self, corner, out, counts):
-        rep = out // self.k
-        side = [self.sigma_pair(NFET, corner, rep, self.rect * rep), self.sigma_pair(PFET, corner, rep, rep),
+        rect = self.rect_in
+        side = [self.sigma_pair(NFET, corner, rect, self.rect * rect), self.sigma_pair(PFET, corner, rect, rect),
                 self.sigma_pair(PFET, corner, counts["fold"], counts["fold"])]
         copies = [self.sigma_pair(NFET, corner, counts["m3"] // self.scale, counts["m3"]),
                   self.sigma_pair(NFET, corner, counts["m2"] // self.scale, counts["m2"])]
@@ -504,31 +528,26 @@ class Design:
     # speed
 
     def settle_time(self, corner, counts, c_int):
+        # The copy switch keeps the maximum bias on for its delay after the switching point, so an edge
+        # settles into the band at I_max (the schematic's step bench shows no tail at I_min).
         load = self.bench["settling_load_pf"] * 1e-12 + c_int
-        i_hi, i_lo = self.low * counts["i_max"], self.low * counts["i_min"]
+        i_hi = self.low * counts["i_max"]
         n, u_t = self.fit(NFET, corner)["n"], self.u_t(corner)
-        t_lo = self.switching_ratio(self.scale, counts["i_0"] / counts["i_min"])
-        switch_error = 2 * n * u_t * math.atanh(min(t_lo, 0.999))
         linear_error = 2 * n * u_t
         band = self.bench["settle_band_mv"] * 1e-3
         tau_hi = load / (self.gain * self.gm(NFET, corner, i_hi / 2, self.pair))
-        tau_lo = load / (self.gain * self.gm(NFET, corner, i_lo / 2, self.pair))
         slew = load * max(self.bench["swing_v"] - linear_error, 0) / (self.gain * i_hi)
-        return (self.ota["comparator_delay_us"] * 1e-6 + slew
-                + tau_hi * math.log(max(1.0, linear_error / switch_error))
-                + tau_lo * math.log(max(1.0, switch_error / band)))
+        return self.sense_delay(self.low * counts["i_min"]) + slew + tau_hi * math.log(max(1.0, linear_error / band))
 
-    def sine_error(self, corner, counts, c_int):
-        load = self.bench["sine_load_pf"] * 1e-12 + c_int
-        n, u_t = self.fit(NFET, corner)["n"], self.u_t(corner)
-        t_lo = self.switching_ratio(self.scale, counts["i_0"] / counts["i_min"])
-        if t_lo >= 1:
-            return math.inf
-        slope = 2 * math.pi * self.bench["sine_khz"] * 1e3 * self.bench["swing_v"] / 2
-        growth = max(0.0, slope - t_lo * self.gain * self.low * counts["i_min"] / load)
-        return 2 * n * u_t * math.atanh(t_lo) + growth * self.ota["comparator_delay_us"] * 1e-6
+    def sense_delay(self, i_min):
+        """Time from the error crossing the switching point to the tail switching, at a minimum bias of i_min."""
+        return self.ota["sense_charge_fc"] * 1e-15 / (i_min / self.scale)
 
-    # counts
+    def sine_error(self, corner, counts, c_int, spread=1.0):
+        key = (corner, counts["i_min"], counts["i_max"], counts["i_0"], counts["m3"], c_int, spread)
+        if key not in self.sine_cache:
+            self.sine_cache[key] = controller.sine_error(self, corner, counts, c_int, spread=spread)
+        return self.sine_cache[key]
 
     def counts_for(self, i_max_needed, i_min_needed):
         """Finger counts for the two limits; the v_min diode's fingers are picked for the least rounding of I_min."""
@@ -595,16 +614,30 @@ class Design:
             "replica": self.gain * i_min / self.k,
             "comparator": i_min / self.scale + min(rectified, i_min / self.scale + spread * counts["i_0"]),
             "bias_copies": spread * counts["copy_currents"],
+            "follower_biases": self.bias_currents(counts, spread, out),
         }
         parts["total"] = sum(parts.values())
         return parts
 
+    def bias_currents(self, counts, spread, out):
+        """Standing currents of the follower's own biases at the minimum bias."""
+        follower = self.follower
+        unit = spread * counts["i_min"] / counts["m3"]
+        line = int(follower["bias_fingers"]) * unit
+        return (2 * line                                            # pb and nb diodes
+                + int(follower["comparator_load_fingers"]) * line  # comparator's input stage
+                + unit                                              # rectifier's gate bias stack
+                + line + unit                                       # on-level stack and its follower
+                # both cascode biases carry copies of the two pair loads
+                + 2 * 2 * int(follower["cascode_copy_fingers"]) * spread * counts["i_min"] / (2 * out))
+
     def solve_mirrors(self, counts, c_int_floor=0.0):
         """Smallest output device meeting the latch target, then the least C_int for the pole ratio."""
-        step = self.search["c_int_step_pf"] * 1e-12
+        step = self.data["mims"]["c_int_unit_um"]
         c_max = self.search["c_int_max_pf"] * 1e-12
         best = None
-        for out in range(self.k, int(self.search["output_fingers_max"]) + 1, self.k):
+        # even counts, so that the two-finger units of the matched rows draw both devices
+        for out in range(2 * self.k, int(self.search["output_fingers_max"]) + 1, 2 * self.k):
             latch = {c: self.latch_sigma(c, out, counts) for c in self.corners}
             best = (out, latch)
             if min(latch.values()) >= self.goal["latch_sigma"]:
@@ -626,113 +659,24 @@ class Design:
         # sine budget at the slow corner, then the settling tail at every corner
         corner = self.goal["sine_corner"]
         budget = self.goal["sine_budget_mv"] * 1e-3
-        i_min = self.i_ref / 10
-        counts = self.counts_for(i_max, i_min)
-        while i_min < i_max / 2:
-            counts = self.counts_for(i_max, i_min)
+        # the least i_min on a grid of 2 % steps, found by a pass of eight steps at a time and a fine
+        # pass below its first hit, because each try runs a transient of the controller
+        def tried(index):
+            counts = self.counts_for(i_max, self.i_ref / 10 * 1.02 ** index)
             sine_ok = self.sine_error(corner, counts, c_int) <= budget
             settle_ok = all(self.settle_time(c, counts, c_int) <= settle_limit for c in self.corners)
-            if sine_ok and settle_ok:
-                return counts, True
-            i_min *= 1.02
+            return counts, sine_ok and settle_ok
+
+        last = math.floor(math.log(5 * i_max / self.i_ref) / math.log(1.02))
+        for coarse in range(0, last + 8, 8):
+            counts, ok = tried(min(coarse, last))
+            if ok:
+                for index in range(max(0, coarse - 7), coarse + 1):
+                    counts, ok = tried(index)
+                    if ok:
+                        return counts, True
         # nothing within reach: keep the last try, which the budgets report unmet
         return counts, False
-
-    def lag_margins(self, corner, out, counts, c_fold, epsilon):
-        """Worst relative comparator margin after the tail steps down and up, with replica mismatch epsilon."""
-        rep, fold = out // self.k, counts["fold"]
-        n_u_t = {f: self.fit(f, corner)["n"] * self.u_t(corner) for f in FLAVOURS}
-        # sensed nodes take their larger capacitance and the fold its smaller, so the reference is not flattered
-        nodes = self.nodes(corner, out, counts["i_max"])
-        cap = {name: nodes[name][1] for name in nodes}
-        cap["fold"] = c_fold + 2 * fold * self.cgg(PFET, corner, counts["i_min"] / self.scale / fold)
-        cap["rect"] = (1 + self.rect) * rep * self.cgg(NFET, corner, self.gain * counts["i_max"] / (2 * self.k * rep))
-        kind = {"p_left": PFET, "p_right": PFET, "n_mirror": NFET, "fold": PFET, "rect": NFET}
-        names = ("p_left", "p_right", "n_mirror", "rect", "fold")
-        margins = {}
-        for direction, (i_from, i_to) in (("down", (counts["i_max"], counts["i_min"])),
-                                          ("up", (counts["i_min"], counts["i_max"]))):
-            drive = 0.0 if direction == "down" else min(1.0, 2 * self.switching_ratio(self.scale, 0))
-            i_0 = counts["i_0"]
-
-            def inflow(state, tail):
-                left, right, nmir = np.exp(state[:3])
-                sensed = (self.gain * right * (1 + epsilon) - nmir) / self.k
-                return np.array([tail / 2 * (1 - drive), tail / 2 * (1 + drive), self.gain * left,
-                                 abs(sensed), tail / self.scale])
-
-            def rates(_, state):
-                current = np.exp(state)
-                return (inflow(state, i_to) - current) / np.array([cap[n] * n_u_t[kind[n]] for n in names])
-
-            start = np.log(np.maximum(self._settled(inflow, i_from), 1e-15))
-            slowest = max(cap[n] * n_u_t[kind[n]] / (0.01 * i_to) for n in names)
-            times = np.linspace(0, slowest, 4000)
-            run = solve_ivp(rates, (0, slowest), start, method="LSODA", t_eval=times, rtol=1e-6, atol=1e-9)
-            if not run.success:
-                raise SizingError(f"lag integration failed at {corner}: {run.message}")
-            current = np.exp(run.y)
-            reference = current[4] + i_0
-            rectified = self.rect * current[3]
-            # Down: the comparator must never flip back. Up: no dip below the settled margins.
-            if direction == "down":
-                margins[direction] = float(((reference - rectified) / reference).min())
-            else:
-                margin = (rectified - reference) / reference
-                margins[direction] = float(margin.min() - min(margin[0], margin[-1]))
-        return margins
-
-    def _settled(self, inflow, tail):
-        state = np.log(np.full(5, tail / 4))
-        for _ in range(50):
-            state = np.log(np.maximum(inflow(state, tail), 1e-15))
-        return np.exp(state)
-
-    def lag_ratio(self, corner, out, counts, c_fold, bias):
-        tail = counts[f"i_{bias}"]
-        nodes = self.nodes(corner, out, tail)
-        sensed = sum(cap / self.gm(flavour, corner, current, fingers)
-                     for name, (flavour, cap, fingers, current) in nodes.items() if name != "p_right")
-        fold = counts["fold"]
-        reference = ((c_fold + 2 * fold * self.cgg(PFET, corner, tail / self.scale / fold))
-                     / self.gm(PFET, corner, tail / self.scale, fold))
-        return reference / sensed
-
-    def lag_checks(self, out, counts, c_fold):
-        ratios, margins = {}, {}
-        for corner in self.corners:
-            epsilon = self.goal["lag_mismatch_sigma"] * self.sigma_replica(corner, out)
-            for bias in ("min", "max"):
-                ratios[f"{bias}_bias.{corner}"] = self.lag_ratio(corner, out, counts, c_fold, bias)
-            worst_margin = {"down": math.inf, "up": math.inf}
-            for sign in (1, -1):
-                found = self.lag_margins(corner, out, counts, c_fold, sign * epsilon)
-                for key in found:
-                    worst_margin[key] = min(worst_margin[key], found[key])
-            margins[f"min_bias.{corner}"] = worst_margin["down"]
-            margins[f"max_bias.{corner}"] = worst_margin["up"]
-        return ratios, margins
-
-    def lag_met(self, ratios, margins):
-        down = [value for key, value in margins.items() if key.startswith("min_bias")]
-        up = [value for key, value in margins.items() if key.startswith("max_bias")]
-        return min(ratios.values()) >= self.goal["lag_ratio"] and min(down) > 0 and min(up) >= -self.goal["lag_dip"]
-
-    def solve_fold(self, out, counts):
-        step = self.search["c_fold_step_pf"] * 1e-12
-        top = round(self.search["c_fold_max_pf"] * 1e-12 / step)
-        checks = self.lag_checks(out, counts, top * step)
-        if not self.lag_met(*checks):
-            return top * step, checks
-        low, high = -1, top
-        while high - low > 1:
-            middle = (low + high) // 2
-            trial = self.lag_checks(out, counts, max(middle, 0) * step)
-            if self.lag_met(*trial):
-                high, checks = middle, trial
-            else:
-                low = middle
-        return max(high, 0) * step, self.lag_checks(out, counts, max(high, 0) * step)
 
     # reference
 
@@ -854,11 +798,11 @@ class Design:
             c_int = c_new
         else:
             raise SizingError("C_int and the bias currents did not settle in 12 rounds")
-        c_fold, (lag_ratios, lag_margins) = self.solve_fold(out, counts)
-        self.result = self.collect(counts, out, c_int, latch, ratios, c_fold, lag_ratios, lag_margins)
+        needed, _ = controller.needed_delay(self, out, counts)
+        self.result = self.collect(counts, out, c_int, latch, ratios, needed)
         return self.result
 
-    def collect(self, counts, out, c_int, latch, ratios, c_fold, lag_ratios, lag_margins):
+    def collect(self, counts, out, c_int, latch, ratios, needed_delay):
         goal, spec = self.goal, self.limits["spec"]
         rep = out // self.k
         corner_sine = goal["sine_corner"]
@@ -867,7 +811,8 @@ class Design:
         settle_corner, settle_worst = worst(settle, "max")
         latch_corner, latch_worst = worst(latch, "min")
         ratio_key, ratio_worst = worst(ratios, "min")
-        lag_key, lag_worst = worst(lag_ratios, "min")
+        delay = controller.delay_cell(self, counts)
+        lag_margins = controller.lag_checks(self, out, counts, delay)
         down_key, down_worst = worst({k: v for k, v in lag_margins.items() if k.startswith("min_bias")}, "min")
         up_key, up_worst = worst({k: v for k, v in lag_margins.items() if k.startswith("max_bias")}, "min")
         idle_nominal, idle_high = self.idle(counts, 1.0, out), self.idle(counts, self.high, out)
@@ -885,7 +830,7 @@ class Design:
             "latch_sigma": dict(target(latch[goal["latch_corner"]], goal["latch_sigma"], "min", goal["latch_corner"]),
                                 worst=target(latch_worst, goal["latch_sigma"], "min", latch_corner), corners=latch),
             "pole_ratio": dict(target(ratio_worst, goal["pole_ratio"], "min", ratio_key), cases=ratios),
-            "lag_ratio": dict(target(lag_worst, goal["lag_ratio"], "min", lag_key), cases=lag_ratios),
+            "copy_delay_s": dict(target(delay, needed_delay, "min", "tt"), needed=needed_delay),
             "lag_down_margin": dict(target(down_worst, 0.0, "min", down_key),
                                     mismatch_sigma=goal["lag_mismatch_sigma"]),
             "lag_up_dip": dict(target(up_worst, -goal["lag_dip"], "min", up_key),
@@ -903,7 +848,7 @@ class Design:
             "k": {"ratio": self.k, "device": "both", "from": out, "to": rep},
             "comparator_scale": {"ratio": 1 / self.scale, "device": NFET, "from": counts["m3"],
                                  "to": counts["m3"] // self.scale},
-            "rectifier_gain": {"ratio": self.rect, "device": NFET, "from": rep, "to": self.rect * rep},
+            "rectifier_gain": {"ratio": self.rect, "device": NFET, "from": self.rect_in, "to": self.rect * self.rect_in},
             "n_max": {"ratio": counts["i_max"] / self.i_ref, "device": NFET, "from": counts["vmax_diode"],
                       "to": counts["m2"]},
             "i_min": {"ratio": counts["i_min"] / self.i_ref, "device": NFET, "from": counts["vmin_diode"],
@@ -923,15 +868,17 @@ class Design:
             "cascode_n": {"device": NFET, "fingers": out},
             "replica_p": {"device": PFET, "fingers": rep},
             "replica_n": {"device": NFET, "fingers": rep},
-            "rectifier_p": {"device": PFET, "fingers": rep},
-            "rectifier_n_in": {"device": NFET, "fingers": rep},
-            "rectifier_n_out": {"device": NFET, "fingers": self.rect * rep},
+            "rectifier_p": {"device": PFET, "fingers": self.rect_in},
+            "rectifier_n_in": {"device": NFET, "fingers": self.rect_in},
+            "rectifier_n_out": {"device": NFET, "fingers": self.rect * self.rect_in},
             "m1": {"device": NFET, "fingers": int(self.ota["switch_fingers"])},
             "m2": {"device": NFET, "fingers": counts["m2"]},
             "m3": {"device": NFET, "fingers": counts["m3"]},
             "m1_copy": {"device": NFET, "fingers": int(self.ota["switch_fingers"]) // self.scale},
             "m2_copy": {"device": NFET, "fingers": counts["m2"] // self.scale},
             "m3_copy": {"device": NFET, "fingers": counts["m3"] // self.scale},
+            # the copy's cascode runs at the pair's current density, so its drain follows the tail node
+            "tail_cascode": {"device": NFET, "fingers": 2 * self.pair // self.scale},
             "fold": {"device": PFET, "fingers": counts["fold"]},
             "i0_source": {"device": PFET, "fingers": int(self.ref["i0_fingers"])},
             "vmax_copy": {"device": PFET, "fingers": counts["copy"]},
@@ -941,7 +888,10 @@ class Design:
         }
         decoupling = self.decoupling(counts)
         budgets["bias_step"] = decoupling
-        capacitors = {"c_int": c_int, "c_fold": c_fold, "bias_decoupling": decoupling["added_f"]}
+        mims = self.data["mims"]
+        capacitors = {"c_int": c_int, "c_int_units": round(c_int / mims["c_int_unit_um"]),
+                      "c_cancel": mims["c_cancel_um"], "c_delay": mims["c_delay_um"],
+                      "c_on_level": mims["c_on_level_um"], "bias_decoupling": decoupling["added_f"]}
 
         # the reference alone holds its bias nodes, without the follower's gate load
         startup = self.inputs["startup"]
@@ -953,7 +903,7 @@ class Design:
         reference["decoupling"] = {"unit_um": side, "units": max(1, math.ceil(decoupling["needed_f"] / unit))}
         return {
             "units": units, "currents": currents, "counts": count_table, "reference": reference,
-            "capacitors": capacitors, "devices": devices, "budgets": budgets,
+            "capacitors": capacitors, "devices": devices, "follower": dict(self.follower), "budgets": budgets,
             "conditions": {"tail_v": self.ota["tail_v"], "x_v": self.ota["x_v"]},
             "floors": {"rows": floors(self.inputs, vdd),
                        "per_khz_pf_nw": floor_power(1e-12, vdd, self.bench["swing_v"], 1e3) * 1e9,
@@ -997,7 +947,8 @@ def report(result):
                  f"{ref['resistance_ohm'] / 1e6:.4g} MOhm, body {ref['length_um']:.4g} um, "
                  f"{ref['legs']} legs of {ref['leg_length_um']:.4g} um")
     caps = result["capacitors"]
-    lines.append("Capacitors: " + ", ".join(f"{name} {value * 1e12:.4g} pF" for name, value in caps.items()))
+    lines.append("Capacitors: " + ", ".join(f"{name} {value * 1e12:.4g} pF" if isinstance(value, float)
+                                            else f"{name} {value}" for name, value in caps.items()))
     lines.append("Devices: " + ", ".join(f"{name} {entry['fingers']}" for name, entry in result["devices"].items()))
     lines.append("Budgets:")
     idle = result["budgets"]["idle_parts"]

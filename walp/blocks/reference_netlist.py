@@ -53,10 +53,10 @@ def load(path=SIZING):
 
 
 def fingers(lines, name, drain, gate, source, body, flavour, unit, number):
-    for index in range(1, number + 1):
-        lines.append(
-            f"X{name}{index} {drain} {gate} {source} {body} sky130_fd_pr__{flavour} W={unit[0]:g} L={unit[1]:g}"
-        )
+    # One kit instance for all fingers: m multiplies the device and mult scales the kit's mismatch
+    # to the whole area. Repeated instances gave the same currents and ran ten times slower.
+    lines.append(f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{flavour} W={unit[0]:g} L={unit[1]:g}"
+                 + (f" mult={number} m={number}" if number > 1 else ""))
 
 
 def netlist(data):

@@ -1,0 +1,165 @@
+import ast
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from walp import benches
+from walp.blocks import follower_netlist, reference_netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = json.loads((ROOT / "walp" / "sizing.json").read_text())
+DEVICES = SIZING["devices"]
+
+
+def instances(text):
+    """Instance name, nets and parameters of every X line."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        parameters = dict(field.split("=") for field in fields if "=" in field)
+        nets = [field for field in fields[1:] if "=" not in field]
+        found[fields[0]] = {"nets": nets[:-1], "model": nets[-1], **parameters}
+    return found
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return instances(follower_netlist.netlist(SIZING))
+
+
+def fingers(device):
+    return int(device.get("m", 1))
+
+
+# Counts
+
+@pytest.mark.parametrize("name, key", [
+    ("XMA", "pair"), ("XMB", "pair"), ("XM1", "m1"), ("XM2", "m2"), ("XM3", "m3"),
+    ("XMPA", "mirror_p_diode"), ("XMPO", "mirror_p_out"), ("XMPL", "mirror_p_out"), ("XMND", "mirror_n_diode"),
+    ("XMNO", "mirror_n_out"), ("XMPR", "replica_p"), ("XMNR", "replica_n"), ("XMRD", "rectifier_n_in"),
+    ("XMRO", "rectifier_n_out"), ("XM1C", "m1_copy"), ("XM2C", "m2_copy"), ("XM3C", "m3_copy"),
+    ("XMTC", "tail_cascode"), ("XMFD", "fold"), ("XMFO", "fold"),
+])
+def test_counts_follow_sizing(devices, name, key):
+    assert fingers(devices[name]) == DEVICES[key]["fingers"]
+    assert devices[name]["model"] == f"sky130_fd_pr__{DEVICES[key]['device']}"
+
+
+def test_ratios_are_counts_of_one_unit(devices):
+    counts = SIZING["counts"]
+    assert fingers(devices["XMPO"]) == counts["k"]["ratio"] * fingers(devices["XMPR"])
+    assert fingers(devices["XMNO"]) == counts["k"]["ratio"] * fingers(devices["XMNR"])
+    assert fingers(devices["XMRO"]) == counts["rectifier_gain"]["ratio"] * fingers(devices["XMRD"])
+    for tail, copy_ in (("XM1", "XM1C"), ("XM2", "XM2C"), ("XM3", "XM3C")):
+        assert fingers(devices[tail]) == 5 * fingers(devices[copy_])
+    # the copy's cascode runs at the pair's current density
+    assert fingers(devices["XMTC"]) * 5 == 2 * fingers(devices["XMA"])
+    unit = SIZING["units"]["nfet_01v8_lvt"]
+    for name in ("XMA", "XM1", "XM2", "XM3", "XMNO", "XMNR", "XMRO", "XMRD", "XM2C", "XMTC"):
+        assert (float(devices[name]["W"]), float(devices[name]["L"])) == (unit["width_um"], unit["length_um"])
+
+
+def test_int_capacitor_in_whole_units(devices):
+    units = [name for name in devices if name.startswith("XCINT")]
+    assert len(units) == SIZING["capacitors"]["c_int_units"]
+    side = SIZING["follower"]["c_int_unit_um"]
+    assert all(devices[name]["nets"] == ["out", "vss"] and float(devices[name]["W"]) == side for name in units)
+
+
+def test_multiplier_only_on_kit_models(devices):
+    for name, device in devices.items():
+        if "m" in device:
+            assert device["model"].startswith("sky130_fd_pr__"), name
+            # the kit's mismatch scales with mult, so it must cover every finger that m adds
+            assert device["mult"] == device["m"], name
+
+
+# Nets that benches probe or force
+
+def test_fixed_nets(devices):
+    assert devices["XM1"]["nets"][:3] == ["tail", "g1", "path"]
+    assert devices["XM2"]["nets"][:3] == ["path", "v_max", "vss"]
+    assert devices["XMI1N"]["nets"][0] == "sw"
+    assert devices["XMROC"]["nets"][0] == "x" and devices["XMFOC"]["nets"][0] == "x"
+    assert devices["XMCN"]["nets"][1] == "x"
+
+
+def test_pins_and_reference(devices):
+    text = follower_netlist.netlist(SIZING)
+    assert re.search(r"^\.subckt walp_follower in fb out vdd vss$", text, re.M)
+    assert devices["Xreference"]["model"] == reference_netlist.NAME
+    # i_0 joins below the fold cascode, never on x
+    assert devices["Xreference"]["nets"] == ["vdd", "vss", "v_max", "v_min", "fold_source"]
+    assert devices["XMFOC"]["nets"][2] == "fold_source"
+
+
+def test_no_ideal_elements():
+    for line in follower_netlist.netlist(SIZING).splitlines():
+        assert not re.match(r"[VIEGBRLC]", line, re.I) or line.startswith("*"), line
+
+
+def test_netlister_shares_no_layout_code():
+    tree = ast.parse((ROOT / "walp" / "blocks" / "follower_netlist.py").read_text())
+    imported = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+    imported |= {alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+    assert not any("layout" in name or "primitives" in name for name in imported)
+
+
+# Bad sizes
+
+@pytest.mark.parametrize("path, value, message", [
+    (("devices", "m2", "fingers"), 0, "devices.m2.fingers"),
+    (("devices", "replica_p", "fingers"), 2.5, "devices.replica_p.fingers"),
+    (("devices", "pair", "device"), "pfet_01v8_lvt", "the pair is pfet_01v8_lvt"),
+    (("devices", "fold", "device"), "nokit_fet", "not a unit flavour"),
+    (("follower", "logic_n_um"), [0.42], "follower.logic_n_um"),
+    (("follower", "drive_p_um"), [2.0, -0.35], "follower.drive_p_um"),
+    (("follower", "delay_fingers"), True, "follower.delay_fingers"),
+    (("capacitors", "c_int_units"), -1, "capacitors.c_int_units"),
+])
+def test_refuses_bad_sizes(path, value, message):
+    data = copy.deepcopy(SIZING)
+    target = data
+    for key in path[:-1]:
+        target = target[key]
+    target[path[-1]] = value
+    with pytest.raises(reference_netlist.SizingError, match=re.escape(message)):
+        follower_netlist.netlist(data)
+
+
+def test_names_a_missing_key():
+    data = copy.deepcopy(SIZING)
+    del data["follower"]["ramp_fingers"]
+    with pytest.raises(reference_netlist.SizingError, match=r"follower\.ramp_fingers"):
+        follower_netlist.netlist(data)
+
+
+def test_command_writes_nothing_on_bad_input(tmp_path):
+    data = copy.deepcopy(SIZING)
+    del data["devices"]["m3"]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    output = tmp_path / "out" / "walp_follower.spice"
+    assert follower_netlist.main(["--sizing", str(path), "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+# Benches rendered from the sizing
+
+def test_step_variants_carry_their_load_and_the_path_copy(tmp_path):
+    assert benches.main(["--output", str(tmp_path)]) == 0
+    for name, load in benches.VARIANTS["step"].items():
+        text = (tmp_path / f"{name}.sp").read_text()
+        assert re.search(rf"^Cl out 0 {load}$", text, re.M)
+        assert f"mult={DEVICES['m2']['fingers']} m={DEVICES['m2']['fingers']}" in text
+        assert f"first_edge_us = {benches.FIRST_EDGE_US}" in text
+    for name, load in benches.VARIANTS["sine"].items():
+        text = (tmp_path / f"{name}.sp").read_text()
+        assert re.search(rf"^Cl out 0 {load}$", text, re.M)
+        assert f"sin(0.9 0.25 10k {benches.FIRST_EDGE_US}u)" in text
+    assert not (tmp_path / "step_1p.sp.j2").exists()

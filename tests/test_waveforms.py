@@ -1,0 +1,270 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from walp import waveforms
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LOW, HIGH = 0.6, 1.1
+RAMP = 10e-9
+VDD = 1.8
+
+
+def write_table(path, columns):
+    rows = [" ".join(columns)]
+    for values in zip(*columns.values()):
+        rows.append(" ".join(f"{value:.9e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def run(*arguments, signoff_dir=None):
+    environment = dict(os.environ)
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    result = subprocess.run(
+        [sys.executable, "-m", "walp.waveforms", *map(str, arguments)],
+        cwd=ROOT, env=environment, capture_output=True, text=True, check=False,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+# step bench
+
+def square(edges, end, spacing=20e-9):
+    """Time grid and input with a RAMP-long edge starting at each of edges, low first."""
+    ramps = np.concatenate([edge + np.linspace(0, RAMP, 5) for edge in edges])
+    # rounded to 1 ps, or grid and ramp points a rounding apart print as the same time
+    time = np.union1d(np.round(np.arange(0, end, spacing), 12), np.round(ramps, 12))
+    corners, levels = [0.0], [LOW]
+    for number, edge in enumerate(edges):
+        corners += [edge, edge + RAMP]
+        levels += [levels[-1], HIGH if number % 2 == 0 else LOW]
+    return time, np.interp(time, corners, levels)
+
+
+def first_order(time, edges, taus):
+    """Output of a first-order follower, time constant taus[0] rising and taus[1] falling."""
+    output = np.full_like(time, LOW)
+    previous = LOW
+    for number, edge in enumerate(edges):
+        middle = edge + RAMP / 2
+        target = HIGH if number % 2 == 0 else LOW
+        after = time >= middle
+        output[after] = target - (target - previous) * np.exp(-(time[after] - middle) / taus[number % 2])
+        previous = target
+    return output
+
+
+def step_columns(taus=(1e-6, 0.5e-6), edges=(5e-6, 25e-6, 45e-6, 65e-6), end=80e-6):
+    time, source = square(edges, end)
+    return {
+        "time": time,
+        "v(in)": source,
+        "v(out)": first_order(time, edges, taus),
+        "path": np.full_like(time, 2e-6),
+        "v(xdut.sw)": np.full_like(time, VDD),
+        "v(vdd)": np.full_like(time, VDD),
+    }
+
+
+def test_exponential_settling_against_hand_value(tmp_path):
+    # 0.5 V step, tau e^(-t / tau) = 5 mV at t = tau ln 100
+    result, figures = run("step", write_table(tmp_path / "step.txt", step_columns()))
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_rise_us"] == pytest.approx(1.0 * math.log(100), rel=1e-3)
+    assert figures["settle_fall_us"] == pytest.approx(0.5 * math.log(100), rel=1e-3)
+    assert figures["settle_us"] == figures["settle_rise_us"]
+    assert figures["path_on_ua"] == pytest.approx(2.0)
+
+
+def test_worse_falling_edge_is_picked():
+    figures = waveforms.step(step_columns(taus=(0.3e-6, 0.8e-6)))
+    assert figures["settle_fall_us"] == pytest.approx(0.8 * math.log(100), rel=1e-3)
+    assert figures["settle_rise_us"] == pytest.approx(0.3 * math.log(100), rel=1e-3)
+    assert figures["settle_us"] == figures["settle_fall_us"]
+
+
+def test_wider_band_settles_sooner():
+    figures = waveforms.step(step_columns(), band=50e-3)
+    assert figures["settle_rise_us"] == pytest.approx(1.0 * math.log(10), rel=1e-3)
+
+
+def test_output_on_the_input_settles_in_zero():
+    columns = step_columns()
+    columns["v(out)"] = columns["v(in)"].copy()
+    assert waveforms.step(columns)["settle_us"] == 0
+
+
+@pytest.mark.parametrize("offset, settles", [(4.9e-3, True), (5.1e-3, False)])
+@pytest.mark.parametrize("where", ["end", "next edge"])
+def test_error_just_outside_the_band_does_not_settle(offset, settles, where):
+    columns = step_columns()
+    index = -1 if where == "end" else np.flatnonzero(columns["time"] == 25e-6)[0]
+    columns["v(out)"][index] = columns["v(in)"][index] - offset
+    if settles:
+        assert waveforms.step(columns)["settle_us"] == pytest.approx(math.log(100), rel=1e-3)
+    else:
+        with pytest.raises(waveforms.WaveformError, match="does not settle"):
+            waveforms.step(columns)
+
+
+def test_no_falling_edge_fails(tmp_path):
+    result, figures = run("step", write_table(tmp_path / "step.txt", step_columns(edges=(5e-6,), end=20e-6)))
+    assert result.returncode == 1
+    assert figures == {}
+    assert "no falling edge" in result.stderr
+
+
+@pytest.mark.parametrize("switch_on, median", [(0.0, 1.0), (12e-6, 3.0)])
+def test_path_median_is_weighted_by_time(switch_on, median):
+    # path at 1 uA on a 1 us grid until 15 us, then at 3 uA on a 10 ns grid: most samples read 3 uA
+    edges = (1e-6, 10e-6)
+    coarse, source = square(edges, 15.001e-6, spacing=1e-6)
+    dense = np.arange(15.01e-6, 20e-6, 10e-9)
+    time = np.concatenate([np.union1d(coarse, [11.99e-6]), dense])
+    source = np.interp(time, coarse, source)
+    columns = {
+        "time": time,
+        "v(in)": source,
+        "v(out)": source,
+        "path": np.where(time < 15.005e-6, 1e-6, 3e-6),
+        "v(xdut.sw)": np.where(time >= switch_on, VDD, 0.0),
+        "v(vdd)": np.full_like(time, VDD),
+    }
+    assert np.median(columns["path"][time > edges[0]]) == 3e-6
+    assert waveforms.step(columns)["path_on_ua"] == pytest.approx(median, rel=1e-3)
+
+
+def test_switch_never_on_fails():
+    columns = step_columns()
+    columns["v(xdut.sw)"] = np.full_like(columns["time"], 0.1)
+    with pytest.raises(waveforms.WaveformError, match="never on"):
+        waveforms.step(columns)
+
+
+# idle, dc and sine benches
+
+def test_idle_mean_is_weighted_by_time(tmp_path):
+    # 2 uA for 10 us on two samples, then 4 uA for 10 us on a thousand
+    time = np.concatenate([[0, 19e-6, 20e-6, 30e-6], np.linspace(30.001e-6, 40e-6, 1000)])
+    supply = np.where(time < 20e-6, 10e-6, np.where(time <= 30e-6, 2e-6, 4e-6))
+    write_table(tmp_path / "idle.txt", {"time": time, "supply": supply})
+    result, figures = run("idle", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["supply_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_idle_record_shorter_than_the_window_fails():
+    columns = {"time": np.linspace(0, 10e-6, 20), "supply": np.full(20, 1e-6)}
+    with pytest.raises(waveforms.WaveformError, match="shorter than the window"):
+        waveforms.idle(columns)
+
+
+def dc_columns(probe=None):
+    # held at 0.5 V while the supply comes up and the output reads 0, then swept to 0.3 V and up to 1.5 V
+    held = np.full(20, 0.5)
+    upward = np.linspace(0.3, 1.5, 121)[1:]
+    if probe is not None:
+        upward = np.sort(np.append(upward, probe))
+    source = np.concatenate([held, np.linspace(0.5, 0.3, 21), upward])
+    output = source - 2e-3
+    output[:20] = 0.0
+    if probe is not None:
+        output[np.flatnonzero(source == probe)] = probe - 7e-3
+    return {"time": np.arange(len(source)) * 1e-6, "v(in)": source, "v(out)": output}
+
+
+@pytest.mark.parametrize(
+    "probe, error_mv", [(None, 2.0), (1.3999, 7.0), (1.4001, 2.0), (0.4001, 7.0), (0.3999, 2.0)]
+)
+def test_dc_error_inside_the_input_range(tmp_path, probe, error_mv):
+    result, figures = run("dc", write_table(tmp_path / "dc.txt", dc_columns(probe)))
+    assert result.returncode == 0, result.stderr
+    assert figures["error_mv"] == pytest.approx(error_mv, rel=1e-3)
+
+
+def test_dc_sweep_short_of_the_range_fails():
+    with pytest.raises(waveforms.WaveformError, match="does not cover"):
+        waveforms.dc(dc_columns(), high=1.6)
+
+
+def sine_columns(end_periods):
+    # 10 kHz from 10 us, output 3 mV behind after a 100 mV start-up error that dies within the first period
+    start, period = 10e-6, 100e-6
+    time = np.arange(0, start + end_periods * period, 0.5e-6)
+    phase = 2 * np.pi * np.clip(time - start, 0, None) / period
+    settling = np.where(time > start, 0.1 * np.exp(-(time - start) / 5e-6), 0.0)
+    source = 0.9 + 0.5 * np.sin(phase)
+    return {"time": time, "v(in)": source, "v(out)": source - 3e-3 * np.sin(phase) - settling}
+
+
+def test_sine_peak_error_after_two_periods(tmp_path):
+    result, figures = run("sine", write_table(tmp_path / "sine.txt", sine_columns(3.5)))
+    assert result.returncode == 0, result.stderr
+    assert figures["error_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_sine_record_too_short_fails(tmp_path):
+    result, figures = run("sine", write_table(tmp_path / "sine.txt", sine_columns(2.5)))
+    assert result.returncode == 1
+    assert figures == {}
+    assert "short of 2 periods" in result.stderr
+
+
+# bad tables
+
+GOOD = "time v(in) v(out)\n" + "".join(f"{index}e-6 {0.3 + 0.1 * index:.1f} 0.9\n" for index in range(13))
+
+
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        (GOOD.replace("v(out)", "v(output)"), "no column v(out)"),
+        (GOOD.replace("5e-6 0.8", "5e-6 0,8"), "dc.txt:7: not a number"),
+        (GOOD.replace("5e-6 0.8", "5e-6 nan"), "dc.txt:7: not a finite number"),
+        (GOOD.replace("5e-6", "3e-6"), "dc.txt:7: time 3e-06 does not increase"),
+        (GOOD.replace(" 0.9\n", "\n", 1), "dc.txt:2: 2 fields"),
+        ("".join(GOOD.splitlines(keepends=True)[:9]), "only 8 points"),
+        ("", "empty"),
+    ],
+)
+def test_bad_tables_fail(tmp_path, text, reason):
+    path = tmp_path / "dc.txt"
+    path.write_text(text)
+    result, figures = run("dc", path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert result.stderr.startswith("waveforms: ")
+    assert reason in result.stderr
+
+
+def test_the_good_table_passes(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(GOOD)
+    result, figures = run("dc", path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"error_mv": 500}
+
+
+def test_missing_file_fails(tmp_path):
+    result, figures = run("idle", signoff_dir=tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "idle.txt" in result.stderr
+
+
+def test_bad_option_fails(tmp_path):
+    result, _ = run("step", tmp_path / "step.txt", "--band", "0")
+    assert result.returncode == 1
+    assert result.stderr.startswith("waveforms: ")

@@ -1,0 +1,160 @@
+import math
+
+import numpy as np
+from scipy.integrate import solve_ivp
+
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+NODES = ("p_left", "p_right", "n_mirror", "rect", "fold")
+KIND = {"p_left": PFET, "p_right": PFET, "n_mirror": NFET, "rect": NFET, "fold": PFET}
+DELAY_STEP = 10e-9
+DELAY_MAX = 3e-6
+SINE_STEP = 20e-9
+
+
+class ControllerError(Exception):
+    pass
+
+
+# Delay cell of the copy switch
+
+def bias_unit(design, counts):
+    """Current of one finger on the comparator's bias lines pb and nb."""
+    return int(design.follower["bias_fingers"]) * counts["i_min"] / counts["m3"]
+
+
+def delay_cell(design, counts, corner="tt"):
+    """Both starved stages of the copy switch's delay, each swinging half the supply on its MIM."""
+    vdd = design.corners[corner]["vdd"]
+    current = int(design.follower["delay_fingers"]) * bias_unit(design, counts)
+    return 2 * design.c_delay * (vdd / 2) / current
+
+
+# Lag of the comparator's reference behind the sensed current
+
+def _capacitances(design, corner, out, counts):
+    nodes = design.nodes(corner, out, counts["i_max"])
+    cap = {name: nodes[name][1] for name in nodes}
+    fold, rect = counts["fold"], design.rect_in
+    # sensed nodes at their larger and the fold at its smaller capacitance, so the reference is not flattered
+    cap["fold"] = 2 * fold * design.cgg(PFET, corner, counts["i_min"] / design.scale / fold)
+    cap["rect"] = (1 + design.rect) * rect * design.cgg(NFET, corner,
+                                                        design.gain * counts["i_max"] / (2 * design.k * rect))
+    return cap
+
+
+def lag_margins(design, corner, out, counts, delay, epsilon):
+    """Worst relative comparator margin after the tail steps down and up, the copy switch following
+    after delay, with a replica mismatch of epsilon."""
+    n_u_t = {f: design.fit(f, corner)["n"] * design.u_t(corner) for f in (NFET, PFET)}
+    cap = _capacitances(design, corner, out, counts)
+    scale = np.array([cap[n] * n_u_t[KIND[n]] for n in NODES])
+    margins = {}
+    for direction, (i_from, i_to) in (("down", (counts["i_max"], counts["i_min"])),
+                                      ("up", (counts["i_min"], counts["i_max"]))):
+        drive = 0.0 if direction == "down" else min(1.0, 2 * design.switching_ratio(design.scale, 0))
+
+        def inflow(state, tail, copy):
+            left, right, nmir = np.exp(state[:3])
+            sensed = (design.gain * right * (1 + epsilon) - nmir) / design.k
+            return np.array([tail / 2 * (1 - drive), tail / 2 * (1 + drive), design.gain * left,
+                             abs(sensed), copy / design.scale])
+
+        state = np.log(np.full(5, i_from / 4))
+        for _ in range(50):
+            state = np.log(np.maximum(inflow(state, i_from, i_from), 1e-15))
+        slowest = max(cap[n] * n_u_t[KIND[n]] / (0.01 * i_to) for n in NODES)
+        pieces = []
+        for start, stop, copy in ((0.0, delay, i_from), (delay, delay + slowest, i_to)):
+            if stop <= start:
+                continue
+            times = np.linspace(start, stop, 2000)
+            run = solve_ivp(lambda _, s, c=copy: (inflow(s, i_to, c) - np.exp(s)) / scale, (start, stop), state,
+                            method="LSODA", t_eval=times, rtol=1e-6, atol=1e-9)
+            if not run.success:
+                raise ControllerError(f"lag integration failed at {corner}: {run.message}")
+            pieces.append(np.exp(run.y))
+            state = run.y[:, -1]
+        current = np.concatenate(pieces, axis=1)
+        reference = current[4] + counts["i_0"]
+        rectified = design.rect * current[3]
+        # Down: the comparator must never flip back. Up: no dip below the settled margins.
+        if direction == "down":
+            margins[direction] = float(((reference - rectified) / reference).min())
+        else:
+            margin = (rectified - reference) / reference
+            margins[direction] = float(margin.min() - min(margin[0], margin[-1]))
+    return margins
+
+
+def lag_checks(design, out, counts, delay):
+    margins = {}
+    for corner in design.corners:
+        epsilon = design.goal["lag_mismatch_sigma"] * design.sigma_replica(corner, out)
+        worst = {"down": math.inf, "up": math.inf}
+        for sign in (1, -1):
+            found = lag_margins(design, corner, out, counts, delay, sign * epsilon)
+            worst = {key: min(worst[key], found[key]) for key in worst}
+        margins[f"min_bias.{corner}"] = worst["down"]
+        margins[f"max_bias.{corner}"] = worst["up"]
+    return margins
+
+
+def lag_met(design, margins):
+    down = [value for key, value in margins.items() if key.startswith("min_bias")]
+    up = [value for key, value in margins.items() if key.startswith("max_bias")]
+    return min(down) > 0 and min(up) >= -design.goal["lag_dip"]
+
+
+def needed_delay(design, out, counts):
+    """Least delay of the copy switch for which the lag holds at every corner, and its margins."""
+    top = round(DELAY_MAX / DELAY_STEP)
+    margins = lag_checks(design, out, counts, top * DELAY_STEP)
+    if not lag_met(design, margins):
+        return math.inf, margins
+    low, high = -1, top
+    while high - low > 1:
+        middle = (low + high) // 2
+        trial = lag_checks(design, out, counts, max(middle, 0) * DELAY_STEP)
+        if lag_met(design, trial):
+            high, margins = middle, trial
+        else:
+            low = middle
+    return max(high, 0) * DELAY_STEP, margins
+
+
+# Sine through the controller
+
+def sine_error(design, corner, counts, c_int, spread=1.0, periods=3):
+    """Peak |in - out| after two periods of the sine bench, from a transient of the two-state controller.
+
+    The OTA gives B I_tail tanh(e / 2 n U_T); the comparator compares rect |i_out| / k with the tail
+    copy's I_tail / scale plus i_0 and acts after the sensing delay, and the copy follows the switch
+    after the delay cell.
+    """
+    bench = design.bench
+    load = bench["sine_load_pf"] * 1e-12 + c_int
+    frequency = bench["sine_khz"] * 1e3
+    amplitude = bench["swing_v"] / 2
+    two_n_u_t = 2 * design.fit(NFET, corner)["n"] * design.u_t(corner)
+    i_min, i_max, i_0 = (spread * counts[key] for key in ("i_min", "i_max", "i_0"))
+    comparator = round(design.sense_delay(i_min) / SINE_STEP)
+    copy_delay = round(delay_cell(design, counts, corner) / SINE_STEP)
+    steps = round(periods / frequency / SINE_STEP)
+    history = max(comparator, copy_delay) + 1
+    decided = np.zeros(steps + history, dtype=bool)
+    switch = np.zeros(steps + history, dtype=bool)
+    error, out, peak = 0.0, 0.0, 0.0
+    for step in range(steps):
+        index = step + history
+        now = step * SINE_STEP
+        source = amplitude * math.sin(2 * math.pi * frequency * now)
+        switch[index] = decided[index - comparator]
+        tail = i_min + (i_max if switch[index] else 0.0)
+        copy_tail = i_min + (i_max if switch[index - copy_delay] else 0.0)
+        error = source - out
+        i_out = design.gain * tail * math.tanh(error / two_n_u_t)
+        decided[index] = design.rect * abs(i_out) / design.k > copy_tail / design.scale + i_0
+        out += i_out * SINE_STEP / load
+        if now >= (periods - 1) / frequency:
+            peak = max(peak, abs(error))
+    return peak

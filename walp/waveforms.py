@@ -1,0 +1,256 @@
+"""Figures of the follower's benches from ngspice waveform tables."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+DEPARTURE = 1e-3        # input away from its initial value, V
+COVERAGE = 5e-3         # dc sweep reaches each end of the range within this, V
+JUMP = 0.1              # input change that makes an edge, V
+FLAT = 1e-6             # input step per sample below which the input is standing, V
+GRID = 10e-9            # resampling step of the path median, s
+
+COLUMNS = {
+    "idle": ("time", "supply"),
+    "dc": ("time", "v(in)", "v(out)"),
+    "step": ("time", "v(in)", "v(out)", "path", "v(xdut.sw)", "v(vdd)"),
+    "sine": ("time", "v(in)", "v(out)"),
+}
+
+
+# a ValueError, which walp.blocks.reference_crossings catches around startup.read_table
+class WaveformError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: {error.strerror}") from None
+    numbered = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not numbered:
+        raise WaveformError(f"{path}: empty")
+    header_number, header = numbered[0]
+    names = header.split()
+    for name in names:
+        if names.count(name) > 1:
+            raise WaveformError(f"{path}:{header_number}: column {name} appears twice")
+    columns = {name: [] for name in names}
+    for number, line in numbered[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        # float() also takes digit groups such as 1_000, which ngspice never writes
+        try:
+            if any("_" in field for field in fields):
+                raise ValueError
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}:{number}: not a finite number in {line.strip()!r}")
+        scale = columns[names[0]]
+        if scale and values[0] <= scale[-1]:
+            raise WaveformError(f"{path}:{number}: {names[0]} {values[0]:g} does not increase")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns[names[0]]) < 10:
+        raise WaveformError(f"{path}: only {len(columns[names[0]])} points")
+    return columns
+
+
+def load(path, names):
+    columns = read_table(path)
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)} (has {', '.join(columns)})")
+    return {name: np.array(columns[name]) for name in names}
+
+
+def departure(signal):
+    """Index of the first sample away from the initial value."""
+    moved = np.flatnonzero(np.abs(signal - signal[0]) > DEPARTURE)
+    if moved.size == 0:
+        raise WaveformError(f"the input never moves from {signal[0]:g} V")
+    return moved[0]
+
+
+def crossing(time, signal, index, level):
+    """Time the signal passes level between samples index and index + 1."""
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# figures
+
+def idle(columns, window=20e-6):
+    time, supply = columns["time"], columns["supply"]
+    start = time[-1] - window
+    if start < time[0]:
+        raise WaveformError(f"the record of {(time[-1] - time[0]) * 1e6:g} us is shorter than the window")
+    inside = time > start
+    segment_time = np.concatenate([[start], time[inside]])
+    segment = np.concatenate([[np.interp(start, time, supply)], supply[inside]])
+    mean = np.trapezoid(segment, segment_time) / window
+    return {"supply_ua": mean * 1e6}
+
+
+def dc(columns, low=0.4, high=1.4):
+    time, source, output = columns["time"], columns["v(in)"], columns["v(out)"]
+    first = departure(source)
+    source, output = source[first:], output[first:]
+    inside = (source >= low) & (source <= high)
+    if not inside.any() or source[inside].min() > low + COVERAGE or source[inside].max() < high - COVERAGE:
+        raise WaveformError(f"the input after {time[first] * 1e6:g} us does not cover {low:g} V to {high:g} V")
+    error = np.abs(source[inside] - output[inside]).max()
+    return {"error_mv": error * 1e3}
+
+
+def find_edges(time, source):
+    """(first sample of the ramp, time at the midpoint, rising) of every edge."""
+    steps = np.diff(source)
+    direction = np.sign(steps) * (np.abs(steps) > FLAT)
+    boundaries = np.flatnonzero(direction[1:] != direction[:-1]) + 1
+    starts = np.concatenate([[0], boundaries])
+    ends = np.concatenate([boundaries, [len(steps)]])
+    edges = []
+    for start, end in zip(starts, ends):
+        swing = source[end] - source[start]
+        if direction[start] == 0 or abs(swing) <= JUMP:
+            continue
+        middle = (source[start] + source[end]) / 2
+        ramp = source[start:end + 1] * np.sign(swing)
+        edges.append((start, np.interp(middle * np.sign(swing), ramp, time[start:end + 1]), swing > 0))
+    return edges
+
+
+def settling(time, error, first, last, edge_time, band):
+    outside = np.flatnonzero(np.abs(error[first:last + 1]) > band)
+    if outside.size == 0:
+        return 0.0
+    index = first + outside[-1]
+    if index == last:
+        raise WaveformError(f"edge at {edge_time * 1e6:.6g} us does not settle within {band * 1e3:g} mV")
+    return max(0.0, crossing(time, error, index, math.copysign(band, error[index])) - edge_time)
+
+
+def path_median(columns, start):
+    time = columns["time"]
+    grid = start + GRID * np.arange(int((time[-1] - start) / GRID) + 1)
+    switch = np.interp(grid, time, columns["v(xdut.sw)"])
+    supply = np.interp(grid, time, columns["v(vdd)"])
+    on = switch > supply / 2
+    if not on.any():
+        raise WaveformError(f"the adaptive path is never on after the first edge at {start * 1e6:.6g} us")
+    return np.median(np.interp(grid[on], time, columns["path"]))
+
+
+def step(columns, band=5e-3):
+    time, source, output = columns["time"], columns["v(in)"], columns["v(out)"]
+    edges = find_edges(time, source)
+    for rising, kind in ((True, "rising"), (False, "falling")):
+        if not any(edge[2] == rising for edge in edges):
+            raise WaveformError(f"the input has no {kind} edge")
+
+    # each edge up to the ramp of the next
+    error = source - output
+    rise, fall = 0.0, 0.0
+    for number, (first, edge_time, rising) in enumerate(edges):
+        last = edges[number + 1][0] if number + 1 < len(edges) else len(time) - 1
+        settle = settling(time, error, first, last, edge_time, band)
+        if rising:
+            rise = max(rise, settle)
+        else:
+            fall = max(fall, settle)
+
+    return {
+        "settle_rise_us": rise * 1e6,
+        "settle_fall_us": fall * 1e6,
+        "settle_us": max(rise, fall) * 1e6,
+        "path_on_ua": path_median(columns, edges[0][1]) * 1e6,
+    }
+
+
+def sine(columns, periods=2.0, frequency=10e3):
+    time, source, output = columns["time"], columns["v(in)"], columns["v(out)"]
+    first = departure(source)
+    begin = crossing(time, source, first - 1, source[0] + math.copysign(DEPARTURE, source[first] - source[0]))
+    start = begin + periods / frequency
+    if time[-1] - start < 1 / frequency:
+        raise WaveformError(
+            f"the record ends {(time[-1] - begin) * 1e6:.6g} us after the sine starts at {begin * 1e6:.6g} us,"
+            f" short of {periods:g} periods and one more to measure"
+        )
+    measured = time >= start
+    error = np.abs(source[measured] - output[measured]).max()
+    return {"error_mv": error * 1e3}
+
+
+# command line
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise WaveformError(message)
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def positive(text):
+    value = number(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not positive")
+    return value
+
+
+def figures(arguments):
+    path = arguments.table or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{arguments.bench}.txt"
+    columns = load(path, COLUMNS[arguments.bench])
+    if arguments.bench == "idle":
+        return idle(columns, arguments.window)
+    if arguments.bench == "dc":
+        if arguments.low >= arguments.high:
+            raise WaveformError(f"--low {arguments.low:g} is not below --high {arguments.high:g}")
+        return dc(columns, arguments.low, arguments.high)
+    if arguments.bench == "step":
+        return step(columns, arguments.band)
+    if arguments.periods < 0:
+        raise WaveformError(f"--periods {arguments.periods:g} is negative")
+    return sine(columns, arguments.periods, arguments.frequency)
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m walp.waveforms")
+    parser.add_argument("bench", choices=sorted(COLUMNS))
+    parser.add_argument("table", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.txt)")
+    parser.add_argument("--window", type=positive, default=20e-6, help="idle: averaged end of the record, s")
+    parser.add_argument("--low", type=number, default=0.4, help="dc: lowest input counted, V")
+    parser.add_argument("--high", type=number, default=1.4, help="dc: highest input counted, V")
+    parser.add_argument("--band", type=positive, default=5e-3, help="step: settling band, V")
+    parser.add_argument("--periods", type=number, default=2.0, help="sine: periods skipped, from the sine's start")
+    parser.add_argument("--frequency", type=positive, default=10e3, help="sine: frequency, Hz")
+    try:
+        values = figures(parser.parse_args(argv))
+    except WaveformError as error:
+        print(f"waveforms: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
