@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all benches cells crossings layers signoff sizing test venv clean
+.PHONY: all benches cells crossings follower-study layers signoff sizing test venv clean
 
 all: signoff
 
@@ -29,6 +29,11 @@ benches: venv
 # the reference at the crossed corners, outside CI
 crossings: cells
 	$(PYTHON) -m walp.blocks.reference_crossings
+
+# the follower's sine and rest state with each fix taken back, its offset tolerance, trip point
+# and static I_max, outside CI
+follower-study: cells
+	$(PYTHON) -m walp.blocks.follower_study --jobs $(or $(JOBS),2)
 
 layers: venv
 	$(PYTHON) -m walp.layermap

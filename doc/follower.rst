@@ -1,0 +1,313 @@
+Adaptive follower
+=================
+
+walp_follower is the adaptive-bias unity-gain buffer. A symmetrical OTA with
+an nfet_01v8_lvt input pair runs at a minimum tail current I_min. A replica of
+the output stage copies the output current at 1/k, a rectifier takes its
+magnitude, and a current comparator sets the adaptive path of the tail (M1 in
+series with the limiter M2) when the rectified current exceeds a fifth of the
+tail current. The bias then jumps to I_max and falls back once the error has
+gone. walp_reference, the beta multiplier, sits inside the block and gives the
+bias voltages v_max and v_min and the small current i_0.
+
+The block exists as a schematic, written from ``walp/sizing.json`` by
+``python3 -m walp.blocks.follower_netlist`` into
+``build/netlist/walp_follower.spice``. It is not laid out yet, so every row
+below is held on the schematic.
+
+Ports
+-----
+
+====  =========  ===================================================
+pin   direction  meaning
+====  =========  ===================================================
+in    input      non-inverting input, 0.4 V to 1.4 V
+fb    input      inverting input, tied to out in use
+out   output     buffer output, 1 pF to 100 pF load
+vdd   supply     1.71 V to 1.89 V
+vss   ground     the only net that taps the substrate
+====  =========  ===================================================
+
+Circuit
+-------
+
+Every current ratio is a count of identical unit fingers (3 um by 1.5 um of
+nfet_01v8_lvt or pfet_01v8_lvt). The devices that set no ratio (the
+comparator, the logic and the bias diodes) are single devices of their own
+size. The counts below are those of ``sizing.json``.
+
+OTA core
+~~~~~~~~
+
+The pair MA/MB (30 fingers each) sits on the tail node. M3 (50 fingers, gate
+v_min) carries I_min, and M1 (10 fingers) in series with M2 (440 fingers,
+gate v_max) forms the adaptive path. The in-side diode MPA (20 fingers) drives
+the output device MPO, and the fb-side diode MPB drives the left copy MPL into
+the cascoded NMOS mirror MND/MNO, so both output devices are cascoded (MPOC,
+MNOC) and so is the left copy (MPLC, design review R20). C_int is eleven MIM
+units of 10.4 um on out, 2.45 pF.
+
+The cascode gates vcp and vcn follow the tail current. One finger on each of
+da and db feeds a narrow diode MKN (0.42 um by 8 um), whose copy MKM feeds the
+PMOS diode MKP. Because both diodes run at a far higher current density than
+the mirrors, each cascode leaves its mirror device 0.15 V to 0.25 V of drain
+voltage at both biases. A fixed bias cannot do this over a 26 to 1 change in
+current: with a fixed vcn the NMOS diode's cascode starved at I_max, its gate
+rose to 0.85 V, and the charge it had to shed at every turn-off pulled the
+output down by up to 40 mV.
+
+Replica, rectifier and comparator reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica MPR/MNR (4 fingers each, k = 5) shares the gates and cascode
+gates of the output devices, and its drains meet on node r. Two common-gate
+devices take r's current: MRP passes current out of r into the rectifier
+diode MRD, and MRN draws current into r from the PMOS diode MRPD, whose
+cascoded copy MRPO/MRPC feeds the same MRD. Both signs therefore reach MRD
+with the same gain, and MRO (5 fingers, through the cascode MROC) sinks
+5 |i_out| / k from the comparator node x. The gates vbn and vbp come from a
+stack of the same flavours (MBT, MBN, MBP on one v_min finger), so the common
+gates carry a standing current of about 1 nA at every corner, and r rests
+near 1.2 V.
+
+The rectifier's devices are one unit finger (and five for MRO) on purpose.
+With four and twenty, the diode node held a few hundred femtofarads, and
+after each switch it recovered as C n U_T / t for microseconds, long enough
+to fire the comparator again with the output at rest.
+
+The comparator's reference comes from a copy of the tail at a fifth (M3C,
+M1C, M2C with 10, 2 and 88 fingers). Its cascode MTC (12 fingers, the pair's
+current density) has its gate on in, so the copy's drain follows the tail
+node (R14). The folding mirror MFD/MFO (10 fingers each, cascoded) sources the
+copy into x through the small cascode MFOC, and walp_reference's i_0 joins
+below that cascode on node fold_source (R15).
+
+Current comparator
+~~~~~~~~~~~~~~~~~~
+
+x is held at low impedance (R18, R21). MCN (0.42 um by 1 um) with a one-finger
+load from the bias line pb is a small gain stage; its output y drives the
+source followers MXN and MXP back into x. While the reference wins, MXP sinks
+the excess and y sits at vss; when the rectified current wins, y rises to
+about 0.7 V and MXN supplies the deficit. x moves by about 0.15 V in all. A
+second stage MSN with a two-finger load gives z, and a starved inverter gives
+the switch signal sw (high = adaptive path on) and its complement swb.
+
+Switch drive and the delayed copy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M1 is driven between vss and a low on-level von (R19). von is a follower MVF
+on a stack of three diode-connected unit fingers, with a 0.5 pF MIM, and
+leaves M2's drain (net path) near 0.25 V while on. M1 is switched off by a
+ramp: its pull-down is starved by four fingers on nb, so the tail falls over
+about a microsecond and the mirrors follow. A MIM of 0.16 pF from swb to v_max
+takes back what M2's gate-drain overlap couples into v_max at each turn-on.
+
+The copy's switch M1C is driven through two starved inverters on 11 fF MIMs,
+which delay both edges by about 0.45 us (sizing's estimate), through the same
+kind of driver and ramp. The reference of the comparator therefore moves after
+the sensed current on both transitions (S1, R13).
+
+Biases
+~~~~~~
+
+All biases come from walp_reference. pb is a PMOS diode fed by two v_min
+fingers; nb is an NMOS diode fed from pb. The comparator loads, the switch's
+starving device, the delay cells and the ramps run on pb and nb. Their
+standing current counts in the idle bench.
+
+Nets that the benches probe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+========  ==========================================================
+net       meaning
+========  ==========================================================
+x         comparator node, where the fold sources and the rectifier sinks
+sw        switch signal, high while the adaptive path is on
+tail      the pair's common source
+path      drain of M2, the adaptive path between M1 and M2
+v_max     gate of M2 and M2C
+========  ==========================================================
+
+Benches
+-------
+
+The benches are ngspice decks in ``benches/``, rendered into
+``build/benches`` by ``python3 -m walp.benches`` where they need a size, and
+run by ``signoff run`` at tt, ss_hot and ff_cold. Each starts from a supply
+ramp of 10 us. The first input edge waits until 300 us, when v_max, charged by
+a few tens of nanoamps, is within about 2 % of its final value at ss_hot (R16).
+``python3 -m walp.waveforms`` turns the written waveforms into figures.
+
+=========  ===================================================================
+bench      setup and figures
+=========  ===================================================================
+idle       in at 0.9 V, 10 pF, 300 us from power-up; ``supply_ua`` is the mean
+           supply current over the last 20 us. Also run over 20 mismatch samples.
+dc         in ramps from 0.9 V to 0.4 V, up to 1.4 V and back at 1 mV/us;
+           ``error_mv`` is the largest abs(in - out) with in within 0.4 V to 1.4 V.
+           The ramp itself costs about 3 mV of tracking error at the minimum bias.
+step       0.65 V to 1.15 V and back into 10 pF (and 1 pF and 100 pF in
+           step_1p and step_100p); ``settle_us`` is the worse edge to 5 mV, and
+           ``path_on_ua`` the median current of the adaptive path while sw is
+           high, read from a copy of M2 at M2's own gate and drain voltages.
+sine       0.5 Vpp 10 kHz about 0.9 V into 10 pF (and 1 pF and 100 pF);
+           ``error_mv`` is the peak abs(in - out) after two periods.
+=========  ===================================================================
+
+Results
+-------
+
+Figures from ``signoff run`` in ``.ci/run`` on a clean clone of commit
+e0d198d, on the schematic. The limits are the specification's; 1 pF and
+100 pF are printed without a limit.
+
+==================================  ======  ======  =======  ======
+figure                              tt      ss_hot  ff_cold  limit
+==================================  ======  ======  =======  ======
+idle supply current (uA)            0.937   0.842   1.110    1.5
+idle over 20 samples at tt (uA)     0.780 to 1.104           1.5
+dc error (mV)                       3.82    4.91    2.80     10 at tt
+settling, 10 pF (us)                1.92    3.10    1.38     10
+settling, 1 pF (us)                 2.78    3.61    2.22
+settling, 100 pF (us)               33.4    35.0    20.9
+sine error, 10 pF (mV)              27.0    32.0    23.7     40
+sine error, 1 pF (mV)               15.0    28.3    9.6
+sine error, 100 pF (mV)             41.3    38.1    33.2
+adaptive path while on (uA)         7.69    6.03    10.42
+static I_max, switch held on (uA)   6.46    5.65    7.91
+==================================  ======  ======  =======  ======
+
+The static I_max comes from the follower study (see below), with sw held high
+by a bench source and in at 0.9 V. The path's median current while on is 1.07
+to 1.32 times it, where the plan's probe saw four times I_max before the low
+on-level and the cancelling MIM.
+
+The 100 pF load is slower than the specification's 10 us, because the step
+slews 100 pF on about 7 uA. The dc error at ss_hot (4.9 mV) is mostly the
+ramp's own tracking error; held at DC the output is within 0.5 mV of the
+input from 0.4 V to 1.4 V at all three corners (exploration run, not in the
+tree).
+
+The sine study
+--------------
+
+The sine row has the least margin, and the rest state's tolerance of replica
+offset is what the fast comparator costs. Both were followed together while
+the circuit was settled.
+
+Attempts during the design
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first attempts ran on an exploration netlist written outside the
+repository, at the schematic level with the same kit models and multiplied
+fingers, from a start with the reference's nodes initialised instead of a
+supply ramp. They are recorded here for the reasoning; the runs of the follower
+study below can be repeated from the tree.
+
+.. list-table:: Sine error at 10 pF (mV) and the rest state, in the order tried
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss_hot
+     - ff_cold
+     - rest state after a step
+   * - first complete controller: copy delay of 1.3 us on both edges, fixed cascode biases, rectifier of 4 and 16 fingers
+     - 34.1
+     - 41.6
+     - 78.8
+     - switching every few microseconds
+   * - turn-on delay cut to 0.3 us, turn-off kept at 1.3 us
+     - 39.0
+     - 42.9
+     - 31.3
+     - one extra turn-on after each edge
+   * - both delays at 0.3 us
+     - 22.4
+     - 27.4
+     - 20.5
+     - switching without end, about 1 uA to 15 uA
+   * - rectifier cut to 1 and 4 fingers
+     - 48.9
+     - 40.9
+     - 46.2
+     - quiet; the output now jumps by up to 40 mV at every turn-off
+   * - cascode gates that follow the tail
+     - 29.2
+     - 34.5
+     - 26.3
+     - quiet at 10 pF
+   * - small cascodes on x, cancelling MIM of 0.15 pF, rectifier gain 5
+     - 26.4
+     - 31.9
+     - 22.9
+     - switching at 1 pF and ss_hot
+   * - M1 and M1C switched off by a ramp
+     - 25.9
+     - 30.8
+     - 22.6
+     - quiet at 1 pF, 10 pF and 100 pF
+   * - C_int raised from 1.3 pF to 2.45 pF for the phase margin
+     - 25.9
+     - 31.3
+     - 22.8
+     - quiet
+   * - resized by ``make sizing`` (I_min 277 nA, M3 50 and M2 440 fingers)
+     - 27.0
+     - 32.0
+     - 23.7
+     - quiet (signoff run above)
+
+The loop gain at 1 pF and maximum bias, probed by breaking the loop with a
+large inductor in the same exploration netlist, gave a phase margin of 47
+degrees at ff_cold with C_int of 1.3 pF, 59 degrees at tt with 2.0 pF and 61
+degrees or more at every corner with 2.45 pF. That is why C_int grew; the
+sine barely moved.
+
+Each fix taken back
+~~~~~~~~~~~~~~~~~~~
+
+``make follower-study`` (``python3 -m walp.blocks.follower_study``) runs the
+final design and the design with one fix taken back at a time, as an edit of
+``sizing.json`` or of the netlist, from a supply ramp as the benches do. The
+rest state is a step from 0.65 V to 1.15 V, back to 0.65 V and then to
+0.9 V; the table counts the switch's turn-ons from 20 us after each edge to
+the next, and gives the supply current over the last 15 us. The figures come
+from one run of the study on commit e0d198d's netlist.
+
+STUDY_TABLE
+
+The offset tolerance of the rest state is the smallest bench current into the
+replica node r (standing for replica mismatch) at which the bias keeps
+switching at rest, swept over 4 nA to 16 nA of either sign. One replica
+device carries about 28 nA at rest, and sizing puts one sigma of the replica's
+offset at 7 % to 9 % of that, 2 nA to 2.5 nA.
+
+TOLERANCE_TABLE
+
+A rectifier gain of 4 instead of 5 raises the switching point by a quarter
+and so the current that the offset must supply, at the cost of about 3 mV of
+sine error at ss_hot. The design keeps 5, because the sine row is the one
+with the least margin, and mismatch_idle and the mismatch rest row (20
+samples each) judge the offset margin over real mismatch.
+
+Switching point and sensing delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+SWITCH_TABLE
+
+Simulation notes
+----------------
+
+Each device is one instance of the kit's model with ``m`` equal to its finger
+count and ``mult`` equal to it too, because the kit scales its mismatch by
+``mult`` while ``m`` multiplies the device. The same circuit with every finger
+as its own instance gave the same currents and took 225 s instead of 23 s for
+200 us at tt, which the CI time cannot hold. LVS merges the parallel fingers
+of a layout, so the layout can still draw every finger.
+
+The transient benches use ``method=gear`` and a time step of at most 50 ns.
+With 100 ns, one exploration run jumped the reference into a state with
+milliamps of supply current that does not satisfy Kirchhoff's law, and it
+did not come back.

@@ -1,0 +1,92 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from walp.blocks import follower_study as study
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = json.loads((ROOT / "walp" / "sizing.json").read_text())
+EDGE = study.FIRST_EDGE
+
+
+def record(switch_on=(), error=None, end=EDGE + 150e-6, step=10e-9):
+    time = np.arange(0, end, step)
+    switch = np.zeros_like(time)
+    for start, stop in switch_on:
+        switch[(time >= start) & (time < stop)] = 1.8
+    source = np.full_like(time, 0.9)
+    output = source - (error(time) if error else 0.0)
+    return {"time": time, "v(xdut.sw)": switch, "v(vdd)": np.full_like(time, 1.8), "v(in)": source,
+            "v(out)": output, "supply": np.full_like(time, 1e-6)}
+
+
+def test_turn_ons_counted_only_after_each_edge_has_settled():
+    # one turn-on right after the first edge, two at rest after the second
+    columns = record([(EDGE + 1e-6, EDGE + 3e-6), (EDGE + 80e-6, EDGE + 81e-6), (EDGE + 90e-6, EDGE + 91e-6)])
+    count, current = study.rest(columns)
+    assert count == 2
+    assert current == pytest.approx(1e-6)
+
+
+def test_trip_reads_the_error_at_the_first_turn_on():
+    # error rising 0.1 mV/us from the first edge; the switch turns on 180 us later
+    columns = record([(EDGE + 180e-6, EDGE + 181e-6)], error=lambda t: np.maximum(t - EDGE, 0) * 100, end=EDGE + 200e-6)
+    assert study.trip(columns) == pytest.approx(18e-3, rel=1e-3)
+
+
+def test_trip_without_turn_on_fails():
+    with pytest.raises(study.StudyError, match="never turns on"):
+        study.trip(record())
+
+
+def test_sense_delay_from_the_last_crossing():
+    # error a triangle of 10 us period peaking at 30 mV; the switch turns on 0.5 us after each rise
+    # through 20 mV, which falls at 2/3 of the rising half
+    period = 10e-6
+
+    def error(time):
+        phase = (time % period) / period
+        return 30e-3 * np.where(phase < 0.5, 2 * phase, 2 - 2 * phase)
+
+    crossings = [EDGE + n * period + period / 3 for n in range(25)]
+    columns = record([(t + 0.5e-6, t + 1e-6) for t in crossings], error=error, end=EDGE + 250e-6)
+    assert study.sense_delays(columns, 20e-3) == pytest.approx(0.5e-6, abs=2e-8)
+
+
+def test_sense_delay_without_crossing_fails():
+    with pytest.raises(study.StudyError, match="no turn-on"):
+        study.sense_delays(record(), 20e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tolerance_is_the_smallest_switching_offset_in_either_order(order):
+    offsets = [4e-9, 8e-9, 12e-9, -6e-9, -16e-9][::order]
+    switching = {8e-9: 3, 12e-9: 5, -16e-9: 1}
+    results = {("rest", "design", "tt", "1p", offset): (switching.get(offset, 0), 1e-6) for offset in offsets}
+    assert study.tolerance(results, "design", "tt", "1p", 1) == pytest.approx(8e-9)
+    assert study.tolerance(results, "design", "tt", "1p", -1) == pytest.approx(16e-9)
+    assert study.tolerance(results, "design", "tt", "10p", 1) is None
+    assert study.tolerance(results, "rectifier_gain_4", "tt", "1p", 1) is None
+
+
+def test_variants_change_what_they_name():
+    design = study.variant_netlist(SIZING, "design")
+    assert "XMD1N g1 swb g1_ramp" in design and "Ioffset" not in design
+    assert "XMD1N g1 swb vss" in study.variant_netlist(SIZING, "no_turn_off_ramp")
+    assert "XME1S swd1p pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1.5\n" in study.variant_netlist(SIZING, "long_delay")
+    assert "Ioffset vdd r 4e-09" in study.variant_netlist(SIZING, "design", 4e-9)
+    forced = study.forced_on(design)
+    assert "Vforce sw vss {vdd}" in forced and "XMI1N sw_open " in forced
+
+
+def test_variant_with_a_missing_line_fails(monkeypatch):
+    monkeypatch.setitem(study.VARIANTS, "broken", ((), (("XNOSUCH a b", "XNOSUCH c d"),)))
+    with pytest.raises(study.StudyError, match="no line"):
+        study.variant_netlist(SIZING, "broken")
+
+
+def test_header_names_a_missing_kit(tmp_path):
+    with pytest.raises(study.StudyError, match="kit files missing"):
+        study.header("tt", tmp_path)
