@@ -90,3 +90,20 @@ def test_variant_with_a_missing_line_fails(monkeypatch):
 def test_header_names_a_missing_kit(tmp_path):
     with pytest.raises(study.StudyError, match="kit files missing"):
         study.header("tt", tmp_path)
+
+
+def test_copy_delay_on_both_edges():
+    columns = record([(EDGE + 10e-6, EDGE + 20e-6)])
+    time = columns["time"]
+    columns["v(xdut.swb)"] = np.where((time >= EDGE + 10e-6) & (time < EDGE + 20e-6), 0.0, 1.8)
+    # the copy follows 0.4 us late on the falling edge and 0.6 us late on the rising one
+    columns["v(xdut.swbd)"] = np.where((time >= EDGE + 10.4e-6) & (time < EDGE + 20.6e-6), 0.0, 1.8)
+    assert study.copy_delays(columns) == pytest.approx(0.5e-6, abs=2e-8)
+
+
+def test_copy_delay_without_a_follower_fails():
+    columns = record()
+    columns["v(xdut.swb)"] = np.where(columns["time"] > EDGE, 0.0, 1.8)
+    columns["v(xdut.swbd)"] = np.full_like(columns["time"], 1.8)
+    with pytest.raises(study.StudyError, match="never follows"):
+        study.copy_delays(columns)

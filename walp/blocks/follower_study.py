@@ -110,7 +110,7 @@ set wr_singlescale
 set wr_vecnames
 tran 0.1u {edge + 150}u 0 50n
 let supply = -i(Vdd)
-wrdata table.txt v(in) v(out) supply v(xdut.sw) v(vdd)
+wrdata table.txt v(in) v(out) supply v(xdut.sw) v(vdd) v(xdut.swb) v(xdut.swbd)
 quit
 .endc
 .end
@@ -220,6 +220,25 @@ def turn_ons(time, switch, supply, start, stop):
     return int(np.count_nonzero(high[1:] & ~high[:-1]))
 
 
+def copy_delays(columns):
+    """Median delay of the copy's switch swbd behind swb, over every edge of swb, s."""
+    time, supply = columns["time"], columns["v(vdd)"]
+    delays = []
+    for rising in (True, False):
+        edges = []
+        for name in ("v(xdut.swb)", "v(xdut.swbd)"):
+            high = columns[name] > supply / 2
+            change = (high[1:] & ~high[:-1]) if rising else (~high[1:] & high[:-1])
+            edges.append(time[1:][change])
+        for edge in edges[0]:
+            later = edges[1][edges[1] > edge]
+            if later.size:
+                delays.append(later[0] - edge)
+    if not delays:
+        raise StudyError("the copy's switch never follows swb")
+    return float(np.median(delays))
+
+
 def rest(columns):
     """Turn-ons of the switch from 20 us after each edge to the next, and the supply over the last 15 us."""
     time, switch, supply = columns["time"], columns["v(xdut.sw)"], columns["v(vdd)"]
@@ -257,8 +276,9 @@ def run_case(case, data, kit, folder):
     if kind == "level":
         return case, printed_values(printed, ["offset_v"])["offset_v"]
     if kind == "rest":
-        columns = waveforms.load(work / "table.txt", ("time", "v(in)", "v(out)", "supply", "v(xdut.sw)", "v(vdd)"))
-        return case, rest(columns)
+        columns = waveforms.load(work / "table.txt", ("time", "v(in)", "v(out)", "supply", "v(xdut.sw)", "v(vdd)",
+                                                      "v(xdut.swb)", "v(xdut.swbd)"))
+        return case, rest(columns) + ((copy_delays(columns) if name == "design" and not offset else None),)
     columns = waveforms.load(work / "table.txt", ("time", "v(in)", "v(out)", "v(xdut.sw)", "v(vdd)"))
     if kind.startswith("trip"):
         return case, trip(columns)
@@ -322,6 +342,9 @@ def main(argv=None):
     print("corner static_i_max_ua (switch held on, in at 0.9 V)")
     for corner in CORNERS:
         print(f"{corner} {results[('static', 'design', corner, '10p', 0.0)] * 1e6:.2f}")
+    print("corner copy_delay_us (swbd behind swb, median over the edges of the 10 pF rest run)")
+    for corner in CORNERS:
+        print(f"{corner} {results[('rest', 'design', corner, '10p', 0.0)][2] * 1e6:.3f}")
     print("corner switching_error_into_mv switching_error_out_mv sense_delay_us (load ramps into and out of out, 10 pF)")
     for corner in CORNERS:
         into, out = results[("trip_into", "design", corner, "10p", 0.0)], results[("trip_out", "design", corner, "10p", 0.0)]
