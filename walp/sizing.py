@@ -13,7 +13,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 
-from walp import controller, kit, kit_passives
+from walp import controller, kit, kit_passives, reference_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUTS = Path(__file__).with_name("sizing.toml")
@@ -678,108 +678,6 @@ class Design:
         # nothing within reach: keep the last try, which the budgets report unmet
         return counts, False
 
-    # reference
-
-    def beta_current(self, resistance, p_ref, corner="tt"):
-        """Resistor current of the beta multiplier: pfet pair p_ref and K p_ref in one n-well on vdd,
-        nfet mirror p_ref to p_ref with its diode under the wide side; drain voltages of the loop included."""
-        fit_p, fit_n, u_t = self.fit(PFET, corner), self.fit(NFET, corner), self.u_t(corner)
-        vdd, wide = self.corners[corner]["vdd"], int(self.ref["k"]) * p_ref
-
-        # The wide side's source sits the resistor's drop below its well, which raises its
-        # threshold by the characterised body coefficient times that drop.
-        def mismatch(current):
-            v_n, narrow, v_p = self.diode_branch(current, p_ref, corner)
-            drop = current * resistance
-            wide_vsg = finger_vgs(fit_p, current / wide, u_t, vds=vdd - drop - v_n) + fit_p["body"] * drop
-            return v_p - wide_vsg - drop
-
-        def balance(log_current):
-            return mismatch(math.exp(log_current))
-
-        low, high = math.log(1e-12), math.log(1e-4)
-        if balance(low) * balance(high) > 0:
-            raise SizingError(f"no operating point of the reference with {resistance:.4g} ohm")
-        return math.exp(brentq(balance, low, high, xtol=1e-9))
-
-    def string(self, resistance):
-        """Body length, legs and leg length of a serpentine of the given resistance, heads counted per leg."""
-        model = self.data["resistor"]
-        per_um = model["sheet_ohm"] / model["effective_width_um"]
-        body = (resistance - 2 * model["head_ohm"]) / per_um + model["length_offset_um"]
-        legs = 1
-        while True:
-            leg = (resistance / legs - 2 * model["head_ohm"]) / per_um + model["length_offset_um"]
-            if leg <= self.ref["leg_max_um"] or leg <= 2 * model["length_offset_um"]:
-                break
-            legs += 1
-        if leg <= model["length_offset_um"]:
-            raise SizingError(f"reference resistor of {resistance:.4g} ohm is too short for the heads of one leg")
-        return body, legs, leg
-
-    def simulated_current(self, resistance, p_ref):
-        """Resistor current of the drawn beta multiplier in ngspice at tt, the wide side's body on vdd."""
-        units, diffusion, k = self.inputs["units"], self.search["diffusion_length_um"], int(self.ref["k"])
-        _, legs, leg = self.string(resistance)
-        corner = self.corners["tt"]
-        deck = [
-            "* beta multiplier as drawn, for the resistor's last step",
-            f".lib {kit.model_library()} {corner['process']}",
-            f".temp {corner['temp']}",
-            f"vdd vdd 0 {corner['vdd']}",
-            "vsense vdd r0 0",
-        ]
-        for index in range(legs):
-            end = "wide_source" if index == legs - 1 else f"r{index + 1}"
-            deck.append(f"xr{index} r{index} {end} 0 {self.data['resistor']['model']} l={leg:.4f}")
-        for index in range(p_ref):
-            deck.append(finger_line(f"pa{index}", PFET, "gp", "gp", "vdd", "vdd", units[PFET], diffusion))
-            deck.append(finger_line(f"na{index}", NFET, "gp", "gn", "0", "0", units[NFET], diffusion))
-            deck.append(finger_line(f"nb{index}", NFET, "gn", "gn", "0", "0", units[NFET], diffusion))
-        for index in range(k * p_ref):
-            deck.append(finger_line(f"pb{index}", PFET, "gn", "gp", "wide_source", "vdd", units[PFET], diffusion))
-        deck += [".nodeset v(gp)=1.3 v(gn)=0.35", ".control", "op", "print i(vsense)", ".endc", ".end", ""]
-        with tempfile.TemporaryDirectory(prefix="walp_reference.") as folder:
-            text = run_ngspice("\n".join(deck), Path(folder))
-        return abs(printed_values(text, ["i(vsense)"])["i(vsense)"])
-
-    def reference(self, counts):
-        p_ref, k = counts["p_ref"], int(self.ref["k"])
-        resistance = math.exp(brentq(lambda log_r: math.log(self.beta_current(math.exp(log_r), p_ref) / self.i_ref),
-                                     math.log(1e5), math.log(1e9), xtol=1e-9))
-        analytic = resistance
-
-        # The model misses the pair's drain and body terms by several percent, so two steps of
-        # R I_sim / I_ref on the drawn circuit in ngspice finish the resistor.
-        for _ in range(2):
-            resistance *= self.simulated_current(resistance, p_ref) / self.i_ref
-        fit, u_t = self.fit(PFET, "tt"), self.u_t("tt")
-        ideal = fit["n"] * u_t * math.log(k) / self.i_ref
-        model = self.data["resistor"]
-        body, legs, leg = self.string(resistance)
-        return {"k": k, "pair_device": PFET, "pair_fingers": [p_ref, k * p_ref], "mirror_device": NFET,
-                "mirror_fingers": [p_ref, p_ref], "resistor_model": model["model"],
-                "w_eff_um": model["effective_width_um"], "sheet_ohm": model["sheet_ohm"],
-                "head_ohm": model["head_ohm"], "resistance_ohm": resistance, "length_um": body,
-                "legs": legs, "leg_length_um": leg, "ideal_resistance_ohm": ideal,
-                "analytic_resistance_ohm": analytic}
-
-    def decoupling(self, counts):
-        """Capacitance beyond the gate load that keeps a supply step from moving the tail by more than the target."""
-        corner = "tt"
-        vdds = [c["vdd"] for c in self.corners.values()]
-        step = max(vdds) - min(vdds)
-        allowed = self.fit(NFET, corner)["n"] * self.u_t(corner) * math.log(1 + self.goal["bias_step_fraction"])
-        coupling = counts["copy"] * self.fit(PFET, corner)["c_drain"]
-        gates = {}
-        for node, device, diode in (("v_max", "m2", "vmax_diode"), ("v_min", "m3", "vmin_diode")):
-            per_finger = counts[f"i_{node[2:]}"] / counts[device]
-            fingers = counts[device] + counts[device] // self.scale + counts[diode]
-            gates[node] = fingers * self.cgg(NFET, corner, per_finger)
-        needed = coupling * (step / allowed - 1)
-        return {"supply_step_v": step, "allowed_v": allowed, "coupling_f": coupling, "needed_f": needed,
-                "gate_load_f": gates, "added_f": max(max(needed - gate, 0.0) for gate in gates.values())}
-
     # all of it
 
     def run(self):
@@ -819,7 +717,7 @@ class Design:
         t_values = {bias: self.switching_ratio(self.scale, counts["i_0"] / counts[f"i_{bias}"])
                     for bias in ("min", "max")}
         t_fault = {bias: self.switching_ratio(1, counts["i_0"] / counts[f"i_{bias}"]) for bias in ("min", "max")}
-        reference = self.reference(counts)
+        reference = reference_sizing.reference(self, counts)
         vdd = self.corners["tt"]["vdd"]
 
         budgets = {
@@ -886,7 +784,7 @@ class Design:
             "vmax_diode": {"device": NFET, "fingers": counts["vmax_diode"]},
             "vmin_diode": {"device": NFET, "fingers": counts["vmin_diode"]},
         }
-        decoupling = self.decoupling(counts)
+        decoupling = reference_sizing.decoupling(self, counts)
         budgets["bias_step"] = decoupling
         mims = self.data["mims"]
         capacitors = {"c_int": c_int, "c_int_units": round(c_int / mims["c_int_unit_um"]),
