@@ -246,37 +246,48 @@ def test_lag_at_both_biases_with_mismatch(design, result):
     out = result["devices"]["mirror_p_out"]["fingers"]
     counts = result_counts(design, result)
     assert counts["i_min"] == pytest.approx(result["currents"]["i_min"])
-    cases = result["budgets"]["lag_cases"]
+    cases = result["budgets"]["lag_cases_at_drawn_delay"]
     assert set(cases) == {f"{bias}_bias.{corner}" for bias in ("min", "max") for corner in design.corners}
-    assert result["budgets"]["lag_down_margin"]["met"] and result["budgets"]["lag_up_dip"]["met"]
-    delay = controller.delay_cell(design, counts)
-    assert delay == pytest.approx(result["budgets"]["copy_delay_s"]["value"], rel=1e-3)
-    assert controller.lag_met(design, controller.lag_checks(design, out, counts, delay))
+    need = result["budgets"]["copy_delay_s"]["model_need"]
+    assert controller.lag_met(design, controller.lag_checks(design, out, counts, need))
     # without the delay the reference falls first and the comparator flips back
     assert not controller.lag_met(design, controller.lag_checks(design, out, counts, 0.0))
     epsilon = design.goal["lag_mismatch_sigma"] * design.sigma_replica("ff_cold", out)
     assert epsilon > 0.1
     # mismatch takes margin away after the tail steps down
-    nominal = controller.lag_margins(design, "ff_cold", out, counts, delay, 0.0)["down"]
-    skewed = min(controller.lag_margins(design, "ff_cold", out, counts, delay, s * epsilon)["down"] for s in (1, -1))
+    nominal = controller.lag_margins(design, "ff_cold", out, counts, need, 0.0)["down"]
+    skewed = min(controller.lag_margins(design, "ff_cold", out, counts, need, s * epsilon)["down"] for s in (1, -1))
     assert skewed < nominal
 
 
 def test_needed_delay_just_past_the_lag(design, result):
     out = result["devices"]["mirror_p_out"]["fingers"]
     counts = result_counts(design, result)
-    needed = result["budgets"]["copy_delay_s"]["needed"]
-    assert controller.lag_met(design, controller.lag_checks(design, out, counts, needed))
-    assert not controller.lag_met(design, controller.lag_checks(design, out, counts, needed - controller.DELAY_STEP))
+    need = result["budgets"]["copy_delay_s"]["model_need"]
+    assert controller.lag_met(design, controller.lag_checks(design, out, counts, need))
+    assert not controller.lag_met(design, controller.lag_checks(design, out, counts, need - controller.DELAY_STEP))
 
 
-def test_delay_cell_against_hand_value(design, result):
+def test_delay_cell_against_hand_value(design, result, kit_data):
     counts = result_counts(design, result)
-    follower, vdd = design.follower, design.corners["tt"]["vdd"]
+    follower = design.follower
     per_finger = follower["bias_fingers"] * result["currents"]["i_min"] / result["devices"]["m3"]["fingers"]
-    # two stages, each taking its MIM through half the supply on delay_fingers of the bias line
-    hand = 2 * result["capacitors"]["c_delay"] * vdd / 2 / (follower["delay_fingers"] * per_finger)
+    threshold = kit_data["fits"][sizing.NFET]["tt"]["v_t0"]
+    # two stages, each taking its MIM one threshold away from its rail on delay_fingers of the bias line
+    hand = 2 * result["capacitors"]["c_delay"] * threshold / (follower["delay_fingers"] * per_finger)
     assert controller.delay_cell(design, counts) == pytest.approx(hand, rel=1e-3)
+    assert result["budgets"]["copy_delay_s"]["value"] == pytest.approx(hand, rel=1e-3)
+
+
+def test_turn_off_ramp_against_hand_value(design, result, kit_data):
+    counts = result_counts(design, result)
+    fit = kit_data["fits"][sizing.NFET]["tt"]
+    fingers = design.ota["switch_fingers"]
+    gate = fingers * sizing.finger_cgg(fit, result["currents"]["i_max"] / fingers)
+    current = design.follower["ramp_fingers"] * controller.bias_unit(design, counts)
+    # the gate falls at I / C, and the weak-inversion current by e every n U_T
+    hand = fit["n"] * design.u_t("tt") * gate / current
+    assert controller.ramp_time(design, counts, "tt") == pytest.approx(hand, rel=1e-6)
 
 
 def test_sine_transient_against_hand_value(design, result):

@@ -23,10 +23,12 @@ def bias_unit(design, counts):
 
 
 def delay_cell(design, counts, corner="tt"):
-    """Both starved stages of the copy switch's delay, each swinging half the supply on its MIM."""
-    vdd = design.corners[corner]["vdd"]
+    """Both starved stages of the copy switch's delay. Each takes its MIM from its rail to the next
+    stage's trip point, about one threshold away, which the schematic's delay showed; half the
+    supply read twice the delay."""
     current = int(design.follower["delay_fingers"]) * bias_unit(design, counts)
-    return 2 * design.c_delay * (vdd / 2) / current
+    swing = design.fit(NFET, corner)["v_t0"]
+    return 2 * design.c_delay * swing / current
 
 
 # Lag of the comparator's reference behind the sensed current
@@ -42,16 +44,35 @@ def _capacitances(design, corner, out, counts):
     return cap
 
 
+def ramp_time(design, counts, corner, copy=False):
+    """Time constant of the tail's fall at turn-off: the starved pull-down takes the switch's gate
+    down linearly, and the current falls by e for every n U_T of it."""
+    fingers = int(design.ota["switch_fingers"]) // (design.scale if copy else 1)
+    key = "ramp_copy_fingers" if copy else "ramp_fingers"
+    gate = fingers * design.cgg(NFET, corner, counts["i_max"] / int(design.ota["switch_fingers"]))
+    slope = int(design.follower[key]) * bias_unit(design, counts) / gate
+    return design.fit(NFET, corner)["n"] * design.u_t(corner) / slope
+
+
 def lag_margins(design, corner, out, counts, delay, epsilon):
-    """Worst relative comparator margin after the tail steps down and up, the copy switch following
-    after delay, with a replica mismatch of epsilon."""
+    """Worst relative comparator margin after the tail switches down and up, the copy switch following
+    after delay, with a replica mismatch of epsilon. At turn-off both the tail and its copy fall along
+    their ramps; at turn-on they step."""
     n_u_t = {f: design.fit(f, corner)["n"] * design.u_t(corner) for f in (NFET, PFET)}
     cap = _capacitances(design, corner, out, counts)
     scale = np.array([cap[n] * n_u_t[KIND[n]] for n in NODES])
+    ramps = (ramp_time(design, counts, corner), ramp_time(design, counts, corner, copy=True))
     margins = {}
     for direction, (i_from, i_to) in (("down", (counts["i_max"], counts["i_min"])),
                                       ("up", (counts["i_min"], counts["i_max"]))):
         drive = 0.0 if direction == "down" else min(1.0, 2 * design.switching_ratio(design.scale, 0))
+
+        def current_at(time, start, ramp):
+            if time < start:
+                return i_from
+            if direction == "up":
+                return i_to
+            return i_to + (i_from - i_to) * math.exp(-(time - start) / ramp)
 
         def inflow(state, tail, copy):
             left, right, nmir = np.exp(state[:3])
@@ -59,22 +80,20 @@ def lag_margins(design, corner, out, counts, delay, epsilon):
             return np.array([tail / 2 * (1 - drive), tail / 2 * (1 + drive), design.gain * left,
                              abs(sensed), copy / design.scale])
 
+        def rates(time, state):
+            tail, copy = current_at(time, 0.0, ramps[0]), current_at(time, delay, ramps[1])
+            return (inflow(state, tail, copy) - np.exp(state)) / scale
+
         state = np.log(np.full(5, i_from / 4))
         for _ in range(50):
             state = np.log(np.maximum(inflow(state, i_from, i_from), 1e-15))
-        slowest = max(cap[n] * n_u_t[KIND[n]] / (0.01 * i_to) for n in NODES)
-        pieces = []
-        for start, stop, copy in ((0.0, delay, i_from), (delay, delay + slowest, i_to)):
-            if stop <= start:
-                continue
-            times = np.linspace(start, stop, 2000)
-            run = solve_ivp(lambda _, s, c=copy: (inflow(s, i_to, c) - np.exp(s)) / scale, (start, stop), state,
-                            method="LSODA", t_eval=times, rtol=1e-6, atol=1e-9)
-            if not run.success:
-                raise ControllerError(f"lag integration failed at {corner}: {run.message}")
-            pieces.append(np.exp(run.y))
-            state = run.y[:, -1]
-        current = np.concatenate(pieces, axis=1)
+        slowest = max(cap[n] * n_u_t[KIND[n]] / (0.01 * i_to) for n in NODES) + delay + 5 * max(ramps)
+        times = np.linspace(0.0, slowest, 4000)
+        run = solve_ivp(rates, (0.0, slowest), state, method="LSODA", t_eval=times, rtol=1e-6, atol=1e-9,
+                        max_step=min(ramps) / 4)
+        if not run.success:
+            raise ControllerError(f"lag integration failed at {corner}: {run.message}")
+        current = np.exp(run.y)
         reference = current[4] + counts["i_0"]
         rectified = design.rect * current[3]
         # Down: the comparator must never flip back. Up: no dip below the settled margins.

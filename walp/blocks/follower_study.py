@@ -192,6 +192,7 @@ Xpath path_drain path_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W={unit[0]} L={unit[1
 .control
 tran 0.1u {FIRST_EDGE * 1e6}u 0 50n
 meas tran static_a avg i(Bdrain) from={FIRST_EDGE * 1e6 - 20}u to={FIRST_EDGE * 1e6}u
+print static_a
 quit
 .endc
 .end
@@ -207,7 +208,9 @@ Cl out 0 10p
 .options method=gear
 .control
 tran 0.1u {edge}u 0 50n
-meas tran offset_v avg v(out)-v(in) from={edge - 20}u to={edge}u
+let offset = v(out) - v(in)
+meas tran offset_v avg offset from={edge - 20}u to={edge}u
+print offset_v
 quit
 .endc
 .end
