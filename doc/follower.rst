@@ -89,7 +89,8 @@ x is held at low impedance (R18, R21). MCN (0.42 um by 1 um) with a one-finger
 load from the bias line pb is a small gain stage; its output y drives the
 source followers MXN and MXP back into x. While the reference wins, MXP sinks
 the excess and y sits at vss; when the rectified current wins, y rises to
-about 0.7 V and MXN supplies the deficit. x moves by about 0.15 V in all. A
+about 0.9 V and MXN supplies the deficit. x moves by about 0.2 V between the
+two states, from near 0.57 V to near 0.39 V at tt. A
 second stage MSN with a two-finger load gives z, and a starved inverter gives
 the switch signal sw (high = adaptive path on) and its complement swb.
 
@@ -98,14 +99,15 @@ Switch drive and the delayed copy
 
 M1 is driven between vss and a low on-level von (R19). von is a follower MVF
 on a stack of three diode-connected unit fingers, with a 0.5 pF MIM, and
-leaves M2's drain (net path) near 0.25 V while on. M1 is switched off by a
-ramp: its pull-down is starved by four fingers on nb, so the tail falls over
-about a microsecond and the mirrors follow. A MIM of 0.16 pF from swb to v_max
+leaves M2's drain (net path) at 0.2 V to 0.3 V while on. M1 is switched off by
+a ramp: its pull-down is starved by four fingers on nb, so M1's gate falls at
+about 0.2 V/us and the tail current by e every 0.15 us once M1 takes over
+from M2, slowly enough that the mirrors follow. A MIM of 0.16 pF from swb to v_max
 takes back what M2's gate-drain overlap couples into v_max at each turn-on.
 
 The copy's switch M1C is driven through two starved inverters on 11 fF MIMs,
-which delay both edges by about 0.45 us (sizing's estimate), through the same
-kind of driver and ramp. The reference of the comparator therefore moves after
+which delay both edges by about 0.24 us, through the same kind of driver and
+ramp. The reference of the comparator therefore moves after
 the sensed current on both transitions (S1, R13).
 
 Biases

@@ -136,13 +136,28 @@ it kept the comparator blind for microseconds after each switch down (R13,
 R18). The copy's switch now follows the tail's switch through a delay cell of
 two starved inverters. ``controller.lag_margins`` integrates the weak-inversion
 diode nodes of the OTA mirrors, the rectifier and the folding mirror after the
-tail steps from I_max to I_min and back, with the replica mismatched by
-3 sigma in either sense, and steps the fold's input only after the delay.
-After the step down the reference must stay above the rectified current
-throughout; after the step up the margin may dip by at most 5 % of the
-reference current. The least delay that holds at every corner is 0.44 us, and
-the delay cell's estimate, two stages each taking its 11 fF MIM through half
-the supply on four fingers of the bias line, is 0.45 us at tt.
+tail switches from I_max to I_min and back, with the replica mismatched by
+3 sigma in either sense. At turn-off the tail and its copy fall along their
+ramps (each starved pull-down takes its switch's gate down at a constant
+rate, so the current falls by e for every n U_T), the copy's after the delay;
+at turn-on both step. After the step down the reference must stay above the
+rectified current throughout, and after the step up the margin may dip by at
+most 5 % of the reference current. The least delay that holds at every corner
+is 0.40 us.
+
+The delay cell, two stages each taking its 11 fF MIM from its rail to the next
+stage's trip point, one threshold away, on four fingers of the bias line, is
+0.224 us at tt. The schematic measures 0.237 us (see Comparison with the
+schematic); the first estimate, which swung half the supply, read twice that.
+So the drawn delay is about half of what the lag model asks, yet the
+schematic's rest state stays quiet at every corner and load, and a delay
+twice as long (22 fF MIMs) left the offset tolerance of the rest state
+unchanged and added 0.6 mV of sine error at ss_hot (a run of the follower
+study with that edit, on commit b1ea351). The lag model is therefore
+pessimistic, most likely because it takes 3 sigma of replica mismatch and the
+sensed nodes at their larger capacitance at once. ``sizing.json`` reports the
+drawn delay beside the model's need, no longer as a target, and the rest
+benches over mismatch judge the lag.
 
 The reference is a weak-inversion beta multiplier with a pfet_01v8_lvt pair
 in one n-well on vdd and an nfet_01v8_lvt mirror, as drawn in
@@ -291,7 +306,7 @@ Results
      - at most 1.5 uA
      - tt
    * - sine error, controller transient
-     - 29.7 mV
+     - 29.8 mV
      - at most 30 mV
      - ss_hot
    * - settling estimate
@@ -306,18 +321,10 @@ Results
      - 3.64
      - at least 3.5
      - maximum bias, tt
-   * - delay of the copy switch
-     - 0.448 us
-     - at least 0.44 us, the lag's need
+   * - delay of the copy switch, drawn
+     - 0.224 us
+     - reported beside the lag model's 0.40 us
      - tt
-   * - comparator margin after the step down
-     - 1.3 %
-     - above 0
-     - ss_hot
-   * - dip after the step up
-     - 0 %
-     - at most 5 %
-     - every corner
    * - switching ratio t
      - 0.224 and 0.201
      - below 1
@@ -327,10 +334,9 @@ Results
      - unreachable, so the bias never rises
      - minimum and maximum bias
 
-The idle budget and the copy delay are met by 3 % and 2 %, and the lag's
-margin after the step down is 1.3 % at ss_hot. Note that the comparator-scale
-fault leaves t only just above 1 at the maximum bias, because the rectifier
-gain of 5 equals k.
+The idle budget is met by 3 % and the sine budget by 1 %. Note that the
+comparator-scale fault leaves t only just above 1 at the maximum bias,
+because the rectifier gain of 5 equals k.
 
 Comparison with the schematic
 -----------------------------
@@ -463,8 +469,9 @@ The pole ratio must agree within 10 % with the weak-inversion hand form
 (C_L + C_int) gm_p / (B C_mirror gm_n). The controller's sine transient must
 give the hand value of a first-order follower within 5 % when the minimum
 bias is too large for the comparator to fire, and the delay cell its hand
-value. Without the copy's delay the lag must fail, and one step of 10 ns below
-the least delay must fail too. Targets just past the latch point, the pole
+value, and the turn-off ramp's time constant its hand value. Without the
+copy's delay the lag must fail, and one step of 10 ns below the least delay
+must fail too. Targets just past the latch point, the pole
 ratio and the idle budget must come out unmet with the best value, the search
 must return the least I_min on its grid that meets the sine budget, and a
 budget of 1 mV must come out unmet. The design must not change when the

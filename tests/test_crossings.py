@@ -33,7 +33,7 @@ def test_netlist_legs_are_lengthened_and_sensed():
         ".subckt walp_reference vdd vss v_max v_min i0\n"
         "XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=10\n"
         "XR2 r1 vr vss sky130_fd_pr__res_xhigh_po_0p35 L=20\n"
-        "XMST1 vp st vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1\n"
+        "XMST vp st vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1\n"
         ".ends walp_reference\n"
     )
     scaled = crossings.scaled_netlist(text, 2.0, 0.0592)
@@ -43,7 +43,7 @@ def test_netlist_legs_are_lengthened_and_sensed():
 
 
 def test_netlist_with_an_unread_resistor_line_fails():
-    text = "XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=2\nXMST1 vp st vss vss nfet\n"
+    text = "XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=2\nXMST vp st vss vss nfet\n"
     with pytest.raises(crossings.StudyError, match="not understood"):
         crossings.scaled_netlist(text, 1.0, 0.0592)
 

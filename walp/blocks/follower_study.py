@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from walp import waveforms
-from walp.blocks import follower_netlist, reference_netlist
+from walp.blocks import follower_netlist, reference_crossings, reference_netlist
 from walp.sizing import SizingError, printed_values, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,6 +22,10 @@ CORNERS = {
     "ff_cold": ("ff", 1.89, -40, "low", "low"),
 }
 RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
+
+# the reference's crossing points, where the resistor's temperature coefficient is applied by hand
+CROSSINGS = {name: (process, supply, temperature, resistor, resistor)
+             for name, process, supply, temperature, resistor in reference_crossings.POINTS}
 
 # The design with one of its fixes taken back, each as an edit of sizing.json or of the netlist.
 VARIANTS = {
@@ -54,7 +58,7 @@ def kit_folder():
 
 
 def header(corner, kit):
-    process, supply, temperature, resistor, capacitor = CORNERS[corner]
+    process, supply, temperature, resistor, capacitor = CORNERS.get(corner) or CROSSINGS[corner]
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{resistor}.spice",
              f"continuous/parameters_cap_{capacitor}.spice"]
     files += [f"continuous/models_{kind}.spice"
@@ -79,7 +83,7 @@ def forced_on(text):
     return text.replace(".ends walp_follower", "Vforce sw vss {vdd}\n.ends walp_follower")
 
 
-def variant_netlist(data, name, offset=0.0):
+def variant_netlist(data, name, offset=0.0, scale=None, kit=None):
     edits, substitutions = VARIANTS[name]
     data = copy.deepcopy(data)
     for *keys, value in edits:
@@ -95,7 +99,10 @@ def variant_netlist(data, name, offset=0.0):
     if offset:
         # a bench current into the replica node stands for the replica's mismatch
         text = text.replace(".ends walp_follower", f"Ioffset vdd r {offset:g}\n.ends walp_follower")
-    return reference_netlist.netlist(data) + text
+    reference = reference_netlist.netlist(data)
+    if scale is not None:
+        reference = reference_crossings.scaled_netlist(reference, scale, reference_crossings.temperature_model(kit)[0])
+    return reference + text
 
 
 def rest_deck(load):
@@ -209,8 +216,11 @@ Cl out 0 10p
 .control
 tran 0.1u {edge}u 0 50n
 let offset = v(out) - v(in)
+let supply = -i(Vdd)
 meas tran offset_v avg offset from={edge - 20}u to={edge}u
+meas tran supply_a avg supply from={edge - 20}u to={edge}u
 print offset_v
+print supply_a
 quit
 .endc
 .end
@@ -256,7 +266,14 @@ def run_case(case, data, kit, folder):
     kind, name, corner, load, offset = case
     work = Path(folder) / f"{kind}_{name}_{corner}_{load}_{offset * 1e9:+.0f}"
     work.mkdir(parents=True)
-    netlist = variant_netlist(data, name, offset)
+    crossing = kind.startswith("cross_")
+    if crossing:
+        _, _, temperature, resistor, _ = CROSSINGS[corner]
+        scale = reference_crossings.resistor_scale(resistor, temperature, kit)
+        netlist = variant_netlist(data, name, offset, scale, kit)
+        kind = kind.removeprefix("cross_")
+    else:
+        netlist = variant_netlist(data, name, offset)
     if kind == "level":
         deck = level_deck(load)
     elif kind == "static":
@@ -277,7 +294,8 @@ def run_case(case, data, kit, folder):
     if kind == "static":
         return case, -printed_values(printed, ["static_a"])["static_a"]
     if kind == "level":
-        return case, printed_values(printed, ["offset_v"])["offset_v"]
+        values = printed_values(printed, ["offset_v", "supply_a"])
+        return case, (values["offset_v"], values["supply_a"])
     if kind == "rest":
         columns = waveforms.load(work / "table.txt", ("time", "v(in)", "v(out)", "supply", "v(xdut.sw)", "v(vdd)",
                                                       "v(xdut.swb)", "v(xdut.swbd)"))
@@ -299,6 +317,8 @@ def cases(variants, offsets):
         found += [("trip_into", "design", corner, "10p", 0.0), ("trip_out", "design", corner, "10p", 0.0),
                   ("static", "design", corner, "10p", 0.0)]
         found += [("level", "design", corner, level, 0.0) for level in LEVELS]
+    for point in CROSSINGS:
+        found += [("cross_level", "design", point, 0.9, 0.0), ("cross_sine", "design", point, "10p", 0.0)]
         for load in ("1p", "10p"):
             found += [("rest", name, corner, load, offset) for offset in offsets
                       for name in TOLERANCE_VARIANTS if name in variants]
@@ -329,7 +349,7 @@ def main(argv=None):
             with ThreadPoolExecutor(arguments.jobs) as pool:
                 results = dict(pool.map(lambda case: run_case(case, data, kit_folder(), folder),
                                         cases(variants, OFFSETS)))
-    except (OSError, StudyError, SizingError, waveforms.WaveformError) as error:
+    except (OSError, StudyError, reference_crossings.StudyError, SizingError, waveforms.WaveformError) as error:
         print(f"follower study: {error}", file=sys.stderr)
         return 1
 
@@ -341,7 +361,13 @@ def main(argv=None):
                   f"{light[1] * 1e6:.2f} {heavy[1] * 1e6:.2f}")
     print("corner " + " ".join(f"out_minus_in_mv_at_{level:g}_v" for level in LEVELS) + " (held at DC, 10 pF)")
     for corner in CORNERS:
-        print(corner + "".join(f" {results[('level', 'design', corner, level, 0.0)] * 1e3:.2f}" for level in LEVELS))
+        print(corner + "".join(f" {results[('level', 'design', corner, level, 0.0)][0] * 1e3:.2f}" for level in LEVELS))
+    print("point idle_ua sine_10p_mv r_scale (the reference's crossings, resistor scaled by its temperature coefficient)")
+    kit = kit_folder()
+    for point, (_, _, temperature, resistor, _) in CROSSINGS.items():
+        idle = results[("cross_level", "design", point, 0.9, 0.0)][1]
+        sine = results[("cross_sine", "design", point, "10p", 0.0)][0]
+        print(f"{point} {idle * 1e6:.2f} {sine:.1f} {reference_crossings.resistor_scale(resistor, temperature, kit):.3f}")
     print("corner static_i_max_ua (switch held on, in at 0.9 V)")
     for corner in CORNERS:
         print(f"{corner} {results[('static', 'design', corner, '10p', 0.0)] * 1e6:.2f}")

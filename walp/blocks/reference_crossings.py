@@ -87,9 +87,9 @@ def scaled_netlist(text, scale, offset):
     text = "\n".join(lines) + "\n"
 
     # the string's current, sensed at its top, and the kick device's, sensed at its drain
-    if "XR1 vdd " not in text or "XMST1 vp " not in text:
+    if "XR1 vdd " not in text or "XMST vp " not in text:
         raise StudyError("the netlist has no resistor string from vdd or no kick device on vp")
-    text = text.replace("XR1 vdd ", "XR1 string_top ", 1).replace("XMST1 vp ", "XMST1 kick_drain ", 1)
+    text = text.replace("XR1 vdd ", "XR1 string_top ", 1).replace("XMST vp ", "XMST kick_drain ", 1)
     sense = "Vstring vdd string_top 0\nVkick vp kick_drain 0\n"
     return text.replace(".ends walp_reference", sense + ".ends walp_reference")
 
