@@ -6,8 +6,12 @@ it at the worst corner. Each finding below names the case that failed, the fix
 taken into the plan, and the test or run that will show the fix holds. A row
 stays open until that test exists and passes in CI. R1 to R12 come from the
 first review. S1 and S2 came from a second reading of the plan and the
-specification, in which nothing was simulated. Neither has been simulated at
-transistor level here yet, because the blocks they concern are not built.
+specification. R13 to R23 come from later reviews of the sized plan and a
+transistor-level probe of it. N1 and N2 come from a review of the follower as
+built in schematic, given only the specification, the plan and the follower's
+design document. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
+on a clean clone of the commit named in the README; figures marked "study"
+are from one run of ``make follower-study`` on commit STUDY_COMMIT.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +28,9 @@ transistor level here yet, because the blocks they concern are not built.
      - critical
      - The tail copy is folded by a 1:1 pfet_01v8_lvt mirror and sources
        into X.
-     - idle bench at three corners and mismatch_idle. Open, the follower is
-       not built.
+     - idle bench at three corners and mismatch_idle: 0.94, 0.84 and 1.11 uA at
+       tt, ss_hot and ff_cold, and 0.78 uA to 1.10 uA over 20 samples (CI, on
+       the schematic). Open only for the layout.
    * - R2
      - Idle at 0.9 V. A replica drawn at 1/10 of the width carries 26 nA in
        the PMOS and 7.5 nA in the NMOS instead of 10 nA, because narrow and
@@ -66,9 +71,12 @@ transistor level here yet, because the blocks they concern are not built.
      - critical
      - The replica, rectifier and folding mirrors are sized so that the 50 %
        latch point is 4 sigma at ff_cold.
-     - mismatch_idle with 20 samples in CI, make montecarlo with 300, open.
-       test_latch_sigma_just_past_reach and test_kit_mismatch_coefficients
-       pass (4.22 sigma at ff_cold from the kit's coefficients).
+     - mismatch_idle with 20 samples in CI: no sample latches (0.78 uA to
+       1.10 uA, CI, schematic). The static latch point is now 2.9 sigma at
+       ff_cold, because the rectifier is one finger (see R22); the rest
+       state's offset tolerance is 6 nA to 16 nA into the replica node
+       (study), about 3 to 7 sigma of the replica's offset. make montecarlo
+       with 300 samples is not written yet (pending).
    * - R6
      - 10 kHz sine at ss_hot. With i_0 at 0.1 to 0.2 of I_min and the
        comparator delay left out of the budget, the peak error reaches 41 mV
@@ -77,9 +85,11 @@ transistor level here yet, because the blocks they concern are not built.
      - i_0 at or below I_min/20, X isolated by cascodes, comparator delay
        under 0.5 us, and sizing keeps the budgeted error under 30 mV at
        ss_hot.
-     - sine bench at three corners and the crossing study, open.
-       test_sine_budget_just_past_reach and test_switching_ratio pass
-       (28.2 mV budgeted at ss_hot, i_0 at I_min/45, from make sizing).
+     - sine bench at three corners: 27.0, 32.0 and 23.7 mV (CI, schematic).
+       i_0 is I_min/41, x sits behind cascodes, and the sensing delay from the
+       switching point to the tail measures 0.52 us at tt and 0.65 us at
+       ss_hot (study). The crossings give up to CROSSING_SINE mV (study, at
+       cold). Open for the extraction (see N2).
    * - R7
      - Reference at 750 squares. The model's effective width of 0.271 um
        makes 262 um of res_xhigh_po_0p35 1.93 MOhm, so every bias is 22 %
@@ -158,11 +168,13 @@ transistor level here yet, because the blocks they concern are not built.
        rectified current on both transitions (for example a capacitor on the
        folding mirror's gate), and sizing must check that lag at both biases
        with replica mismatch.
-     - own row bias_return, listed in signoff/pending, open, the controller
-       is not built. test_lag_at_both_biases_with_mismatch and
-       test_lag_ratio_against_hand_value pass: with C_fold of 2.45 pF the
-       reference lags at both biases and every corner with 3 sigma of
-       replica mismatch, and without it the comparator flips back.
+     - The lag is now a delayed copy switch (R13, R18). The lag model of
+       ``walp/controller.py`` asks for 0.40 us; the drawn delay measures
+       0.24 us at tt (study), and the rest state stays quiet after every edge
+       at every corner and at 1 pF and 10 pF (study), also with twice the
+       delay. test_lag_at_both_biases_with_mismatch holds that without the
+       delay the lag fails. The rest bench with its own row bias_return is
+       not written yet (pending).
    * - S2
      - No row shows the bias back at its minimum after a step. A buffer that
        stays at 13 uA after every falling edge adds about the same power at
@@ -172,5 +184,118 @@ transistor level here yet, because the blocks they concern are not built.
      - Own row bias_return: supply current at most 1.5 uA, measured well
        after a rising and a falling step to 0.9 V, at 1 pF, 10 pF and 100 pF
        and every corner.
-     - own row bias_return with its bench rest, listed in signoff/pending.
-       Open, the follower is not built.
+     - own row bias_return with its bench rest, not written yet (pending). The
+       study's rest runs show the supply back at 0.84 uA to 1.11 uA after each
+       edge, with no turn-on at rest.
+   * - R13
+     - 0.5 Vpp 10 kHz sine at ss_hot with C_fold of 2.45 pF: the comparator is
+       blind for about 3 us after each switch down; 36 mV to 45 mV.
+     - critical
+     - C_fold replaced by a delayed copy switch; sizing's sine budget is a
+       transient of the controller (``walp/controller.py``).
+     - sine bench: 27.0, 32.0 and 23.7 mV (CI, schematic). The budget's
+       transient gives 26.7 and 29.8 mV at tt and ss_hot; its sensing charge is
+       fitted to the schematic (see Hand sizing).
+   * - R14
+     - The tail copy's drain on the folding diode near 1.5 V while the tail
+       sits at 0.1 V to 1.1 V: the copy carries 1.3 to 1.7 times i_bias/5.
+     - major
+     - The copy MTC is cascoded with its gate on in, at the pair's current
+       density (12 fingers).
+     - trip bench and own rows trip_ratio, not written yet (pending). The
+       switching error from a slow load ramp is 18.5 mV to 18.7 mV at tt,
+       20.7 mV to 21.1 mV at ss_hot and 16.2 mV to 17.1 mV at ff_cold
+       (study), against 15.2, 18.0 and 12.1 mV by hand (see Hand sizing).
+   * - R15
+     - i_0 routed to x adds about 15 fF and doubles the comparator delay.
+     - major
+     - i_0 joins the folded current below the cascode MFOC, on fold_source.
+     - test_pins_and_reference holds the connection in the netlist. The
+       capacitance of x from the extraction waits for the layout (see N2).
+   * - R16
+     - Power-up: v_max reaches 90 % some 200 us after the reference, so a
+       bench edge before that reports a false settling failure.
+     - major
+     - Every bench's first edge is at 300 us, printed as first_edge_us.
+     - step, sine and dc benches (CI). The start-up bench of the follower and
+       its 90 % times are not written yet (pending).
+   * - R17
+     - Stretch area: about 17000 um2 before rings and routes.
+     - minor
+     - Printed against the stretch row and explained where it misses.
+     - walp_follower.area_um2, waits for the layout.
+   * - R18
+     - Sine on a transistor-level probe: 46, 52 and 40 mV; a smaller C_fold
+       made the bias cycle at rest.
+     - critical
+     - Delayed copy switch, a current comparator that keeps x's swing small,
+       and a sine budget from a transient.
+     - sine bench (CI) as in R13; the rest state is quiet at 1 pF and 10 pF at
+       every corner (study). The attempts that led there are in Adaptive
+       follower.
+   * - R19
+     - M1 driven to vdd: M2's drain jumps 0.5 V, v_max rises 50 mV to 60 mV
+       and the path carries four times I_max.
+     - major
+     - M1 and M1C driven to a low on-level von, and a 0.155 pF MIM from swb
+       onto v_max.
+     - step bench: the path's median current while on is 7.69, 6.03 and
+       10.42 uA (CI) against a static I_max of 6.46, 5.65 and 7.91 uA with
+       the switch held on (study), 1.07 to 1.32 times. Without the MIM the
+       sine error at ff_cold is 50.2 mV (study). The own row tail_limit is
+       not written yet (pending).
+   * - R20
+     - out - in of -8.6 mV to -10.3 mV at 0.9 V with the left copy uncascoded.
+     - major
+     - MPLC cascodes the left copy.
+     - dc bench: 3.8 mV at tt, 4.9 mV at ss_hot and 2.8 mV at ff_cold (CI),
+       most of it the ramp's own tracking. Held at DC, out - in is -0.02 mV to
+       -0.48 mV from 0.4 V to 1.4 V at all three corners (study).
+   * - R21
+     - A minimum inverter on x conducts 10 uA to 21 uA for about 0.4 us at
+       every switch; the comparator's delay was 0.45 us to 0.8 us.
+     - minor
+     - The first inverter after the comparator is starved on pb, and the
+       comparator holds x near one level.
+     - slope bench, not written yet (pending). The sensing delay is 0.40 us
+       to 0.65 us over the corners (study).
+   * - R22
+     - Rest state against replica offset with a fast comparator: 4 nA to
+       6 nA into the replica node made the bias cycle at ss_hot.
+     - critical
+     - Both signs of the rectifier reach one diode with the same gain, its
+       gates come from a stack of its own flavours (about 1 nA standing), and
+       the rectifier is one diode finger so that it recovers quickly.
+     - The bias first cycles at rest with 6 nA into the replica node at
+       ss_hot and 1 pF, 8 nA at 10 pF, and 12 nA to 16 nA elsewhere (study).
+       A rectifier gain of 4 would move these to 8 nA to over 16 nA and cost
+       about 3 mV of sine error at ss_hot. mismatch_rest over 20 samples is
+       not written yet (pending).
+   * - R23
+     - 1 pF at ss_hot with a fast comparator: the bias keeps switching after
+       every edge.
+     - major
+     - M1 and M1C are switched off by a ramp, so that the mirrors follow the
+       falling tail and the output is not kicked.
+     - At 1 pF there is no turn-on at rest at any corner (study); without the
+       ramp there are 50 to 120 (study). Settling at 1 pF is 2.8, 3.6 and
+       2.2 us and at 100 pF 33, 35 and 21 us (CI, printed without a limit).
+   * - N1
+     - Idle at fast and hot (85 C) at 1.71 V with the resistor's temperature
+       coefficient applied: 2.1 uA against 1.5 uA (study, fast_hot_low_supply).
+       The reference current rises with temperature and falls with R, and the
+       starved logic leaked when hot.
+     - major
+     - The logic pfets were lengthened to 1 um, which took 126 nA of leakage
+       away at that point. A reference flat over temperature is needed to
+       meet the row there; not done yet.
+     - listed in signoff/pending under plan:study:corner_crossings with the
+       figure. The CI corners are 0.84 uA to 1.11 uA.
+   * - N2
+     - Sine at slow and cold (crossing) with small wiring capacitances added
+       on x (15 fF) and the rectifier nodes (20 fF each): 41 mV to 44 mV.
+     - major
+     - The layout must keep x at or below about 5 fF of wiring and the
+       rectifier nodes local; the sine is re-run on the extraction.
+     - sine bench on the extraction, waits for the layout. Without the added
+       capacitance the crossing gives SLOW_COLD_SINE mV (study).

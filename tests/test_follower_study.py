@@ -107,3 +107,11 @@ def test_copy_delay_without_a_follower_fails():
     columns["v(xdut.swbd)"] = np.full_like(columns["time"], 1.8)
     with pytest.raises(study.StudyError, match="never follows"):
         study.copy_delays(columns)
+
+
+def test_crossing_scales_the_reference_string_only():
+    plain = study.variant_netlist(SIZING, "design")
+    scaled = study.variant_netlist(SIZING, "design", scale=2.0, kit=study.kit_folder())
+    assert "Vstring vdd string_top 0" in scaled and "Vstring" not in plain
+    assert scaled.count("res_xhigh_po_0p35") == plain.count("res_xhigh_po_0p35")
+    assert scaled.split(".subckt walp_follower")[1] == plain.split(".subckt walp_follower")[1]

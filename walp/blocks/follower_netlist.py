@@ -1,9 +1,6 @@
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from walp.blocks.reference_netlist import SIZING, SizingError, count, field, fingers, load, size
+from walp.blocks.reference_netlist import SizingError, command, count, field, fingers, size
 from walp.blocks.reference_netlist import NAME as REFERENCE
 
 NAME = "walp_follower"
@@ -189,22 +186,7 @@ def netlist(data):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m walp.blocks.follower_netlist")
-    parser.add_argument("--sizing", default=str(SIZING))
-    parser.add_argument("--output", default=f"build/netlist/{NAME}.spice")
-    arguments = parser.parse_args(argv)
-    try:
-        text = netlist(load(arguments.sizing))
-    except SizingError as error:
-        print(f"{NAME}: {error}", file=sys.stderr)
-        return 1
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(f".{output.name}.partial")
-    partial.write_text(text)
-    os.replace(partial, output)
-    print(arguments.output)
-    return 0
+    return command(NAME, "walp.blocks.follower_netlist", netlist, argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 import argparse
 import copy
-import os
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,6 @@ from walp import waveforms
 from walp.blocks import follower_netlist, reference_crossings, reference_netlist
 from walp.sizing import SizingError, printed_values, run_ngspice
 
-ROOT = Path(__file__).resolve().parents[2]
 FIRST_EDGE = 300e-6
 
 # name, process, supply, temperature, resistor and capacitor corner, as in the limits file
@@ -52,9 +50,7 @@ class StudyError(Exception):
     pass
 
 
-def kit_folder():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+kit_folder = reference_crossings.kit_folder
 
 
 def header(corner, kit):
@@ -105,61 +101,59 @@ def variant_netlist(data, name, offset=0.0, scale=None, kit=None):
     return reference + text
 
 
-def rest_deck(load):
-    edge = FIRST_EDGE * 1e6
+def deck(source, load, stop, body, elements=""):
+    """A bench on walp_follower from a 10 us supply ramp; body runs after the transient."""
     return f"""Vdd vdd 0 pwl(0 0 10u {{vdd}})
-Vin in 0 pwl(0 0.65 {edge}u 0.65 {edge + 0.01}u 1.15 {edge + 50}u 1.15 {edge + 50.01}u 0.65 {edge + 100}u 0.65 {edge + 100.01}u 0.9)
+Vin in 0 {source}
 Xdut in out out vdd 0 walp_follower
 Cl out 0 {load}
-.options method=gear
+{elements}.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u {edge + 150}u 0 50n
-let supply = -i(Vdd)
-wrdata table.txt v(in) v(out) supply v(xdut.sw) v(vdd) v(xdut.swb) v(xdut.swbd)
+tran 0.1u {stop}u 0 50n
+{body}
 quit
 .endc
 .end
 """
+
+
+def rest_deck(load):
+    edge = FIRST_EDGE * 1e6
+    source = (f"pwl(0 0.65 {edge}u 0.65 {edge + 0.01}u 1.15 {edge + 50}u 1.15 {edge + 50.01}u 0.65 "
+              f"{edge + 100}u 0.65 {edge + 100.01}u 0.9)")
+    return deck(source, load, edge + 150, "let supply = -i(Vdd)\n"
+                "wrdata table.txt v(in) v(out) supply v(xdut.sw) v(vdd) v(xdut.swb) v(xdut.swbd)")
 
 
 def sine_deck(load):
     edge = FIRST_EDGE * 1e6
-    return f"""Vdd vdd 0 pwl(0 0 10u {{vdd}})
-Vin in 0 sin(0.9 0.25 10k {edge}u)
-Xdut in out out vdd 0 walp_follower
-Cl out 0 {load}
-.options method=gear
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.1u {edge + 310}u 0 50n
-wrdata table.txt v(in) v(out) v(xdut.sw) v(vdd)
-quit
-.endc
-.end
-"""
+    return deck(f"sin(0.9 0.25 10k {edge}u)", load, edge + 310, "wrdata table.txt v(in) v(out) v(xdut.sw) v(vdd)")
 
 
 def trip_deck(load, sign):
     edge = FIRST_EDGE * 1e6
-    return f"""Vdd vdd 0 pwl(0 0 10u {{vdd}})
-Vin in 0 0.9
-Xdut in out out vdd 0 walp_follower
-Cl out 0 {load}
-* a slow ramp of load current, 4 nA/us, until the bias switches
-Iload out 0 pwl(0 0 {edge}u 0 {edge + 100}u {sign * 400}n)
-.options method=gear
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.1u {edge + 100}u 0 50n
-wrdata table.txt v(in) v(out) v(xdut.sw) v(vdd)
-quit
-.endc
-.end
-"""
+    # a slow ramp of load current, 4 nA/us, until the bias switches
+    ramp = f"Iload out 0 pwl(0 0 {edge}u 0 {edge + 100}u {sign * 400}n)\n"
+    return deck(0.9, load, edge + 100, "wrdata table.txt v(in) v(out) v(xdut.sw) v(vdd)", ramp)
+
+
+def static_deck(m2_fingers, unit):
+    edge = FIRST_EDGE * 1e6
+    copy = ("Bgate path_gate 0 V=v(xdut.v_max)\nBdrain path_drain 0 V=v(xdut.path)\n"
+            f"Xpath path_drain path_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W={unit[0]} L={unit[1]} "
+            f"mult={m2_fingers} m={m2_fingers}\n")
+    body = f"meas tran static_a avg i(Bdrain) from={edge - 20}u to={edge}u\nprint static_a"
+    return deck(0.9, "10p", edge, body, copy)
+
+
+def level_deck(level):
+    edge = FIRST_EDGE * 1e6
+    body = (f"let offset = v(out) - v(in)\nlet supply = -i(Vdd)\n"
+            f"meas tran offset_v avg offset from={edge - 20}u to={edge}u\n"
+            f"meas tran supply_a avg supply from={edge - 20}u to={edge}u\nprint offset_v\nprint supply_a")
+    return deck(level, "10p", edge, body)
 
 
 def trip(columns):
@@ -185,46 +179,6 @@ def sense_delays(columns, threshold):
     if not delays:
         raise StudyError("no turn-on in the last period follows a crossing of the switching error")
     return float(np.median(delays))
-
-
-def static_deck(m2_fingers, unit):
-    return f"""Vdd vdd 0 pwl(0 0 10u {{vdd}})
-Vin in 0 0.9
-Xdut in out out vdd 0 walp_follower
-Cl out 0 10p
-Bgate path_gate 0 V=v(xdut.v_max)
-Bdrain path_drain 0 V=v(xdut.path)
-Xpath path_drain path_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W={unit[0]} L={unit[1]} mult={m2_fingers} m={m2_fingers}
-.options method=gear
-.control
-tran 0.1u {FIRST_EDGE * 1e6}u 0 50n
-meas tran static_a avg i(Bdrain) from={FIRST_EDGE * 1e6 - 20}u to={FIRST_EDGE * 1e6}u
-print static_a
-quit
-.endc
-.end
-"""
-
-
-def level_deck(level):
-    edge = FIRST_EDGE * 1e6
-    return f"""Vdd vdd 0 pwl(0 0 10u {{vdd}})
-Vin in 0 {level}
-Xdut in out out vdd 0 walp_follower
-Cl out 0 10p
-.options method=gear
-.control
-tran 0.1u {edge}u 0 50n
-let offset = v(out) - v(in)
-let supply = -i(Vdd)
-meas tran offset_v avg offset from={edge - 20}u to={edge}u
-meas tran supply_a avg supply from={edge - 20}u to={edge}u
-print offset_v
-print supply_a
-quit
-.endc
-.end
-"""
 
 
 def turn_ons(time, switch, supply, start, stop):

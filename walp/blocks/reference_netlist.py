@@ -115,15 +115,16 @@ def netlist(data):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m walp.blocks.reference_netlist")
+def command(name, module, writer, argv):
+    """Write the netlist of cell name from a sizing file, or nothing on bad sizes."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
     parser.add_argument("--sizing", default=str(SIZING))
-    parser.add_argument("--output", default=f"build/netlist/{NAME}.spice")
+    parser.add_argument("--output", default=f"build/netlist/{name}.spice")
     arguments = parser.parse_args(argv)
     try:
-        text = netlist(load(arguments.sizing))
+        text = writer(load(arguments.sizing))
     except SizingError as error:
-        print(f"{NAME}: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -132,6 +133,10 @@ def main(argv=None):
     os.replace(partial, output)
     print(arguments.output)
     return 0
+
+
+def main(argv=None):
+    return command(NAME, "walp.blocks.reference_netlist", netlist, argv)
 
 
 if __name__ == "__main__":
