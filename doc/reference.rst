@@ -36,9 +36,9 @@ Hand sizing). Copies of MPD feed the two output diodes and i_0:
 =================  ==================  ==========================================
 device             fingers (unit)      output
 =================  ==================  ==========================================
-MPX into MNX       2 into 1            v_max, I_max through M2's 400 fingers
-MPN into MNN       2 into 5            v_min, I_min through M3's 90 fingers
-MPI                1                   i_0, about I_min / 45
+MPX into MNX       2 into 1            v_max, I_max through M2's 440 fingers
+MPN into MNN       2 into 3            v_min, I_min through M3's 50 fingers
+MPI                1                   i_0, about I_min / 41
 =================  ==================  ==========================================
 
 The resistor is one string of res_xhigh_po_0p35 legs drawn by the serpentine
@@ -99,7 +99,7 @@ and the MIM arrays beside the n row, each keeping 2 um of clearance to any
 other metal 3. The layout is written by ``walp/blocks/reference_layout.py``,
 and the LVS netlist by ``walp/blocks/reference_netlist.py``, which imports
 nothing of the layout code, so a device dropped from the layout cannot drop out
-of the reference too. A test holds that. The cell is 7860 um^2 with 434 fF of
+of the reference too. A test holds that. The cell is 7643 um^2 with 431 fF of
 wiring capacitance (walp_reference.area_um2 and wiring_fF of ``make``).
 
 Results
@@ -116,8 +116,8 @@ includes i_0, which the bench sinks at 0.9 V, and the bias copies.
 figure                      tt       ss_hot   ff_cold   sizing
 ==========================  =======  =======  ========  =========
 I_ref (nA)                  35.0     33.1     39.2      35
-I_max (uA)                  6.45     5.71     7.85      6.51
-I_min (nA)                  300      266      365       303
+I_max (uA)                  7.10     6.28     8.64      7.16
+I_min (nA)                  275      244      334       277
 i_0 (nA)                    6.70     5.94     8.17      6.69
 supply (nA)                 123      112      145
 supply change, 1.71 V to

@@ -115,3 +115,12 @@ def test_crossing_scales_the_reference_string_only():
     assert "Vstring vdd string_top 0" in scaled and "Vstring" not in plain
     assert scaled.count("res_xhigh_po_0p35") == plain.count("res_xhigh_po_0p35")
     assert scaled.split(".subckt walp_follower")[1] == plain.split(".subckt walp_follower")[1]
+
+
+def test_every_case_once():
+    found = study.cases(list(study.VARIANTS), study.OFFSETS)
+    assert len(found) == len(set(found))
+    for variant in study.TOLERANCE_VARIANTS:
+        for corner in study.CORNERS:
+            swept = {case[4] for case in found if case[:4] == ("rest", variant, corner, "1p")}
+            assert swept == set(study.OFFSETS) | {0.0}

@@ -271,11 +271,11 @@ def cases(variants, offsets):
         found += [("trip_into", "design", corner, "10p", 0.0), ("trip_out", "design", corner, "10p", 0.0),
                   ("static", "design", corner, "10p", 0.0)]
         found += [("level", "design", corner, level, 0.0) for level in LEVELS]
-    for point in CROSSINGS:
-        found += [("cross_level", "design", point, 0.9, 0.0), ("cross_sine", "design", point, "10p", 0.0)]
         for load in ("1p", "10p"):
             found += [("rest", name, corner, load, offset) for offset in offsets
                       for name in TOLERANCE_VARIANTS if name in variants]
+    for point in CROSSINGS:
+        found += [("cross_level", "design", point, 0.9, 0.0), ("cross_sine", "design", point, "10p", 0.0)]
     return found
 
 
