@@ -11,7 +11,7 @@ transistor-level probe of it. N1 and N2 come from a review of the follower as
 built in schematic, given only the specification, the plan and the follower's
 design document. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
 on a clean clone of the commit named in the README; figures marked "study"
-are from one run of ``make follower-study`` on commit STUDY_COMMIT.
+are from one run of ``make follower-study`` on commit f1f9d7b.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,8 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
      - critical
      - The tail copy is folded by a 1:1 pfet_01v8_lvt mirror and sources
        into X.
-     - idle bench at three corners and mismatch_idle: 0.94, 0.84 and 1.11 uA at
-       tt, ss_hot and ff_cold, and 0.78 uA to 1.10 uA over 20 samples (CI, on
+     - idle bench at three corners and mismatch_idle: 0.93, 0.84 and 1.11 uA at
+       tt, ss_hot and ff_cold, and 0.78 uA to 1.09 uA over 20 samples (CI, on
        the schematic). Open only for the layout.
    * - R2
      - Idle at 0.9 V. A replica drawn at 1/10 of the width carries 26 nA in
@@ -72,7 +72,7 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
      - The replica, rectifier and folding mirrors are sized so that the 50 %
        latch point is 4 sigma at ff_cold.
      - mismatch_idle with 20 samples in CI: no sample latches (0.78 uA to
-       1.10 uA, CI, schematic). The static latch point is now 2.9 sigma at
+       1.09 uA, CI, schematic). The static latch point is now 2.9 sigma at
        ff_cold, because the rectifier is one finger (see R22); the rest
        state's offset tolerance is 6 nA to 16 nA into the replica node
        (study), about 3 to 7 sigma of the replica's offset. make montecarlo
@@ -85,11 +85,11 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
      - i_0 at or below I_min/20, X isolated by cascodes, comparator delay
        under 0.5 us, and sizing keeps the budgeted error under 30 mV at
        ss_hot.
-     - sine bench at three corners: 27.0, 32.0 and 23.7 mV (CI, schematic).
+     - sine bench at three corners: 27.1, 32.4 and 23.8 mV (CI, schematic).
        i_0 is I_min/41, x sits behind cascodes, and the sensing delay from the
        switching point to the tail measures 0.52 us at tt and 0.65 us at
-       ss_hot (study). The crossings give up to CROSSING_SINE mV (study, at
-       cold). Open for the extraction (see N2).
+       ss_hot (study). At the slow and cold crossing it is 41.5 mV (study),
+       over the limit (N2). Open for the extraction and the crossing.
    * - R7
      - Reference at 750 squares. The model's effective width of 0.271 um
        makes 262 um of res_xhigh_po_0p35 1.93 MOhm, so every bias is 22 %
@@ -170,7 +170,7 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
        with replica mismatch.
      - The lag is now a delayed copy switch (R13, R18). The lag model of
        ``walp/controller.py`` asks for 0.40 us; the drawn delay measures
-       0.24 us at tt (study), and the rest state stays quiet after every edge
+       0.25 us at tt (study), and the rest state stays quiet after every edge
        at every corner and at 1 pF and 10 pF (study), also with twice the
        delay. test_lag_at_both_biases_with_mismatch holds that without the
        delay the lag fails. The rest bench with its own row bias_return is
@@ -193,7 +193,7 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
      - critical
      - C_fold replaced by a delayed copy switch; sizing's sine budget is a
        transient of the controller (``walp/controller.py``).
-     - sine bench: 27.0, 32.0 and 23.7 mV (CI, schematic). The budget's
+     - sine bench: 27.1, 32.4 and 23.8 mV (CI, schematic). The budget's
        transient gives 26.7 and 29.8 mV at tt and ss_hot; its sensing charge is
        fitted to the schematic (see Hand sizing).
    * - R14
@@ -203,9 +203,9 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
      - The copy MTC is cascoded with its gate on in, at the pair's current
        density (12 fingers).
      - trip bench and own rows trip_ratio, not written yet (pending). The
-       switching error from a slow load ramp is 18.5 mV to 18.7 mV at tt,
-       20.7 mV to 21.1 mV at ss_hot and 16.2 mV to 17.1 mV at ff_cold
-       (study), against 15.2, 18.0 and 12.1 mV by hand (see Hand sizing).
+       switching error from a slow load ramp is 18.2 mV and 18.8 mV at tt,
+       21.1 mV and 21.0 mV at ss_hot and 20.3 mV and 12.9 mV at ff_cold
+       (study, load into and out of the output), against 15.2, 18.0 and 12.1 mV by hand (see Hand sizing).
    * - R15
      - i_0 routed to x adds about 15 fF and doubles the comparator delay.
      - major
@@ -240,9 +240,11 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
      - M1 and M1C driven to a low on-level von, and a 0.155 pF MIM from swb
        onto v_max.
      - step bench: the path's median current while on is 7.69, 6.03 and
-       10.42 uA (CI) against a static I_max of 6.46, 5.65 and 7.91 uA with
-       the switch held on (study), 1.07 to 1.32 times. Without the MIM the
-       sine error at ff_cold is 50.2 mV (study). The own row tail_limit is
+       10.31 uA (CI) against a static I_max of 6.46, 5.65 and 7.91 uA with
+       the switch held on (study), 1.07 to 1.30 times. In the exploration
+       runs the MIM brought the path's median current at tt from 11.3 uA to
+       6.7 uA (see Adaptive follower); without it the sine error at ff_cold
+       is 25.2 mV against 23.8 mV (study). The own row tail_limit is
        not written yet (pending).
    * - R20
      - out - in of -8.6 mV to -10.3 mV at 0.9 V with the left copy uncascoded.
@@ -278,8 +280,8 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
      - M1 and M1C are switched off by a ramp, so that the mirrors follow the
        falling tail and the output is not kicked.
      - At 1 pF there is no turn-on at rest at any corner (study); without the
-       ramp there are 50 to 120 (study). Settling at 1 pF is 2.8, 3.6 and
-       2.2 us and at 100 pF 33, 35 and 21 us (CI, printed without a limit).
+       ramp there are 47 to 66 (study). Settling at 1 pF is 2.9, 3.7 and
+       2.3 us and at 100 pF 32, 33 and 19 us (CI, printed without a limit).
    * - N1
      - Idle at fast and hot (85 C) at 1.71 V with the resistor's temperature
        coefficient applied: 2.1 uA against 1.5 uA (study, fast_hot_low_supply).
@@ -292,10 +294,14 @@ are from one run of ``make follower-study`` on commit STUDY_COMMIT.
      - listed in signoff/pending under plan:study:corner_crossings with the
        figure. The CI corners are 0.84 uA to 1.11 uA.
    * - N2
-     - Sine at slow and cold (crossing) with small wiring capacitances added
-       on x (15 fF) and the rectifier nodes (20 fF each): 41 mV to 44 mV.
+     - Sine at slow and cold (crossing): 41.5 mV with the resistor's
+       temperature coefficient applied (study, slow_cold), where the reference
+       carries 0.59 times its current. With small wiring capacitances added on
+       x (15 fF) and the rectifier nodes (20 fF each) the reviewer's runs gave
+       41 mV to 44 mV there, and 36.8 mV at ss_hot.
      - major
      - The layout must keep x at or below about 5 fF of wiring and the
-       rectifier nodes local; the sine is re-run on the extraction.
-     - sine bench on the extraction, waits for the layout. Without the added
-       capacitance the crossing gives SLOW_COLD_SINE mV (study).
+       rectifier nodes local, and the sine is re-run on the extraction. The
+       crossing needs a reference flat over temperature, as N1; not done yet.
+     - listed in signoff/pending under plan:study:corner_crossings; the sine
+       bench on the extraction waits for the layout.

@@ -161,35 +161,34 @@ Results
 -------
 
 Figures from ``signoff run`` in ``.ci/run`` on a clean clone of commit
-e0d198d, on the schematic. The limits are the specification's; 1 pF and
+f1f9d7b, on the schematic. The limits are the specification's; 1 pF and
 100 pF are printed without a limit.
 
 ==================================  ======  ======  =======  ======
 figure                              tt      ss_hot  ff_cold  limit
 ==================================  ======  ======  =======  ======
-idle supply current (uA)            0.937   0.842   1.110    1.5
-idle over 20 samples at tt (uA)     0.780 to 1.104           1.5
+idle supply current (uA)            0.931   0.837   1.106    1.5
+idle over 20 samples at tt (uA)     0.775 to 1.094           1.5
 dc error (mV)                       3.82    4.91    2.80     10 at tt
-settling, 10 pF (us)                1.92    3.10    1.38     10
-settling, 1 pF (us)                 2.78    3.61    2.22
-settling, 100 pF (us)               33.4    35.0    20.9
-sine error, 10 pF (mV)              27.0    32.0    23.7     40
-sine error, 1 pF (mV)               15.0    28.3    9.6
-sine error, 100 pF (mV)             41.3    38.1    33.2
-adaptive path while on (uA)         7.69    6.03    10.42
+settling, 10 pF (us)                1.94    2.92    1.40     10
+settling, 1 pF (us)                 2.86    3.69    2.30
+settling, 100 pF (us)               32.2    33.1    19.5
+sine error, 10 pF (mV)              27.1    32.4    23.8     40
+sine error, 1 pF (mV)               15.0    28.5    9.6
+sine error, 100 pF (mV)             33.8    37.3    28.4
+adaptive path while on (uA)         7.69    6.06    10.31
 static I_max, switch held on (uA)   6.46    5.65    7.91
 ==================================  ======  ======  =======  ======
 
 The static I_max comes from the follower study (see below), with sw held high
 by a bench source and in at 0.9 V. The path's median current while on is 1.07
-to 1.32 times it, where the plan's probe saw four times I_max before the low
+to 1.30 times it, where the plan's probe saw four times I_max before the low
 on-level and the cancelling MIM.
 
 The 100 pF load is slower than the specification's 10 us, because the step
 slews 100 pF on about 7 uA. The dc error at ss_hot (4.9 mV) is mostly the
-ramp's own tracking error; held at DC the output is within 0.5 mV of the
-input from 0.4 V to 1.4 V at all three corners (exploration run, not in the
-tree).
+ramp's own tracking error. Held at DC, out - in is -0.02 mV to -0.48 mV
+from 0.4 V to 1.4 V at all three corners (follower study).
 
 The sine study
 --------------
@@ -276,9 +275,67 @@ final design and the design with one fix taken back at a time, as an edit of
 rest state is a step from 0.65 V to 1.15 V, back to 0.65 V and then to
 0.9 V; the table counts the switch's turn-ons from 20 us after each edge to
 the next, and gives the supply current over the last 15 us. The figures come
-from one run of the study on commit e0d198d's netlist.
+from one run of the study on commit f1f9d7b.
 
-STUDY_TABLE
+.. list-table:: Sine error at 10 pF (mV); turn-ons at rest after the edges at 1 pF / 10 pF, with the supply current at the end (uA)
+   :header-rows: 1
+
+   * - variant
+     - tt
+     - ss_hot
+     - ff_cold
+     - rest at tt
+     - rest at ss_hot
+     - rest at ff_cold
+   * - the design
+     - 27.1
+     - 32.4
+     - 23.8
+     - 0 / 0 (0.93 / 0.93)
+     - 0 / 0 (0.84 / 0.84)
+     - 0 / 0 (1.11 / 1.11)
+   * - copy delay four times longer (1 finger)
+     - 29.3
+     - 35.4
+     - 23.8
+     - 46 / 0 (11.72 / 0.93)
+     - 0 / 0 (0.84 / 0.84)
+     - 33 / 0 (15.91 / 1.11)
+   * - rectifier of 4 and 20 fingers
+     - 23.7
+     - 27.8
+     - 22.3
+     - 43 / 63 (9.38 / 8.54)
+     - 40 / 42 (6.86 / 7.24)
+     - 0 / 37 (1.11 / 12.42)
+   * - rectifier gain 4
+     - 29.9
+     - 35.1
+     - 26.9
+     - 0 / 0 (0.93 / 0.93)
+     - 0 / 0 (0.84 / 0.84)
+     - 0 / 0 (1.11 / 1.11)
+   * - no turn-off ramp
+     - 27.8
+     - 34.4
+     - 23.7
+     - 66 / 0 (8.43 / 0.93)
+     - 47 / 0 (6.74 / 0.84)
+     - 63 / 0 (12.36 / 1.11)
+   * - no cancelling MIM on v_max
+     - 27.2
+     - 31.7
+     - 25.2
+     - 0 / 0 (0.93 / 0.93)
+     - 0 / 0 (0.84 / 0.84)
+     - 0 / 0 (1.11 / 1.11)
+   * - C_int of 1.34 pF (6 units)
+     - 26.9
+     - 32.4
+     - 23.6
+     - 0 / 0 (0.93 / 0.93)
+     - 0 / 0 (0.84 / 0.84)
+     - 0 / 0 (1.11 / 1.11)
 
 The offset tolerance of the rest state is the smallest bench current into the
 replica node r (standing for replica mismatch) at which the bias keeps
@@ -286,7 +343,34 @@ switching at rest, swept over 4 nA to 16 nA of either sign. One replica
 device carries about 28 nA at rest, and sizing puts one sigma of the replica's
 offset at 7 % to 9 % of that, 2 nA to 2.5 nA.
 
-TOLERANCE_TABLE
+.. list-table:: Offset into the replica node at which the bias first keeps switching at rest (nA, into / out of the node; above 16 means none up to 16 nA)
+   :header-rows: 1
+
+   * - variant
+     - load
+     - tt
+     - ss_hot
+     - ff_cold
+   * - the design
+     - 1 pF
+     - 12 / 16
+     - 6 / 12
+     - 12 / above 16
+   * - the design
+     - 10 pF
+     - 12 / 12
+     - 8 / 12
+     - 16 / 16
+   * - rectifier gain 4
+     - 1 pF
+     - 12 / above 16
+     - 8 / 16
+     - 16 / above 16
+   * - rectifier gain 4
+     - 10 pF
+     - 16 / 16
+     - 12 / 16
+     - above 16 / above 16
 
 A rectifier gain of 4 instead of 5 raises the switching point by a quarter
 and so the current that the offset must supply, at the cost of about 3 mV of
@@ -297,16 +381,62 @@ samples each) judge the offset margin over real mismatch.
 Switching point and sensing delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-SWITCH_TABLE
+The switching point and the sensing delay come from the same study run. A
+slow ramp of load current into or out of out (4 nA/us, in at 0.9 V, 10 pF)
+gives the error at which the switch first turns on; the sensing delay is the
+median time, over the turn-ons of the sine's third period, from the error
+rising through that point to the switch turning on; the copy's delay is the
+median time by which swbd follows swb.
+
+==========================================  ======  ======  =======
+figure                                      tt      ss_hot  ff_cold
+==========================================  ======  ======  =======
+switching error, load into / out of (mV)    18.2 /  21.1 /  20.3 /
+                                            18.8    21.0    12.9
+sensing delay (us)                          0.51    0.65    0.41
+copy switch delay (us)                      0.25    0.38    0.18
+==========================================  ======  ======  =======
+
+At ff_cold the two signs differ by 7 mV. The ramp out of out makes the NMOS
+output sink, and the trip comes earlier on that side; the cause was not
+found, and the trip bench of the next step will look at it at both biases.
+
+Crossings
+~~~~~~~~~
+
+The study also runs the idle and sine benches at the reference's crossing
+points, with the resistor's length scaled by its temperature coefficient as
+in the reference's crossing study, because ngspice leaves it out.
+
+===========================  ========  =========  =====  ==========
+point                        idle (uA) sine (mV)  R      limit met
+===========================  ========  =========  =====  ==========
+tt                           0.94      27.1       0.995  yes
+ss_hot                       0.85      32.1       0.980  yes
+ff_cold                      1.12      23.7       0.988  yes
+slow_cold                    0.40      41.5       1.359  sine no
+fast_hot_low_supply          2.12      24.5       0.740  idle no
+slow_devices_low_resistor    1.47      25.1       0.740  yes
+fast_devices_high_resistor   0.61      30.3       1.359  yes
+===========================  ========  =========  =====  ==========
+
+Two crossings miss a row. Fast and hot at 1.71 V draws 2.12 uA, because the
+reference's current rises with temperature and falls with the resistor, 1.6
+times its nominal value there. Slow and cold gives 41.5 mV of sine error,
+because the same reference carries 0.59 times its current there. Both come
+from the reference's temperature dependence, and both stand in
+``signoff/pending`` (design review N1 and N2). Lengthening the logic pfets
+from 0.35 um to 1 um took 126 nA of leakage away at fast and hot.
 
 Simulation notes
 ----------------
 
 Each device is one instance of the kit's model with ``m`` equal to its finger
 count and ``mult`` equal to it too, because the kit scales its mismatch by
-``mult`` while ``m`` multiplies the device. The same circuit with every finger
-as its own instance gave the same currents and took 225 s instead of 23 s for
-200 us at tt, which the CI time cannot hold. LVS merges the parallel fingers
+``mult`` while ``m`` multiplies the device. An earlier version of the circuit
+with every finger as its own instance gave the same idle current to five
+digits and took 225 s instead of 23 s for 200 us at tt (exploration runs),
+which the CI time cannot hold. LVS merges the parallel fingers
 of a layout, so the layout can still draw every finger.
 
 The transient benches use ``method=gear`` and a time step of at most 50 ns.

@@ -343,11 +343,38 @@ Comparison with the schematic
 
 Each figure that ``signoff`` does not re-simulate is compared here with the
 schematic. The schematic's figures come from ``signoff run`` on a clean clone
-of commit e0d198d (idle, settling, sine, reference supply) and from one run
-of ``make follower-study`` on commit COMMIT_STUDY (switching point, sensing
+of commit f1f9d7b (idle, settling, sine, reference supply) and from one run
+of ``make follower-study`` on commit f1f9d7b (switching point, sensing
 and copy delays). Sizing's figures are at the nominal reference current.
 
-COMPARISON_TABLE
+==================================  ==========  ==========  ==========  ==========
+figure                              sizing tt   schematic   sizing      schematic
+                                                tt          ss_hot      ss_hot
+==================================  ==========  ==========  ==========  ==========
+idle, whole block (nA)              898         931                     837
+reference with its bias copies (nA) 117         123                     112
+settling, 10 pF (us)                2.41        1.94        2.47        2.92
+sine error, 10 pF (mV)              26.7        27.1        29.8        32.4
+switching error (mV)                15.2        18.2, 18.8  18.0        21.1, 21.0
+sensing delay (us)                  1.30        0.51        1.30        0.65
+copy switch delay (us)              0.224       0.253       0.227       0.377
+==================================  ==========  ==========  ==========  ==========
+
+Sizing gives the idle current at tt only. The bench cannot split the idle
+current by part, except for the reference, whose own bench prints its supply
+with the bias copies. The idle, settling and sine figures agree within 25 %.
+The switching error reads 20 % to 24 % high in the schematic: the rectifier
+passes about four fifths of the replica current at the switching point (its
+output finger works at a lower drain voltage than its diode, and the
+common-gate input gives up part of its standing current). The sensing delay
+differs by 2.5 times on purpose: sizing's delay is one fitted charge that
+stands for both that loss and the true delay (see How the sizes are found).
+The copy's delay agrees at tt but is 66 % longer in the schematic at ss_hot.
+The bias lines carry 12 % less there, and the delay cell's starving pfets and
+logic devices, which are not unit fingers, are slower when slow and hot than
+the unit finger's threshold that the estimate uses; the rest of the
+difference is not explained. The rest benches, not this estimate, judge the
+lag.
 
 Floors
 ------
