@@ -382,8 +382,9 @@ def kit_data(inputs, limits, folder, pdk_root=None, pdk=None):
     try:
         mismatch = {flavour: kit.vth_mismatch(flavour, pdk_root, pdk) for flavour in FLAVOURS}
         resistor = kit.resistor(inputs["reference"]["resistor"], 1.0, pdk_root=pdk_root, pdk=pdk)
-        mims = {key: kit_passives.mim_unit(inputs["follower"][key], inputs["follower"][key], pdk_root=pdk_root,
-                                           pdk=pdk).capacitance
+        # capacitance of each MIM of the follower, named as its side in [follower]
+        mims = {key.removesuffix("_um"): kit_passives.mim_unit(inputs["follower"][key], inputs["follower"][key],
+                                                               pdk_root=pdk_root, pdk=pdk).capacitance
                 for key in ("c_int_unit_um", "c_cancel_um", "c_delay_um", "c_on_level_um")}
     except kit.KitError as error:
         raise SizingError(str(error)) from None
@@ -438,7 +439,7 @@ class Design:
         self.ota, self.ref, self.goal = inputs["ota"], inputs["reference"], inputs["targets"]
         self.follower = inputs["follower"]
         self.rect_in = int(self.follower["rectifier_fingers"])
-        self.c_delay = data["mims"]["c_delay_um"]
+        self.c_delay = data["mims"]["c_delay"]
         self.sine_cache = {}
         self.bench, self.search = inputs["benches"], inputs["search"]
         for name in (self.goal["sine_corner"], self.goal["latch_corner"]):
@@ -633,7 +634,7 @@ class Design:
 
     def solve_mirrors(self, counts, c_int_floor=0.0):
         """Smallest output device meeting the latch target, then the least C_int for the pole ratio."""
-        step = self.data["mims"]["c_int_unit_um"]
+        step = self.data["mims"]["c_int_unit"]
         c_max = self.search["c_int_max_pf"] * 1e-12
         best = None
         # even counts, so that the two-finger units of the matched rows draw both devices
@@ -783,9 +784,9 @@ class Design:
         decoupling = reference_sizing.decoupling(self, counts)
         budgets["bias_step"] = decoupling
         mims = self.data["mims"]
-        capacitors = {"c_int": c_int, "c_int_units": round(c_int / mims["c_int_unit_um"]),
-                      "c_cancel": mims["c_cancel_um"], "c_delay": mims["c_delay_um"],
-                      "c_on_level": mims["c_on_level_um"], "bias_decoupling": decoupling["added_f"]}
+        capacitors = {"c_int": c_int, "c_int_units": round(c_int / mims["c_int_unit"]),
+                      "c_cancel": mims["c_cancel"], "c_delay": mims["c_delay"],
+                      "c_on_level": mims["c_on_level"], "bias_decoupling": decoupling["added_f"]}
 
         # the reference alone holds its bias nodes, without the follower's gate load
         startup = self.inputs["startup"]
