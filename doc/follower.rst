@@ -34,7 +34,9 @@ Circuit
 Every current ratio is a count of identical unit fingers (3 um by 1.5 um of
 nfet_01v8_lvt or pfet_01v8_lvt). The devices that set no ratio (the
 comparator, the logic and the bias diodes) are single devices of their own
-size. The counts below are those of ``sizing.json``.
+size. The counts below are those of ``sizing.json``. The node voltages quoted
+in this section come from the exploration runs described under The sine
+study.
 
 OTA core
 ~~~~~~~~
@@ -49,10 +51,11 @@ units of 10.4 um on out, 2.45 pF.
 
 The cascode gates vcp and vcn follow the tail current. One finger on each of
 da and db feeds a narrow diode MKN (0.42 um by 8 um), whose copy MKM feeds the
-PMOS diode MKP. Because both diodes run at a far higher current density than
-the mirrors, each cascode leaves its mirror device 0.15 V to 0.25 V of drain
-voltage at both biases. A fixed bias cannot do this over a 26 to 1 change in
-current: with a fixed vcn the NMOS diode's cascode starved at I_max, its gate
+PMOS diode MKP. Both diodes run at a far higher current density than the
+mirrors, so the cascodes leave the NMOS mirror about 0.15 V and the PMOS
+output device about 0.25 V of drain voltage at the minimum bias in tt
+(exploration runs), and the margin moves with the current up to I_max. A
+fixed bias cannot follow a 26 to 1 change in current: with a fixed vcn the NMOS diode's cascode starved at I_max, its gate
 rose to 0.85 V, and the charge it had to shed at every turn-off pulled the
 output down by up to 40 mV.
 
@@ -90,9 +93,9 @@ load from the bias line pb is a small gain stage; its output y drives the
 source followers MXN and MXP back into x. While the reference wins, MXP sinks
 the excess and y sits at vss; when the rectified current wins, y rises to
 about 0.9 V and MXN supplies the deficit. x moves by about 0.2 V between the
-two states, from near 0.57 V to near 0.39 V at tt. A
-second stage MSN with a two-finger load gives z, and a starved inverter gives
-the switch signal sw (high = adaptive path on) and its complement swb.
+two states, from near 0.57 V to near 0.39 V at tt. A second stage MSN with a
+two-finger load gives z, and a starved inverter gives the switch signal sw
+(high = adaptive path on) and its complement swb.
 
 Switch drive and the delayed copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -102,13 +105,14 @@ on a stack of three diode-connected unit fingers, with a 0.5 pF MIM, and
 leaves M2's drain (net path) at 0.2 V to 0.3 V while on. M1 is switched off by
 a ramp: its pull-down is starved by four fingers on nb, so M1's gate falls at
 about 0.2 V/us and the tail current by e every 0.15 us once M1 takes over
-from M2, slowly enough that the mirrors follow. A MIM of 0.16 pF from swb to v_max
-takes back what M2's gate-drain overlap couples into v_max at each turn-on.
+from M2, slowly enough that the mirrors follow. A MIM of 0.16 pF from swb to
+v_max takes back what M2's gate-drain overlap couples into v_max at each
+turn-on.
 
 The copy's switch M1C is driven through two starved inverters on 11 fF MIMs,
-which delay both edges by about 0.24 us, through the same kind of driver and
-ramp. The reference of the comparator therefore moves after
-the sensed current on both transitions (S1, R13).
+which delay both edges by about 0.25 us at tt, through the same kind of
+driver and ramp. The reference of the comparator therefore moves after the
+sensed current on both transitions (S1, R13).
 
 Biases
 ~~~~~~
