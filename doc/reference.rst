@@ -106,7 +106,9 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/walp.toml reference`` and
-``signoff sim signoff/walp.toml startup`` on the extracted netlist. I_ref is
+``signoff sim signoff/walp.toml startup`` on the extracted netlist, with the
+sizes of ``sizing.json`` at commit 71b1667 (unchanged up to 9e50ace, whose CI
+run gives the same supply current and start-up times). I_ref is
 the string's current, read from its drop and a copy of the string in the
 bench. I_max and I_min are one unit finger on v_max and on v_min, at 0.5 V of
 drain voltage, times the finger counts of M2 and M3. The supply current
