@@ -1,5 +1,6 @@
 * dc: walp_follower |in - out| over slow ramps of in, 0.9 V down to 0.4 V, up to 1.4 V and back, 10 pF
 * {{ generated }}
+* {{ first_edge_note }}
 * Ramps in both directions, because a sweep past the ends could latch the bias high.
 * The ramps move 1 mV/us, which costs about 3 mV of tracking error at the minimum bias.
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -9,7 +9,7 @@ first review. S1 and S2 came from a second reading of the plan and the
 specification. R13 to R23 come from later reviews of the sized plan and a
 transistor-level probe of it. N1 and N2 come from a review of the follower as
 built in schematic, given only the specification, the plan and the follower's
-design document. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
+design document. N3 was found by the rest bench. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
 on a clean clone of the commit named in the README; figures marked "study"
 are from one run of ``make follower-study`` on commit f1f9d7b.
 
@@ -127,9 +127,9 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - major
      - Own row startup_reference holds the reference to 90 % within 5 us of
        the supply settling, and the startup_open fault names it.
-     - The startup bench holds startup_reference at 1.3 us to 2.0 us on the
-       extracted reference, and the startup_open fault fails it at ff_cold
-       (9.49 us), both in make. Without its start-up the loop starts within
+     - The startup_reference bench holds startup_reference at 1.3 us to 2.0 us
+       on the extracted reference, and the startup_open fault fails it at
+       ff_cold (9.49 us), both in make. Without its start-up the loop starts within
        about 1 us at tt and ss_hot, far sooner than the 13 us to 63 us found
        here, so the fault is seen at one corner only.
    * - R10
@@ -168,13 +168,14 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
        rectified current on both transitions (for example a capacitor on the
        folding mirror's gate), and sizing must check that lag at both biases
        with replica mismatch.
-     - The lag is now a delayed copy switch (R13, R18). The lag model of
-       ``walp/controller.py`` asks for 0.40 us; the drawn delay measures
-       0.25 us at tt (study), and the rest state stays quiet after every edge
-       at every corner and at 1 pF and 10 pF (study), also with twice the
-       delay. test_lag_at_both_biases_with_mismatch holds that without the
-       delay the lag fails. The rest bench with its own row bias_return is
-       not written yet (pending).
+     - The lag is a delayed copy switch (R13, R18) with its own delay on each
+       edge. With both at 0.25 us the rest bench found one sample in 60 at tt
+       that kept switching after a falling edge (N3). The turn-off delay is
+       now 0.45 us by sizing's estimate, against the lag model's 0.40 us.
+       test_lag_at_both_biases_with_mismatch holds that without the delay the
+       lag fails. bias_return: 0.87 uA to 1.18 uA at every corner and load,
+       with no turn-on at rest, and mismatch_rest: at most 1.15 uA over 20
+       samples (CI, schematic). Open only for the layout.
    * - S2
      - No row shows the bias back at its minimum after a step. A buffer that
        stays at 13 uA after every falling edge adds about the same power at
@@ -184,9 +185,9 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - Own row bias_return: supply current at most 1.5 uA, measured well
        after a rising and a falling step to 0.9 V, at 1 pF, 10 pF and 100 pF
        and every corner.
-     - own row bias_return with its bench rest, not written yet (pending). The
-       study's rest runs show the supply back at 0.84 uA to 1.11 uA after each
-       edge, with no turn-on at rest.
+     - own row bias_return with the rest bench: 0.98, 0.87 and 1.18 uA at tt,
+       ss_hot and ff_cold at 1 pF, 10 pF and 100 pF, with no turn-on from
+       50 us after any edge (CI, schematic). Open only for the layout.
    * - R13
      - 0.5 Vpp 10 kHz sine at ss_hot with C_fold of 2.45 pF: the comparator is
        blind for about 3 us after each switch down; 36 mV to 45 mV.
@@ -217,8 +218,12 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
        bench edge before that reports a false settling failure.
      - major
      - Every bench's first edge is at 300 us, printed as first_edge_us.
-     - step, sine and dc benches (CI). The start-up bench of the follower and
-       its 90 % times are not written yet (pending).
+     - The startup bench prints the 90 % times of I_max and I_min: I_max is
+       the later, at 170, 202 and 126 us at tt, ss_hot and ff_cold, and the
+       stretch row bias_start holds it below the first edge at 300 us, which
+       every bench deck states (CI, schematic). The output settles within 5 mV
+       of the input 47, 57 and 32 us after the supply (start-up row, limit
+       100 us). It becomes a binding row once the follower is laid out.
    * - R17
      - Stretch area: about 17000 um2 before rings and routes.
      - minor
@@ -244,8 +249,10 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
        the switch held on (study), 1.07 to 1.30 times. In the exploration
        runs the MIM brought the path's median current at tt from 11.3 uA to
        6.7 uA (see Adaptive follower); without it the sine error at ff_cold
-       is 25.2 mV against 23.8 mV (study). The own row tail_limit is
-       not written yet (pending).
+       is 25.2 mV against 23.8 mV (study). Own row tail_limit, from a second
+       follower with its switch held on in the step bench: 1.20, 1.07 and
+       1.33 times the static I_max at tt, ss_hot and ff_cold against 1.5 (CI,
+       schematic). Open only for the layout.
    * - R20
      - out - in of -8.6 mV to -10.3 mV at 0.9 V with the left copy uncascoded.
      - major
@@ -271,17 +278,19 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - The bias first cycles at rest with 6 nA into the replica node at
        ss_hot and 1 pF, 8 nA at 10 pF, and 12 nA to 16 nA elsewhere (study).
        A rectifier gain of 4 would move these to 8 nA to over 16 nA and cost
-       about 3 mV of sine error at ss_hot. mismatch_rest over 20 samples is
-       not written yet (pending).
+       about 3 mV of sine error at ss_hot. mismatch_rest over 20 samples at
+       tt and 10 pF: at most 1.15 uA, no turn-on (CI, schematic), after the
+       fix of N3.
    * - R23
      - 1 pF at ss_hot with a fast comparator: the bias keeps switching after
        every edge.
      - major
      - M1 and M1C are switched off by a ramp, so that the mirrors follow the
        falling tail and the output is not kicked.
-     - At 1 pF there is no turn-on at rest at any corner (study); without the
-       ramp there are 47 to 66 (study). Settling at 1 pF is 2.9, 3.7 and
-       2.3 us and at 100 pF 32, 33 and 19 us (CI, printed without a limit).
+     - The rest bench at 1 pF: no turn-on at rest at any corner, supply as
+       at 10 pF (CI, schematic); without the ramp there are 47 to 66 turn-ons
+       (study). Settling at 1 pF is 2.9, 3.7 and 2.3 us and at 100 pF 31, 45
+       and 20 us (CI, printed without a limit).
    * - N1
      - Idle at fast and hot (85 C) at 1.71 V with the resistor's temperature
        coefficient applied: 2.1 uA against 1.5 uA (study, fast_hot_low_supply).
@@ -305,3 +314,19 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
        crossing needs a reference flat over temperature, as N1; not done yet.
      - listed in signoff/pending under plan:study:corner_crossings; the sine
        bench on the extraction waits for the layout.
+   * - N3
+     - Rest after a falling edge to 0.9 V, tt, 10 pF, mismatch sample 14:
+       the bias switched every 1.5 us for 90 us and the supply over the last
+       20 us was 5.29 uA (rest bench). After a turn-off the rectifier's
+       output into x fell more slowly than the copy of the tail, which had
+       turned off 0.25 us after the switch.
+     - critical
+     - The copy switch's turn-off delay is set apart from its turn-on delay
+       and doubled (two starving fingers instead of four). Doubling both
+       delays also held the 20 samples, while four times both let the copy
+       miss short pulses and failed two samples; the attempts are in
+       Adaptive follower, The rest state. Cost: under 1 mV of sine error at
+       10 pF, and 100 pF settles in 45 us instead of 33 us at ss_hot.
+     - mismatch_rest: at most 1.15 uA over 20 samples (CI, schematic); no
+       sample switching over 60 samples at tt and 20 each at ss_hot (1 pF and
+       10 pF) and ff_cold (signoff sim runs recorded in the same section).

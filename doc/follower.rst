@@ -109,10 +109,14 @@ from M2, slowly enough that the mirrors follow. A MIM of 0.16 pF from swb to
 v_max takes back what M2's gate-drain overlap couples into v_max at each
 turn-on.
 
-The copy's switch M1C is driven through two starved inverters on 11 fF MIMs,
-which delay both edges by about 0.25 us at tt, through the same kind of
-driver and ramp. The reference of the comparator therefore moves after the
-sensed current on both transitions (S1, R13).
+The copy's switch M1C is driven through two starved inverters on 11 fF MIMs
+and the same kind of driver and ramp. Each edge has its own starving devices:
+four fingers on the bias lines for the copy's turn-on (ME1S, ME2T) and two for
+its turn-off (ME1T, ME2S). The reference of the comparator therefore moves
+after the sensed current on both transitions (S1, R13), and after a turn-off
+it stays up about twice as long, until the sensing path has recovered (see
+The rest state). Sizing's estimate at tt is 0.22 us at turn-on and 0.45 us at
+turn-off, against the 0.40 us that the lag model asks for at turn-off.
 
 Biases
 ~~~~~~
@@ -141,9 +145,11 @@ Benches
 The benches are ngspice decks in ``benches/``, rendered into
 ``build/benches`` by ``python3 -m walp.benches`` where they need a size, and
 run by ``signoff run`` at tt, ss_hot and ff_cold. Each starts from a supply
-ramp of 10 us. The first input edge waits until 300 us, when v_max, charged by
-a few tens of nanoamps, is within about 2 % of its final value at ss_hot (R16).
-``python3 -m walp.waveforms`` turns the written waveforms into figures.
+ramp of 10 us. The first input edge waits until 300 us. The startup bench
+shows I_max, the slower of the two bias currents, at 90 % of its final value
+at most 202 us after the supply (ss_hot), and the deck of every bench with an
+edge says so (R16). ``python3 -m walp.waveforms`` and ``benches/startup.py``
+turn the written waveforms into figures.
 
 =========  ===================================================================
 bench      setup and figures
@@ -157,6 +163,22 @@ step       0.65 V to 1.15 V and back into 10 pF (and 1 pF and 100 pF in
            step_1p and step_100p); ``settle_us`` is the worse edge to 5 mV, and
            ``path_on_ua`` the median current of the adaptive path while sw is
            high, read from a copy of M2 at M2's own gate and drain voltages.
+           A second follower in the same deck sits at 0.9 V with its sw held
+           high by a bench source; ``static_ua`` is its path current after
+           the first edge, and ``tail_ratio`` is path_on_ua over static_ua.
+startup    vdd from 0 V in 10 us, in at 0.9 V, 10 pF. ``settle_us`` runs from
+           the supply's final value until abs(in - out) stays within 5 mV.
+           ``i_max_us`` and ``i_min_us`` are the times until copies of M2
+           and M3 (gates on v_max and v_min, drains at 0.5 V) stay above
+           90 % of their final values, and ``bias_us`` is the later of the
+           two. ``reference_us`` reads the reference on a copy of its nfet
+           diode.
+rest       in steps from 0.65 V up to 0.9 V, up to 1.15 V and down to
+           0.9 V, 100 us apart, at 1 pF, 10 pF and 100 pF, and over 20
+           mismatch samples at 10 pF. ``supply_ua`` is the largest mean
+           supply current over the last 20 us before each next edge, and
+           ``turn_ons`` counts the switch's turn-ons from 50 us after each
+           edge to the next.
 sine       0.5 Vpp 10 kHz about 0.9 V into 10 pF (and 1 pF and 100 pF);
            ``error_mv`` is the peak abs(in - out) after two periods.
 =========  ===================================================================
@@ -164,9 +186,9 @@ sine       0.5 Vpp 10 kHz about 0.9 V into 10 pF (and 1 pF and 100 pF);
 Results
 -------
 
-Figures from ``signoff run`` in ``.ci/run`` on a clean clone of commit
-f1f9d7b, on the schematic. The limits are the specification's; 1 pF and
-100 pF are printed without a limit.
+Figures from ``signoff run`` in ``.ci/run`` on a clean clone of the commit
+named in the README, on the schematic. The limits are the specification's or
+our own rows'; 1 pF and 100 pF are printed without a limit.
 
 ==================================  ======  ======  =======  ======
 figure                              tt      ss_hot  ff_cold  limit
@@ -174,25 +196,131 @@ figure                              tt      ss_hot  ff_cold  limit
 idle supply current (uA)            0.931   0.837   1.106    1.5
 idle over 20 samples at tt (uA)     0.775 to 1.094           1.5
 dc error (mV)                       3.82    4.91    2.80     10 at tt
-settling, 10 pF (us)                1.94    2.92    1.40     10
-settling, 1 pF (us)                 2.86    3.69    2.30
-settling, 100 pF (us)               32.2    33.1    19.5
-sine error, 10 pF (mV)              27.1    32.4    23.8     40
+settling, 10 pF (us)                1.94    2.97    1.40     10
+settling, 1 pF (us)                 2.92    3.73    2.30
+settling, 100 pF (us)               31.4    45.0    19.5
+sine error, 10 pF (mV)              27.7    33.3    23.7     40
 sine error, 1 pF (mV)               15.0    28.5    9.6
-sine error, 100 pF (mV)             33.8    37.3    28.4
-adaptive path while on (uA)         7.69    6.06    10.31
-static I_max, switch held on (uA)   6.46    5.65    7.91
+sine error, 100 pF (mV)             35.9    42.6    29.5
+start-up settling (us)              47.0    56.7    32.1     100
+I_max at 90 % (us)                  170     202     126      300
+rest supply, 1, 10 and 100 pF (uA)  0.980   0.875   1.179    1.5
+rest over 20 samples at tt (uA)     0.815 to 1.152           1.5
+turn-ons at rest                    0       0       0
+adaptive path while on / static     1.20    1.07    1.33     1.5
 ==================================  ======  ======  =======  ======
 
-The static I_max comes from the follower study (see below), with sw held high
-by a bench source and in at 0.9 V. The path's median current while on is 1.07
-to 1.30 times it, where the plan's probe saw four times I_max before the low
-on-level and the cancelling MIM.
+The rest supply is the same at the three loads to within 0.3 nA. The static
+I_max of the tail-limit row comes from a second follower in the step deck,
+with sw held high by a bench source and in at 0.9 V. It reads 6.46, 5.67 and
+7.91 uA at tt, ss_hot and ff_cold, where the follower study's own deck, with
+the switch's driver cut from sw, gave 6.46, 5.65 and 7.91 uA. The plan's probe
+saw four times I_max before the low on-level and the cancelling MIM.
 
 The 100 pF load is slower than the specification's 10 us, because the step
-slews 100 pF on about 7 uA. The dc error at ss_hot (4.9 mV) is mostly the
+slews 100 pF on about 7 uA, and the switch opens at 12 mV to 20 mV of error,
+from where I_min settles 100 pF with a time constant of about 27 us. Since
+the longer turn-off delay of the copy (see The rest state), a second turn-on
+near the end of the edge comes later, so 100 pF settles in 45 us at ss_hot
+against 33 us before, and its sine error is 42.6 mV against 37.3 mV. The dc error at ss_hot (4.9 mV) is mostly the
 ramp's own tracking error. Held at DC, out - in is -0.02 mV to -0.48 mV
 from 0.4 V to 1.4 V at all three corners (follower study).
+
+Start-up
+--------
+
+The output waits about 20 us after the supply before it moves. The cascode
+gates vcn and vcp are fed by single fingers of the OTA mirrors at I_min, and
+until they are up the output's cascodes do not conduct. The output then slews
+to 0.9 V on I_min, because v_max is still low. I_min itself is within 10 % of
+its final value when the supply settles at tt and ff_cold, and 10 us later at
+ss_hot.
+
+v_max takes longest. Its diode MNX is fed by two pfet fingers of the
+reference (16.5 nA at tt) and carries the gates of M2 and M2C, 528 fingers
+of about 15 fF each in weak inversion, with the MIMs about 8.3 pF. The hand
+slope of 16.5 nA over 8.3 pF is 2.0 mV/us, or 1.5 mV/us less the diode's own
+current at 100 us (3.9 nA); the startup bench at tt shows 1.3 mV/us between
+60 us and 120 us. Rising from 0.13 V to 0.32 V at that rate takes about
+130 us, and the last exponential approach, with a time constant C/g_m of
+about 17 us, adds some 35 us; the bench gives 170 us to 90 % of I_max at tt.
+
+The startup_reference row is held on walp_reference's own bench, which
+has its layout and extraction; the follower's bench prints the same figure
+from inside the follower.
+
+The rest state
+--------------
+
+The rest bench found a mismatch sample that the design as of f1f9d7b did
+not hold. At tt, 10 pF, sample 14 of 20, the bias kept switching every
+1.5 us for 90 us after the falling edge to 0.9 V, and the supply over the
+last 20 us was 5.29 uA. The replica and rectifier carry up to 1.7 uA while
+the bias is high. After the switch opens, the rectifier's diode node decays
+as its own current falls, so its output into x falls off slowly, roughly as
+1/t. The copy of the tail, which sets the comparator's reference, fell 0.25
+us after the switch and ramped down within another 0.3 us. In this sample
+the rectified current was still 84 nA to 103 nA when the reference had
+dropped to 74 nA to 96 nA, and x fell through the comparator's threshold
+again. This is the case of design review S1 with mismatch added, and the lag
+model of sizing had asked for 0.40 us at turn-off.
+
+The fix holds the copy on longer after a turn-off, with the turn-on delay
+unchanged. The attempts below are fixed-seed runs of the rest bench
+(``signoff sim``) on edited copies of ``sizing.json``; sine errors are at
+10 pF.
+
+.. list-table:: Rest state over mismatch and sine error (mV), by copy delay
+   :header-rows: 1
+
+   * - copy's starving fingers, on and off
+     - worst rest supply over 20 samples at tt (uA)
+     - sine tt
+     - sine ss_hot
+     - sine ff_cold
+   * - 4 and 4 (as of f1f9d7b)
+     - 5.29 (sample 14, 30 turn-ons); 1 of 60 samples
+     - 27.1
+     - 32.4
+     - 23.8
+   * - 2 and 2
+     - 1.15, no turn-on
+     -
+     -
+     -
+   * - 1 and 1
+     - 16.9 (samples 1 and 13); the copy never turned on during short
+       pulses, so the turn-off kick had no cover
+     -
+     -
+     -
+   * - 4 and 4, main ramp on 2 fingers instead of 4
+     - 13.1 (93 turn-ons)
+     -
+     -
+     -
+   * - 4 and 2 (chosen)
+     - 1.15, no turn-on; none in 60 samples, and none in 20 samples at
+       ss_hot (1 pF and 10 pF) and ff_cold (10 pF)
+     - 27.7
+     - 33.3
+     - 23.7
+   * - 4 and 1
+     - 1.15, no turn-on
+     - 30.2
+     - 37.0
+     - 24.3
+   * - 2 and 1
+     - 1.15, no turn-on
+     -
+     -
+     -
+
+A turn-off delay of two fingers costs under 1 mV of sine error, while one
+finger costs 4.6 mV at ss_hot. At ff_cold the rest supply reaches 1.40 uA
+over 20 samples (not a row; mismatch_rest runs at tt). A 100 pF load can
+still toggle the switch a few times in the last millivolts of an edge, which
+the 50 us hold-off of the turn-on count leaves out.
 
 The sine study
 --------------
@@ -442,6 +570,10 @@ with every finger as its own instance gave the same idle current to five
 digits and took 225 s instead of 23 s for 200 us at tt (exploration runs),
 which the CI time cannot hold. LVS merges the parallel fingers
 of a layout, so the layout can still draw every finger.
+
+Runs outside ``signoff`` need its ngspice settings (``set ngbehavior=hsa``
+and one thread in ``.spiceinit``). Without them the mismatch of a sample is
+not applied the same way, and sample 14 above did not switch at all.
 
 The transient benches use ``method=gear`` and a time step of at most 50 ns.
 With 100 ns, one exploration run jumped the reference into a state with

@@ -145,19 +145,19 @@ rectified current throughout, and after the step up the margin may dip by at
 most 5 % of the reference current. The least delay that holds at every corner
 is 0.40 us.
 
-The delay cell, two stages each taking its 11 fF MIM from its rail to the next
-stage's trip point, one threshold away, on four fingers of the bias line, is
-0.224 us at tt. The schematic measures 0.237 us (see Comparison with the
-schematic); the first estimate, which swung half the supply, read twice that.
-So the drawn delay is about half of what the lag model asks, yet the
-schematic's rest state stays quiet at every corner and load, and a delay
-twice as long (22 fF MIMs) left the offset tolerance of the rest state
-unchanged and added 0.6 mV of sine error at ss_hot (a run of the follower
-study with that edit, on commit b1ea351). The lag model is therefore
-pessimistic, most likely because it takes 3 sigma of replica mismatch and the
-sensed nodes at their larger capacitance at once. ``sizing.json`` reports the
-drawn delay beside the model's need, no longer as a target, and the rest
-benches over mismatch judge the lag.
+The delay cell has two stages, each taking its 11 fF MIM from its rail to the
+next stage's trip point, one threshold away. Each edge of the copy has its
+own starving devices: four fingers of the bias line at turn-on (0.224 us at
+tt) and two at turn-off (0.447 us); the first estimate, which swung half the
+supply, read twice that. With four fingers on both edges the turn-off delay
+was about half of what the lag model asks, the nominal rest state stayed
+quiet, and the rest bench over mismatch then found a sample that kept
+switching after a falling edge (design review N3). The model's 0.40 us at
+turn-off was the right need; the turn-on delay stays short, because a copy
+that rises late leaves short pulses of the switch uncovered. The sine
+budget's transient follows the copy with each edge's own delay.
+``sizing.json`` reports the turn-off delay beside the model's need and the
+turn-on delay beside it, and the rest benches over mismatch judge the lag.
 
 The reference is a weak-inversion beta multiplier with a pfet_01v8_lvt pair
 in one n-well on vdd and an nfet_01v8_lvt mirror, as drawn in
@@ -321,8 +321,8 @@ Results
      - 3.64
      - at least 3.5
      - maximum bias, tt
-   * - delay of the copy switch, drawn
-     - 0.224 us
+   * - delay of the copy switch at turn-off, drawn
+     - 0.447 us (0.224 us at turn-on)
      - reported beside the lag model's 0.40 us
      - tt
    * - switching ratio t
@@ -462,14 +462,15 @@ names a unit, and are rounded to four significant figures.
      - the ``[follower]`` table of ``walp/sizing.toml`` as written there: the
        finger counts of the devices that set no ratio (rectifier gates and
        bias, cascodes on x, cascode bias copies, bias lines, comparator loads,
-       switch starving, delay cells, ramps, on-level stack), the narrow
+       switch starving, delay cells at the copy's turn-on and turn-off, ramps,
+       on-level stack), the narrow
        cascode bias diodes, the sizes of the single comparator and logic
        devices as [width, length] in um, and the MIM sides in um
    * - budgets
      - ``idle_parts`` (per part at tt and at the spread's high end), and
        ``idle``, ``sine_error_v``, ``settle_s``, ``latch_sigma``,
-       ``pole_ratio``, ``copy_delay_s`` (with ``needed``, the lag's least
-       delay), ``lag_down_margin``, ``lag_up_dip``, each with ``value``,
+       ``pole_ratio``, ``copy_delay_s`` (the turn-off delay as ``value``,
+       with ``model_need``, the lag's least delay, and ``turn_on``), ``lag_down_margin``, ``lag_up_dip``, each with ``value``,
        ``limit``, ``sense``, ``met`` and the ``corner`` or case of the worst
        value (``settle_s`` and ``latch_sigma`` list every corner,
        ``pole_ratio`` every bias and corner);
@@ -496,7 +497,9 @@ The pole ratio must agree within 10 % with the weak-inversion hand form
 (C_L + C_int) gm_p / (B C_mirror gm_n). The controller's sine transient must
 give the hand value of a first-order follower within 5 % when the minimum
 bias is too large for the comparator to fire, and the delay cell its hand
-value, and the turn-off ramp's time constant its hand value. Without the
+value at each edge, and the turn-off ramp's time constant its hand value.
+The copy in the sine transient must rise and fall after each edge's own
+delay, in either order of the two delays. Without the
 copy's delay the lag must fail, and one step of 10 ns below the least delay
 must fail too. Targets just past the latch point, the pole
 ratio and the idle budget must come out unmet with the best value, the search

@@ -2,6 +2,7 @@ import ast
 import copy
 import json
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -119,7 +120,7 @@ def test_netlister_shares_no_layout_code():
     (("devices", "fold", "device"), "nokit_fet", "not a unit flavour"),
     (("follower", "logic_n_um"), [0.42], "follower.logic_n_um"),
     (("follower", "drive_p_um"), [2.0, -0.35], "follower.drive_p_um"),
-    (("follower", "delay_fingers"), True, "follower.delay_fingers"),
+    (("follower", "delay_on_fingers"), True, "follower.delay_on_fingers"),
     (("capacitors", "c_int_units"), -1, "capacitors.c_int_units"),
 ])
 def test_refuses_bad_sizes(path, value, message):
@@ -163,3 +164,51 @@ def test_step_variants_carry_their_load_and_the_path_copy(tmp_path):
         assert re.search(rf"^Cl out 0 {load}$", text, re.M)
         assert f"sin(0.9 0.25 10k {benches.FIRST_EDGE_US}u)" in text
     assert not (tmp_path / "step_1p.sp.j2").exists()
+
+
+def test_every_deck_with_an_edge_states_the_bias_time(tmp_path):
+    assert benches.main(["--output", str(tmp_path)]) == 0
+    decks = ["dc", "rest"] + list(benches.VARIANTS["step"]) + list(benches.VARIANTS["sine"])
+    for name in decks:
+        text = (tmp_path / f"{name}.sp").read_text()
+        assert f"first edge at {benches.FIRST_EDGE_US} us" in text, name
+        assert f"90 % at {benches.BIAS_START_US} us" in text, name
+        assert re.search(rf"[ (]{benches.FIRST_EDGE_US}u[ )]", text), name
+    assert benches.BIAS_START_US < benches.FIRST_EDGE_US
+
+
+def test_bias_start_row_bounds_the_first_edge():
+    limits = tomllib.loads((ROOT / "signoff" / "walp.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == "bias_start")
+    assert row["figure"] == "startup.bias_us"
+    assert row["max"] == benches.FIRST_EDGE_US
+
+
+def test_startup_deck_runs_past_the_bias_and_copies_the_currents(tmp_path):
+    assert benches.main(["--output", str(tmp_path)]) == 0
+    text = (tmp_path / "startup.sp").read_text()
+    assert f"tran 0.1u {benches.STARTUP_STOP_US}u 0 50n" in text
+    assert benches.STARTUP_STOP_US > benches.FIRST_EDGE_US
+    lines = (line.split() for line in text.splitlines())
+    copies = {fields[0]: fields for fields in lines if fields[:1] in (["Xmax"], ["Xmin"])}
+    assert f"m={DEVICES['m2']['fingers']}" in copies["Xmax"]
+    assert f"m={DEVICES['m3']['fingers']}" in copies["Xmin"]
+    assert "V=v(xdut.v_max)" in text and "V=v(xdut.v_min)" in text and "V=v(xdut.xreference.vn)" in text
+
+
+def test_step_deck_holds_a_second_follower_on(tmp_path):
+    assert benches.main(["--output", str(tmp_path)]) == 0
+    text = (tmp_path / "step.sp").read_text()
+    assert re.search(r"^Xstatic static_in static_out static_out vdd 0 walp_follower$", text, re.M)
+    assert re.search(r"^Vforce xstatic\.sw vdd 0$", text, re.M)
+    assert "V=v(xstatic.v_max)" in text and "V=v(xstatic.path)" in text
+
+
+def test_rest_deck_takes_its_load_from_the_row():
+    text = (ROOT / "benches" / "rest.sp.j2").read_text()
+    assert re.search(r"^Cl out 0 \{cload\}$", text, re.M)
+    assert ".param cload" not in text
+    limits = tomllib.loads((ROOT / "signoff" / "walp.toml").read_text())
+    for name in ("bias_return", "mismatch_rest"):
+        row = next(spec for spec in limits["spec"] if spec["name"] == name)
+        assert row["figure"] == "rest.supply_ua" and "cload" in row["at"]

@@ -96,9 +96,38 @@ def test_copy_delay_on_both_edges():
     columns = record([(EDGE + 10e-6, EDGE + 20e-6)])
     time = columns["time"]
     columns["v(xdut.swb)"] = np.where((time >= EDGE + 10e-6) & (time < EDGE + 20e-6), 0.0, 1.8)
-    # the copy follows 0.4 us late on the falling edge and 0.6 us late on the rising one
+    # the copy follows 0.4 us late on the falling edge (its turn-on) and 0.6 us late on the rising one
     columns["v(xdut.swbd)"] = np.where((time >= EDGE + 10.4e-6) & (time < EDGE + 20.6e-6), 0.0, 1.8)
-    assert study.copy_delays(columns) == pytest.approx(0.5e-6, abs=2e-8)
+    delays = study.copy_delays(columns)
+    assert delays["on"] == pytest.approx(0.4e-6, abs=2e-8)
+    assert delays["off"] == pytest.approx(0.6e-6, abs=2e-8)
+
+
+def test_copy_delay_longer_at_turn_on():
+    columns = record([(EDGE + 10e-6, EDGE + 20e-6)])
+    time = columns["time"]
+    columns["v(xdut.swb)"] = np.where((time >= EDGE + 10e-6) & (time < EDGE + 20e-6), 0.0, 1.8)
+    columns["v(xdut.swbd)"] = np.where((time >= EDGE + 10.7e-6) & (time < EDGE + 20.2e-6), 0.0, 1.8)
+    delays = study.copy_delays(columns)
+    assert delays["on"] == pytest.approx(0.7e-6, abs=2e-8)
+    assert delays["off"] == pytest.approx(0.2e-6, abs=2e-8)
+
+
+def test_copy_never_turning_off_fails():
+    columns = record([(EDGE + 10e-6, EDGE + 20e-6)])
+    time = columns["time"]
+    columns["v(xdut.swb)"] = np.where((time >= EDGE + 10e-6) & (time < EDGE + 20e-6), 0.0, 1.8)
+    columns["v(xdut.swbd)"] = np.where(time >= EDGE + 10.4e-6, 0.0, 1.8)
+    with pytest.raises(study.StudyError, match="turn-off"):
+        study.copy_delays(columns)
+
+
+def test_startup_deck_is_the_bench_with_an_exit():
+    deck = study.startup_deck(SIZING)
+    assert "Xdut in out out vdd 0 walp_follower" in deck
+    assert "wrdata table.txt" in deck and "startup.txt" not in deck
+    assert deck.index("quit") < deck.index(".endc")
+    assert not deck.startswith("* startup")
 
 
 def test_copy_delay_without_a_follower_fails():

@@ -4,6 +4,7 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from walp import controller, kit, sizing
@@ -268,15 +269,41 @@ def test_needed_delay_just_past_the_lag(design, result):
     assert not controller.lag_met(design, controller.lag_checks(design, out, counts, need - controller.DELAY_STEP))
 
 
-def test_delay_cell_against_hand_value(design, result, kit_data):
+@pytest.mark.parametrize("edge, budget", [("off", "value"), ("on", "turn_on")])
+def test_delay_cell_against_hand_value(design, result, kit_data, edge, budget):
     counts = result_counts(design, result)
     follower = design.follower
     per_finger = follower["bias_fingers"] * result["currents"]["i_min"] / result["devices"]["m3"]["fingers"]
     threshold = kit_data["fits"][sizing.NFET]["tt"]["v_t0"]
-    # two stages, each taking its MIM one threshold away from its rail on delay_fingers of the bias line
-    hand = 2 * result["capacitors"]["c_delay"] * threshold / (follower["delay_fingers"] * per_finger)
-    assert controller.delay_cell(design, counts) == pytest.approx(hand, rel=1e-3)
-    assert result["budgets"]["copy_delay_s"]["value"] == pytest.approx(hand, rel=1e-3)
+    # two stages, each taking its MIM one threshold away from its rail on the edge's fingers of the bias line
+    hand = 2 * result["capacitors"]["c_delay"] * threshold / (follower[f"delay_{edge}_fingers"] * per_finger)
+    assert controller.delay_cell(design, counts, edge=edge) == pytest.approx(hand, rel=1e-3)
+    assert result["budgets"]["copy_delay_s"][budget] == pytest.approx(hand, rel=1e-3)
+
+
+def test_delay_cell_edge_unknown_fails(design, result):
+    with pytest.raises(controller.ControllerError, match="no copy switch edge"):
+        controller.delay_cell(design, result_counts(design, result), edge="both")
+
+
+@pytest.mark.parametrize("on_delay, off_delay, rise, fall", [(2, 5, 12, 25), (5, 2, 15, 22), (3, 3, 13, 23)])
+def test_copy_follows_each_edge_after_its_own_delay(on_delay, off_delay, rise, fall):
+    switch = np.zeros(40, dtype=bool)
+    switch[10:20] = True
+    copy = np.zeros(40, dtype=bool)
+    for index in range(6, 40):
+        copy[index] = controller.copy_follows(switch, copy, index, on_delay, off_delay)
+    assert np.flatnonzero(copy).tolist() == list(range(rise, fall))
+
+
+def test_copy_skips_a_pulse_shorter_than_the_longer_delay_difference():
+    # a switch pulse of 2 samples with the copy falling 1 sample after it and rising 5 after
+    switch = np.zeros(30, dtype=bool)
+    switch[10:12] = True
+    copy = np.zeros(30, dtype=bool)
+    for index in range(6, 30):
+        copy[index] = controller.copy_follows(switch, copy, index, 5, 1)
+    assert not copy.any()
 
 
 def test_turn_off_ramp_against_hand_value(design, result, kit_data):

@@ -73,6 +73,7 @@ def step_columns(taus=(1e-6, 0.5e-6), edges=(5e-6, 25e-6, 45e-6, 65e-6), end=80e
         "v(in)": source,
         "v(out)": first_order(time, edges, taus),
         "path": np.full_like(time, 2e-6),
+        "static": np.full_like(time, 1.6e-6),
         "v(xdut.sw)": np.full_like(time, VDD),
         "v(vdd)": np.full_like(time, VDD),
     }
@@ -139,6 +140,7 @@ def test_path_median_is_weighted_by_time(switch_on, median):
         "v(in)": source,
         "v(out)": source,
         "path": np.where(time < 15.005e-6, 1e-6, 3e-6),
+        "static": np.full_like(time, 1e-6),
         "v(xdut.sw)": np.where(time >= switch_on, VDD, 0.0),
         "v(vdd)": np.full_like(time, VDD),
     }
@@ -151,6 +153,218 @@ def test_switch_never_on_fails():
     columns["v(xdut.sw)"] = np.full_like(columns["time"], 0.1)
     with pytest.raises(waveforms.WaveformError, match="never on"):
         waveforms.step(columns)
+
+
+def test_static_mean_is_weighted_by_time_from_the_first_edge(tmp_path):
+    # 9 uA until the first edge, 1 uA to 20 us on a 1 us grid, then 3 uA to 30 us on a 10 ns grid
+    edges = (1e-6, 10e-6)
+    coarse, source = square(edges, 20.0001e-6, spacing=1e-6)
+    dense = np.linspace(20.001e-6, 30e-6, 1000)
+    time = np.concatenate([coarse, dense])
+    source = np.concatenate([source, np.full_like(dense, LOW)])
+    columns = {
+        "time": time,
+        "v(in)": source,
+        "v(out)": source,
+        "path": np.full_like(time, 2e-6),
+        "static": np.where(time < edges[0] + RAMP / 4, 9e-6, np.where(time <= 20e-6, 1e-6, 3e-6)),
+        "v(xdut.sw)": np.full_like(time, VDD),
+        "v(vdd)": np.full_like(time, VDD),
+    }
+    static = (1.0 * (20 - 1.005) + 3.0 * (30 - 20)) / (30 - 1.005)
+    result, figures = run("step", write_table(tmp_path / "step.txt", columns))
+    assert result.returncode == 0, result.stderr
+    assert figures["static_ua"] == pytest.approx(static, rel=1e-3)
+    assert figures["tail_ratio"] == pytest.approx(2.0 / static, rel=1e-3)
+
+
+@pytest.mark.parametrize("static", [0.0, -0.5e-6])
+def test_static_not_positive_fails(static):
+    columns = step_columns()
+    columns["static"] = np.full_like(columns["time"], static)
+    with pytest.raises(waveforms.WaveformError, match="not positive"):
+        waveforms.step(columns)
+
+
+def test_missing_static_column_fails(tmp_path):
+    columns = step_columns()
+    del columns["static"]
+    result, figures = run("step", write_table(tmp_path / "step.txt", columns))
+    assert result.returncode == 1
+    assert figures == {}
+    assert "no column static" in result.stderr
+
+
+# rest bench
+
+REST_EDGES = (10e-6, 110e-6, 210e-6)
+REST_LEVELS = (0.65, 0.9, 1.15, 0.9)
+QUIET = 1e-6
+DECAY = 20e-6
+
+
+def rest_columns(extras=(10e-6, 10e-6, 10e-6), pulses=(), tau=1e-6, end=310e-6, spacing=20e-9):
+    """Input held 100 us at each level, supply QUIET + extras[n] e^(-t / DECAY) after edge n, switch on over pulses."""
+    ramps = np.concatenate([edge + np.linspace(0, RAMP, 5) for edge in REST_EDGES])
+    time = np.union1d(np.round(np.arange(0, end + spacing / 2, spacing), 12), np.round(ramps, 12))
+    corners, levels = [0.0], [REST_LEVELS[0]]
+    for edge, level in zip(REST_EDGES, REST_LEVELS[1:]):
+        corners += [edge, edge + RAMP]
+        levels += [levels[-1], level]
+    source = np.interp(time, corners, levels)
+
+    # output and supply from each edge's midpoint, so the sample at the next ramp's start is still this edge's
+    output = np.full_like(time, REST_LEVELS[0])
+    supply = np.full_like(time, QUIET)
+    for edge, before, after, extra in zip(REST_EDGES, REST_LEVELS, REST_LEVELS[1:], extras):
+        middle = edge + RAMP / 2
+        later = time >= middle
+        output[later] = after - (after - before) * np.exp(-(time[later] - middle) / tau)
+        supply[later] = QUIET + extra * np.exp(-(time[later] - edge) / DECAY)
+    switch = np.zeros_like(time)
+    for start, stop in pulses:
+        switch[(time >= start) & (time < stop)] = VDD
+    return {
+        "time": time,
+        "v(in)": source,
+        "v(out)": output,
+        "supply": supply,
+        "v(xdut.sw)": switch,
+        "v(vdd)": np.full_like(time, VDD),
+    }
+
+
+def window_mean(extra):
+    """Mean of QUIET + extra e^(-t / DECAY) from 80 us to 100 us after the edge."""
+    return QUIET + extra * DECAY / 20e-6 * (math.exp(-80e-6 / DECAY) - math.exp(-100e-6 / DECAY))
+
+
+def test_rest_supply_against_hand_value(tmp_path):
+    write_table(tmp_path / "rest.txt", rest_columns())
+    result, figures = run("rest", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["supply_ua"] == pytest.approx(window_mean(10e-6) * 1e6, rel=1e-3)
+    assert figures["turn_ons"] == 0
+
+
+@pytest.mark.parametrize("extras", [(30e-6, 10e-6, 10e-6), (10e-6, 30e-6, 10e-6), (10e-6, 10e-6, 30e-6)])
+def test_rest_picks_the_highest_supply(extras):
+    figures = waveforms.rest(rest_columns(extras=extras))
+    assert figures["supply_ua"] == pytest.approx(window_mean(30e-6) * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "pulses, turn_ons",
+    [
+        ([(5e-6, 6e-6)], 0),
+        ([(59.9e-6, 61e-6)], 0),
+        ([(60.1e-6, 61e-6)], 1),
+        ([(105e-6, 115e-6)], 1),
+        ([(110.004e-6, 111e-6)], 0),
+        ([(30e-6, 31e-6), (61e-6, 62e-6), (100e-6, 101e-6), (170e-6, 171e-6), (290e-6, 291e-6)], 4),
+    ],
+    ids=["before the first edge", "49.9 us after", "50.1 us after", "on across the next edge",
+         "during the next edge", "several edges"],
+)
+def test_rest_counts_turn_ons_from_after_to_the_next_edge(pulses, turn_ons):
+    # the first edge is at 10 us, so its turn-ons count from 60 us to the next ramp at 110 us
+    assert waveforms.rest(rest_columns(pulses=pulses))["turn_ons"] == turn_ons
+
+
+@pytest.mark.parametrize(
+    "start, turn_ons",
+    [
+        (59.5e-6, 0),
+        (60.5e-6, 1),
+    ],
+)
+def test_rest_turn_on_between_the_samples_around_after(start, turn_ons):
+    # 1 us samples: the switch crosses mid-supply at start, between 59 and 60 us or between 60 and 61 us
+    columns = rest_columns(pulses=[(start, 62e-6)], spacing=1e-6)
+    assert waveforms.rest(columns)["turn_ons"] == turn_ons
+
+
+@pytest.mark.parametrize("after, turn_ons", [(None, 0), (35e-6, 0), (25e-6, 1)])
+def test_rest_after_option_moves_the_count(tmp_path, after, turn_ons):
+    # one turn-on 30 us after the first edge
+    path = write_table(tmp_path / "rest.txt", rest_columns(pulses=[(40e-6, 41e-6)]))
+    options = () if after is None else ("--after", after)
+    result, figures = run("rest", path, *options)
+    assert result.returncode == 0, result.stderr
+    assert figures["turn_ons"] == turn_ons
+
+
+@pytest.mark.parametrize(
+    "window, after, end, reason",
+    [
+        (20e-6, 99.99e-6, 310e-6, None),
+        (20e-6, 100e-6, 310e-6, "edge at 10.005 us is followed by only 99.995 us, short of 100 us"),
+        (99.99e-6, 50e-6, 310e-6, None),
+        (100e-6, 50e-6, 310e-6, "edge at 10.005 us is followed by only 99.995 us, short of 100 us"),
+        (20e-6, 50e-6, 260.02e-6, None),
+        (20e-6, 50e-6, 260e-6, "edge at 210.005 us is followed by only 49.995 us, short of 50 us"),
+    ],
+)
+def test_rest_hold_shorter_than_window_or_after_fails(window, after, end, reason):
+    # each hold runs from its edge's midpoint, 5 ns into the ramp; the last one ends with the record
+    columns = rest_columns(end=end)
+    if reason is None:
+        assert math.isfinite(waveforms.rest(columns, window=window, after=after)["supply_ua"])
+    else:
+        with pytest.raises(waveforms.WaveformError, match=reason):
+            waveforms.rest(columns, window=window, after=after)
+
+
+@pytest.mark.parametrize("offset, follows", [(49e-3, True), (-49e-3, True), (51e-3, False), (-51e-3, False)])
+@pytest.mark.parametrize("hold", [0, 2], ids=["first hold", "last hold"])
+def test_rest_output_away_from_the_input_does_not_follow(offset, follows, hold):
+    columns = rest_columns()
+    time = columns["time"]
+    end = REST_EDGES[hold + 1] if hold + 1 < len(REST_EDGES) else time[-1]
+    # whole window, up to and with the next ramp's first sample
+    columns["v(out)"][(time > end - 21e-6) & (time < end + 1e-9)] += offset
+    if follows:
+        assert waveforms.rest(columns)["supply_ua"] == pytest.approx(window_mean(10e-6) * 1e6, rel=1e-3)
+    else:
+        with pytest.raises(waveforms.WaveformError, match=f"sits {offset * 1e3:g} mV .* does not follow"):
+            waveforms.rest(columns)
+
+
+@pytest.mark.parametrize("offset", [10e-3, -10e-3])
+def test_rest_output_offset_of_10_mv_is_fine(offset):
+    pulses = [(61e-6, 62e-6), (170e-6, 171e-6)]
+    columns = rest_columns(pulses=pulses)
+    columns["v(out)"] += offset
+    figures = waveforms.rest(columns)
+    assert figures == waveforms.rest(rest_columns(pulses=pulses))
+    assert figures["turn_ons"] == 2
+
+
+def test_rest_window_shorter_than_a_sample_step():
+    # 1 us samples, supply from QUIET at 109 us to QUIET + 10 uA at 110 us: QUIET + 8 uA over 109.6 us to 110 us
+    columns = rest_columns(extras=(0.0, 0.0, 0.0), spacing=1e-6)
+    columns["supply"][np.argmin(np.abs(columns["time"] - REST_EDGES[1]))] += 10e-6
+    supply = waveforms.rest(columns, window=0.4e-6)["supply_ua"]
+    assert math.isfinite(supply)
+    assert supply == pytest.approx((QUIET + 8e-6) * 1e6, rel=1e-6)
+
+
+def test_rest_without_an_edge_fails():
+    columns = rest_columns()
+    columns["v(in)"] = np.full_like(columns["time"], 0.9)
+    columns["v(out)"] = columns["v(in)"].copy()
+    with pytest.raises(waveforms.WaveformError, match="no edge"):
+        waveforms.rest(columns)
+
+
+@pytest.mark.parametrize("name", ["supply", "v(xdut.sw)"])
+def test_rest_missing_column_fails(tmp_path, name):
+    columns = rest_columns()
+    del columns[name]
+    result, figures = run("rest", write_table(tmp_path / "rest.txt", columns))
+    assert result.returncode == 1
+    assert figures == {}
+    assert f"no column {name}" in result.stderr
 
 
 # idle, dc and sine benches

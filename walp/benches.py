@@ -11,8 +11,15 @@ from walp.primitives.layout import write_text
 SIZING = Path(__file__).resolve().parent / "sizing.json"
 TEMPLATES = Path(__file__).resolve().parent.parent / "benches"
 
-# The first input edge waits for v_max, which reaches 98 % of its final value near 300 us at ss_hot.
+# The first input edge of every bench that starts from a supply ramp follows the slower bias
+# current. The startup bench reads I_max at 90 % of its final value 202 us after the supply at
+# ss_hot (170 us tt, 126 us ff_cold; signoff run of 2026-12-25 on the schematic), and our own row
+# bias_start holds that time below FIRST_EDGE_US.
 FIRST_EDGE_US = 300
+BIAS_START_US = 202
+
+# long enough that I_max, the slower bias, is settled over the last tenth of the record
+STARTUP_STOP_US = 500
 
 # decks rendered more than once, one per load; the plain name is the 10 pF bench of the specification
 VARIANTS = {
@@ -39,6 +46,9 @@ def context(data):
         "leg_length": get("reference", "leg_length_um"),
         "resistor_model": get("reference", "resistor_model"),
         "first_edge_us": FIRST_EDGE_US,
+        "startup_stop_us": STARTUP_STOP_US,
+        "first_edge_note": (f"The first edge at {FIRST_EDGE_US} us follows I_max, the slower bias current, which reaches"
+                            f" 90 % at {BIAS_START_US} us at ss_hot in the startup bench (row bias_start)."),
     }
 
 

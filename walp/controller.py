@@ -22,11 +22,13 @@ def bias_unit(design, counts):
     return int(design.follower["bias_fingers"]) * counts["i_min"] / counts["m3"]
 
 
-def delay_cell(design, counts, corner="tt"):
-    """Both starved stages of the copy switch's delay. Each takes its MIM from its rail to the next
-    stage's trip point, about one threshold away, which the schematic's delay showed; half the
-    supply read twice the delay."""
-    current = int(design.follower["delay_fingers"]) * bias_unit(design, counts)
+def delay_cell(design, counts, corner="tt", edge="off"):
+    """Both starved stages of the copy switch's delay on its turn-on or turn-off edge. Each takes its
+    MIM from its rail to the next stage's trip point, about one threshold away, which the schematic's
+    delay showed; half the supply read twice the delay."""
+    if edge not in ("on", "off"):
+        raise ControllerError(f"no copy switch edge {edge!r}")
+    current = int(design.follower[f"delay_{edge}_fingers"]) * bias_unit(design, counts)
     swing = design.fit(NFET, corner)["v_t0"]
     return 2 * design.c_delay * swing / current
 
@@ -143,12 +145,19 @@ def needed_delay(design, out, counts):
 
 # Sine through the controller
 
+def copy_follows(switch, copy, index, on_delay, off_delay):
+    """The copy switch at sample index: it rises on_delay samples after the switch and falls off_delay after it."""
+    if off_delay >= on_delay:
+        return bool(switch[index - on_delay] or (copy[index - 1] and switch[index - off_delay]))
+    return bool(switch[index - off_delay] and (copy[index - 1] or switch[index - on_delay]))
+
+
 def sine_error(design, corner, counts, c_int, spread=1.0, periods=3):
     """Peak |in - out| after two periods of the sine bench, from a transient of the two-state controller.
 
     The OTA gives B I_tail tanh(e / 2 n U_T); the comparator compares rect |i_out| / k with the tail
     copy's I_tail / scale plus i_0 and acts after the sensing delay, and the copy follows the switch
-    after the delay cell.
+    after the delay cell's turn-on or turn-off delay.
     """
     bench = design.bench
     load = bench["sine_load_pf"] * 1e-12 + c_int
@@ -157,11 +166,13 @@ def sine_error(design, corner, counts, c_int, spread=1.0, periods=3):
     two_n_u_t = 2 * design.fit(NFET, corner)["n"] * design.u_t(corner)
     i_min, i_max, i_0 = (spread * counts[key] for key in ("i_min", "i_max", "i_0"))
     comparator = round(design.sense_delay(i_min) / SINE_STEP)
-    copy_delay = round(delay_cell(design, counts, corner) / SINE_STEP)
+    copy_on = round(delay_cell(design, counts, corner, "on") / SINE_STEP)
+    copy_off = round(delay_cell(design, counts, corner, "off") / SINE_STEP)
     steps = round(periods / frequency / SINE_STEP)
-    history = max(comparator, copy_delay) + 1
+    history = max(comparator, copy_on, copy_off) + 1
     decided = np.zeros(steps + history, dtype=bool)
     switch = np.zeros(steps + history, dtype=bool)
+    copy = np.zeros(steps + history, dtype=bool)
     error, out, peak = 0.0, 0.0, 0.0
     for step in range(steps):
         index = step + history
@@ -169,7 +180,8 @@ def sine_error(design, corner, counts, c_int, spread=1.0, periods=3):
         source = amplitude * math.sin(2 * math.pi * frequency * now)
         switch[index] = decided[index - comparator]
         tail = i_min + (i_max if switch[index] else 0.0)
-        copy_tail = i_min + (i_max if switch[index - copy_delay] else 0.0)
+        copy[index] = copy_follows(switch, copy, index, copy_on, copy_off)
+        copy_tail = i_min + (i_max if copy[index] else 0.0)
         error = source - out
         i_out = design.gain * tail * math.tanh(error / two_n_u_t)
         decided[index] = design.rect * abs(i_out) / design.k > copy_tail / design.scale + i_0

@@ -63,7 +63,8 @@ SCHEMA = {
         "fold_cascode_fingers": NUMBER, "rectifier_cascode_fingers": NUMBER, "cascode_copy_fingers": NUMBER,
         "cascode_bias_width_um": NUMBER, "cascode_bias_length_um": NUMBER, "bias_fingers": NUMBER,
         "comparator_load_fingers": NUMBER, "driver_load_fingers": NUMBER, "switch_starve_fingers": NUMBER,
-        "delay_fingers": NUMBER, "ramp_fingers": NUMBER, "ramp_copy_fingers": NUMBER, "on_level_stack": NUMBER,
+        "delay_on_fingers": NUMBER, "delay_off_fingers": NUMBER, "ramp_fingers": NUMBER,
+        "ramp_copy_fingers": NUMBER, "on_level_stack": NUMBER,
         "c_int_unit_um": NUMBER, "c_cancel_um": NUMBER, "c_delay_um": NUMBER, "c_on_level_um": NUMBER,
         "comparator_input_um": NUMBERS, "comparator_follower_um": NUMBERS, "logic_n_um": NUMBERS,
         "logic_p_um": NUMBERS, "drive_p_um": NUMBERS, "drive_copy_p_um": NUMBERS,
@@ -81,8 +82,8 @@ COUNTS = ("mirror_gain", "replica_ratio", "comparator_scale", "rectifier_gain", 
           "copy_fingers", "vmax_diode_fingers", "vmin_diode_fingers_max", "i0_fingers", "output_fingers_max",
           "sense_fingers", "rectifier_fingers", "rectifier_gate_fingers", "rectifier_bias_fingers",
           "fold_cascode_fingers", "rectifier_cascode_fingers", "cascode_copy_fingers", "bias_fingers",
-          "comparator_load_fingers", "driver_load_fingers", "switch_starve_fingers", "delay_fingers", "ramp_fingers",
-          "ramp_copy_fingers", "on_level_stack")
+          "comparator_load_fingers", "driver_load_fingers", "switch_starve_fingers", "delay_on_fingers",
+          "delay_off_fingers", "ramp_fingers", "ramp_copy_fingers", "on_level_stack")
 SIZE_PAIRS = ("comparator_input_um", "comparator_follower_um", "logic_n_um", "logic_p_um", "drive_p_um",
               "drive_copy_p_um")
 
@@ -710,7 +711,8 @@ class Design:
         settle_corner, settle_worst = worst(settle, "max")
         latch_corner, latch_worst = worst(latch, "min")
         ratio_key, ratio_worst = worst(ratios, "min")
-        delay = controller.delay_cell(self, counts)
+        delay = controller.delay_cell(self, counts, edge="off")
+        delay_on = controller.delay_cell(self, counts, edge="on")
         idle_nominal, idle_high = self.idle(counts, 1.0, out), self.idle(counts, self.high, out)
         t_values = {bias: self.switching_ratio(self.scale, counts["i_0"] / counts[f"i_{bias}"])
                     for bias in ("min", "max")}
@@ -726,10 +728,9 @@ class Design:
             "latch_sigma": dict(target(latch[goal["latch_corner"]], goal["latch_sigma"], "min", goal["latch_corner"]),
                                 worst=target(latch_worst, goal["latch_sigma"], "min", latch_corner), corners=latch),
             "pole_ratio": dict(target(ratio_worst, goal["pole_ratio"], "min", ratio_key), cases=ratios),
-            # The lag model asks for more delay than the schematic's rest state needs (doc/sizing.rst),
-            # so the drawn delay is reported beside the model's need and the rest benches judge the lag.
+            # The lag model's need is for the turn-off edge; the rest benches judge the lag.
             "copy_delay_s": {"value": delay, "model_need": needed_delay, "corner": "tt",
-                             "mismatch_sigma": goal["lag_mismatch_sigma"]},
+                             "mismatch_sigma": goal["lag_mismatch_sigma"], "turn_on": delay_on},
             "lag_cases_at_drawn_delay": controller.lag_checks(self, out, counts, delay),
             "switching_ratio": {"min_bias": t_values["min"], "max_bias": t_values["max"]},
             "switching_ratio_comparator_scale_one": {"min_bias": t_fault["min"], "max_bias": t_fault["max"],
@@ -856,7 +857,8 @@ def report(result):
             where = f" at {entry['corner']}" if "corner" in entry else ""
             lines.append(f"  {name:14s} {state} {entry['value']:.4g} against {entry['limit']:.4g}{where}")
     delay = result["budgets"]["copy_delay_s"]
-    lines.append(f"  copy_delay_s   {delay['value']:.4g} drawn, {delay['model_need']:.4g} needed by the lag model")
+    lines.append(f"  copy_delay_s   {delay['value']:.4g} drawn at turn-off, {delay['model_need']:.4g} needed by the lag"
+                 f" model; {delay['turn_on']:.4g} at turn-on")
     for name in ("switching_ratio", "switching_ratio_comparator_scale_one"):
         entry = result["budgets"][name]
         lines.append(f"  {name}: {entry['min_bias']:.4g} at minimum bias, {entry['max_bias']:.4g} at maximum bias")

@@ -13,12 +13,14 @@ COVERAGE = 5e-3         # dc sweep reaches each end of the range within this, V
 JUMP = 0.1              # input change that makes an edge, V
 FLAT = 1e-6             # input step per sample below which the input is standing, V
 GRID = 10e-9            # resampling step of the path median, s
+FOLLOWS = 50e-3         # rest: output within this of the input at the end of each hold, V
 
 COLUMNS = {
     "idle": ("time", "supply"),
     "dc": ("time", "v(in)", "v(out)"),
-    "step": ("time", "v(in)", "v(out)", "path", "v(xdut.sw)", "v(vdd)"),
+    "step": ("time", "v(in)", "v(out)", "path", "static", "v(xdut.sw)", "v(vdd)"),
     "sine": ("time", "v(in)", "v(out)"),
+    "rest": ("time", "v(in)", "v(out)", "supply", "v(xdut.sw)", "v(vdd)"),
 }
 
 
@@ -151,6 +153,23 @@ def path_median(columns, start):
     return np.median(np.interp(grid[on], time, columns["path"]))
 
 
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean from start to stop, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    segment_time = np.concatenate([[start], time[inside], [stop]])
+    segment = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
+    return np.trapezoid(segment, segment_time) / (stop - start)
+
+
+def mean_after(time, signal, start):
+    inside = time > start
+    segment_time = np.concatenate([[start], time[inside]])
+    segment = np.concatenate([[np.interp(start, time, signal)], signal[inside]])
+    if segment_time[-1] <= start:
+        raise WaveformError(f"the record ends at {time[-1] * 1e6:.6g} us, before {start * 1e6:.6g} us")
+    return np.trapezoid(segment, segment_time) / (segment_time[-1] - start)
+
+
 def step(columns, band=5e-3):
     time, source, output = columns["time"], columns["v(in)"], columns["v(out)"]
     edges = find_edges(time, source)
@@ -169,11 +188,17 @@ def step(columns, band=5e-3):
         else:
             fall = max(fall, settle)
 
+    path_on = path_median(columns, edges[0][1])
+    static = mean_after(time, columns["static"], edges[0][1])
+    if static <= 0:
+        raise WaveformError(f"the static I_max {static * 1e6:.4g} uA is not positive")
     return {
         "settle_rise_us": rise * 1e6,
         "settle_fall_us": fall * 1e6,
         "settle_us": max(rise, fall) * 1e6,
-        "path_on_ua": path_median(columns, edges[0][1]) * 1e6,
+        "path_on_ua": path_on * 1e6,
+        "static_ua": static * 1e6,
+        "tail_ratio": path_on / static,
     }
 
 
@@ -190,6 +215,31 @@ def sine(columns, periods=2.0, frequency=10e3):
     measured = time >= start
     error = np.abs(source[measured] - output[measured]).max()
     return {"error_mv": error * 1e3}
+
+
+def rest(columns, window=20e-6, after=50e-6):
+    """Supply current over the last window before each next edge, and the switch's turn-ons from after on."""
+    time, source = columns["time"], columns["v(in)"]
+    edges = find_edges(time, source)
+    if not edges:
+        raise WaveformError("the input has no edge")
+    on = columns["v(xdut.sw)"] > columns["v(vdd)"] / 2
+    supply, turn_ons = [], 0
+    for number, (first, edge_time, _) in enumerate(edges):
+        last = edges[number + 1][0] if number + 1 < len(edges) else len(time) - 1
+        end = time[last]
+        if end - edge_time < max(window, after):
+            raise WaveformError(f"the edge at {edge_time * 1e6:.6g} us is followed by only"
+                                f" {(end - edge_time) * 1e6:.6g} us, short of {max(window, after) * 1e6:g} us")
+        # a rise between the last sample before edge + after and the first one past it counts
+        rises = np.flatnonzero(on[1:] & ~on[:-1]) + 1
+        turn_ons += int(np.count_nonzero((time[rises] >= edge_time + after) & (time[rises] <= end)))
+        difference = window_mean(time, columns["v(out)"] - source, end - window, end)
+        if abs(difference) > FOLLOWS:
+            raise WaveformError(f"the output sits {difference * 1e3:.4g} mV from the input before"
+                                f" {end * 1e6:.6g} us, so the follower does not follow")
+        supply.append(window_mean(time, columns["supply"], end - window, end))
+    return {"supply_ua": max(supply) * 1e6, "turn_ons": turn_ons}
 
 
 # command line
@@ -227,6 +277,8 @@ def figures(arguments):
         return dc(columns, arguments.low, arguments.high)
     if arguments.bench == "step":
         return step(columns, arguments.band)
+    if arguments.bench == "rest":
+        return rest(columns, arguments.window, arguments.after)
     if arguments.periods < 0:
         raise WaveformError(f"--periods {arguments.periods:g} is negative")
     return sine(columns, arguments.periods, arguments.frequency)
@@ -236,10 +288,13 @@ def main(argv=None):
     parser = Parser(prog="python3 -m walp.waveforms")
     parser.add_argument("bench", choices=sorted(COLUMNS))
     parser.add_argument("table", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.txt)")
-    parser.add_argument("--window", type=positive, default=20e-6, help="idle: averaged end of the record, s")
+    parser.add_argument("--window", type=positive, default=20e-6,
+                        help="idle: averaged end of the record; rest: averaged end of each edge's record, s")
     parser.add_argument("--low", type=number, default=0.4, help="dc: lowest input counted, V")
     parser.add_argument("--high", type=number, default=1.4, help="dc: highest input counted, V")
     parser.add_argument("--band", type=positive, default=5e-3, help="step: settling band, V")
+    parser.add_argument("--after", type=positive, default=50e-6,
+                        help="rest: time after each edge from which the switch's turn-ons count, s")
     parser.add_argument("--periods", type=number, default=2.0, help="sine: periods skipped, from the sine's start")
     parser.add_argument("--frequency", type=positive, default=10e3, help="sine: frequency, Hz")
     try:

@@ -165,16 +165,18 @@ def netlist(data):
     # M2's drain steps up at every turn-on; swb falls then and takes v_max back down
     net.mim("CCANCEL", "swb", "v_max", size(data, "follower", "c_cancel_um"))
 
-    # delayed copy switch: two starved stages on small MIMs
-    delay = setting("delay_fingers")
+    # delayed copy switch: two starved stages on small MIMs. The copy turns on through ME1S and
+    # ME2T and off through ME1T and ME2S, so the two delays are set apart; the off delay holds the
+    # comparator's reference up while the sensing path recovers from the turn-off.
+    delay_on, delay_off = setting("delay_on_fingers"), setting("delay_off_fingers")
     single("ME1P", "swd1", "swb", "swd1p", PFET, logic_p)
-    add("ME1S", "swd1p", "pb", "vdd", PFET, delay)
+    add("ME1S", "swd1p", "pb", "vdd", PFET, delay_on)
     single("ME1N", "swd1", "swb", "swd1n", NFET, logic_n)
-    add("ME1T", "swd1n", "nb", "vss", NFET, delay)
+    add("ME1T", "swd1n", "nb", "vss", NFET, delay_off)
     single("ME2P", "swbd", "swd1", "swbdp", PFET, logic_p)
-    add("ME2S", "swbdp", "pb", "vdd", PFET, delay)
+    add("ME2S", "swbdp", "pb", "vdd", PFET, delay_off)
     single("ME2N", "swbd", "swd1", "swbdn", NFET, logic_n)
-    add("ME2T", "swbdn", "nb", "vss", NFET, delay)
+    add("ME2T", "swbdn", "nb", "vss", NFET, delay_on)
     net.mim("CDELAY1", "swd1", "vss", size(data, "follower", "c_delay_um"))
     net.mim("CDELAY2", "swbd", "vss", size(data, "follower", "c_delay_um"))
     single("MD2P", "g1c", "swbd", "von", PFET, net.shape("drive_copy_p_um"))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from walp import waveforms
+from walp import benches, waveforms
 from walp.blocks import follower_netlist, reference_crossings, reference_netlist
 from walp.sizing import SizingError, printed_values, run_ngspice
 
@@ -28,7 +28,7 @@ CROSSINGS = {name: (process, supply, temperature, resistor, resistor)
 # The design with one of its fixes taken back, each as an edit of sizing.json or of the netlist.
 VARIANTS = {
     "design": ((), ()),
-    "long_delay": ((("follower", "delay_fingers", 1),), ()),
+    "long_delay": ((("follower", "delay_on_fingers", 1), ("follower", "delay_off_fingers", 1)), ()),
     "rectifier_4_to_20": ((("devices", "rectifier_p", "fingers", 4), ("devices", "rectifier_n_in", "fingers", 4),
                            ("devices", "rectifier_n_out", "fingers", 20)), ()),
     "rectifier_gain_4": ((("devices", "rectifier_n_out", "fingers", 4),), ()),
@@ -148,6 +148,13 @@ def static_deck(m2_fingers, unit):
     return deck(0.9, "10p", edge, body, copy)
 
 
+def startup_deck(data):
+    """The startup bench's own deck, with its title line and an exit after the transient."""
+    text = benches.render(benches.TEMPLATES / "startup.sp.j2", data)
+    body = text.split("\n", 1)[1].replace("\n.endc", "\nquit\n.endc")
+    return body.replace("wrdata startup.txt", "wrdata table.txt")
+
+
 def level_deck(level):
     edge = FIRST_EDGE * 1e6
     body = (f"let offset = v(out) - v(in)\nlet supply = -i(Vdd)\n"
@@ -188,11 +195,12 @@ def turn_ons(time, switch, supply, start, stop):
 
 
 def copy_delays(columns):
-    """Median delay of the copy's switch swbd behind swb, over every edge of swb, s."""
+    """Median delays of the copy's switch swbd behind swb, s: at the copy's turn-on (both falling) and
+    at its turn-off (both rising)."""
     time, supply = columns["time"], columns["v(vdd)"]
-    delays = []
-    for rising in (True, False):
-        edges = []
+    found = {}
+    for edge_name, rising in (("on", False), ("off", True)):
+        edges, delays = [], []
         for name in ("v(xdut.swb)", "v(xdut.swbd)"):
             high = columns[name] > supply / 2
             change = (high[1:] & ~high[:-1]) if rising else (~high[1:] & high[:-1])
@@ -201,9 +209,10 @@ def copy_delays(columns):
             later = edges[1][edges[1] > edge]
             if later.size:
                 delays.append(later[0] - edge)
-    if not delays:
-        raise StudyError("the copy's switch never follows swb")
-    return float(np.median(delays))
+        if not delays:
+            raise StudyError(f"the copy's switch never follows swb at its turn-{edge_name}")
+        found[edge_name] = float(np.median(delays))
+    return found
 
 
 def rest(columns):
@@ -236,6 +245,8 @@ def run_case(case, data, kit, folder):
         netlist = forced_on(netlist)
     elif kind == "rest":
         deck = rest_deck(load)
+    elif kind == "startup":
+        deck = startup_deck(data)
     elif kind.startswith("trip"):
         deck = trip_deck(load, 1 if kind == "trip_into" else -1)
     else:
@@ -250,6 +261,16 @@ def run_case(case, data, kit, folder):
     if kind == "level":
         values = printed_values(printed, ["offset_v", "supply_a"])
         return case, (values["offset_v"], values["supply_a"])
+    if kind == "startup":
+        columns = waveforms.load(work / "table.txt", ("time", "v(vdd)", "v(in)", "v(out)", "i_max", "i_min"))
+        post = reference_crossings.startup
+        try:
+            start = post.supply_settled_at(columns["time"], columns["v(vdd)"])
+            settle = post.output_settle_time(columns["time"], columns["v(in)"], columns["v(out)"], start)
+            bias = max(post.reach_time(columns["time"], columns[name], start, name)[0] for name in ("i_max", "i_min"))
+        except post.StartupError as error:
+            raise StudyError(f"{work.name}: {error}") from None
+        return case, (settle, bias)
     if kind == "rest":
         columns = waveforms.load(work / "table.txt", ("time", "v(in)", "v(out)", "supply", "v(xdut.sw)", "v(vdd)",
                                                       "v(xdut.swb)", "v(xdut.swbd)"))
@@ -275,7 +296,8 @@ def cases(variants, offsets):
             found += [("rest", name, corner, load, offset) for offset in offsets
                       for name in TOLERANCE_VARIANTS if name in variants]
     for point in CROSSINGS:
-        found += [("cross_level", "design", point, 0.9, 0.0), ("cross_sine", "design", point, "10p", 0.0)]
+        found += [("cross_level", "design", point, 0.9, 0.0), ("cross_sine", "design", point, "10p", 0.0),
+                  ("cross_startup", "design", point, "10p", 0.0)]
     return found
 
 
@@ -316,18 +338,22 @@ def main(argv=None):
     print("corner " + " ".join(f"out_minus_in_mv_at_{level:g}_v" for level in LEVELS) + " (held at DC, 10 pF)")
     for corner in CORNERS:
         print(corner + "".join(f" {results[('level', 'design', corner, level, 0.0)][0] * 1e3:.2f}" for level in LEVELS))
-    print("point idle_ua sine_10p_mv r_scale (the reference's crossings, resistor scaled by its temperature coefficient)")
+    print("point idle_ua sine_10p_mv startup_settle_us bias_start_us r_scale"
+          " (the reference's crossings, resistor scaled by its temperature coefficient)")
     kit = kit_folder()
     for point, (_, _, temperature, resistor, _) in CROSSINGS.items():
         idle = results[("cross_level", "design", point, 0.9, 0.0)][1]
         sine = results[("cross_sine", "design", point, "10p", 0.0)][0]
-        print(f"{point} {idle * 1e6:.2f} {sine:.1f} {reference_crossings.resistor_scale(resistor, temperature, kit):.3f}")
+        settle, bias = results[("cross_startup", "design", point, "10p", 0.0)]
+        print(f"{point} {idle * 1e6:.2f} {sine:.1f} {settle * 1e6:.1f} {bias * 1e6:.1f}"
+              f" {reference_crossings.resistor_scale(resistor, temperature, kit):.3f}")
     print("corner static_i_max_ua (switch held on, in at 0.9 V)")
     for corner in CORNERS:
         print(f"{corner} {results[('static', 'design', corner, '10p', 0.0)] * 1e6:.2f}")
-    print("corner copy_delay_us (swbd behind swb, median over the edges of the 10 pF rest run)")
+    print("corner copy_on_delay_us copy_off_delay_us (swbd behind swb, medians over the edges of the 10 pF rest run)")
     for corner in CORNERS:
-        print(f"{corner} {results[('rest', 'design', corner, '10p', 0.0)][2] * 1e6:.3f}")
+        delays = results[("rest", "design", corner, "10p", 0.0)][2]
+        print(f"{corner} {delays['on'] * 1e6:.3f} {delays['off'] * 1e6:.3f}")
     print("corner switching_error_into_mv switching_error_out_mv sense_delay_us (load ramps into and out of out, 10 pF)")
     for corner in CORNERS:
         into, out = results[("trip_into", "design", corner, "10p", 0.0)], results[("trip_out", "design", corner, "10p", 0.0)]
