@@ -9,7 +9,10 @@ first review. S1 and S2 came from a second reading of the plan and the
 specification. R13 to R23 come from later reviews of the sized plan and a
 transistor-level probe of it. N1 and N2 come from a review of the follower as
 built in schematic, given only the specification, the plan and the follower's
-design document. N3 was found by the rest bench. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
+design document. N3 was found by the rest bench. N4 to N9 come from a second
+such review of the start-up and rest benches and of the copy's separate
+turn-off delay; the reviewer ran two small probes of single devices and
+reasoned the rest from the documents. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
 on a clean clone of the commit named in the README; figures marked "study"
 are from one run of ``make follower-study`` on commit f1f9d7b.
 
@@ -328,5 +331,68 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
        Adaptive follower, The rest state. Cost: under 1 mV of sine error at
        10 pF, and 100 pF settles in 45 us instead of 33 us at ss_hot.
      - mismatch_rest: at most 1.15 uA over 20 samples (CI, schematic); no
-       sample switching over 60 samples at tt and 20 each at ss_hot (1 pF and
-       10 pF) and ff_cold (signoff sim runs recorded in the same section).
+       sample switching over 60 samples at tt and 20 each at ss_hot and
+       ff_cold, at 1 pF and 10 pF (signoff sim runs recorded in the same
+       section).
+   * - N4
+     - Sine at ss_hot over mismatch. The switching point moves by about 25 %
+       per sigma of the one-finger rectifier and replica (reviewer's probe:
+       14 % for a one-finger pfet pair), about 3 mV of sine error per sigma
+       against 6.7 mV of margin. Over 20 fixed seeds at ss_hot the sine bench
+       gives 31.2 mV to 40.1 mV (sigma 2.7 mV); sample 15 reads 40.13 mV.
+     - major
+     - None yet. The specification's sine row is given at the corners, and
+       CI holds it there; the spread needs more sine margin or larger
+       rectifier and replica devices, traded against the rest state that made
+       them one finger.
+     - ``signoff sim`` of the sine bench at ss_hot with 20 samples on commit
+       f7b37bf, outside CI. Open; the long Monte Carlo target is pending
+       (plan:bench:monte_carlo_target).
+   * - N5
+     - Rest over mismatch: 20 samples find a case of 1 in 60 with a
+       probability of only 29 %, and the rest bench has no 0.5 V falling
+       edge and no rest at 0.4 V or 1.4 V.
+     - major
+     - Not closed. No sample switched at rest in 60 at tt and in 20 at ss_hot
+       and ff_cold, at 1 pF and 10 pF. The highest rest supply, 1.40 uA at
+       ff_cold, is the standing current at 1.15 V (sigma 0.13 uA), with no
+       turn-on. A per-sample margin figure (the least offset current into r
+       that starts the switching) is not written.
+     - ``signoff sim`` runs of the rest bench on commit f7b37bf (Adaptive
+       follower, The rest state). Open.
+   * - N6
+     - A switch pulse shorter than the copy's turn-on delay (0.13 us at
+       ff_cold) leaves the turn-off kick without the copy's cover, as when
+       both delays were four times longer.
+     - major
+     - None; an interlock that holds M1 on until the copy is on was proposed
+       and not built, because no case was found: at ff_cold and 1 pF over 20
+       samples the rest bench shows no turn-on at rest.
+     - ``signoff sim`` of the rest bench at ff_cold, 1 pF, 20 samples, on
+       commit f7b37bf. Open until a bench counts pulses shorter than the
+       copy's delay.
+   * - N7
+     - While the copy is held on after a turn-off, the reference is I_max/5
+       and no input can turn the bias on again. At slow and cold the sine
+       error rises from 41.5 mV to 43.9 mV with the longer turn-off delay.
+     - major
+     - The crossing already missed the row because of the reference's
+       temperature dependence (N2); the fix stays there.
+     - follower study on commit f7b37bf; listed under
+       plan:study:corner_crossings.
+   * - N8
+     - The tail-limit figure is a median while on, taken from the step bench
+       only; a MIM at its low corner would leave more of M2's kick on v_max.
+     - minor
+     - The ff_cold corner already takes the MIM low (1.33 against 1.5). The
+       copies of M2 are set by behavioural sources and load no node. Peaks
+       and the sine bench are not measured.
+     - tail_limit in the step bench (CI, schematic). Partly open.
+   * - N9
+     - Start-up at the slowest reference: I_max might not be at 90 % by the
+       first edge at 300 us.
+     - minor
+     - None needed: at every crossing point I_max is at 90 % by 199 us, and
+       the output settles within 57 us (follower study).
+     - follower study on commit f7b37bf, crossings table in Adaptive
+       follower.

@@ -114,9 +114,13 @@ and the same kind of driver and ramp. Each edge has its own starving devices:
 four fingers on the bias lines for the copy's turn-on (ME1S, ME2T) and two for
 its turn-off (ME1T, ME2S). The reference of the comparator therefore moves
 after the sensed current on both transitions (S1, R13), and after a turn-off
-it stays up about twice as long, until the sensing path has recovered (see
-The rest state). Sizing's estimate at tt is 0.22 us at turn-on and 0.45 us at
-turn-off, against the 0.40 us that the lag model asks for at turn-off.
+it stays up longer, until the sensing path has recovered (see The rest
+state). The follower study measures 0.22 us at turn-on and 0.78 us at
+turn-off at tt, 0.29 and 0.75 us at ss_hot, and 0.13 and 0.38 us at ff_cold.
+Sizing's estimate at tt is 0.22 us and 0.45 us, against the 0.40 us that the
+lag model asks for at turn-off; the turn-off edge runs through other devices
+of the delay cell than the estimate assumes, and the difference is not
+explained.
 
 Biases
 ~~~~~~
@@ -162,14 +166,16 @@ dc         in ramps from 0.9 V to 0.4 V, up to 1.4 V and back at 1 mV/us;
 step       0.65 V to 1.15 V and back into 10 pF (and 1 pF and 100 pF in
            step_1p and step_100p); ``settle_us`` is the worse edge to 5 mV, and
            ``path_on_ua`` the median current of the adaptive path while sw is
-           high, read from a copy of M2 at M2's own gate and drain voltages.
+           high, read from a copy of M2 at M2's own gate and drain voltages,
+           set by behavioural sources so that the copy loads no node.
            A second follower in the same deck sits at 0.9 V with its sw held
            high by a bench source; ``static_ua`` is its path current after
            the first edge, and ``tail_ratio`` is path_on_ua over static_ua.
 startup    vdd from 0 V in 10 us, in at 0.9 V, 10 pF. ``settle_us`` runs from
            the supply's final value until abs(in - out) stays within 5 mV.
            ``i_max_us`` and ``i_min_us`` are the times until copies of M2
-           and M3 (gates on v_max and v_min, drains at 0.5 V) stay above
+           and M3 (gates set to v_max and v_min by behavioural sources,
+           drains at 0.5 V) stay above
            90 % of their final values, and ``bias_us`` is the later of the
            two. ``reference_us`` reads the reference on a copy of its nfet
            diode.
@@ -210,12 +216,20 @@ turn-ons at rest                    0       0       0
 adaptive path while on / static     1.20    1.07    1.33     1.5
 ==================================  ======  ======  =======  ======
 
-The rest supply is the same at the three loads to within 0.3 nA. The static
+The rest supply is the same at the three loads to within 0.3 nA. It rises
+with the input level (0.881, 0.931 and 0.980 uA at 0.65 V, 0.9 V and 1.15 V
+at tt), so the largest mean is the one at 1.15 V. After both edges to 0.9 V
+the mean equals the idle bench's figure to four digits at every corner. The static
 I_max of the tail-limit row comes from a second follower in the step deck,
 with sw held high by a bench source and in at 0.9 V. It reads 6.46, 5.67 and
 7.91 uA at tt, ss_hot and ff_cold, where the follower study's own deck, with
 the switch's driver cut from sw, gave 6.46, 5.65 and 7.91 uA. The plan's probe
 saw four times I_max before the low on-level and the cancelling MIM.
+
+The sine row is held at the corners. Over 20 mismatch samples at ss_hot
+(``signoff sim`` on commit f7b37bf, outside CI) the sine error spreads from
+31.2 mV to 40.1 mV with a sigma of 2.7 mV, and sample 15 reads 40.13 mV
+(design review N4).
 
 The 100 pF load is slower than the specification's 10 us, because the step
 slews 100 pF on about 7 uA, and the switch opens at 12 mV to 20 mV of error,
@@ -301,7 +315,7 @@ unchanged. The attempts below are fixed-seed runs of the rest bench
      -
    * - 4 and 2 (chosen)
      - 1.15, no turn-on; none in 60 samples, and none in 20 samples at
-       ss_hot (1 pF and 10 pF) and ff_cold (10 pF)
+       ss_hot and ff_cold (1 pF and 10 pF)
      - 27.7
      - 33.3
      - 23.7
@@ -318,7 +332,9 @@ unchanged. The attempts below are fixed-seed runs of the rest bench
 
 A turn-off delay of two fingers costs under 1 mV of sine error, while one
 finger costs 4.6 mV at ss_hot. At ff_cold the rest supply reaches 1.40 uA
-over 20 samples (not a row; mismatch_rest runs at tt). A 100 pF load can
+over 20 samples at 10 pF and at 1 pF (not a row; mismatch_rest runs at tt),
+with no turn-on. That is the spread of the standing current at 1.15 V
+(sigma 0.13 uA), not a bias that cycles. A 100 pF load can
 still toggle the switch a few times in the last millivolts of an edge, which
 the 50 us hold-off of the turn-on count leaves out.
 
@@ -407,7 +423,7 @@ final design and the design with one fix taken back at a time, as an edit of
 rest state is a step from 0.65 V to 1.15 V, back to 0.65 V and then to
 0.9 V; the table counts the switch's turn-ons from 20 us after each edge to
 the next, and gives the supply current over the last 15 us. The figures come
-from one run of the study on commit f1f9d7b.
+from one run of the study on commit f7b37bf.
 
 .. list-table:: Sine error at 10 pF (mV); turn-ons at rest after the edges at 1 pF / 10 pF, with the supply current at the end (uA)
    :header-rows: 1
@@ -420,13 +436,13 @@ from one run of the study on commit f1f9d7b.
      - rest at ss_hot
      - rest at ff_cold
    * - the design
-     - 27.1
-     - 32.4
-     - 23.8
+     - 27.7
+     - 33.3
+     - 23.7
      - 0 / 0 (0.93 / 0.93)
      - 0 / 0 (0.84 / 0.84)
      - 0 / 0 (1.11 / 1.11)
-   * - copy delay four times longer (1 finger)
+   * - both copy delays on 1 finger (four times the turn-on delay)
      - 29.3
      - 35.4
      - 23.8
@@ -434,40 +450,44 @@ from one run of the study on commit f1f9d7b.
      - 0 / 0 (0.84 / 0.84)
      - 33 / 0 (15.91 / 1.11)
    * - rectifier of 4 and 20 fingers
-     - 23.7
-     - 27.8
-     - 22.3
-     - 43 / 63 (9.38 / 8.54)
-     - 40 / 42 (6.86 / 7.24)
-     - 0 / 37 (1.11 / 12.42)
+     - 26.1
+     - 31.7
+     - 22.7
+     - 0 / 0 (0.93 / 0.93)
+     - 33 / 11 (5.20 / 0.84)
+     - 0 / 0 (1.11 / 1.11)
    * - rectifier gain 4
-     - 29.9
-     - 35.1
+     - 30.6
+     - 35.8
      - 26.9
      - 0 / 0 (0.93 / 0.93)
      - 0 / 0 (0.84 / 0.84)
      - 0 / 0 (1.11 / 1.11)
    * - no turn-off ramp
-     - 27.8
-     - 34.4
-     - 23.7
-     - 66 / 0 (8.43 / 0.93)
-     - 47 / 0 (6.74 / 0.84)
-     - 63 / 0 (12.36 / 1.11)
+     - 28.0
+     - 34.5
+     - 24.0
+     - 0 / 0 (0.93 / 0.93)
+     - 39 / 0 (5.22 / 0.84)
+     - 0 / 0 (1.11 / 1.11)
    * - no cancelling MIM on v_max
-     - 27.2
-     - 31.7
-     - 25.2
+     - 28.1
+     - 32.3
+     - 25.1
      - 0 / 0 (0.93 / 0.93)
      - 0 / 0 (0.84 / 0.84)
      - 0 / 0 (1.11 / 1.11)
    * - C_int of 1.34 pF (6 units)
-     - 26.9
-     - 32.4
-     - 23.6
+     - 27.3
+     - 32.5
+     - 23.7
      - 0 / 0 (0.93 / 0.93)
      - 0 / 0 (0.84 / 0.84)
      - 0 / 0 (1.11 / 1.11)
+
+With the longer turn-off delay of the copy, the rest state without the
+turn-off ramp or with the larger rectifier now switches at ss_hot only; on
+commit f1f9d7b both switched at every corner. Both fixes stay.
 
 The offset tolerance of the rest state is the smallest bench current into the
 replica node r (standing for replica mismatch) at which the bias keeps
@@ -487,28 +507,31 @@ offset at 7 % to 9 % of that, 2 nA to 2.5 nA.
      - 1 pF
      - 12 / 16
      - 6 / 12
-     - 12 / above 16
+     - 16 / above 16
    * - the design
      - 10 pF
-     - 12 / 12
+     - 12 / 16
      - 8 / 12
-     - 16 / 16
-   * - rectifier gain 4
-     - 1 pF
-     - 12 / above 16
-     - 8 / 16
      - 16 / above 16
    * - rectifier gain 4
+     - 1 pF
+     - 16 / above 16
+     - 12 / 16
+     - above 16 / above 16
+   * - rectifier gain 4
      - 10 pF
-     - 16 / 16
+     - 16 / above 16
      - 12 / 16
      - above 16 / above 16
 
 A rectifier gain of 4 instead of 5 raises the switching point by a quarter
 and so the current that the offset must supply, at the cost of about 3 mV of
 sine error at ss_hot. The design keeps 5, because the sine row is the one
-with the least margin, and mismatch_idle and the mismatch rest row (20
-samples each) judge the offset margin over real mismatch.
+with the least margin, and mismatch_idle and mismatch_rest (20 samples each)
+judge the offset margin over real mismatch. Note that a bench current into r
+is not the whole of the mismatch: sample 14 of the rest bench (see The rest
+state) kept switching with the old copy delay, although its replica offset
+need not have been near 12 nA.
 
 Switching point and sensing delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -517,18 +540,23 @@ The switching point and the sensing delay come from the same study run. A
 slow ramp of load current into or out of out (4 nA/us, in at 0.9 V, 10 pF)
 gives the error at which the switch first turns on; the sensing delay is the
 median time, over the turn-ons of the sine's third period, from the error
-rising through that point to the switch turning on; the copy's delay is the
-median time by which swbd follows swb.
+rising through that point to the switch turning on; the copy's delays are
+the median times by which swbd follows swb on its falling edge (the copy
+turning on) and on its rising edge (turning off).
 
 ==========================================  ======  ======  =======
 figure                                      tt      ss_hot  ff_cold
 ==========================================  ======  ======  =======
-switching error, load into / out of (mV)    18.2 /  21.1 /  20.3 /
-                                            18.8    21.0    12.9
-sensing delay (us)                          0.51    0.65    0.41
-copy switch delay (us)                      0.25    0.38    0.18
+switching error, load into / out of (mV)    18.2 /  21.0 /  20.0 /
+                                            18.7    20.8    12.9
+sensing delay (us)                          0.61    0.83    0.45
+copy switch delay at turn-on (us)           0.22    0.29    0.13
+copy switch delay at turn-off (us)          0.78    0.75    0.38
 ==========================================  ======  ======  =======
 
+The sensing delay reads longer than on commit f1f9d7b (0.51, 0.65 and 0.41 us),
+most likely because a turn-on that the held copy delays counts from the same
+crossing.
 At ff_cold the two signs differ by 7 mV. The ramp out of out makes the NMOS
 output sink, and the trip comes earlier on that side; the cause was not
 found, and the trip bench of the next step will look at it at both biases.
@@ -536,26 +564,31 @@ found, and the trip bench of the next step will look at it at both biases.
 Crossings
 ~~~~~~~~~
 
-The study also runs the idle and sine benches at the reference's crossing
-points, with the resistor's length scaled by its temperature coefficient as
-in the reference's crossing study, because ngspice leaves it out.
+The study also runs the idle, sine and startup benches at the reference's
+crossing points, with the resistor's length scaled by its temperature
+coefficient as in the reference's crossing study, because ngspice leaves it
+out.
 
-===========================  ========  =========  =====  ==========
-point                        idle (uA) sine (mV)  R      limit met
-===========================  ========  =========  =====  ==========
-tt                           0.94      27.1       0.995  yes
-ss_hot                       0.85      32.1       0.980  yes
-ff_cold                      1.12      23.7       0.988  yes
-slow_cold                    0.40      41.5       1.359  sine no
-fast_hot_low_supply          2.12      24.5       0.740  idle no
-slow_devices_low_resistor    1.47      25.1       0.740  yes
-fast_devices_high_resistor   0.61      30.3       1.359  yes
-===========================  ========  =========  =====  ==========
+===========================  ====  =====  ========  =======  =====  =========
+point                        idle  sine   start-up  I_max    R      limit met
+                             (uA)  (mV)   (us)      at 90 %
+                                                    (us)
+===========================  ====  =====  ========  =======  =====  =========
+tt                           0.94  27.6   46.9      170      0.995  yes
+ss_hot                       0.85  32.7   56.0      199      0.980  yes
+ff_cold                      1.12  23.6   32.1      125      0.988  yes
+slow_cold                    0.40  43.9   20.2      175      1.359  sine no
+fast_hot_low_supply          2.12  24.6   20.1      93       0.740  idle no
+slow_devices_low_resistor    1.47  25.7   36.3      130      0.740  yes
+fast_devices_high_resistor   0.61  31.4   5.6       113      1.359  yes
+===========================  ====  =====  ========  =======  =====  =========
 
 Two crossings miss a row. Fast and hot at 1.71 V draws 2.12 uA, because the
 reference's current rises with temperature and falls with the resistor, 1.6
-times its nominal value there. Slow and cold gives 41.5 mV of sine error,
-because the same reference carries 0.59 times its current there. Both come
+times its nominal value there. Slow and cold gives 43.9 mV of sine error,
+because the same reference carries 0.59 times its current there; on commit
+f1f9d7b, before the longer turn-off delay of the copy, it gave 41.5 mV.
+Every crossing has I_max at 90 % before the first edge at 300 us. Both come
 from the reference's temperature dependence, and both stand in
 ``signoff/pending`` (design review N1 and N2). Lengthening the logic pfets
 from 0.35 um to 1 um took 126 nA of leakage away at fast and hot.

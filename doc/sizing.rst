@@ -345,7 +345,8 @@ Each figure that ``signoff`` does not re-simulate is compared here with the
 schematic. The schematic's figures come from ``signoff run`` on a clean clone
 of commit f1f9d7b (idle, settling, sine, reference supply) and from one run
 of ``make follower-study`` on commit f1f9d7b (switching point, sensing
-and copy delays). Sizing's figures are at the nominal reference current.
+delay), except the copy's delays, which come from a run of the study on
+commit f7b37bf. Sizing's figures are at the nominal reference current.
 
 ==================================  ==========  ==========  ==========  ==========
 figure                              sizing tt   schematic   sizing      schematic
@@ -357,7 +358,8 @@ settling, 10 pF (us)                2.41        1.94        2.47        2.92
 sine error, 10 pF (mV)              26.7        27.1        29.8        32.4
 switching error (mV)                15.2        18.2, 18.8  18.0        21.1, 21.0
 sensing delay (us)                  1.30        0.51        1.30        0.65
-copy switch delay (us)              0.224       0.253       0.227       0.377
+copy delay at turn-on (us)          0.224       0.216       0.227       0.293
+copy delay at turn-off (us)         0.447       0.782       0.454       0.750
 ==================================  ==========  ==========  ==========  ==========
 
 Sizing gives the idle current at tt only. The bench cannot split the idle
@@ -369,11 +371,11 @@ output finger works at a lower drain voltage than its diode, and the
 common-gate input gives up part of its standing current). The sensing delay
 differs by 2.5 times on purpose: sizing's delay is one fitted charge that
 stands for both that loss and the true delay (see How the sizes are found).
-The copy's delay agrees at tt but is 66 % longer in the schematic at ss_hot.
-The bias lines carry 12 % less there, and the delay cell's starving pfets and
-logic devices, which are not unit fingers, are slower when slow and hot than
-the unit finger's threshold that the estimate uses; the rest of the
-difference is not explained. The rest benches, not this estimate, judge the
+The copy's turn-on delay agrees at tt and is 29 % longer in the schematic at
+ss_hot; its turn-off delay is 75 % and 65 % longer at tt and ss_hot. The bias
+lines carry 12 % less at ss_hot, and the delay cell's logic devices, which are
+not unit fingers, and the other trip points of the turn-off edge are not in
+the estimate; the rest of the difference is not explained. The rest benches, not this estimate, judge the
 lag.
 
 Floors
