@@ -14,7 +14,8 @@ such review of the start-up and rest benches and of the copy's separate
 turn-off delay; the reviewer ran two small probes of single devices and
 reasoned the rest from the documents. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
 on a clean clone of the commit named in the README; figures marked "study"
-are from one run of ``make follower-study`` on commit f1f9d7b.
+are from one run of ``make follower-study`` on commit f7b37bf. The failing
+cases keep the figures that were found when each row was written.
 
 .. list-table::
    :header-rows: 1
@@ -88,11 +89,12 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - i_0 at or below I_min/20, X isolated by cascodes, comparator delay
        under 0.5 us, and sizing keeps the budgeted error under 30 mV at
        ss_hot.
-     - sine bench at three corners: 27.1, 32.4 and 23.8 mV (CI, schematic).
+     - sine bench at three corners: 27.7, 33.3 and 23.7 mV (CI, schematic).
        i_0 is I_min/41, x sits behind cascodes, and the sensing delay from the
-       switching point to the tail measures 0.52 us at tt and 0.65 us at
-       ss_hot (study). At the slow and cold crossing it is 41.5 mV (study),
-       over the limit (N2). Open for the extraction and the crossing.
+       switching point to the tail measures 0.61 us at tt and 0.83 us at
+       ss_hot (study). At the slow and cold crossing it is 43.9 mV (study),
+       over the limit (N2, N7), and over mismatch at ss_hot one sample in 20
+       reads 40.13 mV (N4). Open for the extraction, the crossing and N4.
    * - R7
      - Reference at 750 squares. The model's effective width of 0.271 um
        makes 262 um of res_xhigh_po_0p35 1.93 MOhm, so every bias is 22 %
@@ -197,7 +199,7 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - critical
      - C_fold replaced by a delayed copy switch; sizing's sine budget is a
        transient of the controller (``walp/controller.py``).
-     - sine bench: 27.1, 32.4 and 23.8 mV (CI, schematic). The budget's
+     - sine bench: 27.7, 33.3 and 23.7 mV (CI, schematic). The budget's
        transient gives 26.7 and 29.8 mV at tt and ss_hot; its sensing charge is
        fitted to the schematic (see Hand sizing).
    * - R14
@@ -207,8 +209,8 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - The copy MTC is cascoded with its gate on in, at the pair's current
        density (12 fingers).
      - trip bench and own rows trip_ratio, not written yet (pending). The
-       switching error from a slow load ramp is 18.2 mV and 18.8 mV at tt,
-       21.1 mV and 21.0 mV at ss_hot and 20.3 mV and 12.9 mV at ff_cold
+       switching error from a slow load ramp is 18.2 mV and 18.7 mV at tt,
+       21.0 mV and 20.8 mV at ss_hot and 20.0 mV and 12.9 mV at ff_cold
        (study, load into and out of the output), against 15.2, 18.0 and 12.1 mV by hand (see Hand sizing).
    * - R15
      - i_0 routed to x adds about 15 fF and doubles the comparator delay.
@@ -238,8 +240,9 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - critical
      - Delayed copy switch, a current comparator that keeps x's swing small,
        and a sine budget from a transient.
-     - sine bench (CI) as in R13; the rest state is quiet at 1 pF and 10 pF at
-       every corner (study). The attempts that led there are in Adaptive
+     - sine bench (CI) as in R13; the rest state is quiet at 1 pF, 10 pF and
+       100 pF at every corner (CI, rest bench) and over 20 samples at tt (CI,
+       mismatch_rest). The attempts that led there are in Adaptive
        follower.
    * - R19
      - M1 driven to vdd: M2's drain jumps 0.5 V, v_max rises 50 mV to 60 mV
@@ -247,15 +250,13 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - major
      - M1 and M1C driven to a low on-level von, and a 0.155 pF MIM from swb
        onto v_max.
-     - step bench: the path's median current while on is 7.69, 6.03 and
-       10.31 uA (CI) against a static I_max of 6.46, 5.65 and 7.91 uA with
-       the switch held on (study), 1.07 to 1.30 times. In the exploration
+     - step bench: the path's median current while on is 1.20, 1.07 and
+       1.33 times a static I_max of 6.46, 5.67 and 7.91 uA with the switch
+       held on (CI; the study's own deck gives 6.46, 5.65 and 7.91 uA). In the exploration
        runs the MIM brought the path's median current at tt from 11.3 uA to
        6.7 uA (see Adaptive follower); without it the sine error at ff_cold
-       is 25.2 mV against 23.8 mV (study). Own row tail_limit, from a second
-       follower with its switch held on in the step bench: 1.20, 1.07 and
-       1.33 times the static I_max at tt, ss_hot and ff_cold against 1.5 (CI,
-       schematic). Open only for the layout.
+       is 25.1 mV against 23.7 mV (study). This is our own row tail_limit,
+       against 1.5 (CI, schematic). Open only for the layout.
    * - R20
      - out - in of -8.6 mV to -10.3 mV at 0.9 V with the left copy uncascoded.
      - major
@@ -269,8 +270,8 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - minor
      - The first inverter after the comparator is starved on pb, and the
        comparator holds x near one level.
-     - slope bench, not written yet (pending). The sensing delay is 0.40 us
-       to 0.65 us over the corners (study).
+     - slope bench, not written yet (pending). The sensing delay is 0.45 us
+       to 0.83 us over the corners (study).
    * - R22
      - Rest state against replica offset with a fast comparator: 4 nA to
        6 nA into the replica node made the bias cycle at ss_hot.
@@ -291,8 +292,9 @@ are from one run of ``make follower-study`` on commit f1f9d7b.
      - M1 and M1C are switched off by a ramp, so that the mirrors follow the
        falling tail and the output is not kicked.
      - The rest bench at 1 pF: no turn-on at rest at any corner, supply as
-       at 10 pF (CI, schematic); without the ramp there are 47 to 66 turn-ons
-       (study). Settling at 1 pF is 2.9, 3.7 and 2.3 us and at 100 pF 31, 45
+       at 10 pF (CI, schematic); without the ramp there are 39 turn-ons at
+       ss_hot and 1 pF (study; 47 to 66 at every corner before the longer
+       turn-off delay of the copy, N3). Settling at 1 pF is 2.9, 3.7 and 2.3 us and at 100 pF 31, 45
        and 20 us (CI, printed without a limit).
    * - N1
      - Idle at fast and hot (85 C) at 1.71 V with the resistor's temperature
