@@ -36,14 +36,18 @@ def supply_settled_at(time, supply):
     raise StartupError("supply never reaches its final value")
 
 
-def settle_time(time, signal, start):
-    """Time after start until signal stays within BAND of its final value."""
+def final_value(time, signal, start):
     end = time[-1]
     if end <= start:
         raise StartupError("the record ends before the supply settles")
     window_start = end - FINAL_WINDOW * (end - start)
     window = [value for t, value in zip(time, signal) if t >= window_start]
-    final = sum(window) / len(window)
+    return sum(window) / len(window), window
+
+
+def settle_time(time, signal, start):
+    """Time after start until signal stays within BAND of its final value."""
+    final, window = final_value(time, signal, start)
     if final <= 0:
         raise StartupError(f"final current {final:.3g} A is not positive")
     if any(abs(value - final) > BAND * final for value in window):
@@ -55,15 +59,6 @@ def settle_time(time, signal, start):
             edge = final + math.copysign(BAND * final, v0 - final)
             settled = max(start, t0 + (t1 - t0) * (edge - v0) / (v1 - v0))
     return settled - start, final
-
-
-def final_value(time, signal, start):
-    end = time[-1]
-    if end <= start:
-        raise StartupError("the record ends before the supply settles")
-    window_start = end - FINAL_WINDOW * (end - start)
-    window = [value for t, value in zip(time, signal) if t >= window_start]
-    return sum(window) / len(window), window
 
 
 def reach_time(time, signal, start, name):

@@ -157,7 +157,7 @@ def test_step_variants_carry_their_load_and_the_path_copy(tmp_path):
     for name, load in benches.VARIANTS["step"].items():
         text = (tmp_path / f"{name}.sp").read_text()
         assert re.search(rf"^Cl out 0 {load}$", text, re.M)
-        assert f"mult={DEVICES['m2']['fingers']} m={DEVICES['m2']['fingers']}" in text
+        assert f"let path = -i(Bdrain) * {DEVICES['m2']['fingers']}" in text
         assert f"first_edge_us = {benches.FIRST_EDGE_US}" in text
     for name, load in benches.VARIANTS["sine"].items():
         text = (tmp_path / f"{name}.sp").read_text()
@@ -189,10 +189,8 @@ def test_startup_deck_runs_past_the_bias_and_copies_the_currents(tmp_path):
     text = (tmp_path / "startup.sp").read_text()
     assert f"tran 0.1u {benches.STARTUP_STOP_US}u 0 50n" in text
     assert benches.STARTUP_STOP_US > benches.FIRST_EDGE_US
-    lines = (line.split() for line in text.splitlines())
-    copies = {fields[0]: fields for fields in lines if fields[:1] in (["Xmax"], ["Xmin"])}
-    assert f"m={DEVICES['m2']['fingers']}" in copies["Xmax"]
-    assert f"m={DEVICES['m3']['fingers']}" in copies["Xmin"]
+    assert f"let i_max = -i(Vmax) * {DEVICES['m2']['fingers']}" in text
+    assert f"let i_min = -i(Vmin) * {DEVICES['m3']['fingers']}" in text
     assert "V=v(xdut.v_max)" in text and "V=v(xdut.v_min)" in text and "V=v(xdut.xreference.vn)" in text
 
 
@@ -202,6 +200,16 @@ def test_step_deck_holds_a_second_follower_on(tmp_path):
     assert re.search(r"^Xstatic static_in static_out static_out vdd 0 walp_follower$", text, re.M)
     assert re.search(r"^Vforce xstatic\.sw vdd 0$", text, re.M)
     assert "V=v(xstatic.v_max)" in text and "V=v(xstatic.path)" in text
+    assert f"let static = -i(Bstatic_drain) * {DEVICES['m2']['fingers']}" in text
+
+
+def test_bench_copies_are_single_fingers(tmp_path):
+    # m= on a kit subcircuit is left to the netlists of the blocks; a copy is one finger scaled in the deck
+    assert benches.main(["--output", str(tmp_path)]) == 0
+    for deck in tmp_path.glob("*.sp"):
+        for line in deck.read_text().splitlines():
+            if line.startswith("X") and "walp_" not in line:
+                assert " m=" not in line and "mult=" not in line, (deck.name, line)
 
 
 def test_rest_deck_takes_its_load_from_the_row():

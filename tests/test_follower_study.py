@@ -92,34 +92,30 @@ def test_header_names_a_missing_kit(tmp_path):
         study.header("tt", tmp_path)
 
 
-def test_copy_delay_on_both_edges():
+def switch_and_copy(copy_on, copy_off):
+    """swb low from 10 us to 20 us after the edge, and swbd low from copy_on to copy_off; None never rises."""
     columns = record([(EDGE + 10e-6, EDGE + 20e-6)])
     time = columns["time"]
     columns["v(xdut.swb)"] = np.where((time >= EDGE + 10e-6) & (time < EDGE + 20e-6), 0.0, 1.8)
-    # the copy follows 0.4 us late on the falling edge (its turn-on) and 0.6 us late on the rising one
-    columns["v(xdut.swbd)"] = np.where((time >= EDGE + 10.4e-6) & (time < EDGE + 20.6e-6), 0.0, 1.8)
-    delays = study.copy_delays(columns)
-    assert delays["on"] == pytest.approx(0.4e-6, abs=2e-8)
-    assert delays["off"] == pytest.approx(0.6e-6, abs=2e-8)
+    stop = np.inf if copy_off is None else EDGE + copy_off
+    columns["v(xdut.swbd)"] = np.where((time >= EDGE + copy_on) & (time < stop), 0.0, 1.8)
+    return columns
 
 
-def test_copy_delay_longer_at_turn_on():
-    columns = record([(EDGE + 10e-6, EDGE + 20e-6)])
-    time = columns["time"]
-    columns["v(xdut.swb)"] = np.where((time >= EDGE + 10e-6) & (time < EDGE + 20e-6), 0.0, 1.8)
-    columns["v(xdut.swbd)"] = np.where((time >= EDGE + 10.7e-6) & (time < EDGE + 20.2e-6), 0.0, 1.8)
-    delays = study.copy_delays(columns)
-    assert delays["on"] == pytest.approx(0.7e-6, abs=2e-8)
-    assert delays["off"] == pytest.approx(0.2e-6, abs=2e-8)
+@pytest.mark.parametrize("copy_on, copy_off, on, off", [
+    (10.4e-6, 20.6e-6, 0.4e-6, 0.6e-6),
+    (10.7e-6, 20.2e-6, 0.7e-6, 0.2e-6),
+], ids=["longer at turn-off", "longer at turn-on"])
+def test_copy_delay_on_each_edge(copy_on, copy_off, on, off):
+    # swbd falling is the copy turning on, swbd rising its turn-off
+    delays = study.copy_delays(switch_and_copy(copy_on, copy_off))
+    assert delays["on"] == pytest.approx(on, abs=2e-8)
+    assert delays["off"] == pytest.approx(off, abs=2e-8)
 
 
 def test_copy_never_turning_off_fails():
-    columns = record([(EDGE + 10e-6, EDGE + 20e-6)])
-    time = columns["time"]
-    columns["v(xdut.swb)"] = np.where((time >= EDGE + 10e-6) & (time < EDGE + 20e-6), 0.0, 1.8)
-    columns["v(xdut.swbd)"] = np.where(time >= EDGE + 10.4e-6, 0.0, 1.8)
     with pytest.raises(study.StudyError, match="turn-off"):
-        study.copy_delays(columns)
+        study.copy_delays(switch_and_copy(10.4e-6, None))
 
 
 def test_startup_deck_is_the_bench_with_an_exit():

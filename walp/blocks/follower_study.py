@@ -141,10 +141,11 @@ def trip_deck(load, sign):
 
 def static_deck(m2_fingers, unit):
     edge = FIRST_EDGE * 1e6
+    # one finger of M2, scaled to the whole device
     copy = ("Bgate path_gate 0 V=v(xdut.v_max)\nBdrain path_drain 0 V=v(xdut.path)\n"
-            f"Xpath path_drain path_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W={unit[0]} L={unit[1]} "
-            f"mult={m2_fingers} m={m2_fingers}\n")
-    body = f"meas tran static_a avg i(Bdrain) from={edge - 20}u to={edge}u\nprint static_a"
+            f"Xpath path_drain path_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W={unit[0]} L={unit[1]}\n")
+    body = (f"let path = i(Bdrain) * {m2_fingers}\n"
+            f"meas tran static_a avg path from={edge - 20}u to={edge}u\nprint static_a")
     return deck(0.9, "10p", edge, body, copy)
 
 
