@@ -250,8 +250,8 @@ cases keep the figures that were found when each row was written.
      - major
      - M1 and M1C driven to a low on-level von, and a 0.155 pF MIM from swb
        onto v_max.
-     - step bench: the path's median current while on is 1.20, 1.07 and
-       1.33 times a static I_max of 6.46, 5.67 and 7.91 uA with the switch
+     - step bench: the path's median current while on is 1.19, 1.07 and
+       1.32 times a static I_max of 6.46, 5.67 and 7.91 uA with the switch
        held on (CI; the study's own deck gives 6.46, 5.65 and 7.91 uA). In the exploration
        runs the MIM brought the path's median current at tt from 11.3 uA to
        6.7 uA (see Adaptive follower); without it the sine error at ff_cold
@@ -386,7 +386,7 @@ cases keep the figures that were found when each row was written.
      - The tail-limit figure is a median while on, taken from the step bench
        only; a MIM at its low corner would leave more of M2's kick on v_max.
      - minor
-     - The ff_cold corner already takes the MIM low (1.33 against 1.5). The
+     - The ff_cold corner already takes the MIM low (1.32 against 1.5). The
        copies of M2 are set by behavioural sources and load no node. Peaks
        and the sine bench are not measured.
      - tail_limit in the step bench (CI, schematic). Partly open.

@@ -202,9 +202,9 @@ figure                              tt      ss_hot  ff_cold  limit
 idle supply current (uA)            0.931   0.837   1.106    1.5
 idle over 20 samples at tt (uA)     0.775 to 1.094           1.5
 dc error (mV)                       3.82    4.91    2.80     10 at tt
-settling, 10 pF (us)                1.94    2.97    1.40     10
-settling, 1 pF (us)                 2.92    3.73    2.30
-settling, 100 pF (us)               31.4    45.0    19.5
+settling, 10 pF (us)                1.93    3.00    1.39     10
+settling, 1 pF (us)                 2.89    3.74    2.31
+settling, 100 pF (us)               31.4    45.0    19.9
 sine error, 10 pF (mV)              27.7    33.3    23.7     40
 sine error, 1 pF (mV)               15.0    28.5    9.6
 sine error, 100 pF (mV)             35.9    42.6    29.5
@@ -213,7 +213,7 @@ I_max at 90 % (us)                  170     202     126      300
 rest supply, 1, 10 and 100 pF (uA)  0.980   0.875   1.179    1.5
 rest over 20 samples at tt (uA)     0.815 to 1.152           1.5
 turn-ons at rest                    0       0       0
-adaptive path while on / static     1.20    1.07    1.33     1.5
+adaptive path while on / static     1.19    1.07    1.32     1.5
 ==================================  ======  ======  =======  ======
 
 The rest supply is the same at the three loads to within 0.3 nA. It rises
@@ -243,19 +243,20 @@ from 0.4 V to 1.4 V at all three corners (follower study).
 Start-up
 --------
 
-The output waits about 20 us after the supply before it moves. The cascode
+At ss_hot the output waits about 20 us after the supply before it moves (an
+exploration run of the startup deck with the inner nodes written). The cascode
 gates vcn and vcp are fed by single fingers of the OTA mirrors at I_min, and
 until they are up the output's cascodes do not conduct. The output then slews
-to 0.9 V on I_min, because v_max is still low. I_min itself is within 10 % of
+to 0.9 V on I_min, because v_max is still low. I_min itself is at 90 % of
 its final value when the supply settles at tt and ff_cold, and 10 us later at
-ss_hot.
+ss_hot (CI).
 
 v_max takes longest. Its diode MNX is fed by two pfet fingers of the
 reference (16.5 nA at tt) and carries the gates of M2 and M2C, 528 fingers
 of about 15 fF each in weak inversion, with the MIMs about 8.3 pF. The hand
 slope of 16.5 nA over 8.3 pF is 2.0 mV/us, or 1.5 mV/us less the diode's own
-current at 100 us (3.9 nA); the startup bench at tt shows 1.3 mV/us between
-60 us and 120 us. Rising from 0.13 V to 0.32 V at that rate takes about
+current at 100 us (3.9 nA); the startup bench at tt (CI) shows 1.3 mV/us
+between 60 us and 120 us. Rising from 0.13 V to 0.32 V at that rate takes about
 130 us, and the last exponential approach, with a time constant C/g_m of
 about 17 us, adds some 35 us; the bench gives 170 us to 90 % of I_max at tt.
 
@@ -280,9 +281,11 @@ again. This is the case of design review S1 with mismatch added, and the lag
 model of sizing had asked for 0.40 us at turn-off.
 
 The fix holds the copy on longer after a turn-off, with the turn-on delay
-unchanged. The attempts below are fixed-seed runs of the rest bench
-(``signoff sim``) on edited copies of ``sizing.json``; sine errors are at
-10 pF.
+unchanged. The attempts below are fixed-seed runs of the rest and sine
+benches (``signoff sim``, seeds 1 to 20, or 1 to 60 where the table says so)
+on copies of the tree of commit f1f9d7b with the delay cell split and
+``sizing.json`` edited; sine errors are at 10 pF, and the first row's sine
+figures are from the CI run of f1f9d7b.
 
 .. list-table:: Rest state over mismatch and sine error (mV), by copy delay
    :header-rows: 1

@@ -13,7 +13,7 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "benches"
 
 # The first input edge of every bench that starts from a supply ramp follows the slower bias
 # current. The startup bench reads I_max at 90 % of its final value 202 us after the supply at
-# ss_hot (170 us tt, 126 us ff_cold; .ci/run of commit 0684209, schematic), and our own row
+# ss_hot (170 us tt, 126 us ff_cold; .ci/run of commit 834c018, schematic), and our own row
 # bias_start holds that time below FIRST_EDGE_US.
 FIRST_EDGE_US = 300
 BIAS_START_US = 202

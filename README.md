@@ -80,6 +80,6 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 ## Notes on the runs
 
-`.ci/run` on a clean clone of commit 0684209, with an empty HOME and restricted to two cores (`taskset -c 0,1`), took 713 s in all: the Python install into `build/venv`, 590 tests in 195 s (the sizing tests run the sizing several times, with ngspice on the kit), the build of the cells and netlists, and `signoff run`, 489 s of it in the benches. It ended with `SIGNOFF OPEN`, because the follower has no layout yet and the rows that need it, and the benches not yet written, are listed in `signoff/pending`. The figures in `doc/follower.rst` and `doc/design_review.rst` marked CI come from that run.
+`.ci/run` on a clean clone of commit 834c018, with an empty HOME and restricted to two cores (`taskset -c 0,1`), took 708 s in all: the Python install into `build/venv`, 591 tests in 174 s (the sizing tests run the sizing several times, with ngspice on the kit), the build of the cells and netlists, and `signoff run`, 505 s of it in the benches. It ended with `SIGNOFF OPEN`, because the follower has no layout yet and the rows that need it, and the benches not yet written, are listed in `signoff/pending`. The figures in `doc/follower.rst` and `doc/design_review.rst` marked CI come from that run.
 
 One run of each follower bench on one core, on the schematic at ss_hot, takes about 5.5 s for idle (300 us), 40 s for dc (2.3 ms of ramps), 14.5 s for step (two followers), 23 s for sine, 7.7 s for startup (500 us) and 9.3 s for rest (600 us), and the same for the other loads. `signoff run` runs each at three corners, rest at three loads, and idle and rest also over 20 mismatch samples at tt. Each device of the follower and the reference is one kit instance with `m` and `mult` set to its finger count; with every finger as its own instance the same benches ran about ten times slower.
