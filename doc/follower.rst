@@ -148,73 +148,101 @@ Benches
 
 The benches are ngspice decks in ``benches/``, rendered into
 ``build/benches`` by ``python3 -m walp.benches`` where they need a size, and
-run by ``signoff run`` at tt, ss_hot and ff_cold. Each starts from a supply
+run by ``signoff run`` at the five corners of the limits file. Each starts from a supply
 ramp of 10 us. The first input edge waits until 300 us. The startup bench
 shows I_max, the slower of the two bias currents, at 90 % of its final value
 at most 202 us after the supply (ss_hot), and the deck of every bench with an
 edge says so (R16). ``python3 -m walp.waveforms`` and ``benches/startup.py``
 turn the written waveforms into figures.
 
-=========  ===================================================================
-bench      setup and figures
-=========  ===================================================================
-idle       in at 0.9 V, 10 pF, 300 us from power-up; ``supply_ua`` is the mean
-           supply current over the last 20 us. Also run over 20 mismatch samples.
-dc         in ramps from 0.9 V to 0.4 V, up to 1.4 V and back at 1 mV/us;
-           ``error_mv`` is the largest abs(in - out) with in within 0.4 V to 1.4 V.
-           The ramp itself costs about 3 mV of tracking error at the minimum bias.
-step       0.65 V to 1.15 V and back into 10 pF (and 1 pF and 100 pF in
-           step_1p and step_100p); ``settle_us`` is the worse edge to 5 mV, and
-           ``path_on_ua`` the median current of the adaptive path while sw is
-           high, read from a copy of M2 at M2's own gate and drain voltages,
-           set by behavioural sources so that the copy loads no node.
-           A second follower in the same deck sits at 0.9 V with its sw held
-           high by a bench source; ``static_ua`` is its path current after
-           the first edge, and ``tail_ratio`` is path_on_ua over static_ua.
-startup    vdd from 0 V in 10 us, in at 0.9 V, 10 pF. ``settle_us`` runs from
-           the supply's final value until abs(in - out) stays within 5 mV.
-           ``i_max_us`` and ``i_min_us`` are the times until copies of M2
-           and M3 (gates set to v_max and v_min by behavioural sources,
-           drains at 0.5 V) stay above
-           90 % of their final values, and ``bias_us`` is the later of the
-           two. ``reference_us`` reads the reference on a copy of its nfet
-           diode.
-rest       in steps from 0.65 V up to 0.9 V, up to 1.15 V and down to
-           0.9 V, 100 us apart, at 1 pF, 10 pF and 100 pF, and over 20
-           mismatch samples at 10 pF. ``supply_ua`` is the largest mean
-           supply current over the last 20 us before each next edge, and
-           ``turn_ons`` counts the switch's turn-ons from 50 us after each
-           edge to the next.
-sine       0.5 Vpp 10 kHz about 0.9 V into 10 pF (and 1 pF and 100 pF);
-           ``error_mv`` is the peak abs(in - out) after two periods.
-=========  ===================================================================
+===========  ===================================================================
+bench        setup and figures
+===========  ===================================================================
+idle         in at 0.9 V, 10 pF, 300 us from power-up; ``supply_ua`` is the mean
+             supply current over the last 20 us. Also run over 20 mismatch samples.
+dc           in ramps from 0.9 V to 0.4 V, up to 1.4 V and back at 1 mV/us;
+             ``error_mv`` is the largest abs(in - out) with in within 0.4 V to 1.4 V.
+             The ramp itself costs about 3 mV of tracking error at the minimum bias.
+step         0.65 V to 1.15 V and back into 10 pF (and 1 pF and 100 pF in
+             step_1p and step_100p); ``settle_us`` is the worse edge to 5 mV, and
+             ``path_on_ua`` the median current of the adaptive path while sw is
+             high, read from a copy of M2 at M2's own gate and drain voltages,
+             set by behavioural sources so that the copy loads no node.
+             A second follower in the same deck sits at 0.9 V with its sw held
+             high by a bench source; ``static_ua`` is its path current after
+             the first edge, and ``tail_ratio`` is path_on_ua over static_ua.
+startup      vdd from 0 V in 10 us, in at 0.9 V, 10 pF. ``settle_us`` runs from
+             the supply's final value until abs(in - out) stays within 5 mV.
+             ``i_max_us`` and ``i_min_us`` are the times until copies of M2
+             and M3 (gates set to v_max and v_min by behavioural sources,
+             drains at 0.5 V) stay above
+             90 % of their final values, and ``bias_us`` is the later of the
+             two. ``reference_us`` reads the reference on a copy of its nfet
+             diode.
+rest         in steps from 0.65 V up to 0.9 V, up to 1.15 V and down to
+             0.9 V, 100 us apart, at 1 pF, 10 pF and 100 pF, and over 20
+             mismatch samples at 10 pF. ``supply_ua`` is the largest mean
+             supply current over the last 20 us before each next edge, and
+             ``turn_ons`` counts the switch's turn-ons from 50 us after each
+             edge to the next.
+sine         0.5 Vpp 10 kHz about 0.9 V into 10 pF (and 1 pF and 100 pF);
+             ``error_mv`` is the peak abs(in - out) after two periods. Also run
+             over 20 mismatch samples at ss_hot and at ss_cold.
+resistor_tc  ``python3 -m walp.resistor_tc``, a command that ``signoff`` runs
+             at every corner on the netlist it hands over. It lengthens every
+             res_xhigh_po body by the kit's temperature term at the corner's
+             temperature and runs the idle and 10 pF sine decks on that
+             netlist. It prints ``idle_supply_ua``, ``sine_error_mv`` and
+             ``reference_na``, the current in the reference's resistor string.
+===========  ===================================================================
 
 Results
 -------
 
 Figures from ``signoff run`` in ``.ci/run`` on a clean clone of the commit
-named in the README, on the schematic. The limits are the specification's or
-our own rows'; 1 pF and 100 pF are printed without a limit.
+named in the README, on the schematic, at the five corners of the limits file
+(ss with high passives at 1.71 V, ff with low passives at 1.89 V, each at
+-40 C and 85 C, and tt). The limits are the specification's or our own rows';
+1 pF and 100 pF are printed without a limit. The rows marked "tc" come from
+the stand-in bench resistor_tc, which gives every res_xhigh_po body the kit's
+temperature coefficient (see below).
 
-==================================  ======  ======  =======  ======
-figure                              tt      ss_hot  ff_cold  limit
-==================================  ======  ======  =======  ======
-idle supply current (uA)            0.931   0.837   1.106    1.5
-idle over 20 samples at tt (uA)     0.775 to 1.094           1.5
-dc error (mV)                       3.82    4.91    2.80     10 at tt
-settling, 10 pF (us)                1.93    3.00    1.39     10
-settling, 1 pF (us)                 2.89    3.74    2.31
-settling, 100 pF (us)               31.4    45.0    19.9
-sine error, 10 pF (mV)              27.7    33.3    23.7     40
-sine error, 1 pF (mV)               15.0    28.5    9.6
-sine error, 100 pF (mV)             35.9    42.6    29.5
-start-up settling (us)              47.0    56.7    32.1     100
-I_max at 90 % (us)                  170     202     126      300
-rest supply, 1, 10 and 100 pF (uA)  0.980   0.875   1.179    1.5
-rest over 20 samples at tt (uA)     0.815 to 1.152           1.5
-turn-ons at rest                    0       0       0
-adaptive path while on / static     1.19    1.07    1.32     1.5
-==================================  ======  ======  =======  ======
+==================================  ======  ======  =======  =======  ======  ======
+figure                              tt      ss_hot  ss_cold  ff_cold  ff_hot  limit
+==================================  ======  ======  =======  =======  ======  ======
+idle supply current (uA)            0.931   0.837   0.544    1.106    1.824   1.5
+idle, tc (uA)                       0.935   0.971   0.461    0.954    2.024   1.5
+idle over 20 samples at tt (uA)     0.775 to 1.094                            1.5
+dc error (mV)                       3.82    4.91    6.44     2.80     2.28    10 at tt
+settling, 10 pF (us)                1.93    3.00    3.49     1.39     3.35    10
+settling, 1 pF (us)                 2.89    3.74    2.59     2.31     1.62
+settling, 100 pF (us)               31.4    45.0    43.0     19.9     19.5
+sine error, 10 pF (mV)              27.7    33.3    36.1     23.7     24.7    40
+sine error, tc (mV)                 27.9    30.5    40.0     24.7     24.7    40
+sine error, 1 pF (mV)               15.0    28.5    29.3     9.6      8.1
+sine error, 100 pF (mV)             35.9    42.6    30.9     29.5     35.4
+start-up settling (us)              47.0    56.7    52.8     32.1     23.0    100
+I_max at 90 % (us)                  170     202     196      126      105     300
+rest supply, 1, 10 and 100 pF (uA)  0.980   0.875   0.580    1.179    1.903   1.5
+rest over 20 samples at tt (uA)     0.815 to 1.152                            1.5
+turn-ons at rest                    0       0       0        0        0       0
+adaptive path while on / static     1.19    1.07    0.99     1.32     1.22    1.5
+reference string current, tc (nA)   35.2    39.0    20.7     33.4     59.1
+reference supply (nA)               122.9   112.0   82.1     144.9    196.1   200
+==================================  ======  ======  =======  =======  ======  ======
+
+Two rows miss at ff_hot, idle (1.824 uA) and the rest supply (1.903 uA), and
+the idle row misses there by more with the coefficient (2.024 uA). The
+weak-inversion reference draws the most current when hot, and with it every
+bias copy of the follower (design review R24). The sine row is met at every
+corner, but with the coefficient it holds at ss_cold by 0.03 mV, where the
+reference string carries 20.7 nA against 35.2 nA at tt.
+
+Over 20 mismatch samples at each slow corner (row mismatch_sine), the sine
+error spreads from 31.2 mV to 40.1 mV at ss_hot (median 35.1 mV, sigma
+2.7 mV, 1 sample over 40 mV) and from 30.9 mV to 47.7 mV at ss_cold (median
+37.9 mV, sigma 4.1 mV, 7 samples over). Both misses are listed in
+``signoff/pending`` (design review R24, R25).
 
 The rest supply is the same at the three loads to within 0.3 nA. It rises
 with the input level (0.881, 0.931 and 0.980 uA at 0.65 V, 0.9 V and 1.15 V
@@ -226,11 +254,6 @@ with sw held high by a bench source and in at 0.9 V. It reads 6.46, 5.67 and
 the switch's driver cut from sw, gave 6.46, 5.65 and 7.91 uA. The plan's probe
 saw four times I_max before the low on-level and the cancelling MIM.
 
-The sine row is held at the corners. Over 20 mismatch samples at ss_hot
-(``signoff sim`` on commit f7b37bf, outside CI) the sine error spreads from
-31.2 mV to 40.1 mV with a sigma of 2.7 mV, and sample 15 reads 40.13 mV
-(design review N4).
-
 The 100 pF load is slower than the specification's 10 us, because the step
 slews 100 pF on about 7 uA, and the switch opens at 12 mV to 20 mV of error,
 from where I_min settles 100 pF with a time constant of about 27 us. Since
@@ -239,6 +262,31 @@ near the end of the edge comes later, so 100 pF settles in 45 us at ss_hot
 against 33 us before, and its sine error is 42.6 mV against 37.3 mV. The dc error at ss_hot (4.9 mV) is mostly the
 ramp's own tracking error. Held at DC, out - in is -0.02 mV to -0.48 mV
 from 0.4 V to 1.4 V at all three corners (follower study).
+
+The resistor's temperature coefficient
+--------------------------------------
+
+The kit writes the body of res_xhigh_po as a behavioural resistor, and ngspice
+applies no tc1 or tc2 to it. Under ``signoff``'s tt models the one-leg deck
+``tests/cases/resistor_tc/one_resistor.sp`` reads 173.19 kOhm, 173.19 kOhm
+and 173.18 kOhm at -40 C, 27 C and 85 C, so no figure of ``signoff``'s own
+benches moves the resistor with temperature. The kit's coefficient is
+tc1 = -1.47e-3 - 5e-7 R_sheet per K and tc2 = 2.7e-6 per K^2 about 25 C.
+
+The bench resistor_tc stands in for it. ``signoff`` hands it the corner's
+header, which already carries the corner's sheet, and the netlist it would
+simulate. The bench finds every leg by its model name, checks the count (15)
+and the total length (352.65 um) against ``walp/sizing.json``, and lengthens
+each body by the temperature term alone, 1 + tc1 (T - 25) + tc2 (T - 25)^2 at
+the header's sheet. That term is 1.182 at ss_cold and 0.871 at ff_hot, which
+with the sheet is 1.359 and 0.740 times the nominal leg. A single leg scaled
+this way reads 1.3587 and 0.7401 times its tt value in ``signoff``'s models,
+against 1.3589 and 0.7400 by the kit's formula (tests/test_resistor_tc.py).
+The leg on vdd gets a zero-volt sense, whose current is written on a global
+node, so the string current can be read on a flat extraction too. At tt the
+stand-in reads 35.2 nA of string current, 0.935 uA of idle and 27.9 mV of
+sine error, against the hand sizing's 35 nA and the plain benches' 0.931 uA
+and 27.7 mV.
 
 Start-up
 --------

@@ -473,7 +473,7 @@ def test_command_reports_unmet_and_bad_input(result, monkeypatch, tmp_path, caps
 
 def test_pole_ratio_cases(result):
     cases = result["budgets"]["pole_ratio"]["cases"]
-    corners = ("tt", "ss_hot", "ff_cold")
+    corners = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
     assert set(cases) == {f"{bias}_bias.{corner}" for bias in ("min", "max") for corner in corners}
     # the mirrors move toward moderate inversion at the maximum bias, which costs ratio
     assert all(cases[f"max_bias.{c}"] < cases[f"min_bias.{c}"] for c in corners)

@@ -139,10 +139,10 @@ def resistor_fields(line):
     return model, lengths[0], length
 
 
-def scaled_netlist(text, scale, offset, count=None, total_length=None, supply="vdd"):
-    """The netlist with every res_xhigh_po body lengthened by scale, heads unchanged, and the current of
-    the one leg on the supply brought out on the global node PROBE. count and total_length, where given,
-    are checked against the legs found."""
+def scaled_netlist(text, scale, offset, count=None, total_length=None, supply="vdd", sense=True):
+    """The netlist with every res_xhigh_po body lengthened by scale, heads unchanged, and with sense the
+    current of the one leg on the supply brought out on the global node PROBE. count and total_length,
+    where given, are checked against the legs found."""
     lines, found, on_supply = [], [], []
     for line in joined_lines(text):
         fields = resistor_fields(line)
@@ -154,8 +154,9 @@ def scaled_netlist(text, scale, offset, count=None, total_length=None, supply="v
             terminals = [index for index in (1, 2) if tokens[index] == supply or tokens[index].startswith(supply + "__")]
             if terminals:
                 on_supply.append(len(lines))
-                tokens[terminals[0]], sense_node = SENSE_TOP, tokens[terminals[0]]
-                tokens.append(f"$ {sense_node}")
+                if sense:
+                    tokens[terminals[0]], sense_node = SENSE_TOP, tokens[terminals[0]]
+                    tokens.append(f"$ {sense_node}")
             line = " ".join(tokens)
         lines.append(line)
 
@@ -168,6 +169,9 @@ def scaled_netlist(text, scale, offset, count=None, total_length=None, supply="v
                             f" sizing.json {total_length:.6g} um")
     if len(on_supply) != 1:
         raise ResistorError(f"{len(on_supply)} res_xhigh_po legs touch {supply}, expected one")
+
+    if not sense:
+        return "\n".join(lines) + "\n"
 
     # the sense source goes in the same subcircuit as its leg
     index = on_supply[0]
@@ -219,14 +223,16 @@ def run(deck_text, folder):
     return result.stdout
 
 
-def figures(folder, header, netlist):
-    run(bench_deck(IDLE_DECK, header, netlist, [f"wrdata reference.txt v({PROBE})"]), folder / "idle")
+def figures(folder, header, sensed, plain):
+    run(bench_deck(IDLE_DECK, header, sensed, [f"wrdata reference.txt v({PROBE})"]), folder / "idle")
     idle = waveforms.load(folder / "idle" / "idle.txt", waveforms.COLUMNS["idle"])
     reference = waveforms.load(folder / "idle" / "reference.txt", ("time", f"v({PROBE})"))
     end = reference["time"][-1]
     reference_na = waveforms.window_mean(reference["time"], reference[f"v({PROBE})"], end - 20e-6, end)
 
-    run(bench_deck(SINE_DECK, header, netlist), folder / "sine")
+    # The sense moves ngspice's time steps enough to shift the sine error by up to 0.65 mV, so the
+    # sine runs on the netlist without it.
+    run(bench_deck(SINE_DECK, header, plain), folder / "sine")
     sine = waveforms.load(folder / "sine" / "sine.txt", waveforms.COLUMNS["sine"])
     return {"idle_supply_ua": waveforms.idle(idle)["supply_ua"], "sine_error_mv": waveforms.sine(sine)["error_mv"],
             "reference_na": reference_na}
@@ -249,10 +255,11 @@ def main(argv=None):
             raise ResistorError(f"the header's .temp {stated[-1]} differs from SIGNOFF_TEMP {temperature:g}")
         scale, model = header_scale(header, temperature)
         count, total_length = expected_legs(arguments.sizing)
-        text = scaled_netlist(read(os.environ["SIGNOFF_NETLIST"]), scale, model["offset_um"], count, total_length)
-        netlist = folder / "scaled.spice"
-        netlist.write_text(text)
-        values = figures(folder, os.environ["SIGNOFF_HEADER"], netlist)
+        source = read(os.environ["SIGNOFF_NETLIST"])
+        sensed, plain = folder / "scaled_sensed.spice", folder / "scaled.spice"
+        sensed.write_text(scaled_netlist(source, scale, model["offset_um"], count, total_length))
+        plain.write_text(scaled_netlist(source, scale, model["offset_um"], count, total_length, sense=False))
+        values = figures(folder, os.environ["SIGNOFF_HEADER"], sensed, plain)
     except (ResistorError, sizing_file.SizingFileError, waveforms.WaveformError) as error:
         print(f"resistor_tc: {error}", file=sys.stderr)
         return 1

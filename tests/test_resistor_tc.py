@@ -1,0 +1,261 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from walp import resistor_tc
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "resistor_tc"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+MODELS = KIT / "continuous" / "models_resistors.spice"
+SIZING = json.loads((ROOT / "walp" / "sizing.json").read_text())
+
+
+def header(resistor="high", temperature=-40, corner_factor=1):
+    lines = [f".param corner_factor={corner_factor}",
+             f".include {KIT / 'continuous' / f'parameters_res_{resistor}.spice'}",
+             f".include {MODELS}",
+             f".temp {temperature}"]
+    return "\n".join(lines) + "\n"
+
+
+def legs(*lines, name="walp_reference"):
+    return "\n".join([f".subckt {name} vdd vss", *lines, f".ends {name}"]) + "\n"
+
+
+TWO_LEGS = legs("XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=10",
+                "XR2 r1 vr vss sky130_fd_pr__res_xhigh_po_0p35 L=20")
+
+
+def lengths(text):
+    return [float(match) for match in re.findall(r"res_xhigh_po_0p35 [lL]=([0-9.e+-]+)", text)]
+
+
+# kit formula by hand: tc1 = -1.47e-3 - 5e-7 sheet, tc2 = 2.7e-6, tnom = 25
+
+def by_hand(sheet, temperature):
+    delta = temperature - 25
+    return 1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta**2
+
+
+def test_body_model_is_the_kits():
+    model = resistor_tc.body_model(MODELS.read_text())
+    assert model == {"offset_um": 0.0592, "tc1_fixed": -1.47e-3, "tc1_per_sheet": -5e-7, "tc2": 2.7e-6, "tnom": 25.0}
+
+
+def test_temperature_term_at_the_two_new_corners():
+    model = resistor_tc.body_model(MODELS.read_text())
+    cold = resistor_tc.temperature_term(model, 2300, -40)
+    hot = resistor_tc.temperature_term(model, 1700, 85)
+    assert cold == pytest.approx(by_hand(2300, -40), rel=1e-9) == pytest.approx(1.1817, abs=1e-4)
+    assert hot == pytest.approx(by_hand(1700, 85), rel=1e-9) == pytest.approx(0.8705, abs=1e-4)
+    # with the sheet, which the corner's header already carries
+    assert 2300 / 2000 * cold == pytest.approx(1.36, abs=0.005)
+    assert 1700 / 2000 * hot == pytest.approx(0.74, abs=0.005)
+
+
+def test_header_scale_reads_the_corner_sheet():
+    scale, _ = resistor_tc.header_scale(header("high", -40), -40)
+    assert scale == pytest.approx(by_hand(2300, -40))
+    scale, _ = resistor_tc.header_scale(header("low", 85), 85)
+    assert scale == pytest.approx(by_hand(1700, 85))
+    assert resistor_tc.sheet_resistance(header("nom")) == 2000
+
+
+def test_model_file_without_coefficients_fails():
+    with pytest.raises(resistor_tc.ResistorError, match="no tc1, tc2 and tnom"):
+        resistor_tc.body_model(re.sub(r"^\.model resbody .*$", "", MODELS.read_text(), flags=re.MULTILINE))
+    with pytest.raises(resistor_tc.ResistorError, match="no subcircuit"):
+        resistor_tc.body_model("* empty\n")
+
+
+def test_header_without_sheet_or_models_fails(tmp_path):
+    without_sheet = "\n".join(line for line in header().splitlines() if "parameters_res" not in line)
+    with pytest.raises(resistor_tc.ResistorError, match="parameters_res"):
+        resistor_tc.header_scale(without_sheet, -40)
+    without_factor = "\n".join(line for line in header().splitlines() if "corner_factor" not in line)
+    with pytest.raises(resistor_tc.ResistorError, match="corner_factor"):
+        resistor_tc.sheet_resistance(without_factor)
+    missing = header().replace(str(MODELS), str(tmp_path / "models_resistors.spice"))
+    with pytest.raises(resistor_tc.ResistorError, match="models_resistors.spice"):
+        resistor_tc.header_scale(missing, -40)
+
+
+@pytest.mark.parametrize("text", ["cold", "", "nan", "inf", "-300", None])
+def test_unreadable_temperature_fails(text):
+    with pytest.raises(resistor_tc.ResistorError, match="temperature"):
+        resistor_tc.parse_temperature(text)
+
+
+def test_temperature_reads_a_number():
+    assert resistor_tc.parse_temperature("-40") == -40
+    assert resistor_tc.parse_temperature("85.0") == 85
+
+
+# netlist edit
+
+def test_every_body_is_lengthened_and_the_heads_stay():
+    text = resistor_tc.scaled_netlist(TWO_LEGS, 1.2, 0.0592, count=2, total_length=30)
+    assert lengths(text) == pytest.approx([0.0592 + (10 - 0.0592) * 1.2, 0.0592 + (20 - 0.0592) * 1.2], rel=1e-5)
+
+
+def test_sense_sits_in_the_legs_subcircuit():
+    text = legs("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt W=3 L=1.5", name="other") + TWO_LEGS
+    lines = resistor_tc.scaled_netlist(text, 1.0, 0.0592).splitlines()
+    assert lines[0] == f".global {resistor_tc.PROBE}"
+    ends = lines.index(".ends walp_reference")
+    assert lines[ends - 2] == f"{resistor_tc.SENSE_SOURCE} vdd {resistor_tc.SENSE_TOP} 0"
+    assert lines[ends - 1].startswith(f"Hresistor_tc_probe {resistor_tc.PROBE} 0 {resistor_tc.SENSE_SOURCE} ")
+    assert any(line.startswith(f"XR1 {resistor_tc.SENSE_TOP} r1 ") for line in lines)
+
+
+def test_extracted_form_is_found_by_model_name():
+    text = legs("X113 net_88_28_42_03 vdd__2 vss sky130_fd_pr__res_xhigh_po_0p35 l=23.51",
+                "X4 net_95_28_42_03 net_94", "+ vss sky130_fd_pr__res_xhigh_po_0p35 l=23.51")
+    scaled = resistor_tc.scaled_netlist(text, 1.5, 0.0592, count=2, total_length=47.02)
+    assert lengths(scaled) == pytest.approx([0.0592 + 23.4508 * 1.5] * 2, rel=1e-5)
+    assert f"{resistor_tc.SENSE_SOURCE} vdd__2 {resistor_tc.SENSE_TOP} 0" in scaled
+
+
+def test_netlist_without_resistor_fails():
+    with pytest.raises(resistor_tc.ResistorError, match="no res_xhigh_po"):
+        resistor_tc.scaled_netlist(legs("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt W=3 L=1.5"), 1.0, 0.0592)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_count_unlike_sizing_fails(count):
+    with pytest.raises(resistor_tc.ResistorError, match=f"2 res_xhigh_po legs, sizing.json {count}"):
+        resistor_tc.scaled_netlist(TWO_LEGS, 1.0, 0.0592, count=count, total_length=30)
+
+
+@pytest.mark.parametrize("total, fails", [(30 * (1 + 1.1e-3), True), (30 * (1 - 1.1e-3), True),
+                                          (30 * (1 + 0.9e-3), False), (30 * (1 - 0.9e-3), False)])
+def test_total_length_just_past_the_tolerance_fails(total, fails):
+    if fails:
+        with pytest.raises(resistor_tc.ResistorError, match="add up to 30 um"):
+            resistor_tc.scaled_netlist(TWO_LEGS, 1.0, 0.0592, count=2, total_length=total)
+    else:
+        resistor_tc.scaled_netlist(TWO_LEGS, 1.0, 0.0592, count=2, total_length=total)
+
+
+def test_two_legs_on_the_supply_fail():
+    text = legs("XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=10",
+                "XR2 vdd vr vss sky130_fd_pr__res_xhigh_po_0p35 L=20")
+    with pytest.raises(resistor_tc.ResistorError, match="2 res_xhigh_po legs touch vdd"):
+        resistor_tc.scaled_netlist(text, 1.0, 0.0592)
+
+
+@pytest.mark.parametrize("line", ["XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=ten",
+                                  "XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 W=0.35",
+                                  "XR1 vdd r1 sky130_fd_pr__res_xhigh_po_0p35 L=10"])
+def test_garbled_resistor_line_fails(line):
+    with pytest.raises(resistor_tc.ResistorError, match="resistor l"):
+        resistor_tc.scaled_netlist(legs(line), 1.0, 0.0592)
+
+
+def test_sizing_gives_the_reference_string():
+    count, total = resistor_tc.expected_legs()
+    assert count == SIZING["reference"]["legs"]
+    assert total == pytest.approx(SIZING["reference"]["legs"] * SIZING["reference"]["leg_length_um"])
+
+
+def test_bench_deck_refuses_its_own_models(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include models.spice\n.control\n.endc\n.end\n")
+    with pytest.raises(resistor_tc.ResistorError, match="loads its own files"):
+        resistor_tc.bench_deck(deck, "header.spice", "netlist.spice")
+    deck.write_text("Vdd vdd 0 1\n.control\n.endc\n.end\n")
+    with pytest.raises(resistor_tc.ResistorError, match="no title"):
+        resistor_tc.bench_deck(deck, "header.spice", "netlist.spice")
+
+
+def test_command_outside_signoff_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "walp.resistor_tc"], cwd=ROOT, capture_output=True, text=True,
+                            env=environment)
+    assert result.returncode == 1
+    assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_command_with_unreadable_temperature_fails(tmp_path):
+    (tmp_path / "header.spice").write_text(header())
+    (tmp_path / "cells.spice").write_text(TWO_LEGS)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_TEMP="cold", SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "walp.resistor_tc"], cwd=ROOT, capture_output=True, text=True,
+                            env=environment)
+    assert result.returncode == 1
+    assert "temperature 'cold'" in result.stderr
+
+
+# in signoff's own model set
+
+def signoff_sim(config, bench, *arguments):
+    result = subprocess.run(["signoff", "sim", config, bench, *arguments], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.findall(rf"^{bench} (\S+)(?: (\S+))?: (.*)$", result.stdout, re.MULTILINE)
+    assert found, result.stdout
+    return {(corner, at): dict(pair.split("=") for pair in values.split(", ")) for corner, at, values in found}
+
+
+def test_signoff_models_give_the_body_no_temperature_coefficient():
+    # the finding behind the stand-in: if ngspice begins to apply tc1 here, resistor_tc counts it twice
+    values = signoff_sim("tests/cases/resistor_tc/one_resistor.toml", "one_resistor", "--corner", "tt",
+                         "--at", "temp=-40,27,85")
+    readings = [float(value["resistance_kohm"]) for value in values.values()]
+    assert len(readings) == 3
+    assert max(readings) / min(readings) < 1.001
+
+
+def test_one_scaled_leg_against_the_kit_formula():
+    plain = float(signoff_sim("tests/cases/resistor_tc/one_resistor.toml", "one_resistor",
+                              "--corner", "tt")[("tt", "")]["resistance_kohm"])
+    for corner, sheet, temperature, about in (("ss_cold", 2300, -40, 1.36), ("ff_hot", 1700, 85, 0.74)):
+        scaled = float(signoff_sim("tests/cases/resistor_tc/one_resistor.toml", "one_resistor_scaled",
+                                   "--corner", corner)[(corner, "")]["resistance_kohm"])
+        expected = sheet / 2000 * by_hand(sheet, temperature)
+        assert scaled / plain == pytest.approx(expected, rel=0.01), corner
+        assert expected == pytest.approx(about, abs=0.005)
+
+
+def test_scaling_holds_on_the_reference_extraction():
+    for module in ("walp.blocks.reference_netlist", "walp.blocks.reference_layout"):
+        result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+    result = subprocess.run(["signoff", "extract", "signoff/walp.toml", "walp_reference"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    extracted = (ROOT / "build" / "extracted" / "walp_reference.spice").read_text()
+    count, total = resistor_tc.expected_legs()
+    model = resistor_tc.body_model(MODELS.read_text())
+    scaled = resistor_tc.scaled_netlist(extracted, 1.25, model["offset_um"], count, total)
+    leg = SIZING["reference"]["leg_length_um"]
+    assert lengths(scaled) == pytest.approx([model["offset_um"] + (leg - model["offset_um"]) * 1.25] * count, rel=1e-5)
+    assert scaled.count(f"{resistor_tc.SENSE_SOURCE} vdd") == 1
+    with pytest.raises(resistor_tc.ResistorError, match="sizing.json"):
+        resistor_tc.scaled_netlist(extracted, 1.25, model["offset_um"], count + 1, total)
+
+
+def test_stand_in_at_tt_agrees_with_the_plain_benches():
+    # at 27 C the term is 0.995, so the stand-in must read as signoff's own idle and sine benches do
+    stand_in = signoff_sim("signoff/walp.toml", "resistor_tc", "--corner", "tt")[("tt", "")]
+    idle = signoff_sim("signoff/walp.toml", "idle", "--corner", "tt")[("tt", "")]
+    sine = signoff_sim("signoff/walp.toml", "sine", "--corner", "tt")[("tt", "")]
+    assert float(stand_in["temperature_scale"]) == pytest.approx(by_hand(2000, 27), rel=1e-4)
+    assert float(stand_in["idle_supply_ua"]) == pytest.approx(float(idle["supply_ua"]), rel=0.02)
+    assert float(stand_in["sine_error_mv"]) == pytest.approx(float(sine["error_mv"]), abs=1.0)
+    # the string's current against the hand sizing's I_ref, to catch a lost factor or sign of the probe
+    assert float(stand_in["reference_na"]) == pytest.approx(SIZING["currents"]["i_ref"] * 1e9, rel=0.05)
+
+
+def test_plain_form_has_no_sense_and_the_same_lengths():
+    sensed = resistor_tc.scaled_netlist(TWO_LEGS, 1.2, 0.0592, count=2, total_length=30)
+    plain = resistor_tc.scaled_netlist(TWO_LEGS, 1.2, 0.0592, count=2, total_length=30, sense=False)
+    assert lengths(plain) == lengths(sensed)
+    assert resistor_tc.PROBE not in plain and resistor_tc.SENSE_SOURCE not in plain
+    assert plain.splitlines()[1] == "XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=11.9882"
