@@ -134,12 +134,51 @@ def test_copy_delay_without_a_follower_fails():
         study.copy_delays(columns)
 
 
+def hand_term(sheet, temperature):
+    # the kit's tc1 = -1.47e-3 - 5e-7 * sheet, tc2 = 2.7e-6, tnom = 25
+    delta = temperature - 25
+    return 1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta**2
+
+
+def test_slow_and_cold_crossing_scales_by_the_temperature_term_alone():
+    # the header loads the high sheet already, so about 1.18, not 1.36
+    scale, model = study.crossing_scale("slow_cold", study.kit_folder())
+    assert scale == pytest.approx(hand_term(2300, -40), rel=1e-9)
+    assert scale == pytest.approx(1.182, abs=1e-3)
+    assert model["offset_um"] == pytest.approx(0.0592)
+
+
+@pytest.mark.parametrize("point, sheet, temperature", [
+    ("tt", 2000, 27), ("fast_hot_low_supply", 1700, 85), ("fast_devices_high_resistor", 2300, -40),
+])
+def test_crossing_scale_at_the_header_sheet(point, sheet, temperature):
+    assert study.crossing_scale(point, study.kit_folder())[0] == pytest.approx(hand_term(sheet, temperature), rel=1e-9)
+
+
+def test_header_sets_the_corner_factor_on_its_own_line():
+    assert "\n.param corner_factor=1\n" in study.header("slow_cold", study.kit_folder())
+
+
 def test_crossing_scales_the_reference_string_only():
     plain = study.variant_netlist(SIZING, "design")
-    scaled = study.variant_netlist(SIZING, "design", scale=2.0, kit=study.kit_folder())
-    assert "Vstring vdd string_top 0" in scaled and "Vstring" not in plain
+    scale, model = study.crossing_scale("slow_cold", study.kit_folder())
+    scaled = study.variant_netlist(SIZING, "design", scale=scale, model=model)
+    assert "Vresistor_tc_sense vdd resistor_tc_top 0" in scaled and "Vresistor_tc_sense" not in plain
     assert scaled.count("res_xhigh_po_0p35") == plain.count("res_xhigh_po_0p35")
     assert scaled.split(".subckt walp_follower")[1] == plain.split(".subckt walp_follower")[1]
+    length = SIZING["reference"]["leg_length_um"]
+    assert f"l={0.0592 + (length - 0.0592) * scale:.6g}" in scaled.lower()
+
+
+@pytest.mark.parametrize("legs", [-1, 1], ids=["one fewer", "one more"])
+def test_crossing_with_other_legs_than_sizing_fails(legs, monkeypatch):
+    # sizing.json counts one leg more or fewer than the reference's netlist, written from the original
+    reference = study.reference_netlist.netlist(SIZING)
+    monkeypatch.setattr(study.reference_netlist, "netlist", lambda data: reference)
+    data = json.loads(json.dumps(SIZING))
+    data["reference"]["legs"] += legs
+    with pytest.raises(study.resistor_tc.ResistorError, match="res_xhigh_po legs"):
+        study.variant_netlist(data, "design", scale=1.0, model={"offset_um": 0.0592})
 
 
 def test_every_case_once():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from walp import benches, waveforms
+from walp import benches, resistor_tc, waveforms
 from walp.blocks import follower_netlist, reference_crossings, reference_netlist
 from walp.sizing import SizingError, printed_values, run_ngspice
 
@@ -63,11 +63,18 @@ def header(corner, kit):
     missing = [name for name in files if not (kit / name).is_file()]
     if missing:
         raise StudyError(f"kit files missing under {kit}: {', '.join(missing)}")
-    lines = [f"* follower study at {corner}",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    # one parameter a line, as signoff writes them and the stand-in reads them
+    lines = [f"* follower study at {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {kit / name}" for name in files]
     lines += [f".temp {temperature}", f".param vdd={supply}"]
     return "\n".join(lines)
+
+
+def crossing_scale(corner, kit):
+    """Length scale of each leg's body at a crossing point, and the body model."""
+    # the header loads the corner's own sheet, so the temperature term alone
+    return resistor_tc.header_scale(header(corner, kit), CROSSINGS[corner][2])
 
 
 def forced_on(text):
@@ -79,7 +86,7 @@ def forced_on(text):
     return text.replace(".ends walp_follower", "Vforce sw vss {vdd}\n.ends walp_follower")
 
 
-def variant_netlist(data, name, offset=0.0, scale=None, kit=None):
+def variant_netlist(data, name, offset=0.0, scale=None, model=None):
     edits, substitutions = VARIANTS[name]
     data = copy.deepcopy(data)
     for *keys, value in edits:
@@ -97,7 +104,9 @@ def variant_netlist(data, name, offset=0.0, scale=None, kit=None):
         text = text.replace(".ends walp_follower", f"Ioffset vdd r {offset:g}\n.ends walp_follower")
     reference = reference_netlist.netlist(data)
     if scale is not None:
-        reference = reference_crossings.scaled_netlist(reference, scale, reference_crossings.temperature_model(kit)[0])
+        legs = data["reference"]["legs"]
+        reference = resistor_tc.scaled_netlist(reference, scale, model["offset_um"], legs,
+                                               legs * data["reference"]["leg_length_um"])
     return reference + text
 
 
@@ -232,9 +241,8 @@ def run_case(case, data, kit, folder):
     work.mkdir(parents=True)
     crossing = kind.startswith("cross_")
     if crossing:
-        _, _, temperature, resistor, _ = CROSSINGS[corner]
-        scale = reference_crossings.resistor_scale(resistor, temperature, kit)
-        netlist = variant_netlist(data, name, offset, scale, kit)
+        scale, model = crossing_scale(corner, kit)
+        netlist = variant_netlist(data, name, offset, scale, model)
         kind = kind.removeprefix("cross_")
     else:
         netlist = variant_netlist(data, name, offset)
@@ -326,7 +334,7 @@ def main(argv=None):
             with ThreadPoolExecutor(arguments.jobs) as pool:
                 results = dict(pool.map(lambda case: run_case(case, data, kit_folder(), folder),
                                         cases(variants, OFFSETS)))
-    except (OSError, StudyError, reference_crossings.StudyError, SizingError, waveforms.WaveformError) as error:
+    except (OSError, StudyError, resistor_tc.ResistorError, SizingError, waveforms.WaveformError) as error:
         print(f"follower study: {error}", file=sys.stderr)
         return 1
 
@@ -339,15 +347,18 @@ def main(argv=None):
     print("corner " + " ".join(f"out_minus_in_mv_at_{level:g}_v" for level in LEVELS) + " (held at DC, 10 pF)")
     for corner in CORNERS:
         print(corner + "".join(f" {results[('level', 'design', corner, level, 0.0)][0] * 1e3:.2f}" for level in LEVELS))
-    print("point idle_ua sine_10p_mv startup_settle_us bias_start_us r_scale"
-          " (the reference's crossings, resistor scaled by its temperature coefficient)")
+    print("point idle_ua sine_10p_mv startup_settle_us bias_start_us r_scale r_relative"
+          " (the reference's crossings, each leg's body lengthened by r_scale, the temperature term;"
+          " r_relative is the body against the nominal sheet at tnom)")
     kit = kit_folder()
-    for point, (_, _, temperature, resistor, _) in CROSSINGS.items():
+    nominal = resistor_tc.sheet_resistance(header("tt", kit))
+    for point in CROSSINGS:
         idle = results[("cross_level", "design", point, 0.9, 0.0)][1]
         sine = results[("cross_sine", "design", point, "10p", 0.0)][0]
         settle, bias = results[("cross_startup", "design", point, "10p", 0.0)]
-        print(f"{point} {idle * 1e6:.2f} {sine:.1f} {settle * 1e6:.1f} {bias * 1e6:.1f}"
-              f" {reference_crossings.resistor_scale(resistor, temperature, kit):.3f}")
+        scale = crossing_scale(point, kit)[0]
+        relative = scale * resistor_tc.sheet_resistance(header(point, kit)) / nominal
+        print(f"{point} {idle * 1e6:.2f} {sine:.1f} {settle * 1e6:.1f} {bias * 1e6:.1f} {scale:.3f} {relative:.3f}")
     print("corner static_i_max_ua (switch held on, in at 0.9 V)")
     for corner in CORNERS:
         print(f"{corner} {results[('static', 'design', corner, '10p', 0.0)] * 1e6:.2f}")

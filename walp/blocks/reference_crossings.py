@@ -10,11 +10,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import startup  # noqa: E402
 
+from walp import resistor_tc, sizing_file  # noqa: E402
 from walp.sizing import SizingError, run_ngspice  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "walp_reference.spice"
-RESISTOR_MODEL = "continuous/models_resistors.spice"
-RESISTOR_SHEET = "continuous/parameters_res_{}.spice"
+LIBRARY = "sky130.lib.spice"
 
 # name, process, supply, temperature, resistor corner
 POINTS = (
@@ -37,74 +37,53 @@ def kit_folder():
     return Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
 
 
-def sheet_resistance(corner, kit):
-    text = (kit / RESISTOR_SHEET.format(corner)).read_text()
-    match = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs = \{([-0-9.]+)\+corner_factor\*([-0-9.]+)\}", text)
+def library_section(kit, process):
+    """The kit's .lib section of process, with its includes made absolute, read as a header."""
+    name = kit / LIBRARY
+    try:
+        text = name.read_text()
+    except OSError as error:
+        raise StudyError(f"{name}: {error.strerror}") from None
+    match = re.search(rf"^\.lib {re.escape(process)}\s*\n(.*?)^\.endl {re.escape(process)}\s*$", text,
+                      re.MULTILINE | re.DOTALL)
     if not match:
-        raise StudyError(f"no sheet resistance of res_xhigh_po in {RESISTOR_SHEET.format(corner)}")
-    return float(match.group(1)) + float(match.group(2))
+        raise StudyError(f"{name}: no section {process}")
+    return re.sub(r"^(\.include\s+)(\S+)", lambda line: line.group(1) + str(kit / line.group(2)), match.group(1),
+                  flags=re.MULTILINE)
 
 
-def temperature_model(kit):
-    """tc1, tc2, tnom and the effective length offset of the res_xhigh_po body, from the kit's model."""
-    text = (kit / RESISTOR_MODEL).read_text()
-    start = text.index(".subckt  sky130_fd_pr__res_xhigh_po ")
-    body = text[start : text.index(".ends sky130_fd_pr__res_xhigh_po", start)]
-    offset = re.search(r"leff = \{l-([0-9.]+)\}", body)
-    number = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)"
-    model = re.search(
-        rf"\.model resbody r tc1 = \{{{number}{number}\*sw_sky130_fd_pr__res_xhigh_po_rs\}} tc2 = {number} tnom = {number}",
-        body,
-    )
-    if not (offset and model):
-        raise StudyError(f"the res_xhigh_po body model in {RESISTOR_MODEL} is not in the form this study reads")
-    tc1_fixed, tc1_per_sheet, tc2, tnom = (float(value) for value in model.groups())
-    return float(offset.group(1)), tc1_fixed, tc1_per_sheet, tc2, tnom
+def resistor_scale(section, corner, temperature):
+    """Length scale of each leg's body at a resistor corner and temperature, and the body's length offset."""
+    # The .lib section loads its own sheet file, the nominal one, not the corner's. The length therefore
+    # carries the corner's sheet over the loaded one as well as the temperature term at the corner's sheet.
+    at_corner = re.sub(r"parameters_res_\w+\.spice", f"parameters_res_{corner}.spice", section)
+    term, model = resistor_tc.header_scale(at_corner, temperature)
+    ratio = resistor_tc.sheet_resistance(at_corner) / resistor_tc.sheet_resistance(section)
+    return ratio * term, model["offset_um"]
 
 
-def resistor_scale(corner, temperature, kit):
-    sheet, nominal = sheet_resistance(corner, kit), sheet_resistance("nom", kit)
-    _, tc1_fixed, tc1_per_sheet, tc2, tnom = temperature_model(kit)
-    tc1 = tc1_fixed + tc1_per_sheet * sheet
-    delta = temperature - tnom
-    return sheet / nominal * (1 + tc1 * delta + tc2 * delta**2)
+def sensed_netlist(text, scale, offset, count, total_length):
+    """The netlist scaled by the stand-in's edit, which senses the string's current on its probe, with the
+    kick device's drain current sensed too."""
+    text = resistor_tc.scaled_netlist(text, scale, offset, count, total_length)
+    if text.count("XMST vp ") != 1:
+        raise StudyError(f"the netlist has {text.count('XMST vp ')} kick devices XMST on vp, expected one")
+    if text.count(".ends walp_reference") != 1:
+        raise StudyError(f"the netlist ends walp_reference {text.count('.ends walp_reference')} times, expected once")
+    text = text.replace("XMST vp ", "XMST kick_drain ")
+    return text.replace(".ends walp_reference", "Vkick vp kick_drain 0\n.ends walp_reference")
 
 
-def scaled_netlist(text, scale, offset):
-    """The netlist with every resistor leg's body lengthened by scale; the heads stay."""
-
-    def lengthen(match):
-        length = float(match.group(2))
-        return f"{match.group(1)}L={offset + (length - offset) * scale:.4f}"
-
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("XR"):
-            line, count = re.subn(r"^(.*res_xhigh_po_0p35 )L=([0-9.]+)$", lengthen, line)
-            if count != 1:
-                raise StudyError(f"resistor line not understood: {line}")
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
-
-    # the string's current, sensed at its top, and the kick device's, sensed at its drain
-    if "XR1 vdd " not in text or "XMST vp " not in text:
-        raise StudyError("the netlist has no resistor string from vdd or no kick device on vp")
-    text = text.replace("XR1 vdd ", "XR1 string_top ", 1).replace("XMST vp ", "XMST kick_drain ", 1)
-    sense = "Vstring vdd string_top 0\nVkick vp kick_drain 0\n"
-    return text.replace(".ends walp_reference", sense + ".ends walp_reference")
-
-
-def run_point(point, netlist, kit, folder):
+def run_point(point, netlist, legs, kit, folder):
     name, process, supply, temperature, corner = point
-    offset = temperature_model(kit)[0]
-    scale = resistor_scale(corner, temperature, kit)
+    scale, offset = resistor_scale(library_section(kit, process), corner, temperature)
     work = Path(folder) / name
     work.mkdir()
-    (work / "reference.spice").write_text(scaled_netlist(netlist, scale, offset))
+    (work / "reference.spice").write_text(sensed_netlist(netlist, scale, offset, *legs))
     table = work / "startup.txt"
     deck = (
         f"""* crossing {name}
-.lib {kit / 'sky130.lib.spice'} {process}
+.lib {kit / LIBRARY} {process}
 .include {work / 'reference.spice'}
 .temp {temperature}
 Vdd vdd 0 pwl(0 0 10u {supply})
@@ -115,7 +94,7 @@ set wr_singlescale
 set wr_vecnames
 tran 10n 60u
 let supply = -i(Vdd)
-let string = i(v.xdut.vstring)
+let string = v({resistor_tc.PROBE}) * 1e-9
 let kick = i(v.xdut.vkick)
 wrdata {table} v(vdd) supply string kick
 quit
@@ -143,15 +122,18 @@ quit
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m walp.blocks.reference_crossings")
     parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--sizing", default=str(resistor_tc.SIZING))
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     kit = kit_folder()
     try:
         netlist = Path(arguments.netlist).read_text()
+        legs = resistor_tc.expected_legs(arguments.sizing)
         with tempfile.TemporaryDirectory(prefix="crossings.") as folder:
             with ThreadPoolExecutor(arguments.jobs) as pool:
-                rows = list(pool.map(lambda point: run_point(point, netlist, kit, folder), POINTS))
-    except (OSError, ValueError, StudyError, startup.StartupError) as error:
+                rows = list(pool.map(lambda point: run_point(point, netlist, legs, kit, folder), POINTS))
+    except (OSError, ValueError, StudyError, resistor_tc.ResistorError, startup.StartupError,
+            sizing_file.SizingFileError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
