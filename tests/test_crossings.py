@@ -124,11 +124,12 @@ def test_netlist_legs_are_lengthened_and_sensed():
     assert scaled.index("Vkick") < scaled.index(".ends walp_reference")
 
 
-def test_renumbered_legs_are_still_found():
-    text = reference().replace("XR1 ", "X17 ").replace("XR2 ", "Xres_a ")
+def test_renumbered_legs_and_kick_device_are_still_found():
+    text = reference().replace("XR1 ", "X17 ").replace("XR2 ", "Xres_a ").replace("XMST ", "X45 ")
     scaled = crossings.sensed_netlist(text, 2.0, 0.0592, *LEGS)
     assert "X17 resistor_tc_top r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=45.9408" in scaled
     assert "Xres_a r1 vr vss sky130_fd_pr__res_xhigh_po_0p35 L=13.9408" in scaled
+    assert "X45 kick_drain st vss vss" in scaled
 
 
 @pytest.mark.parametrize("legs, message", [
@@ -152,13 +153,21 @@ def test_legs_within_the_length_tolerance_pass():
     assert "L=45.9408" in crossings.sensed_netlist(reference(), 2.0, 0.0592, 2, 30.02)
 
 
-@pytest.mark.parametrize("kick", ["", "XMST vp st vss vss nfet\nXMST vp st2 vss vss nfet\n"], ids=["none", "two"])
+@pytest.mark.parametrize("kick", ["", KICK + KICK.replace("XMST", "XMST2"), KICK.replace(" st ", " vn ")],
+                         ids=["none", "two", "gate elsewhere"])
 def test_netlist_without_one_kick_device_fails(kick):
-    with pytest.raises(crossings.StudyError, match="kick devices XMST on vp, expected one"):
+    with pytest.raises(crossings.StudyError, match="kick devices from vp with the gate on st, expected one"):
         crossings.sensed_netlist(reference(kick=kick), 1.0, 0.0592, *LEGS)
 
 
-def test_netlist_without_its_subcircuit_end_fails():
-    text = reference().replace(".ends walp_reference", ".ends other")
-    with pytest.raises(crossings.StudyError, match="ends walp_reference 0 times"):
+@pytest.mark.parametrize("end", [".ends other", ".ends"], ids=["other name", "no name"])
+def test_netlist_without_its_subcircuit_end_fails(end):
+    text = reference().replace(".ends walp_reference", end)
+    with pytest.raises(crossings.StudyError, match="no subcircuit walp_reference"):
+        crossings.sensed_netlist(text, 1.0, 0.0592, *LEGS)
+
+
+def test_kick_device_after_the_subcircuit_end_fails():
+    text = reference(kick="") + KICK
+    with pytest.raises(crossings.StudyError, match="no subcircuit walp_reference"):
         crossings.sensed_netlist(text, 1.0, 0.0592, *LEGS)

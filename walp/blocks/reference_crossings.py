@@ -65,13 +65,19 @@ def resistor_scale(section, corner, temperature):
 def sensed_netlist(text, scale, offset, count, total_length):
     """The netlist scaled by the stand-in's edit, which senses the string's current on its probe, with the
     kick device's drain current sensed too."""
-    text = resistor_tc.scaled_netlist(text, scale, offset, count, total_length)
-    if text.count("XMST vp ") != 1:
-        raise StudyError(f"the netlist has {text.count('XMST vp ')} kick devices XMST on vp, expected one")
-    if text.count(".ends walp_reference") != 1:
-        raise StudyError(f"the netlist ends walp_reference {text.count('.ends walp_reference')} times, expected once")
-    text = text.replace("XMST vp ", "XMST kick_drain ")
-    return text.replace(".ends walp_reference", "Vkick vp kick_drain 0\n.ends walp_reference")
+    lines = resistor_tc.scaled_netlist(text, scale, offset, count, total_length).splitlines()
+
+    # the kick device by its nets (drain vp, gate st), which an extraction keeps and its instance name not
+    kicks = [index for index, line in enumerate(lines) if line[:1] in ("x", "X") and line.split()[1:3] == ["vp", "st"]]
+    if len(kicks) != 1:
+        raise StudyError(f"the netlist has {len(kicks)} kick devices from vp with the gate on st, expected one")
+    ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".ends", "walp_reference"]]
+    if len(ends) != 1 or not kicks[0] < ends[0]:
+        raise StudyError("the kick device sits in no subcircuit walp_reference")
+    tokens = lines[kicks[0]].split()
+    lines[kicks[0]] = " ".join([tokens[0], "kick_drain"] + tokens[2:])
+    lines[ends[0]:ends[0]] = ["Vkick vp kick_drain 0"]
+    return "\n".join(lines) + "\n"
 
 
 def run_point(point, netlist, legs, kit, folder):
