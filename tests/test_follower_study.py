@@ -188,3 +188,21 @@ def test_every_case_once():
         for corner in study.CORNERS:
             swept = {case[4] for case in found if case[:4] == ("rest", variant, corner, "1p")}
             assert swept == set(study.OFFSETS) | {0.0}
+
+
+def test_crossing_cases_are_those_of_the_whole_study():
+    whole = study.cases(list(study.VARIANTS), study.OFFSETS)
+    assert study.crossing_cases() == [case for case in whole if case[0].startswith("cross_")]
+    assert {case[2] for case in study.crossing_cases()} == set(study.CROSSINGS)
+
+
+def test_crossing_table_gives_the_applied_scale_and_the_resistance_against_nominal(capsys):
+    results = {}
+    for kind, name, point, load, offset in study.crossing_cases():
+        value = {"cross_level": (0.0, 1.2346e-6), "cross_sine": (39.987, None), "cross_startup": (40e-6, 190e-6)}
+        results[(kind, name, point, load, offset)] = value[kind]
+    study.print_crossings(results)
+    rows = {line.split()[0]: line.split()[1:] for line in capsys.readouterr().out.splitlines()[1:]}
+    assert rows["slow_cold"] == ["1.235", "39.99", "40.0", "190.0", "1.182", "1.359"]
+    assert rows["fast_hot_low_supply"][4:] == ["0.871", "0.740"]
+    assert rows["tt"][4:] == ["0.995", "0.995"]

@@ -290,6 +290,14 @@ def run_case(case, data, kit, folder):
     return case, (waveforms.sine(columns)["error_mv"], columns)
 
 
+def crossing_cases():
+    found = []
+    for point in CROSSINGS:
+        found += [("cross_level", "design", point, 0.9, 0.0), ("cross_sine", "design", point, "10p", 0.0),
+                  ("cross_startup", "design", point, "10p", 0.0)]
+    return found
+
+
 def cases(variants, offsets):
     found = []
     for name in variants:
@@ -304,10 +312,7 @@ def cases(variants, offsets):
         for load in ("1p", "10p"):
             found += [("rest", name, corner, load, offset) for offset in offsets
                       for name in TOLERANCE_VARIANTS if name in variants]
-    for point in CROSSINGS:
-        found += [("cross_level", "design", point, 0.9, 0.0), ("cross_sine", "design", point, "10p", 0.0),
-                  ("cross_startup", "design", point, "10p", 0.0)]
-    return found
+    return found + crossing_cases()
 
 
 def tolerance(results, variant, corner, load, sign):
@@ -318,35 +323,7 @@ def tolerance(results, variant, corner, load, sign):
     return hits[0] if hits else None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m walp.blocks.follower_study")
-    parser.add_argument("--sizing", default=str(reference_netlist.SIZING))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--variants", default=",".join(VARIANTS))
-    arguments = parser.parse_args(argv)
-    try:
-        data = reference_netlist.load(arguments.sizing)
-        variants = arguments.variants.split(",")
-        unknown = [name for name in variants if name not in VARIANTS]
-        if unknown:
-            raise StudyError(f"no variant {', '.join(unknown)}")
-        with tempfile.TemporaryDirectory(prefix="follower_study.") as folder:
-            with ThreadPoolExecutor(arguments.jobs) as pool:
-                results = dict(pool.map(lambda case: run_case(case, data, kit_folder(), folder),
-                                        cases(variants, OFFSETS)))
-    except (OSError, StudyError, resistor_tc.ResistorError, SizingError, waveforms.WaveformError) as error:
-        print(f"follower study: {error}", file=sys.stderr)
-        return 1
-
-    print("variant corner sine_10p_mv turn_ons_1p turn_ons_10p supply_1p_ua supply_10p_ua")
-    for name in variants:
-        for corner in CORNERS:
-            light, heavy = results[("rest", name, corner, "1p", 0.0)], results[("rest", name, corner, "10p", 0.0)]
-            print(f"{name} {corner} {results[('sine', name, corner, '10p', 0.0)][0]:.1f} {light[0]} {heavy[0]} "
-                  f"{light[1] * 1e6:.2f} {heavy[1] * 1e6:.2f}")
-    print("corner " + " ".join(f"out_minus_in_mv_at_{level:g}_v" for level in LEVELS) + " (held at DC, 10 pF)")
-    for corner in CORNERS:
-        print(corner + "".join(f" {results[('level', 'design', corner, level, 0.0)][0] * 1e3:.2f}" for level in LEVELS))
+def print_crossings(results):
     print("point idle_ua sine_10p_mv startup_settle_us bias_start_us r_scale r_relative"
           " (the reference's crossings, each leg's body lengthened by r_scale, the temperature term;"
           " r_relative is the body against the nominal sheet at tnom)")
@@ -358,7 +335,44 @@ def main(argv=None):
         settle, bias = results[("cross_startup", "design", point, "10p", 0.0)]
         scale = crossing_scale(point, kit)[0]
         relative = scale * resistor_tc.sheet_resistance(header(point, kit)) / nominal
-        print(f"{point} {idle * 1e6:.2f} {sine:.1f} {settle * 1e6:.1f} {bias * 1e6:.1f} {scale:.3f} {relative:.3f}")
+        print(f"{point} {idle * 1e6:.3f} {sine:.2f} {settle * 1e6:.1f} {bias * 1e6:.1f} {scale:.3f} {relative:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m walp.blocks.follower_study")
+    parser.add_argument("--sizing", default=str(reference_netlist.SIZING))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--variants", default=",".join(VARIANTS))
+    parser.add_argument("--crossings-only", action="store_true", help="only the idle, sine and startup benches at"
+                        " the reference's crossing points")
+    arguments = parser.parse_args(argv)
+    try:
+        data = reference_netlist.load(arguments.sizing)
+        variants = arguments.variants.split(",")
+        unknown = [name for name in variants if name not in VARIANTS]
+        if unknown:
+            raise StudyError(f"no variant {', '.join(unknown)}")
+        selected = crossing_cases() if arguments.crossings_only else cases(variants, OFFSETS)
+        with tempfile.TemporaryDirectory(prefix="follower_study.") as folder:
+            with ThreadPoolExecutor(arguments.jobs) as pool:
+                results = dict(pool.map(lambda case: run_case(case, data, kit_folder(), folder), selected))
+    except (OSError, StudyError, resistor_tc.ResistorError, SizingError, waveforms.WaveformError) as error:
+        print(f"follower study: {error}", file=sys.stderr)
+        return 1
+    if arguments.crossings_only:
+        print_crossings(results)
+        return 0
+
+    print("variant corner sine_10p_mv turn_ons_1p turn_ons_10p supply_1p_ua supply_10p_ua")
+    for name in variants:
+        for corner in CORNERS:
+            light, heavy = results[("rest", name, corner, "1p", 0.0)], results[("rest", name, corner, "10p", 0.0)]
+            print(f"{name} {corner} {results[('sine', name, corner, '10p', 0.0)][0]:.1f} {light[0]} {heavy[0]} "
+                  f"{light[1] * 1e6:.2f} {heavy[1] * 1e6:.2f}")
+    print("corner " + " ".join(f"out_minus_in_mv_at_{level:g}_v" for level in LEVELS) + " (held at DC, 10 pF)")
+    for corner in CORNERS:
+        print(corner + "".join(f" {results[('level', 'design', corner, level, 0.0)][0] * 1e3:.2f}" for level in LEVELS))
+    print_crossings(results)
     print("corner static_i_max_ua (switch held on, in at 0.9 V)")
     for corner in CORNERS:
         print(f"{corner} {results[('static', 'design', corner, '10p', 0.0)] * 1e6:.2f}")
