@@ -426,7 +426,8 @@ final design and the design with one fix taken back at a time, as an edit of
 rest state is a step from 0.65 V to 1.15 V, back to 0.65 V and then to
 0.9 V; the table counts the switch's turn-ons from 20 us after each edge to
 the next, and gives the supply current over the last 15 us. The figures come
-from one run of the study on commit f7b37bf.
+from one run of the study on commit f7b37bf; a run of
+``make follower-study JOBS=3`` on commit 0e5e102 gave the same.
 
 .. list-table:: Sine error at 10 pF (mV); turn-ons at rest after the edges at 1 pF / 10 pF, with the supply current at the end (uA)
    :header-rows: 1
@@ -568,33 +569,53 @@ Crossings
 ~~~~~~~~~
 
 The study also runs the idle, sine and startup benches at the reference's
-crossing points, with the resistor's length scaled by its temperature
-coefficient as in the reference's crossing study, because ngspice leaves it
-out.
+crossing points. ngspice gives the res_xhigh_po body no temperature
+coefficient, so each leg's body is lengthened by the kit's term
+1 + tc1 dT + tc2 dT^2 at the corner's own sheet, with the code of the
+resistor_tc bench. The study's header already loads the corner's sheet, so
+the term alone scales the length (R scale below); R against nominal is that
+times the corner's sheet over the nominal one. Before commit 0e5e102 the
+study lengthened the legs by the sheet ratio as well and so counted the sheet
+twice (design review R29): its slow and cold point ran at 1.56 times nominal
+R instead of 1.36.
 
-===========================  ====  =====  ========  =======  =====  =========
-point                        idle  sine   start-up  I_max    R      limit met
-                             (uA)  (mV)   (us)      at 90 %
-                                                    (us)
-===========================  ====  =====  ========  =======  =====  =========
-tt                           0.94  27.6   46.9      170      0.995  yes
-ss_hot                       0.85  32.7   56.0      199      0.980  yes
-ff_cold                      1.12  23.6   32.1      125      0.988  yes
-slow_cold                    0.40  43.9   20.2      175      1.359  sine no
-fast_hot_low_supply          2.12  24.6   20.1      93       0.740  idle no
-slow_devices_low_resistor    1.47  25.7   36.3      130      0.740  yes
-fast_devices_high_resistor   0.61  31.4   5.6       113      1.359  yes
-===========================  ====  =====  ========  =======  =====  =========
+The figures come from ``python3 -m walp.blocks.follower_study
+--crossings-only --jobs 3`` on commit a484bfa. The whole study
+(``make follower-study JOBS=3``) on commit 0e5e102 gave the same figures to
+the digits it prints.
 
-Two crossings miss a row. Fast and hot at 1.71 V draws 2.12 uA, because the
-reference's current rises with temperature and falls with the resistor, 1.6
-times its nominal value there. Slow and cold gives 43.9 mV of sine error,
-because the same reference carries 0.59 times its current there; on commit
-f1f9d7b, before the longer turn-off delay of the copy, it gave 41.5 mV.
-Every crossing has I_max at 90 % before the first edge at 300 us. Both come
-from the reference's temperature dependence, and both stand in
-``signoff/pending`` (design review N1 and N2). Lengthening the logic pfets
-from 0.35 um to 1 um took 126 nA of leakage away at fast and hot.
+===========================  =====  =====  ========  =======  =====  =========  =========
+point                        idle   sine   start-up  I_max    R      R against  limit met
+                             (uA)   (mV)   (us)      at 90 %  scale  nominal
+                                                     (us)
+===========================  =====  =====  ========  =======  =====  =========  =========
+tt                           0.935  27.88  46.9      170      0.995  0.995      yes
+ss_hot                       0.971  30.53  51.1      179      0.853  0.980      yes
+ff_cold                      0.954  24.74  31.6      135      1.162  0.988      yes
+slow_cold                    0.461  39.97  39.1      193      1.182  1.359      yes, by 0.03 mV
+fast_hot_low_supply          1.868  24.82  22.7      104      0.871  0.740      idle no
+slow_devices_low_resistor    1.263  27.17  41.2      147      0.871  0.740      yes
+fast_devices_high_resistor   0.697  29.53  18.3      128      1.182  1.359      yes
+===========================  =====  =====  ========  =======  =====  =========  =========
+
+Fast and hot at 1.71 V draws 1.87 uA against 1.5 uA, because the
+reference's current rises with temperature and falls with the resistor, 1.64
+times its nominal value there (Reference, Crossed corners). Slow and cold
+gives 39.97 mV of sine error against 40 mV, where the reference carries 0.59
+times its current. That margin is smaller than the bench's numerical spread:
+with the stand-in's current probe taken out of the netlist (it carries no
+current of the circuit), the sine error read 39.87 mV at slow and cold,
+31.05 mV at ss_hot and 27.23 mV at tt (exploration runs of the same decks on
+commit a484bfa). The idle current did not move. With the copy's turn-off
+delay of commit f1f9d7b (four starving fingers instead of two) slow and cold
+gives 38.93 mV (an exploration run with that one edit of ``sizing.json``).
+The earlier figures of 2.12 uA and 43.9 mV (41.5 mV on commit f1f9d7b)
+counted the sheet twice.
+
+Every crossing has I_max at 90 % by 193 us, before the first edge at
+300 us, and the output settles within 52 us. Both rows at the crossings
+stand in ``signoff/pending`` (design review N1 and N2). Lengthening the logic
+pfets from 0.35 um to 1 um took 126 nA of leakage away at fast and hot.
 
 Simulation notes
 ----------------

@@ -143,16 +143,21 @@ Crossed corners
 
 ngspice 45 does not apply the kit's tc1 and tc2 to this resistor, so the
 resistance does not move with temperature in any signoff run. The crossing
-study runs the schematic netlist with each leg's body scaled by the kit's sheet
-resistance at the resistor corner and by 1 + tc1 dT + tc2 dT^2, both read from
-the kit's model files (tc1 = -2.47e-3 per K and tc2 = 2.7e-6 per K^2 at the
-nominal sheet). It uses the start-up bench's supply ramp and reads I_ref from
-i_0.
+study runs the schematic netlist with each leg's body lengthened, by the same
+code as the follower's resistor_tc bench: it finds the legs by their model,
+checks their count and total length against ``sizing.json``, and senses the
+string's current at its top, which is I_ref below. Its deck loads the kit's
+``.lib`` section of the process, which loads the nominal sheet, so the scale
+is the corner's sheet over the nominal one times 1 + tc1 dT + tc2 dT^2 at the
+corner's sheet, both read from the kit's model files (tc1 = -2.47e-3 per K
+and tc2 = 2.7e-6 per K^2 at the nominal sheet). The follower's benches load
+the corner's own sheet and take the temperature term alone. The study uses
+the start-up bench's supply ramp.
 
 The table is the output of ``make crossings`` (``python3 -m
-walp.blocks.reference_crossings``), relative to the tt row. The resistor
-scale is the sheet resistance against nominal times the tc1 and tc2 term, and
-MST is the kick device's drain current at rest, sensed in the schematic.
+walp.blocks.reference_crossings``) on commit a484bfa, which reads the same to
+every digit as the study's run before it took the shared code. MST is the kick
+device's drain current at rest, sensed in the schematic.
 
 ==============================  =======  =====  ======  ========  =======  ========  ============  =======
 point                           process  vdd    temp    resistor  R scale  I_ref     reference_us  MST
@@ -169,8 +174,14 @@ fast devices, high resistor     ff       1.89   -40     high      1.359    23.6 
 The spread runs from 0.59 to 1.64 times tt. The budgets carry 0.58 to 1.62,
 so fast and hot at low supply lies 1 % beyond them. Sizing's idle at the
 spread's high end (1.42 uA against 1.5 uA) scales to about 1.44 uA there,
-which still holds, but the margin is thin, and the follower's idle bench must
-run at this crossing. The start-up holds its 5 us at every point. Note that
-the CI corners pair the hot corner with the high resistor and the cold one with
-the low, so with tc1 and tc2 applied their resistance is within 2 % of
-nominal, and I_ref moves by only -5 % to +11 % between them.
+but the follower's idle bench at that crossing reads 1.87 uA, over the row
+(Adaptive follower, Crossings). The start-up holds its 5 us at every point.
+Note that the CI corners pair the hot corner with the high resistor and the
+cold one with the low, so with tc1 and tc2 applied their resistance is within
+2 % of nominal, and I_ref moves by only -5 % to +11 % between them.
+
+On the extracted walp_reference (``signoff extract`` of the layout, then
+``python3 -m walp.blocks.reference_crossings --netlist`` on it, commit
+a484bfa) I_ref and the supply current are the same to 0.1 nA at every point,
+while reference_us is 0.69 us to 3.02 us, longest at slow and cold, and MST
+draws 1.2 pA to 13.6 pA.

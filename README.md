@@ -72,7 +72,7 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 `python3 -m walp.blocks.follower_netlist` (run by `make cells`) writes walp_follower from `walp/sizing.json`, with walp_reference as an instance. It shares no code with any placement. `python3 -m walp.benches` renders the decks of `benches/` that need a size into `build/benches`: dc, step, sine, startup and rest, the step and sine decks also at 1 pF and 100 pF. Each starts from a supply ramp and places its first input edge at 300 us, after the startup bench's slower bias time (I_max at 90 % by 202 us at ss_hot). `benches/startup.py` is the startup bench's post script. `python3 -m walp.waveforms BENCH` is the post script that turns each deck's waveforms into its figures. `signoff run` runs every bench at tt, ss_hot and ff_cold, the rest bench at 1 pF, 10 pF and 100 pF, and the idle and rest benches over 20 mismatch samples; the figures are in `doc/follower.rst`.
 
-`make follower-study` runs, outside CI, the sine and rest-state benches with each design fix taken back, the rest state's tolerance of an offset current in the replica, the switching point, the copy's delays, the static I_max, and the idle, sine and startup benches at the reference's crossing points.
+`make follower-study` runs, outside CI, the sine and rest-state benches with each design fix taken back, the rest state's tolerance of an offset current in the replica, the switching point, the copy's delays, the static I_max, and the idle, sine and startup benches at the reference's crossing points, with each resistor leg lengthened by the kit's temperature coefficient as the resistor_tc bench does; `python3 -m walp.blocks.follower_study --crossings-only` runs the crossing points alone.
 
 ## Layer table
 
