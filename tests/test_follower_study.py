@@ -163,7 +163,7 @@ def test_crossing_scales_the_reference_string_only():
     plain = study.variant_netlist(SIZING, "design")
     scale, model = study.crossing_scale("slow_cold", study.kit_folder())
     scaled = study.variant_netlist(SIZING, "design", scale=scale, model=model)
-    assert "Vresistor_tc_sense vdd resistor_tc_top 0" in scaled and "Vresistor_tc_sense" not in plain
+    assert "Vresistor_tc_sense" not in scaled and "Vresistor_tc_sense" not in plain
     assert scaled.count("res_xhigh_po_0p35") == plain.count("res_xhigh_po_0p35")
     assert scaled.split(".subckt walp_follower")[1] == plain.split(".subckt walp_follower")[1]
     length = SIZING["reference"]["leg_length_um"]

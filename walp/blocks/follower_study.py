@@ -105,8 +105,9 @@ def variant_netlist(data, name, offset=0.0, scale=None, model=None):
     reference = reference_netlist.netlist(data)
     if scale is not None:
         legs = data["reference"]["legs"]
+        # no string sense: the study reads none, and it moves ngspice's time steps
         reference = resistor_tc.scaled_netlist(reference, scale, model["offset_um"], legs,
-                                               legs * data["reference"]["leg_length_um"])
+                                               legs * data["reference"]["leg_length_um"], sense=False)
     return reference + text
 
 
