@@ -12,7 +12,9 @@ built in schematic, given only the specification, the plan and the follower's
 design document. N3 was found by the rest bench. N4 to N9 come from a second
 such review of the start-up and rest benches and of the copy's separate
 turn-off delay; the reviewer ran two small probes of single devices and
-reasoned the rest from the documents. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
+reasoned the rest from the documents. R24 to R31 come from a review of the
+follower's schematic at 63baab9 at crossed corners and new mismatch seeds,
+and from one reviewer's reading of the plan changed for them. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
 on a clean clone of the commit named in the README; figures marked "study"
 are from one run of ``make follower-study`` on commit f7b37bf. The failing
 cases keep the figures that were found when each row was written.
@@ -89,12 +91,14 @@ cases keep the figures that were found when each row was written.
      - i_0 at or below I_min/20, X isolated by cascodes, comparator delay
        under 0.5 us, and sizing keeps the budgeted error under 30 mV at
        ss_hot.
-     - sine bench at three corners: 27.7, 33.3 and 23.7 mV (CI, schematic).
+     - sine bench at five corners: 27.7, 33.3, 36.1, 23.7 and 24.7 mV at tt,
+       ss_hot, ss_cold, ff_cold and ff_hot (CI, schematic).
        i_0 is I_min/41, x sits behind cascodes, and the sensing delay from the
        switching point to the tail measures 0.61 us at tt and 0.83 us at
-       ss_hot (study). At the slow and cold crossing it is 43.9 mV (study),
-       over the limit (N2, N7), and over mismatch at ss_hot one sample in 20
-       reads 40.13 mV (N4). Open for the extraction, the crossing and N4.
+       ss_hot (study). At the slow and cold crossing it is 39.82 mV (study,
+       commit 11af5ce), inside the limit by no more than the bench's
+       numerical spread (N2, N7), and over mismatch 8 of 40 samples at the
+       slow corners miss (R25). Open for the extraction and R25.
    * - R7
      - Reference at 750 squares. The model's effective width of 0.271 um
        makes 262 um of res_xhigh_po_0p35 1.93 MOhm, so every bias is 22 %
@@ -121,7 +125,9 @@ cases keep the figures that were found when each row was written.
        spread.
      - The reference's crossing study (make crossings, see Reference) gives
        0.59 to 1.64 times tt, so fast and hot at low supply lies 1 % beyond
-       the budgets' 1.62. Open until the follower's idle bench runs there.
+       the budgets' 1.62. The follower's idle there is 1.87 uA (study, commit
+       11af5ce), and the stand-in bench resistor_tc reads 2.024 uA at ff_hot
+       (R26). Open.
        test_budgets_carry_the_reference_spread and test_idle_just_past_limit
        pass: sizing holds idle at 1.62 I_ref and the sine and settling
        budgets at 0.58 I_ref.
@@ -296,9 +302,109 @@ cases keep the figures that were found when each row was written.
        ss_hot and 1 pF (study; 47 to 66 at every corner before the longer
        turn-off delay of the copy, N3). Settling at 1 pF is 2.9, 3.7 and 2.3 us and at 100 pF 31, 45
        and 20 us (CI, printed without a limit).
+   * - R24
+     - Idle at fast and hot. ``signoff sim`` at 63baab9 with fast devices, low
+       passives and 85 C gave 1.69 uA at 1.71 V and 1.82 uA at 1.89 V,
+       bias_return 1.90 uA at 1 pF and reference_supply 196 nA, while the
+       three CI corners of the time read at most 1.11 uA. The lock had paired
+       slow devices with heat only.
+     - critical
+     - The lock adds ss_cold and ff_hot, and every row runs at five corners.
+       The reference is to be made flat over temperature; not done yet.
+     - CI, schematic: idle 1.824 uA and bias_return 1.903 uA at ff_hot (at
+       1, 10 and 100 pF), reference_supply 196.1 nA; the other four corners
+       hold (idle at most 1.106 uA). Listed in signoff/pending. Open.
+   * - R25
+     - Sine over mismatch at the slow corners: 29.2 mV to 42.1 mV over 40
+       samples of seed 4242 at ss_hot, 30.9 mV to 47.7 mV over 20 fixed
+       seeds at ss_cold (7 over). No row ran the sine over samples.
+     - critical
+     - Locked row mismatch_sine, 20 samples at ss_hot and at ss_cold, runs in
+       CI. The design change and ``make montecarlo`` belong to the issue on
+       the sine over mismatch; not done yet.
+     - mismatch_sine (CI, schematic): 31.2 mV to 40.1 mV at ss_hot (1 over),
+       30.9 mV to 47.7 mV at ss_cold (7 over), sigma 2.7 mV and 4.1 mV.
+       Listed in signoff/pending. Open.
+   * - R26
+     - The resistor's temperature coefficient. The kit's res_xhigh_po body is
+       a behavioural resistor, and ngspice applies no tc1 or tc2 to it, so no
+       figure of ``signoff`` includes it.
+     - major
+     - A signoff/pending row whose reason starts with 'tool:' states what
+       the one-leg deck shows. The bench resistor_tc, a command that
+       ``signoff`` runs at every corner on the netlist it hands over, scales
+       each body by the kit's temperature term and holds the idle and sine
+       rows there (idle_current_tc, sine_error_tc; reference_current_tc
+       printed without a bound).
+     - tests/cases/resistor_tc/one_resistor.sp under ``signoff``'s tt models:
+       173.19, 173.19 and 173.18 kOhm at -40, 27 and 85 C
+       (test_signoff_models_give_the_body_no_temperature_coefficient). CI,
+       schematic: idle_current_tc misses at ff_hot (2.024 uA), sine_error_tc
+       holds (at most SINE_TC_WORST mV at ss_cold), string current 20.7 nA to
+       59.1 nA. The study's crossings with the mended scaling give 1.87 uA
+       and 39.82 mV (R29). Open for the idle miss.
+   * - R27
+     - Flattening by a series resistor. The kit's positive coefficients are
+       small (n-well +1.48e-3 per K); only metal would do, at about 16 MOhm.
+     - major
+     - The plan drops the series option in favour of a CTAT share. No change
+       here.
+     - reference_current_tc spread (CI, schematic): 20.7 nA at ss_cold to
+       59.1 nA at ff_hot, 2.86 to 1, against the 1.25 to 1 that the flat
+       reference must reach. Open.
+   * - R28
+     - A flat reference in ``signoff``'s models reads about 1.39 times more
+       current at -40 C than at 85 C, so ss_hot becomes the slowest corner
+       there, and a sine row over samples at ss_cold alone would miss it.
+     - critical
+     - mismatch_sine runs at both slow corners. The idle and sine rows run
+       both without the coefficient (signoff's models) and with it
+       (resistor_tc), at every corner.
+     - mismatch_sine at ss_hot and ss_cold, idle_current and sine_error beside
+       idle_current_tc and sine_error_tc at five corners (CI, schematic).
+       Holds as a set of rows; the flat reference is not built yet.
+   * - R29
+     - The follower study loaded the corner's sheet and then lengthened each
+       leg by a scale that held sheet over nominal again, so its slow and
+       cold point ran at 1.56 times nominal R instead of 1.36. Its netlist
+       edit found resistors by instance name, which an extraction renumbers.
+     - critical
+     - Both studies and the stand-in share walp/resistor_tc.py. It scales by
+       the temperature term alone on top of the header's sheet (the
+       reference's study, whose .lib loads the nominal sheet, multiplies by
+       the sheet ratio in one function), finds legs by model name and checks
+       their count (15) and total length (352.65 um) against sizing.json.
+     - tests/test_resistor_tc.py: one scaled leg in ``signoff``'s models
+       reads 1.3587 and 0.7401 times nominal at ss_cold and ff_hot against
+       1.3589 and 0.7400 by the kit's formula; the scaling on
+       walp_reference's own extraction finds all 15 legs; a netlist with no
+       leg, another count or length, a model without the coefficients and an
+       unreadable temperature fail. The follower study's crossings rerun on
+       commit 11af5ce: slow and cold 0.461 uA and 39.82 mV, fast and hot at
+       1.71 V 1.868 uA (were 0.401 uA, 43.9 mV and 2.12 uA). Closed.
+   * - R30
+     - Benches started by ``.ic`` to save the 300 us lead-in. ngspice drops
+       an ``.ic`` on a missing node without a message, extracted and faulted
+       netlists rename inner nets, and a run at full supply can hold a beta
+       multiplier at zero current.
+     - critical
+     - No ``.ic`` start. Every bench, the stand-in's idle and sine decks
+       included, powers up from a supply ramp.
+     - No deck in benches/ holds an ``.ic``; resistor_tc runs the idle and
+       sine decks unchanged. The new loop's start-up fault belongs to the
+       issue on the flat reference. Holds.
+   * - R31
+     - CI time after extraction: about 12,000 s of CPU, some 100 minutes on
+       two cores, once every bench runs on a netlist with one instance per
+       finger.
+     - critical
+     - The budget is measured before the layout by walp/ci_budget.py.
+       BUDGET_FIX
+     - BUDGET_COVER
    * - N1
      - Idle at fast and hot (85 C) at 1.71 V with the resistor's temperature
-       coefficient applied: 2.1 uA against 1.5 uA (study, fast_hot_low_supply).
+       coefficient applied: 2.1 uA against 1.5 uA (study, fast_hot_low_supply;
+       1.87 uA once the study's double count of the sheet was mended, R29).
        The reference current rises with temperature and falls with R, and the
        starved logic leaked when hot.
      - major
@@ -306,19 +412,24 @@ cases keep the figures that were found when each row was written.
        away at that point. A reference flat over temperature is needed to
        meet the row there; not done yet.
      - listed in signoff/pending under plan:study:corner_crossings with the
-       figure. The CI corners are 0.84 uA to 1.11 uA.
+       figure of the study on commit 11af5ce. In CI, idle misses at ff_hot
+       (1.824 uA, R24).
    * - N2
      - Sine at slow and cold (crossing): 41.5 mV with the resistor's
        temperature coefficient applied (study, slow_cold), where the reference
-       carries 0.59 times its current. With small wiring capacitances added on
+       carries 0.59 times its current. That study counted the sheet twice
+       (R29); mended, it reads 39.82 mV (commit 11af5ce). With small wiring capacitances added on
        x (15 fF) and the rectifier nodes (20 fF each) the reviewer's runs gave
-       41 mV to 44 mV there, and 36.8 mV at ss_hot.
+       41 mV to 44 mV there, and 36.8 mV at ss_hot; those runs were made with
+       the double-counted sheet and were not repeated.
      - major
      - The layout must keep x at or below about 5 fF of wiring and the
        rectifier nodes local, and the sine is re-run on the extraction. The
        crossing needs a reference flat over temperature, as N1; not done yet.
-     - listed in signoff/pending under plan:study:corner_crossings; the sine
-       bench on the extraction waits for the layout.
+     - listed in signoff/pending under plan:study:corner_crossings, where the
+       margin of 0.18 mV is no larger than the sine bench's numerical spread
+       (0.10 mV to 0.32 mV between runs with and without a zero-volt sense in
+       the netlist); the sine bench on the extraction waits for the layout.
    * - N3
      - Rest after a falling edge to 0.9 V, tt, 10 pF, mismatch sample 14:
        the bias switched every 1.5 us for 90 us and the supply over the last
@@ -376,11 +487,13 @@ cases keep the figures that were found when each row was written.
    * - N7
      - While the copy is held on after a turn-off, the reference is I_max/5
        and no input can turn the bias on again. At slow and cold the sine
-       error rises from 41.5 mV to 43.9 mV with the longer turn-off delay.
+       error rises from 41.5 mV to 43.9 mV with the longer turn-off delay
+       (study with the sheet counted twice; mended, 38.93 mV to 39.97 mV,
+       both runs with the string sense in the netlist).
      - major
      - The crossing already missed the row because of the reference's
        temperature dependence (N2); the fix stays there.
-     - follower study on commit f7b37bf; listed under
+     - follower study on commits f7b37bf and a484bfa; listed under
        plan:study:corner_crossings.
    * - N8
      - The tail-limit figure is a median while on, taken from the step bench
@@ -394,7 +507,7 @@ cases keep the figures that were found when each row was written.
      - Start-up at the slowest reference: I_max might not be at 90 % by the
        first edge at 300 us.
      - minor
-     - None needed: at every crossing point I_max is at 90 % by 199 us, and
-       the output settles within 57 us (follower study).
-     - follower study on commit f7b37bf, crossings table in Adaptive
+     - None needed: at every crossing point I_max is at 90 % by 193 us, and
+       the output settles within 52 us (follower study).
+     - follower study on commit 11af5ce, crossings table in Adaptive
        follower.

@@ -628,37 +628,35 @@ twice (design review R29): its slow and cold point ran at 1.56 times nominal
 R instead of 1.36.
 
 The figures come from ``python3 -m walp.blocks.follower_study
---crossings-only --jobs 3`` on commit a484bfa. The whole study
-(``make follower-study JOBS=3``) on commit 0e5e102 gave the same figures to
-the digits it prints.
+--crossings-only --jobs 3`` on commit 11af5ce, whose netlists carry no sense of
+the string current. Runs with that sense in the netlist (commit a484bfa)
+gave the same idle figures and sine errors 0.10 mV to 0.32 mV apart, so the
+sine error carries about that much numerical spread from ngspice's time
+steps alone.
 
 ===========================  =====  =====  ========  =======  =====  =========  =========
 point                        idle   sine   start-up  I_max    R      R against  limit met
                              (uA)   (mV)   (us)      at 90 %  scale  nominal
                                                      (us)
 ===========================  =====  =====  ========  =======  =====  =========  =========
-tt                           0.935  27.88  46.9      170      0.995  0.995      yes
-ss_hot                       0.971  30.53  51.1      179      0.853  0.980      yes
-ff_cold                      0.954  24.74  31.6      135      1.162  0.988      yes
-slow_cold                    0.461  39.97  39.1      193      1.182  1.359      yes, by 0.03 mV
-fast_hot_low_supply          1.868  24.82  22.7      104      0.871  0.740      idle no
-slow_devices_low_resistor    1.263  27.17  41.2      147      0.871  0.740      yes
-fast_devices_high_resistor   0.697  29.53  18.3      128      1.182  1.359      yes
+tt                           0.935  27.65  46.9      170      0.995  0.995      yes
+ss_hot                       0.971  30.70  51.1      179      0.853  0.980      yes
+ff_cold                      0.954  24.84  31.6      135      1.162  0.988      yes
+slow_cold                    0.461  39.82  39.1      193      1.182  1.359      yes, by 0.18 mV
+fast_hot_low_supply          1.868  25.00  22.7      104      0.871  0.740      idle no
+slow_devices_low_resistor    1.263  26.85  41.2      147      0.871  0.740      yes
+fast_devices_high_resistor   0.697  29.39  18.3      128      1.182  1.359      yes
 ===========================  =====  =====  ========  =======  =====  =========  =========
 
 Fast and hot at 1.71 V draws 1.87 uA against 1.5 uA, because the
 reference's current rises with temperature and falls with the resistor, 1.64
 times its nominal value there (Reference, Crossed corners). Slow and cold
-gives 39.97 mV of sine error against 40 mV, where the reference carries 0.59
-times its current. That margin is smaller than the bench's numerical spread:
-with the stand-in's current probe taken out of the netlist (it carries no
-current of the circuit), the sine error read 39.87 mV at slow and cold,
-31.05 mV at ss_hot and 27.23 mV at tt (exploration runs of the same decks on
-commit a484bfa). The idle current did not move. With the copy's turn-off
-delay of commit f1f9d7b (four starving fingers instead of two) slow and cold
-gives 38.93 mV (an exploration run with that one edit of ``sizing.json``).
-The earlier figures of 2.12 uA and 43.9 mV (41.5 mV on commit f1f9d7b)
-counted the sheet twice.
+gives 39.82 mV of sine error against 40 mV, where the reference carries 0.59
+times its current, a margin no larger than the numerical spread above. With
+the copy's turn-off delay of commit f1f9d7b (four starving fingers instead of
+two) slow and cold gives 38.93 mV (an exploration run with that one edit of
+``sizing.json``, with the sense). The earlier figures of 2.12 uA and 43.9 mV
+(41.5 mV on commit f1f9d7b) counted the sheet twice.
 
 Every crossing has I_max at 90 % by 193 us, before the first edge at
 300 us, and the output settles within 52 us. Both rows at the crossings
