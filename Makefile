@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all benches cells crossings follower-study layers signoff sizing test venv clean
+.PHONY: all benches cells ci-budget crossings follower-study layers signoff sizing test venv clean
 
 all: signoff
 
@@ -37,6 +37,11 @@ follower-study: cells
 
 layers: venv
 	$(PYTHON) -m walp.layermap
+
+# CI time on two cores once the benches run on the follower's extraction, from walp/ci_budget_times.toml;
+# python3 -m walp.ci_budget --measure renews the table
+ci-budget: venv
+	$(PYTHON) -m walp.ci_budget
 
 sizing: venv
 	$(PYTHON) -m walp.sizing

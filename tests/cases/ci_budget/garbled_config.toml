@@ -1,0 +1,3 @@
+name = "toy"
+[[corner]
+name = "tt"
