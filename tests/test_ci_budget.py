@@ -234,3 +234,11 @@ def test_main_exits_one_when_over(tmp_path):
     assert ci_budget.main(["--config", str(TOY), "--table", str(TOY_TIMES)]) == 0
     assert ci_budget.main(["--config", str(TOY), "--table", str(path)]) == 1
 
+
+
+def test_an_estimate_that_no_row_names_is_said_and_not_counted(toy):
+    config, table = toy
+    table["bench"]["gamma"] = {"seconds": 10.0, "post_seconds": 0.0, "estimate": "test case"}
+    result = ci_budget.predict(config, table)
+    assert "gamma" not in result["per_bench"]
+    assert any(line.startswith("estimated in the table but named by no row") and "gamma" in line for line in result["lines"])

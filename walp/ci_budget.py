@@ -191,6 +191,7 @@ def write_netlists(folder=OUTPUT, split=True):
             path.write_text(f"* {cell} with one instance per finger, written by python3 -m walp.ci_budget\n" + text)
         else:
             path.write_text(whole_text)
+            counts = counts | {"instances": kit_instances(whole_text)}
         written[cell] = (path, counts)
     return written
 
@@ -198,7 +199,7 @@ def write_netlists(folder=OUTPUT, split=True):
 def describe(counts):
     largest = sorted(counts["devices"].items(), key=lambda item: (-item[1], item[0]))[:3]
     devices = ", ".join(f"{name.split('/')[-1]} {number}" for name, number in largest)
-    return (f"{counts['instances']} kit instances, {counts['fingers']} of them transistor fingers"
+    return (f"{counts['instances']} kit instances, {counts['fingers']} transistor fingers"
             f" (largest: {devices}); {counts['own_instances']} instances of our own cells kept whole")
 
 
@@ -453,6 +454,8 @@ def predict(config, table, cores=CORES, limit_minutes=LIMIT_MINUTES):
     lines.append(f"steps: {(serial + spread) / 60:.1f} min")
     if planned := sorted(name for name, unwritten in estimated.items() if unwritten):
         lines.append(f"* not written yet, so estimated in the table with how each was derived: {', '.join(planned)}")
+    if unused := sorted(name for name, entry in times.items() if "estimate" in entry and name not in runs):
+        lines.append(f"estimated in the table but named by no row, so not counted: {', '.join(unused)}")
     if unmeasured := sorted(name for name, unwritten in estimated.items() if not unwritten):
         lines.append(f"* written but estimated, not measured: {', '.join(unmeasured)}; --measure times them")
     wall = [entry for entry in times.values() if "cpu_seconds" in entry]
@@ -612,7 +615,7 @@ def measure_bench(bench, corner, netlists, pdk_root, folder, minutes):
                 raise BudgetError(f"bench {name}: its post failed with exit {code}; see {run / 'post.log'}")
             entry["post_seconds"] = round(post, 2)
         entry["measured"] = (f"ngspice -b, one thread, at {corner['name']}{' with cload = ' + CLOAD if uses_load else ''}"
-                             f" on {netlists[cell][0].relative_to(ROOT)}; post timed apart")
+                             f" on {netlists[cell][0].relative_to(ROOT)}{'; post timed apart' if 'post' in bench else ''}")
     else:
         (run / "header.spice").write_text(f"* {corner['name']}\n" + "\n".join(lines) + "\n")
         seconds, cpu, code = timed(["bash", "-e", "-o", "pipefail", "-c", bench["command"]], ROOT, run / "command.log", env,
@@ -741,8 +744,8 @@ def replay(source, minutes, folder=OUTPUT):
     return times
 
 
-def kit_instances(path):
-    return sum(1 for line in joined_lines(Path(path).read_text())
+def kit_instances(text):
+    return sum(1 for line in joined_lines(text)
                if line[:1] in "xX" and (tokens := [token for token in line.split() if "=" not in token])
                and KIT_MODEL.fullmatch(tokens[-1]))
 
@@ -786,8 +789,9 @@ def measure_steps(signoff_folder, table_path, folder=OUTPUT, minutes=60):
 
     # the follower is not laid out, so its own runs are scaled from the library's by kit instances
     follower = write_netlists(folder)["walp_follower"][1]["instances"]
-    reference = kit_instances(source / "netlists" / "walp_reference.spice")
-    library = sum(kit_instances(path) for path in (source / "netlists").glob("*.spice") if ".schematic." not in path.name)
+    reference = kit_instances((source / "netlists" / "walp_reference.spice").read_text())
+    library = sum(kit_instances(path.read_text()) for path in (source / "netlists").glob("*.spice")
+                  if ".schematic." not in path.name)
     drc = steps["cells_drc"]["seconds"]
     lvs = times["cells_lvs"]["cells/walp_reference/netgen.log.cmd"][0]
     pex = times["cells_pex"]["cells/walp_reference/extract.log.cmd"][0]
