@@ -776,10 +776,16 @@ def measure_steps(signoff_folder, table_path, folder=OUTPUT, minutes=60):
     env = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}")
     for name, argv in (("make_test", ["make", "test"]), ("cells", [sys.executable, "-m", "walp.cells"]),
                        ("benches", [sys.executable, "-m", "walp.benches"])):
-        seconds, _, code = timed(argv, ROOT, folder / f"{name}.log", env, minutes)
-        if code:
-            raise BudgetError(f"{' '.join(argv)} failed; see {folder / f'{name}.log'}")
-        step(name, seconds, f"wall clock of {STEPS[name][0]} in this tree")
+        log = folder / f"{name}.log"
+        seconds, _, code = timed(argv, ROOT, log, env, minutes)
+        how = f"wall clock of {STEPS[name][0]} in this tree"
+        # failed tests still took their time; a suite that broke off before pytest's summary did not
+        summary = re.findall(r"(?m)^(?:=+ )?(\d+ (?:failed|passed).*?) in [\d.]+s", log.read_text(errors="replace"))
+        if code and name == "make_test" and summary:
+            how += f", which ended with {summary[-1]}"
+        elif code:
+            raise BudgetError(f"{' '.join(argv)} failed; see {log}")
+        step(name, seconds, how)
 
     # signoff's tool runs of the library
     times = replay(source, minutes, folder)
