@@ -318,7 +318,7 @@ def plan(config):
 # table
 
 BENCH_KEYS = {"seconds", "post_seconds", "cpu_seconds", "simulated_us", "points", "measured", "estimate", "date", "commit",
-              "uncommitted_changes"}
+              "uncommitted_changes", "load_average"}
 STEP_KEYS = {"seconds", "command", "parallel", "measured", "estimate"}
 
 
@@ -670,8 +670,8 @@ def measure(config, pdk_root, table_path, folder=OUTPUT, parallel=PARALLEL, minu
     if only and (unknown := set(only) - {bench["name"] for bench in chosen}):
         raise BudgetError(f"no bench {', '.join(sorted(unknown))} on walp_follower or walp_reference")
     table = existing_table(table_path)
-    run = provenance()
-    before = os.getloadavg()[0]
+    # the one-minute load average as the runs start
+    run = provenance() | {"load_average": round(os.getloadavg()[0], 2)}
 
     # the longest first, so that the last to finish is short: by the last time, or else by the simulated span
     def length(bench):
@@ -693,8 +693,7 @@ def measure(config, pdk_root, table_path, folder=OUTPUT, parallel=PARALLEL, minu
     except BudgetError as error:
         print(f"ci_budget: estimates not renewed: {error}")
     table["benches"] = {"corner": CORNER, "cload": CLOAD, "netlist": "schematic" if schematic else "per finger",
-                        "instances": counts["instances"], "fingers": counts["fingers"], "parallel_runs": parallel,
-                        "load_average": [round(before, 2), round(os.getloadavg()[0], 2)]}
+                        "instances": counts["instances"], "fingers": counts["fingers"], "parallel_runs": parallel}
     table["bench"] = times
     write_table(table_path, table)
     print(f"ci_budget: wrote {table_path}")

@@ -83,3 +83,5 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 `.ci/run` on a clean clone of commit 834c018, with an empty HOME and restricted to two cores (`taskset -c 0,1`), took 708 s in all: the Python install into `build/venv`, 591 tests in 174 s (the sizing tests run the sizing several times, with ngspice on the kit), the build of the cells and netlists, and `signoff run`, 505 s of it in the benches. It ended with `SIGNOFF OPEN`, because the follower has no layout yet and the rows that need it, and the benches not yet written, are listed in `signoff/pending`. The figures in `doc/follower.rst` and `doc/design_review.rst` marked CI come from that run.
 
 One run of each follower bench on one core, on the schematic at ss_hot, takes about 5.5 s for idle (300 us), 40 s for dc (2.3 ms of ramps), 14.5 s for step (two followers), 23 s for sine, 7.7 s for startup (500 us) and 9.3 s for rest (600 us), and the same for the other loads. `signoff run` runs each at three corners, rest at three loads, and idle and rest also over 20 mismatch samples at tt. Each device of the follower and the reference is one kit instance with `m` and `mult` set to its finger count; with every finger as its own instance the same benches ran about ten times slower.
+
+`make ci-budget` (`python3 -m walp.ci_budget`) predicts the CI time on two cores for when every bench runs on the follower's extraction, from the times in `walp/ci_budget_times.toml`, and exits with 1 when the prediction is over 45 minutes. It counts the runs of every row as signoff does (each corner and `at` combination, samples in place of a row's plain runs, runs shared between rows of one bench, and each fault's row again), costs every corner at ss_cold's time, and adds the other steps of `.ci/run`. `--measure` writes the follower and the reference with one instance per finger into `build/ci_budget/` and times one run of each bench at ss_cold, one ngspice thread per run and up to four runs at once; `--measure-steps FOLDER` times the install, `make test` and the cell build, and replays the DRC, LVS and extraction runs that a signoff run recorded in FOLDER. The benches that the lock names but that are not written yet carry estimates in the table, each with how it was derived.
