@@ -22,7 +22,7 @@ NETLISTS = {"walp_reference": ROOT / "build" / "netlist" / "walp_reference.spice
 # a cell's netlist holds the cells it instantiates before its own
 NEEDS = {"walp_reference": ("walp_reference",), "walp_follower": ("walp_reference", "walp_follower")}
 
-# the slowest corner; every corner's runs are costed at its time
+# the lock's slowest corner for the circuit, not always for the simulator: every corner's runs are costed at its time
 CORNER = "ss_cold"
 CLOAD = "10p"
 CORES = 2
