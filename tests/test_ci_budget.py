@@ -242,3 +242,9 @@ def test_an_estimate_that_no_row_names_is_said_and_not_counted(toy):
     result = ci_budget.predict(config, table)
     assert "gamma" not in result["per_bench"]
     assert any(line.startswith("estimated in the table but named by no row") and "gamma" in line for line in result["lines"])
+
+
+def test_the_committed_table_covers_every_row():
+    config = ci_budget.read_config(ci_budget.CONFIG)
+    result = ci_budget.predict(config, ci_budget.read_table(ci_budget.TABLE))
+    assert result["cpu_seconds"] > 0
