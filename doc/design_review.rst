@@ -399,8 +399,15 @@ cases keep the figures that were found when each row was written.
        finger.
      - critical
      - The budget is measured before the layout by walp/ci_budget.py.
-       BUDGET_FIX
-     - BUDGET_COVER
+       It writes the follower with one instance per finger, times each bench
+       at ss_cold on one core, counts every row's runs as ``signoff`` does
+       and adds the other steps of ``.ci/run``. No cut was made here, because
+       every cut that leaves the circuit alone falls far short (README, Notes
+       on the runs).
+     - ``make ci-budget`` on commit bfa90eb: 1159 instances, each bench 12 to
+       18 times slower than on the schematic (sine 500 s a run), 473.8 min on
+       two cores against 45 min, 188 min of it the sine bench with
+       mismatch_sine. Listed in signoff/pending. Open for the layout.
    * - N1
      - Idle at fast and hot (85 C) at 1.71 V with the resistor's temperature
        coefficient applied: 2.1 uA against 1.5 uA (study, fast_hot_low_supply;

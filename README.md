@@ -87,3 +87,15 @@ ngspice applies no temperature coefficient to the body of res_xhigh_po, which th
 One run of each follower bench on one core, on the schematic at ss_hot, takes about 5.5 s for idle (300 us), 40 s for dc (2.3 ms of ramps), 14.5 s for step (two followers), 23 s for sine, 7.7 s for startup (500 us) and 9.3 s for rest (600 us), and the same for the other loads. `signoff run` runs each at three corners, rest at three loads, and idle and rest also over 20 mismatch samples at tt. Each device of the follower and the reference is one kit instance with `m` and `mult` set to its finger count; with every finger as its own instance the same benches ran about ten times slower.
 
 `make ci-budget` (`python3 -m walp.ci_budget`) predicts the CI time on two cores for when every bench runs on the follower's extraction, from the times in `walp/ci_budget_times.toml`, and exits with 1 when the prediction is over 45 minutes. It counts the runs of every row as signoff does (each corner and `at` combination, samples in place of a row's plain runs, runs shared between rows of one bench, and each fault's row again), costs every corner at ss_cold's time, and adds the other steps of `.ci/run`. `--measure` writes the follower and the reference with one instance per finger into `build/ci_budget/` and times one run of each bench at ss_cold, one ngspice thread per run and up to four runs at once; `--measure-steps FOLDER` times the install, `make test` and the cell build, and replays the DRC, LVS and extraction runs that a signoff run recorded in FOLDER. The benches that the lock names but that are not written yet carry estimates in the table, each with how it was derived.
+
+The prediction misses by far. `make ci-budget` on commit bfa90eb gives 473.8 minutes on two cores against 45, for the rows and faults of today's configuration on a follower with one instance per finger (1159 kit instances, 528 of their fingers in the M2 group). Each bench runs 12 to 18 times slower on that netlist than on the schematic at ss_cold (sine 500 s a run against 32 s, dc 700 s against 41 s, both with the machine shared and about 20 % apart from run to run), and the sine bench, which mismatch_sine runs 40 times, takes 188 of the minutes. The estimates for the benches not written yet (slope, loop, offset) add 70 minutes; no row names trip yet, so it is not counted. Wire resistance is not modelled. No cut was made, because the cuts that leave the circuit and every corner, sample and binding row alone fall short even together. By the script's arithmetic, with overlaps:
+
+| cut | saves (min) |
+|---|---|
+| first edge at 210 us instead of 300 us, after a precharge of v_max at power-up | 48 |
+| sine measured after one period instead of two | 60 |
+| dc ramps at 2 mV/us | 13 |
+| the four datasheet-only load points (step and sine at 1 pF and 100 pF) moved to a run outside CI | 52 |
+| offset read from idle's mismatch samples | 16 |
+
+The lever is the instance count. `signoff` simulates the extraction that Magic writes, with one device a finger; a project's own extraction with the parallel fingers merged (its `extracted` setting, which must match the schematic and keep at least half of Magic's capacitance) would bring the benches back near the schematic's time, and a unit finger four times as wide for the M2 group would cut 396 of the 1124 fingers. Both are changes for the follower's layout, outside this step.
