@@ -224,9 +224,7 @@ def test_one_scaled_leg_against_the_kit_formula():
 
 
 def test_scaling_holds_on_the_reference_extraction():
-    for module in ("walp.blocks.reference_netlist", "walp.blocks.reference_layout"):
-        result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stderr
+    build("walp.blocks.reference_netlist", "walp.blocks.reference_layout")
     result = subprocess.run(["signoff", "extract", "signoff/walp.toml", "walp_reference"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -241,8 +239,15 @@ def test_scaling_holds_on_the_reference_extraction():
         resistor_tc.scaled_netlist(extracted, 1.25, model["offset_um"], count + 1, total)
 
 
+def build(*modules):
+    for module in modules:
+        result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+
+
 def test_stand_in_at_tt_agrees_with_the_plain_benches():
     # at 27 C the term is 0.995, so the stand-in must read as signoff's own idle and sine benches do
+    build("walp.blocks.reference_netlist", "walp.blocks.follower_netlist", "walp.benches")
     stand_in = signoff_sim("signoff/walp.toml", "resistor_tc", "--corner", "tt")[("tt", "")]
     idle = signoff_sim("signoff/walp.toml", "idle", "--corner", "tt")[("tt", "")]
     sine = signoff_sim("signoff/walp.toml", "sine", "--corner", "tt")[("tt", "")]
