@@ -13,6 +13,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from walp.resistor_tc import joined_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "walp.toml"
 TABLE = ROOT / "walp" / "ci_budget_times.toml"
@@ -93,16 +95,6 @@ def whole(value, what):
 
 
 # per-finger netlist
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def instance_fields(line):
     """(name, positional tokens, parameters as (key, text) pairs) of an instance line."""
