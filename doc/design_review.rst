@@ -340,7 +340,7 @@ cases keep the figures that were found when each row was written.
        173.19, 173.19 and 173.18 kOhm at -40, 27 and 85 C
        (test_signoff_models_give_the_body_no_temperature_coefficient). CI,
        schematic: idle_current_tc misses at ff_hot (2.024 uA), sine_error_tc
-       holds (at most SINE_TC_WORST mV at ss_cold), string current 20.7 nA to
+       holds (at most 39.82 mV at ss_cold), string current 20.7 nA to
        59.1 nA. The study's crossings with the mended scaling give 1.87 uA
        and 39.82 mV (R29). Open for the idle miss.
    * - R27

@@ -218,7 +218,7 @@ settling, 10 pF (us)                1.93    3.00    3.49     1.39     3.35    10
 settling, 1 pF (us)                 2.89    3.74    2.59     2.31     1.62
 settling, 100 pF (us)               31.4    45.0    43.0     19.9     19.5
 sine error, 10 pF (mV)              27.7    33.3    36.1     23.7     24.7    40
-sine error, tc (mV)                 27.9    30.5    40.0     24.7     24.7    40
+sine error, tc (mV)                 27.7    30.7    39.8     24.8     24.6    40
 sine error, 1 pF (mV)               15.0    28.5    29.3     9.6      8.1
 sine error, 100 pF (mV)             35.9    42.6    30.9     29.5     35.4
 start-up settling (us)              47.0    56.7    52.8     32.1     23.0    100
@@ -235,7 +235,7 @@ Two rows miss at ff_hot, idle (1.824 uA) and the rest supply (1.903 uA), and
 the idle row misses there by more with the coefficient (2.024 uA). The
 weak-inversion reference draws the most current when hot, and with it every
 bias copy of the follower (design review R24). The sine row is met at every
-corner, but with the coefficient it holds at ss_cold by 0.03 mV, where the
+corner, but with the coefficient it holds at ss_cold by 0.18 mV, where the
 reference string carries 20.7 nA against 35.2 nA at tt.
 
 Over 20 mismatch samples at each slow corner (row mismatch_sine), the sine
@@ -284,9 +284,11 @@ this way reads 1.3587 and 0.7401 times its tt value in ``signoff``'s models,
 against 1.3589 and 0.7400 by the kit's formula (tests/test_resistor_tc.py).
 The leg on vdd gets a zero-volt sense, whose current is written on a global
 node, so the string current can be read on a flat extraction too. At tt the
-stand-in reads 35.2 nA of string current, 0.935 uA of idle and 27.9 mV of
+stand-in reads 35.2 nA of string current, 0.935 uA of idle and 27.65 mV of
 sine error, against the hand sizing's 35 nA and the plain benches' 0.931 uA
-and 27.7 mV.
+and 27.73 mV. The stand-in's sine runs on the netlist without the sense,
+because the sense alone moved ngspice's time steps enough to shift the sine
+error by 0.10 mV to 0.32 mV (Crossings, below).
 
 Start-up
 --------

@@ -82,9 +82,9 @@ ngspice applies no temperature coefficient to the body of res_xhigh_po, which th
 
 ## Notes on the runs
 
-`.ci/run` on a clean clone of commit 834c018, with an empty HOME and restricted to two cores (`taskset -c 0,1`), took 708 s in all: the Python install into `build/venv`, 591 tests in 174 s (the sizing tests run the sizing several times, with ngspice on the kit), the build of the cells and netlists, and `signoff run`, 505 s of it in the benches. It ended with `SIGNOFF OPEN`, because the follower has no layout yet and the rows that need it, and the benches not yet written, are listed in `signoff/pending`. The figures in `doc/follower.rst` and `doc/design_review.rst` marked CI come from that run.
+`.ci/run` on a clean clone of commit b46d2fd, with an empty HOME and restricted to two cores (`taskset -c 0,1`), took 2278 s in all, while other work ran on the machine's other cores: the Python install into `build/venv`, 697 tests in 739 s (the sizing tests run the sizing several times, and the stand-in's tests run it and the idle and sine benches through `signoff sim`), the build of the cells and netlists, and `signoff run`, 1496 s of it in the benches at five corners. It ended with `SIGNOFF OPEN`, because the follower has no layout yet and the rows that need it, the rows that miss at ff_hot and over mismatch at the slow corners, and the benches not yet written, are listed in `signoff/pending`. The figures in `doc/follower.rst` and `doc/design_review.rst` marked CI come from that run.
 
-One run of each follower bench on one core, on the schematic at ss_hot, takes about 5.5 s for idle (300 us), 40 s for dc (2.3 ms of ramps), 14.5 s for step (two followers), 23 s for sine, 7.7 s for startup (500 us) and 9.3 s for rest (600 us), and the same for the other loads. `signoff run` runs each at three corners, rest at three loads, and idle and rest also over 20 mismatch samples at tt. Each device of the follower and the reference is one kit instance with `m` and `mult` set to its finger count; with every finger as its own instance the same benches ran about ten times slower.
+One run of each follower bench on one core, on the schematic at ss_cold (the budget script's schematic timing on commit 99a5ee5, with the machine shared), takes about 7.6 s for idle (300 us), 41 s for dc (2.3 ms of ramps), 19 s for step (two followers), 32 s for sine, 9.2 s for startup (500 us), 15 s for rest (600 us) and 36 s for resistor_tc (idle and sine), and about the same for the other loads. `signoff run` runs each at five corners, rest at three loads, idle and rest also over 20 mismatch samples at tt, and sine over 20 samples at each slow corner. Each device of the follower and the reference is one kit instance with `m` and `mult` set to its finger count; with every finger as its own instance the same benches ran about ten times slower.
 
 `make ci-budget` (`python3 -m walp.ci_budget`) predicts the CI time on two cores for when every bench runs on the follower's extraction, from the times in `walp/ci_budget_times.toml`, and exits with 1 when the prediction is over 45 minutes. It counts the runs of every row as signoff does (each corner and `at` combination, samples in place of a row's plain runs, runs shared between rows of one bench, and each fault's row again), costs every corner at ss_cold's time, and adds the other steps of `.ci/run`. `--measure` writes the follower and the reference with one instance per finger into `build/ci_budget/` and times one run of each bench at ss_cold, one ngspice thread per run and up to four runs at once; `--measure-steps FOLDER` times the install, `make test` and the cell build, and replays the DRC, LVS and extraction runs that a signoff run recorded in FOLDER. The benches that the lock names but that are not written yet carry estimates in the table, each with how it was derived.
 
