@@ -152,8 +152,8 @@ run by ``signoff run`` at the five corners of the limits file. Each starts from 
 ramp of 10 us. The first input edge waits until 300 us. The startup bench
 shows I_max, the slower of the two bias currents, at 90 % of its final value
 at most 202 us after the supply (ss_hot), and the deck of every bench with an
-edge says so (R16). ``python3 -m walp.waveforms`` and ``benches/startup.py``
-turn the written waveforms into figures.
+edge says so (R16). ``python3 -m walp.waveforms``, ``benches/startup.py``
+and ``python3 -m walp.loop`` turn the written waveforms into figures.
 
 ===========  ===================================================================
 bench        setup and figures
@@ -185,6 +185,12 @@ rest         in steps from 0.65 V up to 0.9 V, up to 1.15 V and down to
              supply current over the last 20 us before each next edge, and
              ``turn_ons`` counts the switch's turn-ons from 50 us after each
              edge to the next.
+loop         two followers at in = 0.9 V into 1 pF and 100 pF, one with sw held
+             low and one with sw held high by a bench source, each with a probe
+             between out and fb. After 300 us from power-up, ``pm_min_deg`` and
+             ``pm_max_deg`` are the phase margins at the minimum and maximum
+             bias, and ``ugf_min_khz`` and ``ugf_max_khz`` the unity-gain
+             frequencies (see Loop gain).
 sine         0.5 Vpp 10 kHz about 0.9 V into 10 pF (and 1 pF and 100 pF);
              ``error_mv`` is the peak abs(in - out) after two periods. Also run
              over 20 mismatch samples at ss_hot and at ss_cold.
@@ -311,6 +317,166 @@ about 17 us, adds some 35 us; the bench gives 170 us to 90 % of I_max at tt.
 The startup_reference row is held on walp_reference's own bench, which
 has its layout and extraction; the follower's bench prints the same figure
 from inside the follower.
+
+Loop gain
+---------
+
+The loop bench breaks the loop between out and fb with Middlebrook's double
+injection. A zero-volt source from out to fb carries 1 V of AC in a first
+analysis, and a current source into out carries 1 A in a second. The first
+gives T_v = -v(out)/v(fb), the second T_i = i_out/i_fb, the ratio of the
+currents into the two sides of the break, and the return ratio is
+T = (T_v T_i - 1)/(T_v + T_i + 2). Unlike T_v alone, it counts the load of
+fb's own input (0.37 pF, mostly MB's gate) on out, as the closed loop does.
+The sweep runs from 0.1 Hz to 1 GHz at 20 points a decade, which reads every
+margin within 0.03 deg of 50 points a decade. The margin is 180 deg plus the
+phase of T where abs(T) crosses 1, interpolated in log f. With more than one
+crossing the post script takes the least margin, gives the frequency of that
+crossing, and prints the count as ``crossings_min`` and ``crossings_max``. A
+loop gain that does not start above 1 with a phase within 45 deg of zero, or
+does not end below 1, fails the run.
+
+The AC analyses linearise about an operating point that ngspice finds afresh,
+not about the end of a transient. With the switch held the bias loop has one
+state, but the reference keeps its zero-current state. The deck therefore
+runs the usual 300 us from the supply ramp first and writes the reference
+current and the tail and path currents at its end (from copies of one finger
+of the reference's nfet diode, M3 and M2), then runs ``op`` and writes the
+same. The supply source carries ``dc {vdd}`` beside its ramp, because
+ngspice 45 takes the DC value for ``op`` and ``ac`` and the ramp's value at
+time zero for the start of the transient. ``python3 -m walp.loop`` fails the
+run when the operating point's reference or tail current is more than 5 %
+from the ramp's, when the reference carries less than 1 nA, or when the
+adaptive path carries more than 5 % of the tail with sw held low or less
+than 50 % with sw held high. In the runs below the operating point was the
+ramp's state at every corner and load, with the reference equal to six
+digits and the tails within 0.7 %.
+
+The figures come from ``signoff sim signoff/walp.toml loop --corner C --at
+cload=1p,100p`` at each corner, on the schematic, when the bench was added.
+Every sweep crossed unity once.
+
+=================================  ======  ======  =======  =======  ======  =====
+figure                             tt      ss_hot  ss_cold  ff_cold  ff_hot  limit
+=================================  ======  ======  =======  =======  ======  =====
+margin, minimum bias, 1 pF (deg)   72.52   73.77   74.61    69.81    69.90   45
+margin, maximum bias, 1 pF (deg)   65.43   67.05   70.19    63.35    57.23   45
+margin, minimum bias, 100 pF       89.37   89.37   89.40    89.33    89.34   45
+margin, maximum bias, 100 pF       89.09   89.08   89.22    89.08    88.78   45
+unity gain, minimum, 1 pF (kHz)    164.6   118.4   103.7    250.8    293.6
+unity gain, maximum, 1 pF (kHz)    3328    2412    2173     4888     5504
+unity gain, minimum, 100 pF (kHz)  6.162   4.785   4.199    8.738    10.19
+unity gain, maximum, 100 pF (kHz)  129.1   101.1   90.2     176.5    204.5
+tail, minimum bias (uA)            0.277   0.248   0.167    0.332    0.513
+tail, maximum bias (uA)            6.73    5.92    4.19     8.23     12.16
+=================================  ======  ======  =======  =======  ======  =====
+
+The least margin is 57.2 deg, at ff_hot, 1 pF and the maximum bias, where
+the hot reference gives the largest tail. At 100 pF the load puts the unity
+gain far below the mirror poles, and every margin is close to 90 deg. One
+run of the deck (both followers, one load) took 18.4 s on one core at tt and
+16.5 s at ss_cold, with the machine shared (load average 12). The ``op`` and
+the two sweeps alone took 2.9 s at tt; the ramp takes the rest.
+
+A second method
+~~~~~~~~~~~~~~~
+
+``tests/test_loop.py`` runs the bench at tt and 1 pF, and a second deck,
+``tests/cases/loop/open_loop.sp``, on one follower with sw held high. There
+a 1 GH inductor from out to fb closes the loop for the operating point and
+opens it above a few mHz, a 1 F capacitor feeds the AC source into fb, and
+T = -v(out)/v(fb). It reads 63.06 deg at 3.662 MHz against the bench's
+65.43 deg at 3.328 MHz, and the test holds the two within 3 deg. In that deck
+out drives no fb, so its unity gain is higher and its margin lower. With
+fb's input capacitance, 0.375 pF read from the same deck's first analysis,
+added on out, it reads 65.43 deg at 3.329 MHz, and the test holds that within
+0.5 deg and 1 %. The same probe on two linear loops of known return ratio in
+ngspice (``tests/cases/loop/linear_loop.sp``) gives the hand margins within
+0.05 deg, where the voltage injection alone reads 18 deg and 21 deg too high.
+
+Against the sizing
+~~~~~~~~~~~~~~~~~~
+
+Sizing holds r, the ratio of the slowest mirror node's pole to the unity-gain
+frequency at 1 pF, at 3.5 or more at the high end of the reference's spread
+(``budgets.pole_ratio`` in ``walp/sizing.json``). For one non-dominant pole
+the margin is about 90 - atan(1/r). At tt that is
+90 - atan(1/3.644) = 90 - 15.3 = 74.7 deg at the maximum bias and
+90 - atan(1/5.215) = 90 - 10.9 = 79.1 deg at the minimum, against 65.4 and
+72.5 deg from the bench. The single pole leaves out about half of the lag. A
+change of fb reaches out by two paths, each with half of the pair's current:
+through the tail and the in-side diode MPA (one mirror node), and through the
+fb-side diode MPB and the NMOS mirror (two nodes). With every node at the
+ratio r the lag at the crossing is (1 + 2)/2 atan(1/r), 1.5 x 15.3 = 23.0 deg
+at the maximum bias and 1.5 x 10.9 = 16.3 deg at the minimum, which gives
+67.0 and 73.7 deg, 1.6 and 1.2 deg above the bench.
+
+.. list-table:: Margin at 1 pF from sizing's ratio r and from the bench (deg)
+   :header-rows: 1
+
+   * - corner
+     - r, maximum bias
+     - 90 - atan(1/r)
+     - 90 - 1.5 atan(1/r)
+     - bench
+     - r, minimum bias
+     - 90 - atan(1/r)
+     - 90 - 1.5 atan(1/r)
+     - bench
+   * - tt
+     - 3.644
+     - 74.7
+     - 67.0
+     - 65.43
+     - 5.215
+     - 79.1
+     - 73.7
+     - 72.52
+   * - ss_hot
+     - 3.758
+     - 75.1
+     - 67.6
+     - 67.05
+     - 5.315
+     - 79.3
+     - 74.0
+     - 73.77
+   * - ss_cold
+     - 3.647
+     - 74.7
+     - 67.0
+     - 70.19
+     - 4.976
+     - 78.6
+     - 73.0
+     - 74.61
+   * - ff_cold
+     - 3.671
+     - 74.8
+     - 67.1
+     - 63.35
+     - 4.950
+     - 78.6
+     - 72.9
+     - 69.81
+   * - ff_hot
+     - 3.520
+     - 74.1
+     - 66.2
+     - 57.23
+     - 5.270
+     - 79.3
+     - 73.9
+     - 69.90
+
+The count lies within 4 deg of the bench everywhere but at ff_hot and the
+maximum bias, where the bench reads 9 deg less. The tail there is 12.2 uA,
+1.70 times sizing's I_max of 7.16 uA and past the 1.62 of the reference's
+spread that sizing allows for, but sizing's own node model evaluated at
+12.2 uA (a run outside the tree) still gives ratios of 3.83, 3.48 and 4.00
+and a count of 67.6 deg, so the current alone does not explain it. The cause
+was not found. The cascode gates vcn and vcp, which follow da and db through
+their own copies, are a path that the count leaves out; it was not checked.
 
 The rest state
 --------------

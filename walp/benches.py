@@ -18,6 +18,13 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "benches"
 FIRST_EDGE_US = 300
 BIAS_START_US = 202
 
+# loop gain sweep: from below the dominant pole, which sits near 1 Hz at 100 pF and the minimum bias,
+# to well past the unity crossing at 1 pF and the maximum bias (a few MHz). 20 points a decade read
+# every margin within 0.03 deg of 50 a decade, at less than half the cost.
+LOOP_POINTS = 20
+LOOP_START_HZ = 0.1
+LOOP_STOP_HZ = 1e9
+
 # long enough that I_max, the slower bias, is settled over the last tenth of the record
 STARTUP_STOP_US = 500
 
@@ -47,6 +54,9 @@ def context(data):
         "resistor_model": get("reference", "resistor_model"),
         "first_edge_us": FIRST_EDGE_US,
         "startup_stop_us": STARTUP_STOP_US,
+        "loop_points": LOOP_POINTS,
+        "loop_start_hz": f"{LOOP_START_HZ:g}",
+        "loop_stop_hz": f"{LOOP_STOP_HZ:g}",
         "first_edge_note": (f"The first edge at {FIRST_EDGE_US} us follows I_max, the slower bias current, which reaches"
                             f" 90 % at {BIAS_START_US} us at ss_hot in the startup bench (row bias_start)."),
     }
