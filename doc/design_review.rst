@@ -57,7 +57,14 @@ cases keep the figures that were found when each row was written.
      - B = 1, k = 5, an internal MIM capacitor C_int of about 2 pF on the
        output, mirrors kept in weak inversion, and sizing that solves the
        latch probability and the pole ratio together.
-     - loop bench at 1 pF and 100 pF, both biases, three corners, open. The
+     - loop bench (double injection between out and fb, switch forced by a
+       bench source on sw), ``signoff sim`` at five corners on commit
+       bec340c: at 1 pF the least margin is 69.8 deg at the minimum bias
+       (ff_cold) and 57.2 deg at the maximum (ff_hot); at 100 pF at least
+       88.8 deg. At tt, 1 pF and the maximum bias an open-loop run with the
+       loop broken by 1 GH and 1 F reads 63.1 deg against 65.4 deg, and
+       65.4 deg once fb's 0.375 pF is put on out (tests/test_loop.py). Open
+       for the extraction. The
        sizing tests test_pole_ratio_just_past_reach, test_pole_ratio_cases,
        test_pole_ratio_against_hand_value and
        test_latch_sigma_just_past_reach pass (pole ratio 3.02, latch point
@@ -67,7 +74,11 @@ cases keep the figures that were found when each row was written.
        weak inversion and the margin is 36 to 38 degrees.
      - critical
      - As R3, and sizing checks the maximum bias at every corner.
-     - loop bench, pm_max_bias at 1 pF, open. test_pole_ratio_cases holds
+     - loop bench, pm_max_bias at 1 pF: 57.2 deg to 70.2 deg over five
+       corners (``signoff sim``, commit bec340c). At ff_hot the bench reads
+       9 deg below the hand count from sizing's pole ratio (1.5 atan(1/r),
+       67.6 deg), and the cause is not found (Adaptive follower, Loop gain).
+       Open for the extraction. test_pole_ratio_cases holds
        the sizing's pole ratio at the maximum bias at every corner, with the
        mirrors' gm from the kit's fits, and passes.
    * - R5
