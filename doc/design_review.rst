@@ -76,8 +76,9 @@ cases keep the figures that were found when each row was written.
      - As R3, and sizing checks the maximum bias at every corner.
      - loop bench, pm_max_bias at 1 pF: 57.2 deg to 70.2 deg over five
        corners (``signoff sim``, commit bec340c). At ff_hot the bench reads
-       9 deg below the hand count from sizing's pole ratio (1.5 atan(1/r),
-       67.6 deg), and the cause is not found (Adaptive follower, Loop gain).
+       9 deg below the hand count from sizing's pole ratio (90 - 1.5
+       atan(1/r)), and sizing's node model at that tail current gives
+       67.6 deg; the cause is not found (Adaptive follower, Loop gain).
        Open for the extraction. test_pole_ratio_cases holds
        the sizing's pole ratio at the maximum bias at every corner, with the
        mirrors' gm from the kit's fits, and passes.
