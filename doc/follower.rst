@@ -188,6 +188,18 @@ rest         in steps from 0.65 V up to 0.9 V, up to 1.15 V and down to
 sine         0.5 Vpp 10 kHz about 0.9 V into 10 pF (and 1 pF and 100 pF);
              ``error_mv`` is the peak abs(in - out) after two periods. Also run
              over 20 mismatch samples at ss_hot and at ss_cold.
+slope        0.65 V to 1.15 V square into 10 pF at 1, 5, 10 and 20 kHz, one
+             transient per frequency in one deck, each from the supply ramp and
+             two periods long. ``python3 -m walp.slope`` prints the mean supply
+             power over each second period (``power_1khz_nw`` to
+             ``power_20khz_nw``), their least-squares slope against frequency
+             per pF of load (``slope_nw``), and the ideal floor C Vdd Vsw f per
+             pF and kHz (``floor_nw``) from the supply and swing in the records.
+             slope_1p and slope_100p are the same deck at 1 pF and 100 pF; no
+             row names them, so only ``signoff sim`` runs them.
+offset       in at 0.9 V, 10 pF, 120 us from power-up; ``offset_mv`` is the
+             mean of out - in over the last 20 us. Run over 30 mismatch samples
+             at tt.
 resistor_tc  ``python3 -m walp.resistor_tc``, a command that ``signoff`` runs
              at every corner on the netlist it hands over. It lengthens every
              res_xhigh_po body by the kit's temperature term at the corner's
@@ -262,6 +274,93 @@ near the end of the edge comes later, so 100 pF settles in 45 us at ss_hot
 against 33 us before, and its sine error is 42.6 mV against 37.3 mV. The dc error at ss_hot (4.9 mV) is mostly the
 ramp's own tracking error. Held at DC, out - in is -0.02 mV to -0.48 mV
 from 0.4 V to 1.4 V at all three corners (follower study).
+
+Power slope
+-----------
+
+The slope bench runs each frequency as its own transient from the supply
+ramp, so the bias start and the first edge's charge of the output from 0.65 V
+are the same at every frequency. The first period is left out and the second
+averaged, from the start of its rising edge to the start of the next, so each
+window holds exactly one rising and one falling edge. That makes 2.3 ms of
+simulated time at 1 kHz and 3.9 ms in all, and one run of the deck takes 76 s
+on one core at tt on the schematic. The figures below come from ``signoff sim
+signoff/walp.toml slope --corner C`` at each corner, on the schematic.
+
+==========================  ======  ======  =======  =======  ======  ==============
+figure                      tt      ss_hot  ss_cold  ff_cold  ff_hot  limit
+==========================  ======  ======  =======  =======  ======  ==============
+power at 1 kHz (nW)         1794    1539    1062     2227     3614
+power at 5 kHz (nW)         2264    1971    1585     2790     4282
+power at 10 kHz (nW)        2847    2504    2236     3487     5096
+power at 20 kHz (nW)        4035    3571    3536     4868     6778
+slope (nW/kHz/pF)           11.80   10.68   13.02    13.89    16.64   45, stretch 15
+ideal floor (nW/kHz/pF)     0.900   0.855   0.855    0.945    0.945
+slope over floor            13.1    12.5    15.2     14.7     17.6
+==========================  ======  ======  =======  =======  ======  ==============
+
+The slope meets the specification's 45 nW/kHz/pF at every corner and the
+stretch goal of 15 at every corner but ff_hot. The reference paper reports
+0.0438 uW/kHz/pF at 3 V, and the post script prints it beside our figure as
+text, never as a bound. The powers lie on a straight line: at tt the slopes
+between neighbouring points are 11.75, 11.66 and 11.88 nW/kHz/pF.
+
+At tt the slope is about 1.5 times the estimate of the architecture (8
+nW/kHz/pF, two edges a period at about 13 uA for about 1.5 us). An
+exploration run of the 10 kHz case with sw written shows the switch on for
+1.15 us and 1.31 us on the two edges, but at 22.3 uA and 19.4 uA of supply
+current above rest, and a further 10.7 pC and 8.3 pC drawn after it opens,
+while the off ramp and the copy's held turn-off run down. The edges draw
+36.3 pC and 33.8 pC above rest, where the estimate took 20 pC each. How much
+of it is the switch's crossing current (design review R21) was not separated.
+
+ngspice's own ``meas tran avg`` of v(vdd) times the supply current over the
+same windows at tt reads 1794.2, 2264.4, 2847.4 and 4035.7 nW, the post
+script's figures to four digits, and the least-squares slope through them by
+hand is 117.96 nW/kHz, 11.80 nW/kHz/pF at 10 pF. At ss_hot, where the bias
+starts slowest, runs of three and four periods give 1539.2 and 1539.2 nW at
+1 kHz over the second and third periods, 1970.8, 1968.3 and 1970.1 nW at
+5 kHz, 2503.9, 2504.0 and 2504.0 nW at 10 kHz, and 3570.9, 3596.4 and
+3585.6 nW at 20 kHz. The 20 kHz spread of 0.7 % is no trend but a difference
+from edge to edge, and it moves the slope by at most 0.14 nW/kHz/pF.
+
+The load points at tt give 57.6 nW/kHz/pF at 1 pF and 6.94 nW/kHz/pF at
+100 pF (1734, 1970, 2260 and 2830 nW, and 2381, 5205, 8695 and 15570 nW at
+1, 5, 10 and 20 kHz). Per edge the bias costs more with a larger load, because
+the step slews longer at I_max, but less per pF. Each of the two decks takes
+about as long as the 10 pF one. They stay out of ``signoff run``, whose
+predicted time is already far over CI's budget (design review R31), and are
+run for the datasheet by ``signoff sim signoff/walp.toml slope_1p slope_100p``.
+
+Offset
+------
+
+The offset bench holds in at 0.9 V into 10 pF and reads out - in as the mean
+over the last 20 us of a 120 us run from the supply ramp. In runs of 300 us at
+all five corners (three mismatch samples each) the mean over 100 us to 120 us
+lies within 1 uV of the mean over 280 us to 300 us, while 80 us to 100 us is
+still up to 22 uV off at ss_hot. The post script fails when the input moves
+within the window or the window's two halves differ by more than 50 uV. One
+run takes 4 s on one core.
+
+Over 30 mismatch samples at tt (``signoff sim signoff/walp.toml offset
+--corner tt --samples 30``), on the schematic:
+
+=================================  =========
+figure                             value
+=================================  =========
+mean (mV)                          -0.03
+sigma (mV)                         2.28
+least, sample 17 (mV)              -4.75
+greatest, sample 3 (mV)            5.28
+mean - 3 sigma, mean + 3 sigma     -6.87, 6.81
+stretch limit (mV)                 -10, 10
+=================================  =========
+
+Without mismatch the deck reads -0.192 mV at tt, inside the -0.02 mV to
+-0.48 mV that the follower study held at DC (design review R20), and ngspice's
+own ``meas tran avg`` of v(out) - v(in) over the same window reads
+-0.1921 mV.
 
 The resistor's temperature coefficient
 --------------------------------------

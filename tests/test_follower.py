@@ -168,7 +168,7 @@ def test_step_variants_carry_their_load_and_the_path_copy(tmp_path):
 
 def test_every_deck_with_an_edge_states_the_bias_time(tmp_path):
     assert benches.main(["--output", str(tmp_path)]) == 0
-    decks = ["dc", "rest"] + list(benches.VARIANTS["step"]) + list(benches.VARIANTS["sine"])
+    decks = ["dc", "rest"] + [name for bench in ("step", "sine", "slope") for name in benches.VARIANTS[bench]]
     for name in decks:
         text = (tmp_path / f"{name}.sp").read_text()
         assert f"first edge at {benches.FIRST_EDGE_US} us" in text, name

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -365,6 +366,105 @@ def test_rest_missing_column_fails(tmp_path, name):
     assert result.returncode == 1
     assert figures == {}
     assert f"no column {name}" in result.stderr
+
+
+# offset bench
+
+def offset_columns(offset, end=120e-6, spacing=50e-9):
+    """Input held at 0.9 V, output starting at 0 and settling to 0.9 V + offset with a 5 us time constant."""
+    time = np.round(np.arange(0, end + spacing / 2, spacing), 12)
+    source = np.full_like(time, 0.9)
+    return {"time": time, "v(in)": source, "v(out)": (0.9 + offset) * (1 - np.exp(-time / 5e-6))}
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3, 0.25e-3, -7.5e-3])
+def test_offset_is_out_minus_in(tmp_path, offset):
+    write_table(tmp_path / "offset.txt", offset_columns(offset))
+    result, figures = run("offset", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, rel=1e-3)
+
+
+def test_offset_input_above_the_output_is_negative():
+    columns = offset_columns(0.0)
+    columns["v(in)"] = columns["v(in)"] + 2e-3
+    assert waveforms.offset(columns)["offset_mv"] == pytest.approx(-2.0, rel=1e-3)
+
+
+def test_offset_is_the_mean_of_the_last_window_only():
+    # 10 mV until 100 us, then 2 mV on a ten times finer grid: the last 20 us read 2 mV
+    coarse = np.round(np.arange(0, 100e-6, 1e-6), 12)
+    fine = np.round(np.arange(100e-6, 120e-6 + 5e-9, 0.1e-6), 12)
+    time = np.concatenate([coarse, fine])
+    columns = {"time": time, "v(in)": np.full_like(time, 0.9), "v(out)": np.where(time < 99.5e-6, 0.91, 0.902)}
+    assert waveforms.offset(columns)["offset_mv"] == pytest.approx(2.0, rel=1e-3)
+    with pytest.raises(waveforms.WaveformError, match="moves from 9.8 mV to 2 mV .* has not settled"):
+        waveforms.offset(columns, window=40e-6)
+
+
+@pytest.mark.parametrize("drift, settled", [(45e-6, True), (55e-6, False)])
+def test_offset_still_moving_fails(drift, settled):
+    # out - in ramps by twice drift over the last 20 us, so the halves' means differ by drift
+    columns = offset_columns(1e-3)
+    time = columns["time"]
+    columns["v(out)"] = columns["v(out)"] + np.clip((time - 100e-6) / 20e-6, 0, 1) * 2 * drift
+    if settled:
+        assert waveforms.offset(columns)["offset_mv"] == pytest.approx(1.0 + drift * 1e3, rel=1e-3)
+    else:
+        with pytest.raises(waveforms.WaveformError, match="has not settled"):
+            waveforms.offset(columns)
+
+
+@pytest.mark.parametrize("step, held", [(0.9e-3, True), (1.1e-3, False)])
+def test_offset_input_that_moves_fails(step, held):
+    columns = offset_columns(0.0)
+    moved = columns["time"] > 110e-6
+    columns["v(in)"][moved] += step
+    columns["v(out)"][moved] += step
+    if held:
+        assert waveforms.offset(columns)["offset_mv"] == pytest.approx(0.0, abs=1e-3)
+    else:
+        with pytest.raises(waveforms.WaveformError, match="not held"):
+            waveforms.offset(columns)
+
+
+def test_offset_record_shorter_than_the_window_fails():
+    with pytest.raises(waveforms.WaveformError, match="shorter than the window"):
+        waveforms.offset(offset_columns(0.0, end=15e-6))
+
+
+def test_offset_missing_table_fails(tmp_path):
+    result, figures = run("offset", signoff_dir=tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "offset.txt" in result.stderr
+
+
+@pytest.mark.parametrize("garble", ["word", "missing column", "empty"])
+def test_offset_garbled_table_fails(tmp_path, garble):
+    path = write_table(tmp_path / "offset.txt", offset_columns(1e-3))
+    lines = path.read_text().splitlines()
+    if garble == "word":
+        lines[-5] = lines[-5].replace(lines[-5].split()[2], "v(out)")
+    elif garble == "missing column":
+        lines = [" ".join(line.split()[:2]) for line in lines]
+    else:
+        lines = []
+    path.write_text("\n".join(lines) + "\n")
+    result, figures = run("offset", signoff_dir=tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert result.stderr.startswith("waveforms: ")
+
+
+def test_offset_deck_is_a_short_dc_run_from_the_supply_ramp():
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    assert re.search(r"^Vdd vdd 0 pwl\(0 0 10u \{vdd\}\)$", text, re.M)
+    assert re.search(r"^Vin in 0 0\.9$", text, re.M)
+    assert re.search(r"^Xdut in out out vdd 0 walp_follower$", text, re.M)
+    assert re.search(r"^tran 0\.1u 120u 0 50n$", text, re.M)
+    assert re.search(r"^wrdata offset\.txt v\(in\) v\(out\)$", text, re.M)
+    assert ".ic" not in text.lower()
 
 
 # idle, dc and sine benches

@@ -18,6 +18,9 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "benches"
 FIRST_EDGE_US = 300
 BIAS_START_US = 202
 
+# the slope bench's square, one run from the supply ramp each; walp.slope reads one record per frequency
+SLOPE_FREQUENCIES_KHZ = (1, 5, 10, 20)
+
 # long enough that I_max, the slower bias, is settled over the last tenth of the record
 STARTUP_STOP_US = 500
 
@@ -25,6 +28,7 @@ STARTUP_STOP_US = 500
 VARIANTS = {
     "step": {"step": "10p", "step_1p": "1p", "step_100p": "100p"},
     "sine": {"sine": "10p", "sine_1p": "1p", "sine_100p": "100p"},
+    "slope": {"slope": "10p", "slope_1p": "1p", "slope_100p": "100p"},
 }
 
 
@@ -47,6 +51,7 @@ def context(data):
         "resistor_model": get("reference", "resistor_model"),
         "first_edge_us": FIRST_EDGE_US,
         "startup_stop_us": STARTUP_STOP_US,
+        "slope_khz": SLOPE_FREQUENCIES_KHZ,
         "first_edge_note": (f"The first edge at {FIRST_EDGE_US} us follows I_max, the slower bias current, which reaches"
                             f" 90 % at {BIAS_START_US} us at ss_hot in the startup bench (row bias_start)."),
     }

@@ -14,6 +14,7 @@ JUMP = 0.1              # input change that makes an edge, V
 FLAT = 1e-6             # input step per sample below which the input is standing, V
 GRID = 10e-9            # resampling step of the path median, s
 FOLLOWS = 50e-3         # rest: output within this of the input at the end of each hold, V
+SETTLED = 50e-6         # offset: the two halves of the window alike within this, V
 
 COLUMNS = {
     "idle": ("time", "supply"),
@@ -21,6 +22,7 @@ COLUMNS = {
     "step": ("time", "v(in)", "v(out)", "path", "static", "v(xdut.sw)", "v(vdd)"),
     "sine": ("time", "v(in)", "v(out)"),
     "rest": ("time", "v(in)", "v(out)", "supply", "v(xdut.sw)", "v(vdd)"),
+    "offset": ("time", "v(in)", "v(out)"),
 }
 
 
@@ -242,6 +244,26 @@ def rest(columns, window=20e-6, after=50e-6):
     return {"supply_ua": max(supply) * 1e6, "turn_ons": turn_ons}
 
 
+def offset(columns, window=20e-6):
+    """Mean of out - in over the last window of a DC run."""
+    time, source = columns["time"], columns["v(in)"]
+    stop = time[-1]
+    start = stop - window
+    if start < time[0]:
+        raise WaveformError(f"the record of {(stop - time[0]) * 1e6:g} us is shorter than the window")
+    inside = time >= start
+    if np.ptp(source[inside]) > DEPARTURE:
+        raise WaveformError(f"the input moves by {np.ptp(source[inside]) * 1e3:.4g} mV over the last"
+                            f" {window * 1e6:g} us, so it is not held")
+    difference = columns["v(out)"] - source
+    middle = start + window / 2
+    halves = window_mean(time, difference, start, middle), window_mean(time, difference, middle, stop)
+    if abs(halves[1] - halves[0]) > SETTLED:
+        raise WaveformError(f"out - in moves from {halves[0] * 1e3:.4g} mV to {halves[1] * 1e3:.4g} mV over the last"
+                            f" {window * 1e6:g} us, so it has not settled")
+    return {"offset_mv": window_mean(time, difference, start, stop) * 1e3}
+
+
 # command line
 
 class Parser(argparse.ArgumentParser):
@@ -279,6 +301,8 @@ def figures(arguments):
         return step(columns, arguments.band)
     if arguments.bench == "rest":
         return rest(columns, arguments.window, arguments.after)
+    if arguments.bench == "offset":
+        return offset(columns, arguments.window)
     if arguments.periods < 0:
         raise WaveformError(f"--periods {arguments.periods:g} is negative")
     return sine(columns, arguments.periods, arguments.frequency)
@@ -289,7 +313,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(COLUMNS))
     parser.add_argument("table", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.txt)")
     parser.add_argument("--window", type=positive, default=20e-6,
-                        help="idle: averaged end of the record; rest: averaged end of each edge's record, s")
+                        help="idle and offset: averaged end of the record; rest: averaged end of each edge's record, s")
     parser.add_argument("--low", type=number, default=0.4, help="dc: lowest input counted, V")
     parser.add_argument("--high", type=number, default=1.4, help="dc: highest input counted, V")
     parser.add_argument("--band", type=positive, default=5e-3, help="step: settling band, V")
