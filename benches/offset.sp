@@ -8,7 +8,7 @@ Cl out 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-* 120 us: the mean over the last 20 us is within 1 uV of a 300 us run's at all five corners (3 samples each)
+* 120 us: the mean over the last 20 us is within 1 uV of a 300 us run's (30 samples at tt, 3 at each other corner)
 tran 0.1u 120u 0 50n
 wrdata offset.txt v(in) v(out)
 .endc

@@ -336,10 +336,10 @@ Offset
 ------
 
 The offset bench holds in at 0.9 V into 10 pF and reads out - in as the mean
-over the last 20 us of a 120 us run from the supply ramp. In runs of 300 us at
-all five corners (three mismatch samples each) the mean over 100 us to 120 us
-lies within 1 uV of the mean over 280 us to 300 us, while 80 us to 100 us is
-still up to 22 uV off at ss_hot. The post script fails when the input moves
+over the last 20 us of a 120 us run from the supply ramp. In runs of 300 us
+(30 mismatch samples at tt and three at each other corner) the mean over
+100 us to 120 us lies within 1 uV of the mean over 280 us to 300 us, while
+80 us to 100 us is still up to 37 uV off at tt and 22 uV at ss_hot. The post script fails when the input moves
 within the window or the window's two halves differ by more than 50 uV. One
 run takes 4 s on one core.
 

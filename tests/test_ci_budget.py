@@ -244,6 +244,16 @@ def test_an_estimate_that_no_row_names_is_said_and_not_counted(toy):
     assert any(line.startswith("estimated in the table but named by no row") and "gamma" in line for line in result["lines"])
 
 
+@pytest.mark.parametrize("lines, span", [
+    (["tran 0.1u 300u 0 50n"], 300),
+    ([".tran 0.1u 2.3m"], 2300),
+    (["tran 0.1u 2300u 0 50n", "alter @vin[pulse] = [ 0.65 1.15 300u 10n 10n 99.99u 200u ]", "tran 0.1u 700u 0 50n"], 3000),
+    (["op", "wrdata x.txt v(out)"], None),
+])
+def test_simulated_span_adds_the_transients(lines, span):
+    assert ci_budget.simulated_span(lines) == (pytest.approx(span) if span is not None else None)
+
+
 def test_the_committed_table_covers_every_row():
     config = ci_budget.read_config(ci_budget.CONFIG)
     result = ci_budget.predict(config, ci_budget.read_table(ci_budget.TABLE))

@@ -63,8 +63,6 @@ LOOP_OP_POINTS = 100          # an operating point with gmin and source stepping
 LOOP_AC_POINTS = 181          # ac dec 20 from 1 Hz to 1 GHz
 LOOP_SWEEPS = 2               # voltage and current injection at each bias
 LOOP_BIAS_STATES = 2          # bias held at its minimum and at its maximum
-SLOPE_FREQUENCIES_KHZ = (1, 5, 10, 20)
-SLOPE_PERIODS = 2             # the second period of each frequency is averaged
 LEAD_IN_US = 300              # walp.benches.FIRST_EDGE_US
 TRIP_RAMP_US = 2000           # one slow ramp up and one down, at the dc bench's rate
 
@@ -532,8 +530,9 @@ def deck_body(path):
 
 
 def simulated_span(body):
+    # every tran starts again from zero, so the spans of a deck with several add up
     stops = [spice_number(match.group(1)) for line in body if (match := re.match(r"(?i)\.?tran\s+\S+\s+(\S+)", line))]
-    return max(stops) * 1e6 if stops else None
+    return sum(stops) * 1e6 if stops else None
 
 
 def environment(folder, corner, parameters, netlist, header_path, run_folder):
@@ -622,26 +621,18 @@ def measure_bench(bench, corner, netlists, pdk_root, folder, minutes):
 
 def estimates(times):
     """Times of the benches that the lock names and that are not written yet, from measured ones."""
-    for needed in ("idle", "dc", "rest"):
+    for needed in ("idle", "dc"):
         if needed not in times or "measured" not in times[needed] or "simulated_us" not in times[needed]:
             raise BudgetError(f"the estimates need a measured {needed} bench")
-    idle, dc, rest = times["idle"], times["dc"], times["rest"]
+    idle, dc = times["idle"], times["dc"]
 
     def per_us(entry):
         return entry["seconds"] / entry["simulated_us"]
 
-    slope_us = LEAD_IN_US + sum(SLOPE_PERIODS * 1e3 / frequency for frequency in SLOPE_FREQUENCIES_KHZ)
     loop_points = LOOP_BIAS_STATES * (LOOP_OP_POINTS + LOOP_SWEEPS * LOOP_AC_POINTS)
     per_point = idle["seconds"] / idle["points"]
     trip_us = LEAD_IN_US + TRIP_RAMP_US
     return {
-        "offset": {"seconds": round(idle["seconds"], 2), "post_seconds": idle["post_seconds"],
-                   "estimate": f"one idle run: 0.9 V DC from the supply ramp over {idle['simulated_us']:g} us,"
-                               f" at idle's measured {per_us(idle):.4g} s per simulated us"},
-        "slope": {"seconds": round(per_us(rest) * slope_us, 2), "post_seconds": rest["post_seconds"],
-                  "estimate": f"{slope_us:g} us at rest's measured {per_us(rest):.4g} s per simulated us: {LEAD_IN_US} us"
-                              f" lead-in, then {SLOPE_PERIODS} periods of a 0.5 Vpp square at each of"
-                              f" {', '.join(map(str, SLOPE_FREQUENCIES_KHZ))} kHz into 10 pF, one follower"},
         "trip": {"seconds": round(per_us(dc) * trip_us, 2), "post_seconds": dc["post_seconds"],
                  "estimate": f"{trip_us} us at dc's measured {per_us(dc):.4g} s per simulated us: {LEAD_IN_US} us lead-in"
                              f" and a slow ramp up and down of {TRIP_RAMP_US} us"},
