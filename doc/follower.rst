@@ -283,8 +283,9 @@ ramp, so the bias start and the first edge's charge of the output from 0.65 V
 are the same at every frequency. The first period is left out and the second
 averaged, from the start of its rising edge to the start of the next, so each
 window holds exactly one rising and one falling edge. That makes 2.3 ms of
-simulated time at 1 kHz and 3.9 ms in all, and one run of the deck takes 76 s
-on one core at tt on the schematic. The figures below come from ``signoff sim
+simulated time at 1 kHz and 3.9 ms in all. One run of the deck takes 76 s on
+one core at tt on the schematic, and 862 s at ss_cold on the netlist with one
+instance per finger that ``make ci-budget`` times. The figures below come from ``signoff sim
 signoff/walp.toml slope --corner C`` at each corner, on the schematic.
 
 ==========================  ======  ======  =======  =======  ======  ==============
@@ -311,26 +312,36 @@ exploration run of the 10 kHz case with sw written shows the switch on for
 1.15 us and 1.31 us on the two edges, but at 22.3 uA and 19.4 uA of supply
 current above rest, and a further 10.7 pC and 8.3 pC drawn after it opens,
 while the off ramp and the copy's held turn-off run down. The edges draw
-36.3 pC and 33.8 pC above rest, where the estimate took 20 pC each. How much
+36.3 pC and 33.8 pC above rest, where the estimate takes about 20 pC. How much
 of it is the switch's crossing current (design review R21) was not separated.
 
 ngspice's own ``meas tran avg`` of v(vdd) times the supply current over the
 same windows at tt reads 1794.2, 2264.4, 2847.4 and 4035.7 nW, the post
 script's figures to four digits, and the least-squares slope through them by
 hand is 117.96 nW/kHz, 11.80 nW/kHz/pF at 10 pF. At ss_hot, where the bias
-starts slowest, runs of three and four periods give 1539.2 and 1539.2 nW at
-1 kHz over the second and third periods, 1970.8, 1968.3 and 1970.1 nW at
+starts slowest, runs of three and four periods give 1539.2 nW at 1 kHz over
+both the second and the third period, 1970.8, 1968.3 and 1970.1 nW at
 5 kHz, 2503.9, 2504.0 and 2504.0 nW at 10 kHz, and 3570.9, 3596.4 and
 3585.6 nW at 20 kHz. The 20 kHz spread of 0.7 % is no trend but a difference
 from edge to edge, and it moves the slope by at most 0.14 nW/kHz/pF.
 
-The load points at tt give 57.6 nW/kHz/pF at 1 pF and 6.94 nW/kHz/pF at
-100 pF (1734, 1970, 2260 and 2830 nW, and 2381, 5205, 8695 and 15570 nW at
-1, 5, 10 and 20 kHz). Per edge the bias costs more with a larger load, because
-the step slews longer at I_max, but less per pF. Each of the two decks takes
-about as long as the 10 pF one. They stay out of ``signoff run``, whose
-predicted time is already far over CI's budget (design review R31), and are
-run for the datasheet by ``signoff sim signoff/walp.toml slope_1p slope_100p``.
+The same deck at 1 pF and 100 pF (slope_1p and slope_100p, ``signoff sim``
+at each corner, schematic) gives the slopes below. At tt the powers are 1734,
+1970, 2260 and 2830 nW at 1 pF and 2381, 5205, 8695 and 15570 nW at 100 pF,
+at 1, 5, 10 and 20 kHz. Per edge the bias costs more with a larger load,
+because the step slews longer at I_max, but far less per pF. Each of the two
+decks takes about as long as the 10 pF one. They stay out of ``signoff run``,
+whose predicted time is already far over CI's budget (design review R31), and
+are run for the datasheet by ``signoff sim signoff/walp.toml slope_1p
+slope_100p``.
+
+============================  ======  ======  =======  =======  ======
+slope (nW/kHz/pF)             tt      ss_hot  ss_cold  ff_cold  ff_hot
+============================  ======  ======  =======  =======  ======
+1 pF                          57.62   51.47   74.74    75.73    58.30
+10 pF                         11.80   10.68   13.02    13.89    16.64
+100 pF                        6.935   6.770   6.673    7.355    7.495
+============================  ======  ======  =======  =======  ======
 
 Offset
 ------
@@ -339,23 +350,24 @@ The offset bench holds in at 0.9 V into 10 pF and reads out - in as the mean
 over the last 20 us of a 120 us run from the supply ramp. In runs of 300 us
 (30 mismatch samples at tt and three at each other corner) the mean over
 100 us to 120 us lies within 1 uV of the mean over 280 us to 300 us, while
-80 us to 100 us is still up to 37 uV off at tt and 22 uV at ss_hot. The post script fails when the input moves
-within the window or the window's two halves differ by more than 50 uV. One
-run takes 4 s on one core.
+80 us to 100 us is still up to 37 uV off at tt and 22 uV at ss_hot. The post
+script fails when the input moves within the window or the window's two
+halves differ by more than 50 uV. One run takes 4 s on one core at tt on the
+schematic, and 48 s at ss_cold with one instance per finger.
 
 Over 30 mismatch samples at tt (``signoff sim signoff/walp.toml offset
 --corner tt --samples 30``), on the schematic:
 
-=================================  =========
-figure                             value
-=================================  =========
-mean (mV)                          -0.03
-sigma (mV)                         2.28
-least, sample 17 (mV)              -4.75
-greatest, sample 3 (mV)            5.28
-mean - 3 sigma, mean + 3 sigma     -6.87, 6.81
-stretch limit (mV)                 -10, 10
-=================================  =========
+=======================================  ===========
+figure                                   value
+=======================================  ===========
+mean (mV)                                -0.03
+sigma (mV)                               2.28
+least, sample 17 (mV)                    -4.75
+greatest, sample 3 (mV)                  5.28
+mean - 3 sigma and mean + 3 sigma (mV)   -6.87, 6.81
+stretch limit (mV)                       -10, 10
+=======================================  ===========
 
 Without mismatch the deck reads -0.192 mV at tt, inside the -0.02 mV to
 -0.48 mV that the follower study held at DC (design review R20), and ngspice's

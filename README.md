@@ -98,4 +98,6 @@ The prediction misses by far. `make ci-budget` on commit bfa90eb gives 473.8 min
 | the four datasheet-only load points (step and sine at 1 pF and 100 pF) moved to a run outside CI | 52 |
 | offset read from idle's mismatch samples | 16 |
 
+The slope and offset benches were timed on that netlist on commit 33e69f9: one slope run (3.9 ms of simulated time in four transients) takes 862 s and one offset run (120 us) 48 s at ss_cold, which puts `make ci-budget` at 452.6 minutes. A first timing of the same slope run, with the test suite running beside it, took 1059 s.
+
 The lever is the instance count. `signoff` simulates the extraction that Magic writes, with one device a finger; a project's own extraction with the parallel fingers merged (its `extracted` setting, which must match the schematic and keep at least half of Magic's capacitance) would bring the benches back near the schematic's time, and a unit finger four times as wide for the M2 group would cut 396 of the 1124 fingers. Both are changes for the follower's layout, outside this step.
