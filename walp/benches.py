@@ -25,6 +25,9 @@ LOOP_POINTS = 20
 LOOP_START_HZ = 0.1
 LOOP_STOP_HZ = 1e9
 
+# the slope bench's square, one run from the supply ramp each; walp.slope reads one record per frequency
+SLOPE_FREQUENCIES_KHZ = (1, 5, 10, 20)
+
 # long enough that I_max, the slower bias, is settled over the last tenth of the record
 STARTUP_STOP_US = 500
 
@@ -32,6 +35,7 @@ STARTUP_STOP_US = 500
 VARIANTS = {
     "step": {"step": "10p", "step_1p": "1p", "step_100p": "100p"},
     "sine": {"sine": "10p", "sine_1p": "1p", "sine_100p": "100p"},
+    "slope": {"slope": "10p", "slope_1p": "1p", "slope_100p": "100p"},
 }
 
 
@@ -57,6 +61,7 @@ def context(data):
         "loop_points": LOOP_POINTS,
         "loop_start_hz": f"{LOOP_START_HZ:g}",
         "loop_stop_hz": f"{LOOP_STOP_HZ:g}",
+        "slope_khz": SLOPE_FREQUENCIES_KHZ,
         "first_edge_note": (f"The first edge at {FIRST_EDGE_US} us follows I_max, the slower bias current, which reaches"
                             f" 90 % at {BIAS_START_US} us at ss_hot in the startup bench (row bias_start)."),
     }
