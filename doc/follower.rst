@@ -68,7 +68,7 @@ devices take r's current: MRP passes current out of r into the rectifier
 diode MRD, and MRN draws current into r from the PMOS diode MRPD, whose
 cascoded copy MRPO/MRPC feeds the same MRD. Both signs therefore reach MRD
 with the same gain, and MRO (5 fingers, through the cascode MROC) sinks
-5 |i_out| / k from the comparator node x. The gates vbn and vbp come from a
+5 abs(i_out) / k from the comparator node x. The gates vbn and vbp come from a
 stack of the same flavours (MBT, MBN, MBP on one v_min finger), so the common
 gates carry a standing current of about 1 nA at every corner, and r rests
 near 1.2 V.
@@ -230,7 +230,6 @@ figure                              tt      ss_hot  ss_cold  ff_cold  ff_hot  li
 ==================================  ======  ======  =======  =======  ======  ======
 idle supply current (uA)            0.931   0.837   0.544    1.106    1.824   1.5
 idle, tc (uA)                       0.935   0.971   0.461    0.954    2.024   1.5
-idle over 20 samples at tt (uA)     0.775 to 1.094                            1.5
 dc error (mV)                       3.82    4.91    6.44     2.80     2.28    10 at tt
 settling, 10 pF (us)                1.93    3.00    3.49     1.39     3.35    10
 settling, 1 pF (us)                 2.89    3.74    2.59     2.31     1.62
@@ -242,12 +241,14 @@ sine error, 100 pF (mV)             35.9    42.6    30.9     29.5     35.4
 start-up settling (us)              47.0    56.7    52.8     32.1     23.0    100
 I_max at 90 % (us)                  170     202     196      126      105     300
 rest supply, 1, 10 and 100 pF (uA)  0.980   0.875   0.580    1.179    1.903   1.5
-rest over 20 samples at tt (uA)     0.815 to 1.152                            1.5
 turn-ons at rest                    0       0       0        0        0       0
 adaptive path while on / static     1.19    1.07    0.99     1.32     1.22    1.5
 reference string current, tc (nA)   35.2    39.0    20.7     33.4     59.1
 reference supply (nA)               122.9   112.0   82.1     144.9    196.1   200
 ==================================  ======  ======  =======  =======  ======  ======
+
+Over 20 mismatch samples at tt the idle current spreads from 0.775 uA to
+1.094 uA and the rest supply from 0.815 uA to 1.152 uA, against 1.5 uA.
 
 Two rows miss at ff_hot, idle (1.824 uA) and the rest supply (1.903 uA), and
 the idle row misses there by more with the coefficient (2.024 uA). The
