@@ -169,7 +169,13 @@ cases keep the figures that were found when each row was written.
        not 5 uA.
      - minor
      - Budget corrected. The estimate stays near 8 nW/kHz/pF.
-     - slope bench. Open.
+     - slope bench (``signoff sim`` at five corners, commit a4ebf39): 11.80
+       nW/kHz/pF at tt and 10.68 to 16.64 over the corners, against 45 (and
+       the stretch row's 15, missed at ff_hot); the floor is 0.86 to 0.95.
+       The measured slope is 1.5 times the estimate: each edge holds the
+       switch on for about 1.2 us at 19 uA to 22 uA above rest and draws
+       34 pC to 36 pC in all, where the estimate took about 20 pC. Open for
+       the extraction.
    * - R12
      - CI time. Each ngspice run spends 4 s to 5 s loading models, and a full
        run holds about 200 simulations.
@@ -281,15 +287,19 @@ cases keep the figures that were found when each row was written.
      - MPLC cascodes the left copy.
      - dc bench: 3.8 mV at tt, 4.9 mV at ss_hot and 2.8 mV at ff_cold (CI),
        most of it the ramp's own tracking. Held at DC, out - in is -0.02 mV to
-       -0.48 mV from 0.4 V to 1.4 V at all three corners (study).
+       -0.48 mV from 0.4 V to 1.4 V at all three corners (study). The offset
+       bench reads -0.19 mV nominal at tt, and over 30 samples a mean of
+       -0.03 mV with a sigma of 2.28 mV (``signoff sim``, commit a4ebf39).
    * - R21
      - A minimum inverter on x conducts 10 uA to 21 uA for about 0.4 us at
        every switch; the comparator's delay was 0.45 us to 0.8 us.
      - minor
      - The first inverter after the comparator is starved on pb, and the
        comparator holds x near one level.
-     - slope bench, not written yet (pending). The sensing delay is 0.45 us
-       to 0.83 us over the corners (study).
+     - slope bench (``signoff sim``, commit a4ebf39): 10.68 to 16.64
+       nW/kHz/pF over five corners; the inverter's crossing current is not
+       separated from the rest of each edge's charge. The sensing delay is
+       0.45 us to 0.83 us over the corners (study).
    * - R22
      - Rest state against replica offset with a fast comparator: 4 nA to
        6 nA into the replica node made the bias cycle at ss_hot.
