@@ -429,7 +429,8 @@ cases keep the figures that were found when each row was written.
      - ``make ci-budget`` on commit bfa90eb: 1159 instances, each bench 12 to
        18 times slower than on the schematic (sine 500 s a run), 473.8 min on
        two cores against 45 min, 188 min of it the sine bench with
-       mismatch_sine. Listed in signoff/pending. Open for the layout.
+       mismatch_sine; 467.7 min on commit 0380f48 with the slope, loop and
+       offset benches timed. Listed in signoff/pending. Open for the layout.
    * - N1
      - Idle at fast and hot (85 C) at 1.71 V with the resistor's temperature
        coefficient applied: 2.1 uA against 1.5 uA (study, fast_hot_low_supply;
