@@ -141,6 +141,9 @@ sw        switch signal, high while the adaptive path is on
 tail      the pair's common source
 path      drain of M2, the adaptive path between M1 and M2
 v_max     gate of M2 and M2C
+v_min     gate of M3 and M3C
+da, po    gate and drain of the output device MPO, below its cascode
+nd, nos   gate and drain of the output device MNO, below its cascode
 ========  ==========================================================
 
 Benches
@@ -188,6 +191,18 @@ rest         in steps from 0.65 V up to 0.9 V, up to 1.15 V and down to
 sine         0.5 Vpp 10 kHz about 0.9 V into 10 pF (and 1 pF and 100 pF);
              ``error_mv`` is the peak abs(in - out) after two periods. Also run
              over 20 mismatch samples at ss_hot and at ss_cold.
+trip         in at 0.9 V, 10 pF, and a load that is a fraction of the tail
+             current, drawn from out (``load_sign`` 1) or pushed into it (-1).
+             The fraction rises from 0 to 0.8 in 100 us and falls to 0.05 in
+             50 us, slowly between 0.16 and 0.48 (0.004 per us rising, 0.008
+             per us falling). ``ratio_min`` is abs(i_out) / I_tail as sw
+             leaves vss (passes 10 % of the supply) at its first turn-on,
+             ``ratio_max`` the same as sw leaves vdd at its first turn-off
+             after the fraction starts to fall. i_out is MPO's current less
+             MNO's and I_tail is M3's plus the path's, each from a copy of one
+             finger set by behavioural sources. ``tail_min_na``,
+             ``tail_max_ua``, ``error_min_mv`` and ``error_max_mv`` give the
+             tail current and abs(in - out) at the two readings.
 resistor_tc  ``python3 -m walp.resistor_tc``, a command that ``signoff`` runs
              at every corner on the netlist it hands over. It lengthens every
              res_xhigh_po body by the kit's temperature term at the corner's
@@ -262,6 +277,158 @@ near the end of the edge comes later, so 100 pF settles in 45 us at ss_hot
 against 33 us before, and its sine error is 42.6 mV against 37.3 mV. The dc error at ss_hot (4.9 mV) is mostly the
 ramp's own tracking error. Held at DC, out - in is -0.02 mV to -0.48 mV
 from 0.4 V to 1.4 V at all three corners (follower study).
+
+Switching ratio
+---------------
+
+The adaptive path switches on when the rectified replica current exceeds the
+comparator's reference, rect |i_out| / k > I_tail / scale + i_0, with the
+rectifier gain rect = 5, k = 5 and scale = 5. With B = 1 the pair gives
+|i_out| = I_tail tanh(e / 2 n U_T), so at the switching point::
+
+    t = |i_out| / (B I_tail) = tanh(e / 2 n U_T) = k / (rect B scale) (1 + scale i_0 / I_tail)
+
+which sizing puts at 0.224 at I_min and 0.201 at I_max. The trip bench reads
+the two currents of that ratio in the follower itself: i_out from copies of
+the output devices MPO and MNO, and I_tail from copies of M3 and M2, read as
+the switch leaves its rail. Every gain between the output and x (replica,
+rectifier, tail copy, folding mirror and i_0) is then in the figure, while
+the current into the capacitors on out, which parts the load current from
+i_out while the output moves, is not.
+The reading is taken where sw passes 10 % of the supply from its rail,
+because M1's gate follows within about 0.1 us: in a first trial at tt the
+path already carried 2.4 uA when sw passed mid-supply.
+
+The load is a fraction of the tail current rather than a fixed current. The
+maximum tail current spans 4.2 uA at ss_cold to 12.2 uA at ff_hot, and a
+fixed load large enough to hold the bias at its maximum at ff_hot would
+exceed what the OTA carries at ss_cold. A fraction keeps the load below
+I_tail everywhere and gives one clean edge at each bias. Under a fixed load
+ramp at ff_hot (a first trial, load drawn from out), the bias did not hold at
+its maximum anywhere between 0.7 uA and 5 uA. It switched on and off every
+0.8 us to 1.1 us, and held only once a faster ramp to a plateau of 8 uA or
+11 uA had passed 7.1 uA or 5.6 uA. A run of that trial with sense sources in a copy of the netlist,
+with the load at 4 uA, showed the replica node r at 1.62 V to 1.69 V, less
+than 0.3 V below vdd, where the PMOS replica copies only 0.10 to 0.14 of the
+output current instead of 1/k = 0.2; the comparator then lets the bias fall
+with the output at about 0.3 of the tail current. With the proportional load
+the bias held at ff_hot once the fraction passed about 0.31 (a trial with a
+single ramp at twice the rising rate), and ratio_max for the load drawn from
+out reads 0.277 there against 0.209 to 0.244 at every other corner and sign.
+
+The comparator's delay moves both readings. Halving both slow rates at tt
+moves ratio_min from 0.2446 to 0.2430 (load drawn from out) and from 0.2481
+to 0.2462 (pushed in), and ratio_max from 0.2215 to 0.2223 and from 0.2171
+to 0.2179. The delay therefore adds about 0.003 to 0.004 to ratio_min
+(1.5 %) and takes about 0.002 from ratio_max (0.7 %) at the bench's rates,
+twice what one halving removes.
+
+The figures below come from ``signoff sim signoff/walp.toml trip --corner C``
+on the schematic, each corner with both signs of load.
+
+==========================  ======  ======  =======  =======  ======
+figure                      tt      ss_hot  ss_cold  ff_cold  ff_hot
+==========================  ======  ======  =======  =======  ======
+ratio_min, drawn from out   0.2446  0.2379  0.2631   0.2602   0.2537
+ratio_min, pushed into out  0.2481  0.2375  0.3012   0.2725   0.2430
+ratio_max, drawn from out   0.2215  0.2313  0.2255   0.2241   0.2771
+ratio_max, pushed into out  0.2171  0.2117  0.2435   0.2277   0.2093
+I_min at the turn-on (nA)   277     248     166      331      512
+tail at the turn-off (uA)   6.75    5.96    4.22     8.24     12.2
+error at the turn-on (mV)   17.7    19.8    16.9     16.0     20.6
+==========================  ======  ======  =======  =======  ======
+
+The last three rows are for the load drawn from out. At tt, ratio_min reads
+0.245 and 0.248, 9 % and 11 % above sizing's 0.224, and the error at the
+turn-on, 17.7 mV, is 3 % below the follower study's switching error of
+18.2 mV from a plain current ramp (Switching point and sensing delay). The
+sink side reads highest at ss_cold, 0.301 against 0.263 for the source side.
+
+Bounds
+~~~~~~
+
+The rows trip_ratio_min and trip_ratio_max hold t between 0.175 and 0.315 at
+every corner and both signs. The upper bound comes from the sine row.
+Sizing's sine budget puts the peak error at 2 n U_T atanh(t) + (dVin/dt -
+t B I_min / C) t_delay. A larger t adds switching error at 2 n U_T / (1 -
+t^2) per unit of t, 0.84 mV per 0.01 at ss_hot, and takes back I_min t_delay
+/ C, 0.17 mV per 0.01 there (I_min 249 nA, t_delay 0.83 us from the follower
+study, C 12.45 pF). We leave the second term out, which lowers the bound at
+ss_hot from 0.335 to 0.317. From the sine bench's error e and the larger ratio_min of the two
+signs at each slow corner, the error reaches the specification's 40 mV at
+atanh(t) = atanh(t_meas) + (40 mV - e) / (2 n U_T). At ss_hot (2 n U_T =
+78.8 mV, e = 33.26 mV, t_meas = 0.238) that is t = 0.317, and at ss_cold
+(53.2 mV, 36.13 mV, 0.301) t = 0.366. The smaller, rounded down, is 0.315.
+It bounds ratio_max as well, because the bias falls back at an error of 2 n
+U_T atanh(t_max), from where the output runs on I_min until the comparator
+turns the bias on again. The bound is tight for the sink side at ss_cold,
+0.301, although that corner's own bound would be 0.366. Note that it rests
+on the plain sine bench; with the resistor's temperature coefficient the sine
+error at ss_cold is already 40.0 mV (Results), and there no rise of t is left.
+
+The lower bound comes from the latch point. At rest a replica offset of
+delta times one replica branch's current looks to the comparator like an
+output current of delta I_tail / 2, so the bias latches high when delta >
+2 t, at either bias. Sizing holds that static latch point at 2.5 sigma of
+delta or more, and sigma is 0.139 at ss_cold, its worst corner (2t = 0.4 at
+2.877 sigma). t must therefore stay at or above 2.5 x 0.139 / 2 = 0.174,
+rounded up to 0.175. The rest state switches at smaller offsets than the
+static latch point (see The rest state), which the mismatch benches judge.
+
+The design reads 0.238 to 0.301 at the minimum bias and 0.209 to 0.277 at
+the maximum. With the replica devices at half their finger width (the fault
+below) ratio_min falls to 0.119 to 0.202 with the load drawn from out, and
+with the load pushed in the switch never turns on up to a fraction of 0.8,
+except at ff_hot, where it reads 0.669. In weak inversion at tt a finger
+of half width carries 0.46 of a whole finger's current as nfet_01v8_lvt and
+0.70 to 0.77 as pfet_01v8_lvt (an operating-point run of single fingers), so
+the narrow replica's PMOS side outweighs its NMOS side at zero output. The
+bias then turns on early with the load drawn from out and hardly at all with
+it pushed in.
+
+Planted faults
+--------------
+
+Two faults of the follower are patches in ``tests/faults/`` with their
+[[fault]] entries. comparator_scale_one gives the tail copy M1C, M2C and M3C
+as many fingers as M1, M2 and M3 (10, 440 and 50) in ``walp/sizing.json``.
+The netlister and, once it is drawn, the follower's layout both take their
+counts from that file, so the patch will change both alike. replica_half_width
+writes the replica devices MPR, MPRC, MNR and MNRC with fingers of half the
+unit width in the schematic netlister, because every finger of the follower
+shares the unit width of ``sizing.json``. Once the follower has a layout,
+this patch must change its generator too.
+
+The figures below come from ``signoff sim`` on patched copies at the five
+corners, and the verdicts from ``signoff run signoff/walp.toml --only
+faults``.
+
+.. list-table:: Planted faults of the follower
+   :header-rows: 1
+
+   * - fault
+     - row
+     - under the fault
+     - verdict
+   * - comparator_scale_one
+     - settling
+     - the switch never turns on at any corner, and the output slews on
+       I_min: the worse edge settles in 31.9 us at tt, 37.5 us at ss_hot,
+       25.7 us at ff_cold and 17.1 us at ff_hot, and the falling edge at
+       ss_cold is still 18 mV off after 50 us (the step post's own settling
+       function on the written waveforms). The step post stops at "the
+       adaptive path is never on", so no settle_us is printed.
+     - not caught: signoff counts a run without a value as no catch
+   * - replica_half_width_trip
+     - trip_ratio_min
+     - drawn from out 0.136, 0.146, 0.202, 0.145 and 0.119 (tt, ss_hot,
+       ss_cold, ff_cold, ff_hot); pushed in, no turn-on up to a fraction of
+       0.8 except 0.669 at ff_hot
+     - not caught: the four runs without a turn-on give no value
+   * - replica_half_width_sine
+     - sine_error
+     - 59.1, 65.9, 93.1, 40.5 and 31.1 mV
+     - caught
 
 The resistor's temperature coefficient
 --------------------------------------
@@ -611,7 +778,10 @@ most likely because a turn-on that the held copy delays counts from the same
 crossing.
 At ff_cold the two signs differ by 7 mV. The ramp out of out makes the NMOS
 output sink, and the trip comes earlier on that side; the cause was not
-found, and the trip bench of the next step will look at it at both biases.
+found. The trip bench (see Switching ratio) reads 16.0 mV and 16.4 mV of
+error at ff_cold for the two signs as the switch leaves vss; the study reads
+the error where sw passes mid-supply, when M1 already conducts, and the
+difference between the two decks was not followed further.
 
 Crossings
 ~~~~~~~~~

@@ -1,7 +1,10 @@
 import ast
 import copy
+import importlib.util
 import json
 import re
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -168,7 +171,7 @@ def test_step_variants_carry_their_load_and_the_path_copy(tmp_path):
 
 def test_every_deck_with_an_edge_states_the_bias_time(tmp_path):
     assert benches.main(["--output", str(tmp_path)]) == 0
-    decks = ["dc", "rest"] + list(benches.VARIANTS["step"]) + list(benches.VARIANTS["sine"])
+    decks = ["dc", "rest", "trip"] + list(benches.VARIANTS["step"]) + list(benches.VARIANTS["sine"])
     for name in decks:
         text = (tmp_path / f"{name}.sp").read_text()
         assert f"first edge at {benches.FIRST_EDGE_US} us" in text, name
@@ -220,3 +223,82 @@ def test_rest_deck_takes_its_load_from_the_row():
     for name in ("bias_return", "mismatch_rest"):
         row = next(spec for spec in limits["spec"] if spec["name"] == name)
         assert row["figure"] == "rest.supply_ua" and "cload" in row["at"]
+
+
+def trip_rows():
+    limits = tomllib.loads((ROOT / "signoff" / "walp.toml").read_text())
+    return [spec for spec in limits["spec"] if spec["name"] in ("trip_ratio_min", "trip_ratio_max")]
+
+
+def test_trip_deck_loads_a_fraction_of_the_copied_tail(tmp_path):
+    assert benches.main(["--output", str(tmp_path)]) == 0
+    text = (tmp_path / "trip.sp").read_text()
+    tail = f"{DEVICES['m3']['fingers']}*i(Vmin_sense)+{DEVICES['m2']['fingers']}*i(Vpath_sense)"
+    assert re.search(rf"^Bload load 0 I={{load_sign}}\*v\(fraction\)\*\({re.escape(tail)}\)$", text, re.M)
+    assert f"let source = i(Vsource_sense) * {DEVICES['mirror_p_out']['fingers']}" in text
+    assert f"let sink = i(Vsink_sense) * {DEVICES['mirror_n_out']['fingers']}" in text
+    for net in ("v_min", "tail", "v_max", "path", "da", "po", "nd", "nos"):
+        assert f"V=v(xdut.{net})" in text, net
+    assert ".param load_sign" not in text
+    stop = benches.FIRST_EDGE_US + benches.TRIP_FRACTION[-1][0]
+    assert f"tran 0.1u {stop}u 0 50n" in text
+
+
+def test_trip_rows_run_both_signs():
+    rows = trip_rows()
+    assert sorted(row["figure"] for row in rows) == ["trip.ratio_max", "trip.ratio_min"]
+    for row in rows:
+        assert sorted(row["at"]["load_sign"]) == [-1, 1]
+        assert "reason" in row
+
+
+def test_trip_bounds_lie_on_the_slow_ramps():
+    # the fastest rate of the slow ramps, per us; the fast ones move at least four times as fast
+    points = benches.TRIP_FRACTION
+    segments = [(start[1], end[1], (end[1] - start[1]) / (end[0] - start[0])) for start, end in zip(points, points[1:])]
+    rising = [segment for segment in segments if 0 < segment[2] <= 0.004]
+    falling = [segment for segment in segments if -0.008 <= segment[2] < 0]
+    assert len(rising) == 1 and len(falling) == 1
+    others = [segment for segment in segments if segment not in rising + falling]
+    assert others and all(abs(rate) >= 0.016 for _, _, rate in others)
+    for row in trip_rows():
+        assert rising[0][0] < row["min"] < row["max"] < rising[0][1]
+        assert falling[0][1] < row["min"] < row["max"] < falling[0][0]
+    assert points[0] == (0, 0.0) and max(fraction for _, fraction in points) < 1
+
+
+# Planted faults
+
+def patched(tmp_path, name, *files):
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    for file in files:
+        (tmp_path / file).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / file, tmp_path / file)
+    result = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return tmp_path
+
+
+def test_comparator_scale_fault_copies_the_whole_tail(tmp_path):
+    data = json.loads((patched(tmp_path, "comparator_scale_one", "walp/sizing.json") / "walp" / "sizing.json").read_text())
+    faulty, clean = instances(follower_netlist.netlist(data)), instances(follower_netlist.netlist(SIZING))
+    for copy_name, tail in (("XM1C", "XM1"), ("XM2C", "XM2"), ("XM3C", "XM3")):
+        assert fingers(faulty[copy_name]) == fingers(clean[tail]) == 5 * fingers(clean[copy_name])
+    assert {name: device for name, device in faulty.items() if name not in ("XM1C", "XM2C", "XM3C")} == \
+        {name: device for name, device in clean.items() if name not in ("XM1C", "XM2C", "XM3C")}
+
+
+def test_replica_fault_halves_the_replica_fingers_alone(tmp_path):
+    path = patched(tmp_path, "replica_half_width", "walp/blocks/follower_netlist.py") / "walp" / "blocks" / "follower_netlist.py"
+    spec = importlib.util.spec_from_file_location("patched_follower_netlist", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    faulty, clean = instances(module.netlist(SIZING)), instances(follower_netlist.netlist(SIZING))
+    replica = ("XMPR", "XMPRC", "XMNR", "XMNRC")
+    for name in replica:
+        assert float(faulty[name]["W"]) == float(clean[name]["W"]) / 2
+        assert {key: value for key, value in faulty[name].items() if key != "W"} == \
+            {key: value for key, value in clean[name].items() if key != "W"}
+    assert {name: device for name, device in faulty.items() if name not in replica} == \
+        {name: device for name, device in clean.items() if name not in replica}

@@ -367,6 +367,176 @@ def test_rest_missing_column_fails(tmp_path, name):
     assert f"no column {name}" in result.stderr
 
 
+# trip bench
+
+TRIP_MIN = 250e-9       # tail current at the minimum bias
+TRIP_PATH = 6e-6        # adaptive path while on
+SWITCH_RAMP = 0.2e-6    # the switch's edge, rail to rail
+ACTS = 0.1e-6           # the path follows the switch this long after the edge starts
+
+
+def trip_columns(ons=(30e-6,), offs=(150e-6,), output=None, sign=1, spacing=0.05e-6, ramp=SWITCH_RAMP):
+    """Load fraction up from 10 us to 100 us and down to 190 us, the switch rising at each of ons and
+    falling at each of offs over ramp; output(time) is the OTA's output current, 1 nA/us from 10 us
+    unless given."""
+    edges = np.concatenate([[]] + [edge + np.linspace(0, ramp, 5) for edge in (*ons, *offs)])
+    time = np.union1d(np.round(np.arange(0, 200e-6, spacing), 12), np.round(edges, 12))
+    fraction = np.interp(time, [0, 10e-6, 100e-6, 190e-6], [0, 0, 0.8, 0.05])
+    switch = np.zeros_like(time)
+    for edge in sorted([(edge, 1) for edge in ons] + [(edge, 0) for edge in offs]):
+        start, level = edge
+        share = np.clip((time - start) / ramp, 0, 1)
+        switch = np.where(time >= start, VDD * (share if level else 1 - share), switch)
+    on = np.zeros_like(time, dtype=bool)
+    for start, level in sorted([(edge + ACTS, 1) for edge in ons] + [(edge + ACTS, 0) for edge in offs]):
+        on = np.where(time >= start, bool(level), on)
+    current = output(time) if output else np.clip(time - 10e-6, 0, None) * 1e-3
+    return {
+        "time": time,
+        "v(fraction)": fraction,
+        "source": 100e-9 + sign * current,
+        "sink": np.full_like(time, 100e-9),
+        "i_min": np.full_like(time, TRIP_MIN),
+        "path": np.where(on, TRIP_PATH, 0.0),
+        "v(xdut.sw)": switch,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(in)": np.full_like(time, 0.9),
+        "v(out)": 0.9 - 20e-3 * np.where(on, 0.5, 1.0),
+    }
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trip_ratios_against_hand_values(tmp_path, sign):
+    # the switch leaves vss at 30.02 us and vdd at 150.02 us, 10 % of its 0.2 us edge, before the path moves
+    write_table(tmp_path / "trip.txt", trip_columns(sign=sign))
+    result, figures = run("trip", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["ratio_min"] == pytest.approx(20.02e-9 / TRIP_MIN, rel=1e-3)
+    assert figures["ratio_max"] == pytest.approx(140.02e-9 / (TRIP_MIN + TRIP_PATH), rel=1e-3)
+    assert figures["tail_min_na"] == pytest.approx(250, rel=1e-3)
+    assert figures["tail_max_ua"] == pytest.approx(6.25, rel=1e-3)
+    assert figures["error_min_mv"] == pytest.approx(20, rel=1e-3)
+    assert figures["error_max_mv"] == pytest.approx(10, rel=1e-3)
+
+
+def step_current(first, second, at):
+    return lambda time: np.where(time < at, first, second)
+
+
+@pytest.mark.parametrize("first, second", [(60e-9, 40e-9), (40e-9, 60e-9)])
+def test_trip_first_turn_on_counts(first, second):
+    # on at 30 us, off at 31 us, on again at 40 us while the load still rises
+    columns = trip_columns(ons=(30e-6, 40e-6), offs=(31e-6, 150e-6), output=step_current(first, second, 35e-6))
+    assert waveforms.trip(columns)["ratio_min"] == pytest.approx(first / TRIP_MIN, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-6, 1e-6), (1e-6, 1.5e-6)])
+def test_trip_first_turn_off_after_the_peak_counts(first, second):
+    # off at 120 us, on at 121 us, off again at 150 us while the load falls
+    columns = trip_columns(ons=(30e-6, 121e-6), offs=(120e-6, 150e-6), output=step_current(first, second, 130e-6))
+    assert waveforms.trip(columns)["ratio_max"] == pytest.approx(first / (TRIP_MIN + TRIP_PATH), rel=1e-6)
+
+
+def test_trip_turn_off_before_the_peak_does_not_count():
+    # cycling while the load rises: off at 31 us and on at 40 us, then the real turn-off at 150 us
+    columns = trip_columns(ons=(30e-6, 40e-6), offs=(31e-6, 150e-6))
+    assert waveforms.trip(columns)["ratio_max"] == pytest.approx(140.02e-9 / (TRIP_MIN + TRIP_PATH), rel=1e-3)
+
+
+@pytest.mark.parametrize("dip, ratio_max", [(1.0, 140.02e-9), (0.8, 120.02e-9)])
+def test_trip_dip_of_the_switch_counts_only_past_mid_supply(dip, ratio_max):
+    # the switch dips from vdd to dip at 130 us and comes back; below vdd / 2 it is a turn-off
+    columns = trip_columns(offs=(150e-6,))
+    time = columns["time"]
+    inside = (time > 130e-6) & (time < 131e-6)
+    columns["v(xdut.sw)"][inside] = dip
+    if dip < VDD / 2:
+        columns["path"][(time > 130e-6 + ACTS) & (time < 131e-6)] = 0.0
+    figures = waveforms.trip(columns)
+    assert figures["ratio_max"] == pytest.approx(ratio_max / (TRIP_MIN + TRIP_PATH), rel=1e-3)
+
+
+def test_trip_reads_where_the_switch_leaves_its_rail():
+    # a slower edge, 0.5 us rail to rail: the reading is 0.05 us into it, before the path follows
+    figures = waveforms.trip(trip_columns(ramp=0.5e-6))
+    assert figures["ratio_min"] == pytest.approx(20.05e-9 / TRIP_MIN, rel=1e-3)
+    assert figures["ratio_max"] == pytest.approx(140.05e-9 / (TRIP_MIN + TRIP_PATH), rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "ons, offs, reason",
+    [
+        ((), (), "never turns on while the load rises"),
+        ((101e-6,), (150e-6,), "never turns on while the load rises"),
+        ((30e-6,), (60e-6,), "is off when the load starts to fall"),
+        ((30e-6,), (), "never turns off while the load falls"),
+        ((5e-6,), (150e-6,), "is on when the load starts"),
+    ],
+    ids=["no edge", "on only after the peak", "off before the peak", "no turn-off", "on from the start"],
+)
+def test_trip_missing_edge_fails(ons, offs, reason):
+    with pytest.raises(waveforms.WaveformError, match=reason):
+        waveforms.trip(trip_columns(ons=ons, offs=offs))
+
+
+def test_trip_switch_never_at_its_rail_fails():
+    columns = trip_columns()
+    columns["v(xdut.sw)"] = np.maximum(columns["v(xdut.sw)"], 0.2)
+    with pytest.raises(waveforms.WaveformError, match="off its rail from the start"):
+        waveforms.trip(columns)
+
+
+@pytest.mark.parametrize("fraction, reason", [(0.0, "never rises"), (0.5, "falls only")])
+def test_trip_load_that_does_not_move_fails(fraction, reason):
+    columns = trip_columns()
+    if fraction:
+        columns["v(fraction)"] = np.minimum(columns["v(fraction)"], fraction)
+        columns["v(fraction)"][columns["time"] > 100e-6] = fraction
+    else:
+        columns["v(fraction)"] = np.zeros_like(columns["time"])
+    with pytest.raises(waveforms.WaveformError, match=reason):
+        waveforms.trip(columns)
+
+
+@pytest.mark.parametrize("tail, passes", [(1e-12, True), (0.0, False), (-1e-9, False)])
+def test_trip_tail_not_positive_fails(tail, passes):
+    columns = trip_columns()
+    columns["i_min"] = np.full_like(columns["time"], tail)
+    if passes:
+        assert waveforms.trip(columns)["ratio_min"] > 1
+    else:
+        with pytest.raises(waveforms.WaveformError, match="not positive"):
+            waveforms.trip(columns)
+
+
+@pytest.mark.parametrize("name", ["source", "path", "v(fraction)", "v(xdut.sw)"])
+def test_trip_missing_column_fails(tmp_path, name):
+    columns = trip_columns()
+    del columns[name]
+    result, figures = run("trip", write_table(tmp_path / "trip.txt", columns))
+    assert result.returncode == 1
+    assert figures == {}
+    assert f"no column {name}" in result.stderr
+
+
+def test_trip_garbled_table_fails(tmp_path):
+    path = write_table(tmp_path / "trip.txt", trip_columns())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e-0", "x-0", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result, figures = run("trip", path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "trip.txt:501: not a number" in result.stderr
+
+
+def test_trip_missing_table_fails(tmp_path):
+    result, figures = run("trip", signoff_dir=tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "trip.txt" in result.stderr
+
+
 # idle, dc and sine benches
 
 def test_idle_mean_is_weighted_by_time(tmp_path):

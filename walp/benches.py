@@ -21,6 +21,12 @@ BIAS_START_US = 202
 # long enough that I_max, the slower bias, is settled over the last tenth of the record
 STARTUP_STOP_US = 500
 
+# Trip bench: the load as a fraction of the tail current, (us after the first edge, fraction). It
+# moves slowly between 0.16 and 0.48, around the trip rows' bounds, and quickly elsewhere. Rising at
+# 0.004 per us, the comparator's delay adds about 0.003 to ratio_min at tt; falling at 0.008 per us,
+# it takes about 0.002 from ratio_max.
+TRIP_FRACTION = ((0, 0.0), (10, 0.16), (90, 0.48), (100, 0.8), (105, 0.48), (145, 0.16), (150, 0.05))
+
 # decks rendered more than once, one per load; the plain name is the 10 pF bench of the specification
 VARIANTS = {
     "step": {"step": "10p", "step_1p": "1p", "step_100p": "100p"},
@@ -37,16 +43,22 @@ def context(data):
     return {
         "unit_width": get("units", "nfet_01v8_lvt", "width_um"),
         "unit_length": get("units", "nfet_01v8_lvt", "length_um"),
+        "p_unit_width": get("units", "pfet_01v8_lvt", "width_um"),
+        "p_unit_length": get("units", "pfet_01v8_lvt", "length_um"),
         "diode_fingers": get("reference", "pair_fingers")[0],
         "i0_fingers": get("devices", "i0_source", "fingers"),
         "m2_fingers": get("devices", "m2", "fingers"),
         "m3_fingers": get("devices", "m3", "fingers"),
+        "out_p_fingers": get("devices", "mirror_p_out", "fingers"),
+        "out_n_fingers": get("devices", "mirror_n_out", "fingers"),
         "tail_v": get("conditions", "tail_v"),
         "legs": get("reference", "legs"),
         "leg_length": get("reference", "leg_length_um"),
         "resistor_model": get("reference", "resistor_model"),
         "first_edge_us": FIRST_EDGE_US,
         "startup_stop_us": STARTUP_STOP_US,
+        "trip_fraction": " ".join(f"{FIRST_EDGE_US + time:g}u {fraction:g}" for time, fraction in TRIP_FRACTION),
+        "trip_stop_us": FIRST_EDGE_US + TRIP_FRACTION[-1][0],
         "first_edge_note": (f"The first edge at {FIRST_EDGE_US} us follows I_max, the slower bias current, which reaches"
                             f" 90 % at {BIAS_START_US} us at ss_hot in the startup bench (row bias_start)."),
     }

@@ -14,6 +14,7 @@ JUMP = 0.1              # input change that makes an edge, V
 FLAT = 1e-6             # input step per sample below which the input is standing, V
 GRID = 10e-9            # resampling step of the path median, s
 FOLLOWS = 50e-3         # rest: output within this of the input at the end of each hold, V
+LEAVES = 0.1            # trip: the switch has left its rail this share of the supply away from it
 
 COLUMNS = {
     "idle": ("time", "supply"),
@@ -21,6 +22,7 @@ COLUMNS = {
     "step": ("time", "v(in)", "v(out)", "path", "static", "v(xdut.sw)", "v(vdd)"),
     "sine": ("time", "v(in)", "v(out)"),
     "rest": ("time", "v(in)", "v(out)", "supply", "v(xdut.sw)", "v(vdd)"),
+    "trip": ("time", "v(fraction)", "source", "sink", "i_min", "path", "v(xdut.sw)", "v(vdd)", "v(in)", "v(out)"),
 }
 
 
@@ -242,6 +244,68 @@ def rest(columns, window=20e-6, after=50e-6):
     return {"supply_ua": max(supply) * 1e6, "turn_ons": turn_ons}
 
 
+def leaves_rail(time, switch, supply, change, rising):
+    """Time before the state change at index change at which the switch last left its rail."""
+    level = supply * (LEAVES if rising else 1 - LEAVES)
+    away = switch > level if rising else switch < level
+    before = np.flatnonzero(~away[:change + 1])
+    if before.size == 0:
+        raise WaveformError(f"the switch is off its rail from the start of the record to {time[change] * 1e6:.6g} us")
+    index = before[-1]
+    if index == change:
+        raise WaveformError(f"the switch changes state at {time[change] * 1e6:.6g} us without leaving its rail")
+    return crossing(time, switch - level, index, 0.0)
+
+
+def trip_point(columns, change, rising):
+    """|i_out| over the tail current, the tail current and |in - out| as the switch leaves its rail."""
+    time = columns["time"]
+    moment = leaves_rail(time, columns["v(xdut.sw)"], columns["v(vdd)"], change, rising)
+    at = {name: np.interp(moment, time, columns[name]) for name in ("source", "sink", "i_min", "path", "v(in)", "v(out)")}
+    tail = at["i_min"] + at["path"]
+    if tail <= 0:
+        raise WaveformError(f"the tail current {tail * 1e9:.4g} nA at {moment * 1e6:.6g} us is not positive")
+    return abs(at["source"] - at["sink"]) / tail, tail, abs(at["v(in)"] - at["v(out)"])
+
+
+def trip(columns):
+    """Switching ratio at the first turn-on while the load rises and at the first turn-off once it falls."""
+    time, fraction = columns["time"], columns["v(fraction)"]
+    moved = np.flatnonzero(fraction > DEPARTURE)
+    if moved.size == 0:
+        raise WaveformError("the load fraction never rises")
+    start = moved[0]
+    peak = int(np.argmax(fraction))
+    if fraction[-1] > fraction[peak] / 2:
+        raise WaveformError(f"the load fraction falls only from {fraction[peak]:.4g} to {fraction[-1]:.4g}")
+
+    on = columns["v(xdut.sw)"] > columns["v(vdd)"] / 2
+    if on[start]:
+        raise WaveformError(f"the switch is on when the load starts at {time[start] * 1e6:.6g} us")
+    rises = np.flatnonzero(on[1:] & ~on[:-1]) + 1
+    rises = rises[(rises > start) & (rises <= peak)]
+    if rises.size == 0:
+        raise WaveformError("the switch never turns on while the load rises")
+    if not on[peak]:
+        raise WaveformError(f"the switch is off when the load starts to fall at {time[peak] * 1e6:.6g} us")
+    falls = np.flatnonzero(~on[1:] & on[:-1]) + 1
+    falls = falls[falls > peak]
+    if falls.size == 0:
+        raise WaveformError("the switch never turns off while the load falls")
+
+    # the first change of each counts; later ones follow from the load jumping with the tail
+    ratio_min, tail_min, error_min = trip_point(columns, rises[0], rising=True)
+    ratio_max, tail_max, error_max = trip_point(columns, falls[0], rising=False)
+    return {
+        "ratio_min": ratio_min,
+        "ratio_max": ratio_max,
+        "tail_min_na": tail_min * 1e9,
+        "tail_max_ua": tail_max * 1e6,
+        "error_min_mv": error_min * 1e3,
+        "error_max_mv": error_max * 1e3,
+    }
+
+
 # command line
 
 class Parser(argparse.ArgumentParser):
@@ -279,6 +343,8 @@ def figures(arguments):
         return step(columns, arguments.band)
     if arguments.bench == "rest":
         return rest(columns, arguments.window, arguments.after)
+    if arguments.bench == "trip":
+        return trip(columns)
     if arguments.periods < 0:
         raise WaveformError(f"--periods {arguments.periods:g} is negative")
     return sine(columns, arguments.periods, arguments.frequency)

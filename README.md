@@ -36,7 +36,7 @@ The first of them to run creates `build/venv` with the packages pinned in `requi
 | walp_res_serpentine | res_xhigh_po_0p35 | 12 legs of 17 um joined on metal 1, 1.50 MOhm, substrate ring | DRC and LVS clean |
 | walp_mim_array, walp_mim_decap | cap_mim_m3_1 | 3 x 3 units of 10.4 um (2.0 pF) and 2 x 1 units of 8 um (0.27 pF) | DRC and LVS clean |
 | walp_reference | beta multiplier with start-up | pfet_01v8_lvt pair with K = 8 and a res_xhigh_po_0p35 string, bias outputs v_max, v_min and i0, sizes from `walp/sizing.json` | DRC, LVS and extraction clean, ring check passes, own rows startup_reference and reference_supply |
-| walp_follower | the buffer, with walp_reference inside | a schematic written from `walp/sizing.json`, not laid out yet | DC, settling, sine, start-up, mismatch_idle and own rows mismatch_rest, tail_limit, bias_start, rest_turn_ons and sine_error_tc met on the schematic at five corners; idle, bias_return and idle_current_tc miss at ff_hot and mismatch_sine at the slow corners; the misses, the layout and the other benches are listed in `signoff/pending` |
+| walp_follower | the buffer, with walp_reference inside | a schematic written from `walp/sizing.json`, not laid out yet | DC, settling, sine, start-up, mismatch_idle and own rows mismatch_rest, tail_limit, bias_start, rest_turn_ons, sine_error_tc, trip_ratio_min and trip_ratio_max met on the schematic at five corners; idle, bias_return and idle_current_tc miss at ff_hot and mismatch_sine at the slow corners; the misses, the layout and the other benches are listed in `signoff/pending` |
 
 The passive cells and their figures are described in `doc/passives.rst`, the reference in `doc/reference.rst`, whose crossed-corner study runs outside CI by `make crossings`, and the follower in `doc/follower.rst`, whose study of each design fix and of the rest state's tolerance of replica offset runs outside CI by `make follower-study`. The primitive cells above carry test sizes, while walp_reference takes every count from `walp/sizing.json`, as the follower will. The single-device cells come from `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
 
@@ -70,7 +70,7 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 ## Follower and its benches
 
-`python3 -m walp.blocks.follower_netlist` (run by `make cells`) writes walp_follower from `walp/sizing.json`, with walp_reference as an instance. It shares no code with any placement. `python3 -m walp.benches` renders the decks of `benches/` that need a size into `build/benches`: dc, step, sine, startup and rest, the step and sine decks also at 1 pF and 100 pF. Each starts from a supply ramp and places its first input edge at 300 us, after the startup bench's slower bias time (I_max at 90 % by 202 us at ss_hot). `benches/startup.py` is the startup bench's post script. `python3 -m walp.waveforms BENCH` is the post script that turns each deck's waveforms into its figures. `signoff run` runs every bench at the five corners of the locked limits (tt, and ss with high passives at 1.71 V and ff with low passives at 1.89 V, each at -40 C and 85 C), the rest bench at 1 pF, 10 pF and 100 pF, the idle and rest benches over 20 mismatch samples at tt, and the sine bench over 20 samples at ss_hot and at ss_cold; the figures are in `doc/follower.rst`.
+`python3 -m walp.blocks.follower_netlist` (run by `make cells`) writes walp_follower from `walp/sizing.json`, with walp_reference as an instance. It shares no code with any placement. `python3 -m walp.benches` renders the decks of `benches/` that need a size into `build/benches`: dc, step, sine, startup, rest and trip, the step and sine decks also at 1 pF and 100 pF. Each starts from a supply ramp and places its first input edge at 300 us, after the startup bench's slower bias time (I_max at 90 % by 202 us at ss_hot). `benches/startup.py` is the startup bench's post script. `python3 -m walp.waveforms BENCH` is the post script that turns each deck's waveforms into its figures. `signoff run` runs every bench at the five corners of the locked limits (tt, and ss with high passives at 1.71 V and ff with low passives at 1.89 V, each at -40 C and 85 C), the rest bench at 1 pF, 10 pF and 100 pF, the idle and rest benches over 20 mismatch samples at tt, and the sine bench over 20 samples at ss_hot and at ss_cold; the figures are in `doc/follower.rst`.
 
 ngspice applies no temperature coefficient to the body of res_xhigh_po, which the kit writes as a behavioural resistor, so `signoff`'s own benches see the resistor at its sheet value at every temperature (`tests/cases/resistor_tc/one_resistor.sp` shows it, and a 'tool:' row in `signoff/pending` says so). The bench resistor_tc, `python3 -m walp.resistor_tc`, stands in: `signoff` runs it at every corner on the netlist it hands over, and it lengthens each res_xhigh_po body by the kit's temperature term at the corner's temperature (the corner's sheet is already in `signoff`'s header), after checking the count and total length of the legs against `walp/sizing.json`. It runs the idle and sine decks on that netlist and prints `idle_supply_ua`, `sine_error_mv` and `reference_na`, which our own rows idle_current_tc, sine_error_tc and reference_current_tc hold. `walp/resistor_tc.py` is also the scaling of both crossing studies.
 
@@ -84,11 +84,11 @@ ngspice applies no temperature coefficient to the body of res_xhigh_po, which th
 
 `.ci/run` on a clean clone of commit 834c018, with an empty HOME and restricted to two cores (`taskset -c 0,1`), took 708 s in all: the Python install into `build/venv`, 591 tests in 174 s (the sizing tests run the sizing several times, with ngspice on the kit), the build of the cells and netlists, and `signoff run`, 505 s of it in the benches. It ended with `SIGNOFF OPEN`, because the follower has no layout yet and the rows that need it, and the benches not yet written, are listed in `signoff/pending`. The figures in `doc/follower.rst` and `doc/design_review.rst` marked CI come from that run.
 
-One run of each follower bench on one core, on the schematic at ss_hot, takes about 5.5 s for idle (300 us), 40 s for dc (2.3 ms of ramps), 14.5 s for step (two followers), 23 s for sine, 7.7 s for startup (500 us) and 9.3 s for rest (600 us), and the same for the other loads. `signoff run` runs each at three corners, rest at three loads, and idle and rest also over 20 mismatch samples at tt. Each device of the follower and the reference is one kit instance with `m` and `mult` set to its finger count; with every finger as its own instance the same benches ran about ten times slower.
+One run of each follower bench on one core, on the schematic at ss_hot, takes about 5.5 s for idle (300 us), 40 s for dc (2.3 ms of ramps), 14.5 s for step (two followers), 23 s for sine, 7.7 s for startup (500 us) 9.3 s for rest (600 us) and 9 s for trip (450 us, run once for each sign of load), and the same for the other loads. `signoff run` runs each at three corners, rest at three loads, and idle and rest also over 20 mismatch samples at tt. Each device of the follower and the reference is one kit instance with `m` and `mult` set to its finger count; with every finger as its own instance the same benches ran about ten times slower.
 
 `make ci-budget` (`python3 -m walp.ci_budget`) predicts the CI time on two cores for when every bench runs on the follower's extraction, from the times in `walp/ci_budget_times.toml`, and exits with 1 when the prediction is over 45 minutes. It counts the runs of every row as signoff does (each corner and `at` combination, samples in place of a row's plain runs, runs shared between rows of one bench, and each fault's row again), costs every corner at ss_cold's time, and adds the other steps of `.ci/run`. `--measure` writes the follower and the reference with one instance per finger into `build/ci_budget/` and times one run of each bench at ss_cold, one ngspice thread per run and up to four runs at once; `--measure-steps FOLDER` times the install, `make test` and the cell build, and replays the DRC, LVS and extraction runs that a signoff run recorded in FOLDER. The benches that the lock names but that are not written yet carry estimates in the table, each with how it was derived.
 
-The prediction misses by far. `make ci-budget` on commit bfa90eb gives 473.8 minutes on two cores against 45, for the rows and faults of today's configuration on a follower with one instance per finger (1159 kit instances, 528 of their fingers in the M2 group). Each bench runs 12 to 18 times slower on that netlist than on the schematic at ss_cold (sine 500 s a run against 32 s, dc 700 s against 41 s, both with the machine shared and about 20 % apart from run to run), and the sine bench, which mismatch_sine runs 40 times, takes 188 of the minutes. The estimates for the benches not written yet (slope, loop, offset) add 70 minutes; no row names trip yet, so it is not counted. Wire resistance is not modelled. No cut was made, because the cuts that leave the circuit and every corner, sample and binding row alone fall short even together. By the script's arithmetic, with overlaps:
+The prediction misses by far. `make ci-budget` on commit bfa90eb gives 473.8 minutes on two cores against 45, for the rows and faults of today's configuration on a follower with one instance per finger (1159 kit instances, 528 of their fingers in the M2 group). Each bench runs 12 to 18 times slower on that netlist than on the schematic at ss_cold (sine 500 s a run against 32 s, dc 700 s against 41 s, both with the machine shared and about 20 % apart from run to run), and the sine bench, which mismatch_sine runs 40 times, takes 188 of the minutes. The estimates for the benches not written yet (slope, loop, offset) add 70 minutes. The trip bench, written since, is counted from its old estimate (700.8 s a run, for 2000 us of ramps against the 150 us it simulates now), because its deck takes `load_sign` from its rows, which `--measure` does not set. Wire resistance is not modelled. No cut was made, because the cuts that leave the circuit and every corner, sample and binding row alone fall short even together. By the script's arithmetic, with overlaps:
 
 | cut | saves (min) |
 |---|---|
