@@ -232,7 +232,13 @@ cases keep the figures that were found when each row was written.
      - major
      - The copy MTC is cascoded with its gate on in, at the pair's current
        density (12 fingers).
-     - trip bench and own rows trip_ratio, not written yet (pending). The
+     - trip bench and own rows trip_ratio_min and trip_ratio_max (bounds
+       0.175 to 0.315, derived below), ``signoff sim`` at five corners and
+       both signs of load on commit 2e41b87: ratio_min 0.238 to 0.301 and
+       ratio_max 0.209 to 0.277, against sizing's 0.224 and 0.201; at tt
+       the bench reads 9 % to 11 % above sizing, and its error at the
+       turn-on (17.7 mV) is within 3 % of the study's. Open for the
+       extraction. The
        switching error from a slow load ramp is 18.2 mV and 18.7 mV at tt,
        21.0 mV and 20.8 mV at ss_hot and 20.0 mV and 12.9 mV at ff_cold
        (study, load into and out of the output), against 15.2, 18.0 and 12.1 mV by hand (see Hand sizing).
@@ -280,7 +286,10 @@ cases keep the figures that were found when each row was written.
        runs the MIM brought the path's median current at tt from 11.3 uA to
        6.7 uA (see Adaptive follower); without it the sine error at ff_cold
        is 25.1 mV against 23.7 mV (study). This is our own row tail_limit,
-       against 1.5 (CI, schematic). Open only for the layout.
+       against 1.5 (CI, schematic). The loop bench's state with the switch
+       forced on reads a tail of 6.73 uA at tt (``signoff sim``, commit
+       bec340c), the step deck's static 6.46 uA plus I_min. Open only for
+       the layout.
    * - R20
      - out - in of -8.6 mV to -10.3 mV at 0.9 V with the left copy uncascoded.
      - major
@@ -541,3 +550,32 @@ cases keep the figures that were found when each row was written.
        the output settles within 52 us (follower study).
      - follower study on commit 11af5ce, crossings table in Adaptive
        follower.
+
+Switching ratio bounds
+----------------------
+
+The rows trip_ratio_min and trip_ratio_max hold the switching ratio t between
+0.175 and 0.315 at both biases, at every corner and for both signs of load.
+
+The upper bound comes from the sine row. Sizing's sine budget puts the peak
+error at 2 n U_T atanh(t) + (dVin/dt - t B I_min / C) t_delay, and a larger t
+adds switching error at 2 n U_T / (1 - t^2) per unit of t, 0.84 mV per 0.01
+at ss_hot. Leaving out the second term's small relief (0.17 mV per 0.01
+there), the sine bench's error e reaches 40 mV at atanh(t) = atanh(t_meas) +
+(40 mV - e) / (2 n U_T). At ss_hot (2 n U_T = 78.8 mV, e = 33.26 mV, t_meas
+= 0.238) that gives 0.317, and at ss_cold (53.2 mV, 36.13 mV, 0.301) 0.366,
+so the bound is 0.315. It holds ratio_max too, because the bias falls back
+at an error of 2 n U_T atanh(t_max) and the output then runs on I_min until
+the comparator turns the bias on again. Note that ss_cold with the load
+pushed into out reads 0.301, and that the sine error there with the
+resistor's coefficient (39.82 mV) leaves no room at all.
+
+The lower bound comes from the latch point. At rest a replica offset delta,
+as a fraction of one replica branch's current, looks to the comparator like
+an output current of delta I_tail / 2, so the bias latches high when delta
+exceeds 2 t at either bias. Sizing holds that point at 2.5 sigma or more,
+with sigma 0.139 at its worst corner (ss_cold), which gives t at least
+2.5 x 0.139 / 2 = 0.174, rounded up to 0.175. The design reads 0.238 to
+0.301 at the minimum bias and 0.209 to 0.277 at the maximum; the half-width
+replica of the planted fault reads 0.119 to 0.202 with the load drawn from
+out (``signoff sim`` on commit 2e41b87 and on a patched copy of it).
