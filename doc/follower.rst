@@ -236,7 +236,8 @@ Figures from ``signoff run`` in ``.ci/run`` on a clean clone of the commit
 named in the README, on the schematic, at the five corners of the limits file
 (ss with high passives at 1.71 V, ff with low passives at 1.89 V, each at
 -40 C and 85 C, and tt). The limits are the specification's or our own rows';
-1 pF and 100 pF are printed without a limit. The rows marked "tc" come from
+1 pF and 100 pF are printed without a limit; they ran in CI up to that commit and
+have since moved to ``signoff sim`` outside CI, for the datasheet. The rows marked "tc" come from
 the stand-in bench resistor_tc, which gives every res_xhigh_po body the kit's
 temperature coefficient (see below).
 

@@ -70,7 +70,7 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 ## Follower and its benches
 
-`python3 -m walp.blocks.follower_netlist` (run by `make cells`) writes walp_follower from `walp/sizing.json`, with walp_reference as an instance. It shares no code with any placement. `python3 -m walp.benches` renders the decks of `benches/` that need a size into `build/benches`: dc, step, sine, slope, startup, rest, loop and trip, the step, sine and slope decks also at 1 pF and 100 pF. No row names slope_1p and slope_100p, so `signoff run` leaves them out, and `signoff sim signoff/walp.toml slope_1p slope_100p` runs them for the datasheet. Each starts from a supply ramp and places its first input edge at 300 us, after the startup bench's slower bias time (I_max at 90 % by 202 us at ss_hot). `benches/startup.py` is the startup bench's post script, `python3 -m walp.loop` the loop bench's, which prints the phase margins at the minimum and maximum bias, and `python3 -m walp.slope` the slope bench's, which fits the power slope and prints the ideal floor beside it. `python3 -m walp.waveforms BENCH` is the post script that turns each other deck's waveforms into its figures. `signoff run` runs every bench at the five corners of the locked limits (tt, and ss with high passives at 1.71 V and ff with low passives at 1.89 V, each at -40 C and 85 C), the rest bench at 1 pF, 10 pF and 100 pF, the loop bench at 1 pF and 100 pF, the idle and rest benches over 20 mismatch samples at tt, the sine bench over 20 samples at ss_hot and at ss_cold, the offset bench over 30 samples at tt, and the trip bench for each sign of load; the figures are in `doc/follower.rst`.
+`python3 -m walp.blocks.follower_netlist` (run by `make cells`) writes walp_follower from `walp/sizing.json`, with walp_reference as an instance. It shares no code with any placement. `python3 -m walp.benches` renders the decks of `benches/` that need a size into `build/benches`: dc, step, sine, slope, startup, rest, loop and trip, the step, sine and slope decks also at 1 pF and 100 pF. No row names the 1 pF and 100 pF decks (step_1p, step_100p, sine_1p, sine_100p, slope_1p and slope_100p), so `signoff run` leaves them out to save CI time, and `signoff sim signoff/walp.toml BENCH` runs each for the datasheet, outside CI. Each starts from a supply ramp and places its first input edge at 300 us, after the startup bench's slower bias time (I_max at 90 % by 202 us at ss_hot). `benches/startup.py` is the startup bench's post script, `python3 -m walp.loop` the loop bench's, which prints the phase margins at the minimum and maximum bias, and `python3 -m walp.slope` the slope bench's, which fits the power slope and prints the ideal floor beside it. `python3 -m walp.waveforms BENCH` is the post script that turns each other deck's waveforms into its figures. `signoff run` runs every bench at the five corners of the locked limits (tt, and ss with high passives at 1.71 V and ff with low passives at 1.89 V, each at -40 C and 85 C), the rest bench at 1 pF, 10 pF and 100 pF, the loop bench at 1 pF and 100 pF, the idle and rest benches over 20 mismatch samples at tt, the sine bench over 20 samples at ss_hot and at ss_cold, the offset bench over 30 samples at tt, and the trip bench for each sign of load; the figures are in `doc/follower.rst`.
 
 ngspice applies no temperature coefficient to the body of res_xhigh_po, which the kit writes as a behavioural resistor, so `signoff`'s own benches see the resistor at its sheet value at every temperature (`tests/cases/resistor_tc/one_resistor.sp` shows it, and a 'tool:' row in `signoff/pending` says so). The bench resistor_tc, `python3 -m walp.resistor_tc`, stands in: `signoff` runs it at every corner on the netlist it hands over, and it lengthens each res_xhigh_po body by the kit's temperature term at the corner's temperature (the corner's sheet is already in `signoff`'s header), after checking the count and total length of the legs against `walp/sizing.json`. It runs the idle and sine decks on that netlist and prints `idle_supply_ua`, `sine_error_mv` and `reference_na`, which our own rows idle_current_tc, sine_error_tc and reference_current_tc hold. `walp/resistor_tc.py` is also the scaling of both crossing studies.
 
