@@ -84,6 +84,8 @@ ngspice applies no temperature coefficient to the body of res_xhigh_po, which th
 
 `.ci/run` on a clean clone of commit b46d2fd, with an empty HOME and restricted to two cores (`taskset -c 0,1`), took 2278 s in all, while other work ran on the machine's other cores: the Python install into `build/venv`, 697 tests in 739 s (the sizing tests run the sizing several times, and the stand-in's tests run it and the idle and sine benches through `signoff sim`), the build of the cells and netlists, and `signoff run`, 1496 s of it in the benches at five corners. It ended with `SIGNOFF OPEN`, because the follower has no layout yet and the rows that need it, the rows that miss at ff_hot and over mismatch at the slow corners, and the benches not yet written, are listed in `signoff/pending`. The figures in `doc/follower.rst` and `doc/design_review.rst` marked CI come from that run.
 
+`.ci/run` on a clean clone of commit 9c13626, which adds the loop, slope, offset and trip benches, the trip rows and three fault entries and leaves the 1 pF and 100 pF points out of `signoff run`, took 861 s with an empty HOME on all eight cores: 840 tests in 401 s, the benches in 348 s and the faults in about 90 s, ending with `SIGNOFF OPEN`. It was not timed on two cores. Scaled by the two-core run above (the benches took 4.4 times as long on two cores as on eight, the tests 1.8 times), it comes to about 46 minutes on two cores.
+
 One run of each follower bench on one core, on the schematic at ss_cold (the budget script's schematic timing on commit 99a5ee5, with the machine shared), takes about 7.6 s for idle (300 us), 41 s for dc (2.3 ms of ramps), 19 s for step (two followers), 32 s for sine, 9.2 s for startup (500 us), 15 s for rest (600 us) 36 s for resistor_tc (idle and sine), 18 s for loop, 4 s for offset (120 us) and 9 s to 13 s for trip (450 us, run once for each sign of load), and about the same for the other loads; the slope deck (3.9 ms in four transients) takes 76 s at tt. `signoff run` runs each at five corners, rest at three loads, idle and rest also over 20 mismatch samples at tt, and sine over 20 samples at each slow corner. Each device of the follower and the reference is one kit instance with `m` and `mult` set to its finger count; with every finger as its own instance the same benches ran about ten times slower.
 
 `make ci-budget` (`python3 -m walp.ci_budget`) predicts the CI time on two cores for when every bench runs on the follower's extraction, from the times in `walp/ci_budget_times.toml`, and exits with 1 when the prediction is over 45 minutes. It counts the runs of every row as signoff does (each corner and `at` combination, samples in place of a row's plain runs, runs shared between rows of one bench, and each fault's row again), costs every corner at ss_cold's time, and adds the other steps of `.ci/run`. `--measure` writes the follower and the reference with one instance per finger into `build/ci_budget/` and times one run of each bench at ss_cold, one ngspice thread per run and up to four runs at once; `--measure-steps FOLDER` times the install, `make test` and the cell build, and replays the DRC, LVS and extraction runs that a signoff run recorded in FOLDER. The benches that the lock names but that are not written yet carry estimates in the table, each with how it was derived.
