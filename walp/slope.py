@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from walp.benches import SLOPE_FREQUENCIES_KHZ
-from walp.waveforms import WaveformError, find_edges, load, window_mean
+from walp.waveforms import Parser, WaveformError, find_edges, load, positive, window_mean
 
 COLUMNS = ("time", "v(in)", "v(vdd)", "supply")
 PERIOD_TOLERANCE = 1e-3     # period between the first two rising edges against the record's frequency, relative
@@ -102,21 +101,6 @@ def figures(folder, frequencies_khz, load_pf):
 
 
 # command line
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise WaveformError(message)
-
-
-def positive(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
-    return value
-
 
 def main(argv=None):
     parser = Parser(prog="python3 -m walp.slope")
