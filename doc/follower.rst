@@ -309,7 +309,7 @@ window holds exactly one rising and one falling edge. That makes 2.3 ms of
 simulated time at 1 kHz and 3.9 ms in all. One run of the deck takes 76 s on
 one core at tt on the schematic, and 862 s at ss_cold on the netlist with one
 instance per finger that ``make ci-budget`` times. The figures below come from ``signoff sim
-signoff/walp.toml slope --corner C`` at each corner, on the schematic.
+signoff/walp.toml slope --corner C`` at each corner on commit a4ebf39, on the schematic.
 
 ==========================  ======  ======  =======  =======  ======  ==============
 figure                      tt      ss_hot  ss_cold  ff_cold  ff_hot  limit
@@ -379,7 +379,7 @@ halves differ by more than 50 uV. One run takes 4 s on one core at tt on the
 schematic, and 48 s at ss_cold with one instance per finger.
 
 Over 30 mismatch samples at tt (``signoff sim signoff/walp.toml offset
---corner tt --samples 30``), on the schematic:
+--corner tt --samples 30`` on commit a4ebf39), on the schematic:
 
 =======================================  ===========
 figure                                   value
@@ -442,7 +442,7 @@ to 0.2179. The delay therefore adds about 0.003 to 0.004 to ratio_min
 twice what one halving removes.
 
 The figures below come from ``signoff sim signoff/walp.toml trip --corner C``
-on the schematic, each corner with both signs of load.
+on commit 2e41b87, on the schematic, each corner with both signs of load.
 
 ==========================  ======  ======  =======  =======  ======
 figure                      tt      ss_hot  ss_cold  ff_cold  ff_hot
@@ -634,7 +634,7 @@ ramp's state at every corner and load, with the reference equal to six
 digits and the tails within 0.7 %.
 
 The figures come from ``signoff sim signoff/walp.toml loop --corner C --at
-cload=1p,100p`` at each corner, on the schematic, when the bench was added.
+cload=1p,100p`` at each corner on commit bec340c, on the schematic.
 Every sweep crossed unity once.
 
 =================================  ======  ======  =======  =======  ======  =====
