@@ -110,15 +110,46 @@ def test_output_on_the_input_settles_in_zero():
 
 @pytest.mark.parametrize("offset, settles", [(4.9e-3, True), (5.1e-3, False)])
 @pytest.mark.parametrize("where", ["end", "next edge"])
-def test_error_just_outside_the_band_does_not_settle(offset, settles, where):
-    columns = step_columns()
-    index = -1 if where == "end" else np.flatnonzero(columns["time"] == 25e-6)[0]
+def test_error_just_outside_the_band_reads_the_segment(offset, settles, where):
+    # segments of 40 us; the second edge's ramp starts at 45 us, the record ends at 90 us
+    columns = step_columns(edges=(5e-6, 45e-6), end=90e-6)
+    index = -1 if where == "end" else np.flatnonzero(columns["time"] == 45e-6)[0]
     columns["v(out)"][index] = columns["v(in)"][index] - offset
+    figures = waveforms.step(columns)
     if settles:
-        assert waveforms.step(columns)["settle_us"] == pytest.approx(math.log(100), rel=1e-3)
+        assert figures["settle_us"] == pytest.approx(math.log(100), rel=1e-3)
+        assert figures["unsettled_edges"] == 0
     else:
-        with pytest.raises(waveforms.WaveformError, match="does not settle"):
+        segment = columns["time"][index] - (45e-6 if where == "end" else 5e-6) - RAMP / 2
+        assert figures["settle_us"] == pytest.approx(segment * 1e6, rel=1e-6)
+        assert figures["settle_us"] > 39
+        assert figures["unsettled_edges"] == 1
+
+
+@pytest.mark.parametrize("end, bounded", [(35.05e-6, True), (34.99e-6, False)])
+def test_unsettled_edge_in_a_short_segment_fails(end, bounded):
+    # the second edge's midpoint is at 15.005 us; its segment is 20 us only if the record (sampled every 20 ns) reaches 35.005 us
+    columns = step_columns(edges=(1e-6, 15e-6), end=end)
+    columns["v(out)"][-1] = columns["v(in)"][-1] - 0.1
+    if bounded:
+        assert waveforms.step(columns)["settle_us"] >= 20
+    else:
+        with pytest.raises(waveforms.WaveformError, match="too short to bound"):
             waveforms.step(columns)
+
+
+@pytest.mark.parametrize("late, other", [("rise", "fall"), ("fall", "rise")])
+def test_unsettled_edge_of_either_sense_sets_its_side(late, other):
+    columns = step_columns(edges=(5e-6, 45e-6), end=90e-6)
+    # 20 mV off from 1 us after the edge to the last sample of its segment
+    time = columns["time"]
+    inside = (time > 6e-6) & (time < 45.001e-6) if late == "rise" else time > 46e-6
+    columns["v(out)"][inside] = columns["v(in)"][inside] - 0.02
+    figures = waveforms.step(columns)
+    assert figures[f"settle_{late}_us"] > 39
+    assert figures[f"settle_{other}_us"] < 5
+    assert figures["settle_us"] == figures[f"settle_{late}_us"]
+    assert figures["unsettled_edges"] == 1
 
 
 def test_no_falling_edge_fails(tmp_path):
@@ -149,11 +180,14 @@ def test_path_median_is_weighted_by_time(switch_on, median):
     assert waveforms.step(columns)["path_on_ua"] == pytest.approx(median, rel=1e-3)
 
 
-def test_switch_never_on_fails():
+def test_switch_never_on_prints_settling_without_tail_ratio(tmp_path):
     columns = step_columns()
     columns["v(xdut.sw)"] = np.full_like(columns["time"], 0.1)
-    with pytest.raises(waveforms.WaveformError, match="never on"):
-        waveforms.step(columns)
+    result, figures = run("step", write_table(tmp_path / "step.txt", columns))
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_us"] == pytest.approx(1.0 * math.log(100), rel=1e-3)
+    assert "tail_ratio" not in figures and "path_on_ua" not in figures
+    assert "never on" in result.stderr
 
 
 def test_static_mean_is_weighted_by_time_from_the_first_edge(tmp_path):
@@ -561,16 +595,40 @@ def test_trip_reads_where_the_switch_leaves_its_rail():
     assert figures["ratio_max"] == pytest.approx(140.05e-9 / (TRIP_MIN + TRIP_PATH), rel=1e-3)
 
 
+def rising_to(ratio):
+    """Output current that reaches ratio times the minimum tail at the load's peak, 100 us."""
+    return lambda time: np.clip(time - 10e-6, 0, None) * ratio * TRIP_MIN / 90e-6
+
+
+@pytest.mark.parametrize("ons, offs", [((), ()), ((101e-6,), (150e-6,))], ids=["no edge", "on only after the peak"])
+def test_trip_without_turn_on_reads_the_peak(tmp_path, ons, offs):
+    write_table(tmp_path / "trip.txt", trip_columns(ons=ons, offs=offs, output=rising_to(0.8)))
+    result, figures = run("trip", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["ratio_min"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["turned_on"] == 0
+    assert "ratio_max" not in figures
+    assert "never turns on" in result.stderr
+
+
+@pytest.mark.parametrize("ratio, bounded", [(0.51, True), (0.49, False)])
+def test_trip_without_turn_on_needs_a_high_peak(ratio, bounded):
+    columns = trip_columns(ons=(), offs=(), output=rising_to(ratio))
+    if bounded:
+        assert waveforms.trip(columns)["ratio_min"] == pytest.approx(ratio, rel=1e-3)
+    else:
+        with pytest.raises(waveforms.WaveformError, match="too low to bound"):
+            waveforms.trip(columns)
+
+
 @pytest.mark.parametrize(
     "ons, offs, reason",
     [
-        ((), (), "never turns on while the load rises"),
-        ((101e-6,), (150e-6,), "never turns on while the load rises"),
         ((30e-6,), (60e-6,), "is off when the load starts to fall"),
         ((30e-6,), (), "never turns off while the load falls"),
         ((5e-6,), (150e-6,), "is on when the load starts"),
     ],
-    ids=["no edge", "on only after the peak", "off before the peak", "no turn-off", "on from the start"],
+    ids=["off before the peak", "no turn-off", "on from the start"],
 )
 def test_trip_missing_edge_fails(ons, offs, reason):
     with pytest.raises(waveforms.WaveformError, match=reason):

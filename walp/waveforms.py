@@ -17,6 +17,13 @@ FOLLOWS = 50e-3         # rest: output within this of the input at the end of ea
 SETTLED = 50e-6         # offset: the two halves of the window alike within this, V
 LEAVES = 0.1            # trip: the switch has left its rail this share of the supply away from it
 
+# An edge still outside the band when its segment ends reads the segment's length, a lower bound on
+# its settling time; a switch that never turns on while the load rises reads the ratio at the load's
+# peak, a lower bound on ratio_min. Either bound stands only well past the rows' limits (10 us, 0.315),
+# so that a short record or a low peak can never pass a row.
+SEGMENT_LEAST = 20e-6   # s
+PEAK_LEAST = 0.5
+
 COLUMNS = {
     "idle": ("time", "supply"),
     "dc": ("time", "v(in)", "v(out)"),
@@ -137,13 +144,18 @@ def find_edges(time, source):
 
 
 def settling(time, error, first, last, edge_time, band):
+    """(settling time, settled); an unsettled edge gives its segment's length."""
     outside = np.flatnonzero(np.abs(error[first:last + 1]) > band)
     if outside.size == 0:
-        return 0.0
+        return 0.0, True
     index = first + outside[-1]
     if index == last:
-        raise WaveformError(f"edge at {edge_time * 1e6:.6g} us does not settle within {band * 1e3:g} mV")
-    return max(0.0, crossing(time, error, index, math.copysign(band, error[index])) - edge_time)
+        segment = time[last] - edge_time
+        if segment < SEGMENT_LEAST:
+            raise WaveformError(f"edge at {edge_time * 1e6:.6g} us does not settle within {band * 1e3:g} mV in its"
+                                f" {segment * 1e6:.4g} us, too short to bound its settling time")
+        return segment, False
+    return max(0.0, crossing(time, error, index, math.copysign(band, error[index])) - edge_time), True
 
 
 def path_median(columns, start):
@@ -153,7 +165,7 @@ def path_median(columns, start):
     supply = np.interp(grid, time, columns["v(vdd)"])
     on = switch > supply / 2
     if not on.any():
-        raise WaveformError(f"the adaptive path is never on after the first edge at {start * 1e6:.6g} us")
+        return None
     return np.median(np.interp(grid[on], time, columns["path"]))
 
 
@@ -183,27 +195,33 @@ def step(columns, band=5e-3):
 
     # each edge up to the ramp of the next
     error = source - output
-    rise, fall = 0.0, 0.0
+    rise, fall, unsettled = 0.0, 0.0, 0
     for number, (first, edge_time, rising) in enumerate(edges):
         last = edges[number + 1][0] if number + 1 < len(edges) else len(time) - 1
-        settle = settling(time, error, first, last, edge_time, band)
+        settle, settled = settling(time, error, first, last, edge_time, band)
+        unsettled += not settled
         if rising:
             rise = max(rise, settle)
         else:
             fall = max(fall, settle)
-
-    path_on = path_median(columns, edges[0][1])
-    static = mean_after(time, columns["static"], edges[0][1])
-    if static <= 0:
-        raise WaveformError(f"the static I_max {static * 1e6:.4g} uA is not positive")
-    return {
+    figures = {
         "settle_rise_us": rise * 1e6,
         "settle_fall_us": fall * 1e6,
         "settle_us": max(rise, fall) * 1e6,
-        "path_on_ua": path_on * 1e6,
-        "static_ua": static * 1e6,
-        "tail_ratio": path_on / static,
+        "unsettled_edges": unsettled,
     }
+
+    # no tail_ratio without the path, so that the tail_limit row has no value and fails
+    path_on = path_median(columns, edges[0][1])
+    if path_on is None:
+        print(f"waveforms: the adaptive path is never on after the first edge at {edges[0][1] * 1e6:.6g} us,"
+              " so tail_ratio is not printed", file=sys.stderr)
+        return figures
+    static = mean_after(time, columns["static"], edges[0][1])
+    if static <= 0:
+        raise WaveformError(f"the static I_max {static * 1e6:.4g} uA is not positive")
+    figures.update({"path_on_ua": path_on * 1e6, "static_ua": static * 1e6, "tail_ratio": path_on / static})
+    return figures
 
 
 def sine(columns, periods=2.0, frequency=10e3):
@@ -282,7 +300,11 @@ def leaves_rail(time, switch, supply, change, rising):
 def trip_point(columns, change, rising):
     """|i_out| over the tail current, the tail current and |in - out| as the switch leaves its rail."""
     time = columns["time"]
-    moment = leaves_rail(time, columns["v(xdut.sw)"], columns["v(vdd)"], change, rising)
+    return ratio_at(columns, leaves_rail(time, columns["v(xdut.sw)"], columns["v(vdd)"], change, rising))
+
+
+def ratio_at(columns, moment):
+    time = columns["time"]
     at = {name: np.interp(moment, time, columns[name]) for name in ("source", "sink", "i_min", "path", "v(in)", "v(out)")}
     tail = at["i_min"] + at["path"]
     if tail <= 0:
@@ -307,7 +329,7 @@ def trip(columns):
     rises = np.flatnonzero(on[1:] & ~on[:-1]) + 1
     rises = rises[(rises > start) & (rises <= peak)]
     if rises.size == 0:
-        raise WaveformError("the switch never turns on while the load rises")
+        return untripped(columns, peak)
     if not on[peak]:
         raise WaveformError(f"the switch is off when the load starts to fall at {time[peak] * 1e6:.6g} us")
     falls = np.flatnonzero(~on[1:] & on[:-1]) + 1
@@ -325,7 +347,20 @@ def trip(columns):
         "tail_max_ua": tail_max * 1e6,
         "error_min_mv": error_min * 1e3,
         "error_max_mv": error_max * 1e3,
+        "turned_on": 1,
     }
+
+
+def untripped(columns, peak):
+    """ratio_min's lower bound at the load's peak; no ratio_max, so that its row has no value and fails."""
+    time = columns["time"]
+    ratio, tail, error = ratio_at(columns, time[peak])
+    if ratio < PEAK_LEAST:
+        raise WaveformError(f"the switch never turns on while the load rises, and the ratio at the peak,"
+                            f" {ratio:.4g}, is too low to bound ratio_min")
+    print(f"waveforms: the switch never turns on while the load rises to a ratio of {ratio:.4g} at"
+          f" {time[peak] * 1e6:.6g} us; ratio_min reads that bound, and ratio_max is not printed", file=sys.stderr)
+    return {"ratio_min": ratio, "tail_min_na": tail * 1e9, "error_min_mv": error * 1e3, "turned_on": 0}
 
 
 # command line
