@@ -517,9 +517,20 @@ unit width in the schematic netlister, because every finger of the follower
 shares the unit width of ``sizing.json``. Once the follower has a layout,
 this patch must change its generator too.
 
-The figures below come from ``signoff sim`` on patched copies at the five
-corners, and the verdicts from ``signoff run signoff/walp.toml --only
-faults``.
+The figures below come from the faults check of ``.ci/run`` on a clean
+clone of commit 9f9a3bf (eight cores, 1156 s, ``SIGNOFF OPEN`` with all four
+faults caught).
+
+Two of the posts read a bound where a plain figure does not exist. An edge of
+the step bench that is still outside its 5 mV band when its 50 us segment ends
+reads the segment's length as settle_us, which the settling time is at least,
+and the post prints unsettled_edges beside it. A trip run whose switch never
+turns on while the load rises reads the ratio at the load's peak as ratio_min,
+which the true ratio exceeds, prints turned_on = 0 and leaves ratio_max out, so
+that the trip_ratio_max row has no value and fails. Neither bound is taken
+when it could pass a row: a segment shorter than 20 us, or a peak ratio below
+0.5, stops the post. Likewise the step post leaves tail_ratio out when the
+adaptive path is never on, which fails the tail_limit row.
 
 .. list-table:: Planted faults of the follower
    :header-rows: 1
@@ -531,22 +542,22 @@ faults``.
    * - comparator_scale_one
      - settling
      - the switch never turns on at any corner, and the output slews on
-       I_min: the worse edge settles in 31.9 us at tt, 37.5 us at ss_hot,
-       25.7 us at ff_cold and 17.1 us at ff_hot, and the falling edge at
-       ss_cold is still 18 mV off after 50 us (the step post's own settling
-       function on the written waveforms). The step post stops at "the
-       adaptive path is never on", so no settle_us is printed.
-     - not caught: signoff counts a run without a value as no catch
+       I_min: the worse edge settles in 31.88 us at tt, 37.45 us at
+       ss_hot, 25.69 us at ff_cold and 17.06 us at ff_hot; at ss_cold the
+       falling edge is still outside the band after its 50 us segment and
+       reads 49.99 us
+     - caught, 5 of 5 values over 10 us
    * - replica_half_width
      - trip_ratio_min
      - drawn from out 0.136, 0.146, 0.202, 0.145 and 0.119 (tt, ss_hot,
-       ss_cold, ff_cold, ff_hot); pushed in, no turn-on up to a fraction of
-       0.8 except 0.669 at ff_hot
-     - not caught: the four runs without a turn-on give no value
+       ss_cold, ff_cold, ff_hot); pushed in, no turn-on up to the load's
+       peak, which reads 0.656, 0.633, 0.609 and 0.683, and 0.669 at ff_hot,
+       where it turns on
+     - caught, 9 of 10 values outside 0.175 to 0.315
    * - replica_half_width_sine
      - sine_error
      - 59.1, 65.9, 93.1, 40.5 and 31.1 mV
-     - caught
+     - caught, 4 of 5 values over 40 mV
 
 The resistor's temperature coefficient
 --------------------------------------
