@@ -8,9 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from walp import benches, kit, sizing
+from walp import benches, kit
 from walp.blocks import reference_layout, reference_netlist
 from walp.checks import guard_rings
+from walp.devices import printed_values, run_ngspice
 from walp.primitives.layout import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -204,7 +205,7 @@ quit
 .end
 """
     names = ["string", "unit_max", "unit_min", "source"]
-    printed = sizing.printed_values(sizing.run_ngspice(deck, tmp_path / "run"), names)
+    printed = printed_values(run_ngspice(deck, tmp_path / "run"), names)
     values = {name: abs(value) for name, value in printed.items()}
     currents, devices = SIZING["currents"], SIZING["devices"]
     assert values["string"] == pytest.approx(currents["i_ref"], rel=0.10)

@@ -2,13 +2,16 @@ import copy
 import json
 import math
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from walp import controller, kit, sizing
+from walp import controller, devices, kit, sizing
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "sizing"
 LIBRARY = kit.model_library()
 
@@ -73,11 +76,11 @@ def test_reference_current_against_ngspice(result, setup, tmp_path):
         "vdd vdd 0 1.8",
         "vsense vdd top 0",
         f"xr top wide_source 0 {reference['resistor_model']} l={reference['length_um']:.4f}",
-        *instances("pa", narrow, "gp", "gp", "vdd", "vdd", reference["pair_device"], units[sizing.PFET]),
+        *instances("pa", narrow, "gp", "gp", "vdd", "vdd", reference["pair_device"], units[devices.PFET]),
         *instances("pb", wide, "gn", "gp", "wide_source", "vdd", reference["pair_device"],
-                   units[sizing.PFET]),
-        *instances("na", mirror[0], "gp", "gn", "0", "0", reference["mirror_device"], units[sizing.NFET]),
-        *instances("nb", mirror[1], "gn", "gn", "0", "0", reference["mirror_device"], units[sizing.NFET]),
+                   units[devices.PFET]),
+        *instances("na", mirror[0], "gp", "gn", "0", "0", reference["mirror_device"], units[devices.NFET]),
+        *instances("nb", mirror[1], "gn", "gn", "0", "0", reference["mirror_device"], units[devices.NFET]),
         "vprobe probe 0 0.1",
         f"xalone probe 0 0 {reference['resistor_model']} l={reference['length_um']:.4f}",
         ".nodeset v(gp)=1.3 v(gn)=0.4",
@@ -88,20 +91,20 @@ def test_reference_current_against_ngspice(result, setup, tmp_path):
         ".end",
         "",
     ]
-    values = sizing.printed_values(sizing.run_ngspice("\n".join(deck), tmp_path), ["i(vsense)", "i(vprobe)"])
+    values = devices.printed_values(devices.run_ngspice("\n".join(deck), tmp_path), ["i(vsense)", "i(vprobe)"])
     assert values["i(vsense)"] == pytest.approx(result["currents"]["i_ref"], rel=0.10)
     assert 0.1 / abs(values["i(vprobe)"]) == pytest.approx(reference["resistance_ohm"], rel=0.02)
 
 
-@pytest.mark.parametrize("flavour", sizing.FLAVOURS)
+@pytest.mark.parametrize("flavour", devices.FLAVOURS)
 def test_unit_finger_current_against_ngspice(flavour, setup, kit_data, tmp_path):
     inputs, limits = setup
-    fit, u_t = kit_data["fits"][flavour]["tt"], sizing.thermal_voltage(limits["corners"]["tt"]["temp"])
+    fit, u_t = kit_data["fits"][flavour]["tt"], devices.thermal_voltage(limits["corners"]["tt"]["temp"])
     drain = 0.6
-    vgs = sizing.finger_vgs(fit, 20e-9, u_t, vds=drain)
-    expected = float(sizing.finger_current(fit, vgs, u_t, vds=drain))
+    vgs = devices.finger_vgs(fit, 20e-9, u_t, vds=drain)
+    expected = float(devices.finger_current(fit, vgs, u_t, vds=drain))
     assert expected == pytest.approx(20e-9, rel=1e-6)
-    if flavour == sizing.NFET:
+    if flavour == devices.NFET:
         bias = [f"vd d 0 {drain}", f"vg g 0 {vgs}",
                 *instances("m", 1, "d", "g", "0", "0", flavour, inputs["units"][flavour])]
     else:
@@ -109,7 +112,7 @@ def test_unit_finger_current_against_ngspice(flavour, setup, kit_data, tmp_path)
                 *instances("m", 1, "d", "g", "s", "s", flavour, inputs["units"][flavour])]
     deck = [f"* one {flavour} finger", f".lib {LIBRARY} tt", ".temp 27", *bias,
             ".control", "op", "print i(vd)", ".endc", ".end", ""]
-    values = sizing.printed_values(sizing.run_ngspice("\n".join(deck), tmp_path), ["i(vd)"])
+    values = devices.printed_values(devices.run_ngspice("\n".join(deck), tmp_path), ["i(vd)"])
     assert abs(values["i(vd)"]) == pytest.approx(expected, rel=0.10)
 
 
@@ -274,7 +277,7 @@ def test_delay_cell_against_hand_value(design, result, kit_data, edge, budget):
     counts = result_counts(design, result)
     follower = design.follower
     per_finger = follower["bias_fingers"] * result["currents"]["i_min"] / result["devices"]["m3"]["fingers"]
-    threshold = kit_data["fits"][sizing.NFET]["tt"]["v_t0"]
+    threshold = kit_data["fits"][devices.NFET]["tt"]["v_t0"]
     # two stages, each taking its MIM one threshold away from its rail on the edge's fingers of the bias line
     hand = 2 * result["capacitors"]["c_delay"] * threshold / (follower[f"delay_{edge}_fingers"] * per_finger)
     assert controller.delay_cell(design, counts, edge=edge) == pytest.approx(hand, rel=1e-3)
@@ -308,9 +311,9 @@ def test_copy_skips_a_pulse_shorter_than_the_longer_delay_difference():
 
 def test_turn_off_ramp_against_hand_value(design, result, kit_data):
     counts = result_counts(design, result)
-    fit = kit_data["fits"][sizing.NFET]["tt"]
+    fit = kit_data["fits"][devices.NFET]["tt"]
     fingers = design.ota["switch_fingers"]
-    gate = fingers * sizing.finger_cgg(fit, result["currents"]["i_max"] / fingers)
+    gate = fingers * devices.finger_cgg(fit, result["currents"]["i_max"] / fingers)
     current = design.follower["ramp_fingers"] * controller.bias_unit(design, counts)
     # the gate falls at I / C, and the weak-inversion current by e every n U_T
     hand = fit["n"] * design.u_t("tt") * gate / current
@@ -325,7 +328,7 @@ def test_sine_transient_against_hand_value(design, result):
     counts["i_min"] = 50e-6
     load = design.bench["sine_load_pf"] * 1e-12 + c_int
     omega, amplitude = 2 * math.pi * design.bench["sine_khz"] * 1e3, design.bench["swing_v"] / 2
-    tau = load * 2 * design.fit(sizing.NFET, corner)["n"] * design.u_t(corner) / counts["i_min"]
+    tau = load * 2 * design.fit(devices.NFET, corner)["n"] * design.u_t(corner) / counts["i_min"]
     hand = omega * amplitude * tau / math.sqrt(1 + (omega * tau) ** 2)
     assert controller.sine_error(design, corner, counts, c_int) == pytest.approx(hand, rel=0.05)
 
@@ -340,12 +343,12 @@ def test_sine_transient_grows_with_the_sensing_delay(setup, kit_data, design, re
 
 
 def test_gate_capacitance_rises_with_current(kit_data):
-    for flavour in sizing.FLAVOURS:
+    for flavour in devices.FLAVOURS:
         fit = kit_data["fits"][flavour]["tt"]
-        weak, strong = sizing.finger_cgg(fit, 5e-9), sizing.finger_cgg(fit, 2e-6)
+        weak, strong = devices.finger_cgg(fit, 5e-9), devices.finger_cgg(fit, 2e-6)
         assert strong > 1.2 * weak
         table = fit["cgg_table"]
-        assert sizing.finger_cgg(fit, table[0][0] / 10) == pytest.approx(table[0][1])
+        assert devices.finger_cgg(fit, table[0][0] / 10) == pytest.approx(table[0][1])
 
 
 # Switching ratio
@@ -390,7 +393,7 @@ def test_bad_parameter_fails(setup, section, key, value, message):
 
 def test_bad_units_and_corners_fail(setup, kit_data):
     inputs, limits = copy.deepcopy(setup)
-    inputs["units"]["nfet_01v8"] = inputs["units"].pop(sizing.NFET)
+    inputs["units"]["nfet_01v8"] = inputs["units"].pop(devices.NFET)
     with pytest.raises(sizing.SizingError, match="units"):
         sizing.check_inputs(inputs)
     with pytest.raises(sizing.SizingError, match="lacks a valid temp"):
@@ -403,7 +406,7 @@ def test_bad_units_and_corners_fail(setup, kit_data):
 
 def test_unit_outside_the_model_fails(setup, tmp_path):
     inputs, limits = copy.deepcopy(setup)
-    inputs["units"][sizing.PFET]["length_um"] = 0.15
+    inputs["units"][devices.PFET]["length_um"] = 0.15
     with pytest.raises(sizing.SizingError, match="outside the kit's model bins"):
         sizing.characterise(inputs, limits, tmp_path)
 
@@ -411,21 +414,41 @@ def test_unit_outside_the_model_fails(setup, tmp_path):
 def test_garbled_simulator_output_fails():
     text = (CASES / "ngspice_garbled.txt").read_text()
     names = ["@m.xn.msky130_fd_pr__nfet_01v8_lvt[cgg]", "@m.xn.msky130_fd_pr__nfet_01v8_lvt[capbd]"]
-    with pytest.raises(sizing.SizingError, match="unparsed"):
-        sizing.printed_values(text, names)
-    with pytest.raises(sizing.SizingError, match="unparsed"):
-        sizing.printed_series(text, names)
-    with pytest.raises(sizing.SizingError, match="operating points"):
-        sizing.printed_series(text, names[:1])
-    with pytest.raises(sizing.SizingError, match="lacks"):
-        sizing.printed_values(text, names[:1] + ["i(vd)"])
-    with pytest.raises(sizing.SizingError, match="too few points"):
-        sizing.fit_finger([0.1, 0.2], [1e-9, 2e-9], 0.0259)
+    with pytest.raises(devices.SizingError, match="unparsed"):
+        devices.printed_values(text, names)
+    with pytest.raises(devices.SizingError, match="unparsed"):
+        devices.printed_series(text, names)
+    with pytest.raises(devices.SizingError, match="operating points"):
+        devices.printed_series(text, names[:1])
+    with pytest.raises(devices.SizingError, match="lacks"):
+        devices.printed_values(text, names[:1] + ["i(vd)"])
+    with pytest.raises(devices.SizingError, match="too few points"):
+        devices.fit_finger([0.1, 0.2], [1e-9, 2e-9], 0.0259)
 
 
 def test_failed_simulation_fails(tmp_path):
-    with pytest.raises(sizing.SizingError, match="failed"):
-        sizing.run_ngspice("* broken\nx1 a b nokit_device\n.control\nop\n.endc\n.end\n", tmp_path)
+    with pytest.raises(devices.SizingError, match="failed"):
+        devices.run_ngspice("* broken\nx1 a b nokit_device\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+# Modules
+
+def test_reference_sizing_leaves_sizing_unimported():
+    code = "import sys, walp.reference_sizing; print('walp.sizing' in sys.modules, 'walp.devices' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.split() == ["False", "True"]
+
+
+def test_device_errors_stop_the_command(monkeypatch, tmp_path, capsys):
+    assert sizing.SizingError is devices.SizingError
+
+    def broken(**_):
+        devices.printed_values("", ["i(vd)"])
+
+    monkeypatch.setattr(sizing, "size", broken)
+    assert sizing.main([str(tmp_path / "out.json")]) == 2
+    assert "ngspice output lacks i(vd)" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()
 
 
 # The committed file
@@ -484,9 +507,9 @@ def test_pole_ratio_against_hand_value(design, result, kit_data):
     out = result["devices"]["mirror_p_out"]["fingers"]
     corner, tail = "tt", result["currents"]["i_min"]
     fits = kit_data["fits"]
-    n_p, n_n = fits[sizing.PFET][corner]["n"], fits[sizing.NFET][corner]["n"]
-    cgg_p = sizing.finger_cgg(fits[sizing.PFET][corner], tail / 2 / out)
-    cgg_n = sizing.finger_cgg(fits[sizing.NFET][corner], tail / 2 / out)
+    n_p, n_n = fits[devices.PFET][corner]["n"], fits[devices.NFET][corner]["n"]
+    cgg_p = devices.finger_cgg(fits[devices.PFET][corner], tail / 2 / out)
+    cgg_n = devices.finger_cgg(fits[devices.NFET][corner], tail / 2 / out)
     load = 1e-12 + result["capacitors"]["c_int"]
     # weak inversion: (C_L + C_int) gm_p / (B C_mirror gm_n) with gm = I / (n U_T)
     hand = min(load * n_n / (n_p * (2 * out + out // 5) * cgg_p), load / ((2 * out + out // 5) * cgg_n))

@@ -4,13 +4,14 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from walp import kit, sizing
+from walp import kit
+from walp.devices import NFET, PFET, SizingError, finger_line, finger_vgs, printed_values, run_ngspice
 
 
 def beta_current(design, resistance, p_ref, corner="tt"):
     """Resistor current of the beta multiplier: pfet pair p_ref and K p_ref in one n-well on vdd,
     nfet mirror p_ref to p_ref with its diode under the wide side; drain voltages of the loop included."""
-    fit_p, fit_n, u_t = design.fit(sizing.PFET, corner), design.fit(sizing.NFET, corner), design.u_t(corner)
+    fit_p, fit_n, u_t = design.fit(PFET, corner), design.fit(NFET, corner), design.u_t(corner)
     vdd, wide = design.corners[corner]["vdd"], int(design.ref["k"]) * p_ref
 
     # The wide side's source sits the resistor's drop below its well, which raises its
@@ -18,7 +19,7 @@ def beta_current(design, resistance, p_ref, corner="tt"):
     def mismatch(current):
         v_n, narrow, v_p = design.diode_branch(current, p_ref, corner)
         drop = current * resistance
-        wide_vsg = sizing.finger_vgs(fit_p, current / wide, u_t, vds=vdd - drop - v_n) + fit_p["body"] * drop
+        wide_vsg = finger_vgs(fit_p, current / wide, u_t, vds=vdd - drop - v_n) + fit_p["body"] * drop
         return v_p - wide_vsg - drop
 
     def balance(log_current):
@@ -26,7 +27,7 @@ def beta_current(design, resistance, p_ref, corner="tt"):
 
     low, high = math.log(1e-12), math.log(1e-4)
     if balance(low) * balance(high) > 0:
-        raise sizing.SizingError(f"no operating point of the reference with {resistance:.4g} ohm")
+        raise SizingError(f"no operating point of the reference with {resistance:.4g} ohm")
     return math.exp(brentq(balance, low, high, xtol=1e-9))
 
 
@@ -42,7 +43,7 @@ def string(design, resistance):
             break
         legs += 1
     if leg <= model["length_offset_um"]:
-        raise sizing.SizingError(f"reference resistor of {resistance:.4g} ohm is too short for the heads of one leg")
+        raise SizingError(f"reference resistor of {resistance:.4g} ohm is too short for the heads of one leg")
     return body, legs, leg
 
 
@@ -62,15 +63,15 @@ def simulated_current(design, resistance, p_ref):
         end = "wide_source" if index == legs - 1 else f"r{index + 1}"
         deck.append(f"xr{index} r{index} {end} 0 {design.data['resistor']['model']} l={leg:.4f}")
     for index in range(p_ref):
-        deck.append(sizing.finger_line(f"pa{index}", sizing.PFET, "gp", "gp", "vdd", "vdd", units[sizing.PFET], diffusion))
-        deck.append(sizing.finger_line(f"na{index}", sizing.NFET, "gp", "gn", "0", "0", units[sizing.NFET], diffusion))
-        deck.append(sizing.finger_line(f"nb{index}", sizing.NFET, "gn", "gn", "0", "0", units[sizing.NFET], diffusion))
+        deck.append(finger_line(f"pa{index}", PFET, "gp", "gp", "vdd", "vdd", units[PFET], diffusion))
+        deck.append(finger_line(f"na{index}", NFET, "gp", "gn", "0", "0", units[NFET], diffusion))
+        deck.append(finger_line(f"nb{index}", NFET, "gn", "gn", "0", "0", units[NFET], diffusion))
     for index in range(k * p_ref):
-        deck.append(sizing.finger_line(f"pb{index}", sizing.PFET, "gn", "gp", "wide_source", "vdd", units[sizing.PFET], diffusion))
+        deck.append(finger_line(f"pb{index}", PFET, "gn", "gp", "wide_source", "vdd", units[PFET], diffusion))
     deck += [".nodeset v(gp)=1.3 v(gn)=0.35", ".control", "op", "print i(vsense)", ".endc", ".end", ""]
     with tempfile.TemporaryDirectory(prefix="walp_reference.") as folder:
-        text = sizing.run_ngspice("\n".join(deck), Path(folder))
-    return abs(sizing.printed_values(text, ["i(vsense)"])["i(vsense)"])
+        text = run_ngspice("\n".join(deck), Path(folder))
+    return abs(printed_values(text, ["i(vsense)"])["i(vsense)"])
 
 
 def reference(design, counts):
@@ -83,11 +84,11 @@ def reference(design, counts):
     # R I_sim / I_ref on the drawn circuit in ngspice finish the resistor.
     for _ in range(2):
         resistance *= simulated_current(design, resistance, p_ref) / design.i_ref
-    fit, u_t = design.fit(sizing.PFET, "tt"), design.u_t("tt")
+    fit, u_t = design.fit(PFET, "tt"), design.u_t("tt")
     ideal = fit["n"] * u_t * math.log(k) / design.i_ref
     model = design.data["resistor"]
     body, legs, leg = string(design, resistance)
-    return {"k": k, "pair_device": sizing.PFET, "pair_fingers": [p_ref, k * p_ref], "mirror_device": sizing.NFET,
+    return {"k": k, "pair_device": PFET, "pair_fingers": [p_ref, k * p_ref], "mirror_device": NFET,
             "mirror_fingers": [p_ref, p_ref], "resistor_model": model["model"],
             "w_eff_um": model["effective_width_um"], "sheet_ohm": model["sheet_ohm"],
             "head_ohm": model["head_ohm"], "resistance_ohm": resistance, "length_um": body,
@@ -100,13 +101,13 @@ def decoupling(design, counts):
     corner = "tt"
     vdds = [c["vdd"] for c in design.corners.values()]
     step = max(vdds) - min(vdds)
-    allowed = design.fit(sizing.NFET, corner)["n"] * design.u_t(corner) * math.log(1 + design.goal["bias_step_fraction"])
-    coupling = counts["copy"] * design.fit(sizing.PFET, corner)["c_drain"]
+    allowed = design.fit(NFET, corner)["n"] * design.u_t(corner) * math.log(1 + design.goal["bias_step_fraction"])
+    coupling = counts["copy"] * design.fit(PFET, corner)["c_drain"]
     gates = {}
     for node, device, diode in (("v_max", "m2", "vmax_diode"), ("v_min", "m3", "vmin_diode")):
         per_finger = counts[f"i_{node[2:]}"] / counts[device]
         fingers = counts[device] + counts[device] // design.scale + counts[diode]
-        gates[node] = fingers * design.cgg(sizing.NFET, corner, per_finger)
+        gates[node] = fingers * design.cgg(NFET, corner, per_finger)
     needed = coupling * (step / allowed - 1)
     return {"supply_step_v": step, "allowed_v": allowed, "coupling_f": coupling, "needed_f": needed,
             "gate_load_f": gates, "added_f": max(max(needed - gate, 0.0) for gate in gates.values())}

@@ -9,7 +9,7 @@ import numpy as np
 
 from walp import benches, resistor_tc, waveforms
 from walp.blocks import follower_netlist, reference_crossings, reference_netlist
-from walp.sizing import SizingError, printed_values, run_ngspice
+from walp.devices import SizingError, printed_values, run_ngspice
 
 FIRST_EDGE = 300e-6
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import startup  # noqa: E402
 
 from walp import resistor_tc, sizing_file  # noqa: E402
-from walp.sizing import SizingError, run_ngspice  # noqa: E402
+from walp.devices import SizingError, run_ngspice  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "walp_reference.spice"
 LIBRARY = "sky130.lib.spice"
