@@ -41,6 +41,11 @@ SCHEMA = {
     "reference": {
         "i_ref_na": NUMBER, "k": NUMBER, "spread": NUMBERS, "resistor": TEXT, "leg_max_um": NUMBER,
         "copy_fingers": NUMBER, "vmax_diode_fingers": NUMBER, "vmin_diode_fingers_max": NUMBER, "i0_fingers": NUMBER,
+        "pair_fingers": NUMBER, "feed_fingers": NUMBER, "output_length_um": NUMBER,
+    },
+    "gate_source": {
+        "width_um": NUMBER, "length_um": NUMBER, "fingers": NUMBER, "follower_fingers": NUMBER, "sum_fingers": NUMBER,
+        "loop_fingers": NUMBER, "injection_fingers": NUMBER, "mirror_length_um": NUMBER,
     },
     "startup": {
         "cap_width_um": NUMBER, "cap_length_um": NUMBER, "device_width_um": NUMBER, "device_length_um": NUMBER,
@@ -71,7 +76,8 @@ COUNTS = ("mirror_gain", "replica_ratio", "comparator_scale", "rectifier_gain", 
           "sense_fingers", "rectifier_fingers", "rectifier_gate_fingers", "rectifier_bias_fingers",
           "fold_cascode_fingers", "rectifier_cascode_fingers", "cascode_copy_fingers", "bias_fingers",
           "comparator_load_fingers", "driver_load_fingers", "switch_starve_fingers", "delay_on_fingers",
-          "delay_off_fingers", "ramp_fingers", "ramp_copy_fingers", "on_level_stack")
+          "delay_off_fingers", "ramp_fingers", "ramp_copy_fingers", "on_level_stack", "pair_fingers",
+          "feed_fingers", "fingers", "follower_fingers", "sum_fingers", "loop_fingers", "injection_fingers")
 SIZE_PAIRS = ("comparator_input_um", "comparator_follower_um", "logic_n_um", "logic_p_um", "drive_p_um",
               "drive_copy_p_um")
 
@@ -306,7 +312,7 @@ class Design:
         self.follower = inputs["follower"]
         self.rect_in = int(self.follower["rectifier_fingers"])
         self.c_delay = data["mims"]["c_delay"]
-        self.sine_cache = {}
+        self.sine_cache, self.output_cache = {}, {}
         self.bench, self.search = inputs["benches"], inputs["search"]
         for name in (self.goal["sine_corner"], self.goal["latch_corner"]):
             if name not in self.corners:
@@ -418,30 +424,36 @@ class Design:
 
     def counts_for(self, i_max_needed, i_min_needed):
         """Finger counts for the two limits; the v_min diode's fingers are picked for the least rounding of I_min."""
-        i0_fingers = int(self.ref["i0_fingers"])
-        p_ref = max(1, math.ceil(i0_fingers * self.i_ref / (self.ota["i0_fraction_max"] * i_min_needed) - 1e-9))
-        while self.i0_current(self.diode_branch(self.i_ref, p_ref)[2]) > self.ota["i0_fraction_max"] * i_min_needed:
+        # the output master's fingers, the fewest that keep i_0 within its share of I_min
+        p_ref = max(1, math.ceil(self.outputs(1, 1)["i_0"] / (self.ota["i0_fraction_max"] * i_min_needed) - 1e-9))
+        while self.outputs(p_ref, 1)["i_0"] > self.ota["i0_fraction_max"] * i_min_needed:
             p_ref += 1
         options = [self._counts(p_ref, diode, i_max_needed, i_min_needed)
                    for diode in range(1, int(self.ref["vmin_diode_fingers_max"]) + 1)]
         return min(options, key=lambda counts: (counts["i_min"], counts["vmin_diode"]))
 
+    def outputs(self, master, vmin_diode):
+        key = (master, vmin_diode)
+        if key not in self.output_cache:
+            self.output_cache[key] = reference_sizing.outputs(self, self.reference_sizing, master, vmin_diode)
+        return self.output_cache[key]
+
     def _counts(self, p_ref, vmin_diode, i_max_needed, i_min_needed):
         copy, vmax_diode = int(self.ref["copy_fingers"]), int(self.ref["vmax_diode_fingers"])
-        diode, v_p = self.diode_branch(self.i_ref, p_ref)[1:]
-        copy_max, per_vmax = self.bias_copy(v_p, copy, vmax_diode)
-        copy_min, per_vmin = self.bias_copy(v_p, copy, vmin_diode)
+        simulated = self.outputs(p_ref, vmin_diode)
+        per_vmax, per_vmin = simulated["per_vmax"], simulated["per_vmin"]
         m3 = self.scale * math.ceil(i_min_needed / per_vmin / self.scale - 1e-9)
         m2 = self.scale * math.ceil(i_max_needed / per_vmax / self.scale - 1e-9)
-        return {"p_ref": p_ref, "diode_current": diode, "m3": m3, "m2": m2, "fold": m3 // self.scale,
-                "i_min": m3 * per_vmin, "i_max": m2 * per_vmax, "i_0": self.i0_current(v_p),
-                "copy": copy, "copy_currents": copy_max + copy_min, "vmax_diode": vmax_diode,
+        # the copies carry copy / i0_fingers times i_0 each; the rest of the supply is the reference's own
+        copies = 2 * copy * simulated["i_0"] / int(self.ref["i0_fingers"])
+        return {"p_ref": p_ref, "reference_current": simulated["supply"] - copies - simulated["i_0"],
+                "m3": m3, "m2": m2, "fold": m3 // self.scale,
+                "i_min": m3 * per_vmin, "i_max": m2 * per_vmax, "i_0": simulated["i_0"],
+                "copy": copy, "copy_currents": copies, "vmax_diode": vmax_diode,
                 "vmin_diode": vmin_diode}
 
-    # The copies mirror the pair's diode, whose current is not I_ref: the nfet mirror under it
-    # works at a drain voltage near vdd against its diode's few hundred millivolts. The copies
-    # and the tail devices also sit at drain voltages of their own, so every current below is
-    # a finger current at its own drain voltage (tt), never a bare finger ratio.
+    # The pair's diode carries more than I_ref: the nfet mirror under it works at a drain voltage
+    # near vdd against its diode's few hundred millivolts.
 
     def diode_branch(self, current, p_ref, corner="tt"):
         """vn, the pair diode's current and its gate voltage when the resistor side carries current."""
@@ -454,21 +466,6 @@ class Design:
             narrow = p_ref * float(finger_current(fit_n, v_n, u_t, vds=vdd - v_p))
         return v_n, narrow, diode_vgs(fit_p, narrow / p_ref, u_t)
 
-    def bias_copy(self, v_p, copy, diode, corner="tt"):
-        """Current of a copy into its nfet diode, and of one tail finger on that diode at the tail voltage."""
-        fit_p, fit_n, u_t = self.fit(PFET, corner), self.fit(NFET, corner), self.u_t(corner)
-        vdd = self.corners[corner]["vdd"]
-        v_node = diode_vgs(fit_n, copy * float(finger_current(fit_p, v_p, u_t)) / diode, u_t)
-        for _ in range(8):
-            current = copy * float(finger_current(fit_p, v_p, u_t, vds=vdd - v_node))
-            v_node = diode_vgs(fit_n, current / diode, u_t)
-        return current, float(finger_current(fit_n, v_node, u_t, vds=self.ota["tail_v"]))
-
-    def i0_current(self, v_p, corner="tt"):
-        fit_p, u_t = self.fit(PFET, corner), self.u_t(corner)
-        vdd = self.corners[corner]["vdd"]
-        return int(self.ref["i0_fingers"]) * float(finger_current(fit_p, v_p, u_t, vds=vdd - self.ota["x_v"]))
-
     def idle(self, counts, spread, out):
         i_min = spread * counts["i_min"]
         # At rest X sits at the supply, so its branch carries only what the rectifier sinks from the
@@ -476,7 +473,7 @@ class Design:
         mismatch = self.goal["lag_mismatch_sigma"] * self.sigma_replica("tt", out)
         rectified = self.rect * mismatch * self.gain * i_min / (2 * self.k)
         parts = {
-            "reference": spread * (self.i_ref + counts["diode_current"]),
+            "reference": spread * counts["reference_current"],
             "ota": (1 + self.gain) * i_min,
             "replica": self.gain * i_min / self.k,
             "comparator": i_min / self.scale + min(rectified, i_min / self.scale + spread * counts["i_0"]),
@@ -548,6 +545,8 @@ class Design:
     # all of it
 
     def run(self):
+        self.reference_sizing = reference_sizing.reference(self)
+
         # C_int and the currents depend on each other; a cycle between two values settles on the larger
         c_int, seen = 0.0, []
         for _ in range(12):
@@ -582,7 +581,8 @@ class Design:
         t_values = {bias: self.switching_ratio(self.scale, counts["i_0"] / counts[f"i_{bias}"])
                     for bias in ("min", "max")}
         t_fault = {bias: self.switching_ratio(1, counts["i_0"] / counts[f"i_{bias}"]) for bias in ("min", "max")}
-        reference = reference_sizing.reference(self, counts)
+        reference = dict(self.reference_sizing)
+        reference["output"] = dict(reference["output"], master_fingers=counts["p_ref"])
         vdd = self.corners["tt"]["vdd"]
 
         budgets = {
@@ -707,6 +707,17 @@ def report(result):
     lines.append(f"Reference: K = {ref['k']}, {ref['resistor_model']}, w_eff {ref['w_eff_um']:.4g} um, "
                  f"{ref['resistance_ohm'] / 1e6:.4g} MOhm, body {ref['length_um']:.4g} um, "
                  f"{ref['legs']} legs of {ref['leg_length_um']:.4g} um")
+    ctat = ref["ctat"]
+    lines.append(f"Gate-source string: {ctat['resistance_ohm'] / 1e6:.4g} MOhm, {ctat['legs']} legs of"
+                 f" {ctat['leg_length_um']:.4g} um; the core's share is {ctat['share']:.3f} of the sum at 27 C")
+    lines.append(f"  balanced between {' and '.join(ctat['balance'])}; MC carries {ctat['loop_gain']:.3f} times the"
+                 f" loop's ratio of the sum")
+    lines.append("  corner    V_SG (V)  R scale  I_R = V_SG / (R s) (nA)  core share (nA)  sum (nA)")
+    for corner in ctat["corners"]:
+        voltage, scale = ctat["source_gate_v"][corner], ctat["resistor_scale"][corner]
+        share, total = ctat["injection_a"][corner], ctat["sum_a"][corner]
+        lines.append(f"  {corner:8s}  {voltage:.4f}    {scale:.4f}   {(total - share) * 1e9:8.3f}"
+                     f"                 {share * 1e9:8.3f}         {total * 1e9:8.3f}")
     caps = result["capacitors"]
     lines.append("Capacitors: " + ", ".join(f"{name} {value * 1e12:.4g} pF" if isinstance(value, float)
                                             else f"{name} {value}" for name, value in caps.items()))

@@ -59,6 +59,13 @@ def fingers(lines, name, drain, gate, source, body, flavour, unit, number):
                  + (f" mult={number} m={number}" if number > 1 else ""))
 
 
+def string(lines, prefix, node, top, bottom, legs, leg, model):
+    for index in range(1, legs + 1):
+        a = top if index == 1 else f"{node}{index - 1}"
+        b = bottom if index == legs else f"{node}{index}"
+        lines.append(f"{prefix}{index} {a} {b} vss {model} L={leg:g}")
+
+
 def netlist(data):
     pair = field(data, "reference", "pair_device")
     mirror = field(data, "reference", "mirror_device")
@@ -75,8 +82,20 @@ def netlist(data):
     model = field(data, "reference", "resistor_model")
     p, n = units[pair], units[mirror]
 
+    ctat = ("reference", "ctat")
+    output = ("reference", "output")
+    sensing = (size(data, *ctat, "width_um"), size(data, *ctat, "length_um"))
+    mirror_length = size(data, *ctat, "mirror_length_um")
+    long_n = (n[0], mirror_length)
+    long_p = (p[0], size(data, *output, "length_um"))
+    ctat_legs = count(data, *ctat, "legs")
+    ctat_leg = size(data, *ctat, "leg_length_um")
+    if field(data, *ctat, "device") != pair:
+        raise SizingError(f"sizing.json: reference.ctat.device {field(data, *ctat, 'device')!r} is not {pair}")
+
     lines = [
-        f"* {NAME}: beta multiplier with start-up, written from walp/sizing.json by python3 -m walp.blocks.reference_netlist",
+        f"* {NAME}: beta multiplier and gate-source reference with start-up, written from walp/sizing.json by"
+        " python3 -m walp.blocks.reference_netlist",
         f".subckt {NAME} {' '.join(PORTS)}",
     ]
 
@@ -85,17 +104,26 @@ def netlist(data):
     fingers(lines, "MPK", "vn", "vp", "vr", "vdd", pair, p, degenerated)
     fingers(lines, "MND", "vn", "vn", "vss", "vss", mirror, n, mirror_in)
     fingers(lines, "MNO", "vp", "vn", "vss", "vss", mirror, n, mirror_out)
-    for index in range(1, legs + 1):
-        a = "vdd" if index == 1 else f"r{index - 1}"
-        b = "vr" if index == legs else f"r{index}"
-        lines.append(f"XR{index} {a} {b} vss {model} L={leg:g}")
+    string(lines, "XR", "r", "vdd", "vr", legs, leg, model)
+
+    # gate-source loop: the string holds MC's source-gate voltage, and the sum with the core's share runs in MNS
+    string(lines, "XRC", "rc", "vdd", "c", ctat_legs, ctat_leg, model)
+    fingers(lines, "MC", "d", "c", "vdd", "vdd", pair, sensing, count(data, *ctat, "fingers"))
+    fingers(lines, "MF", "vs", "d", "c", "vdd", pair, p, count(data, *ctat, "follower_fingers"))
+    fingers(lines, "MNS", "vs", "vs", "vss", "vss", mirror, long_n, count(data, *ctat, "sum_fingers"))
+    fingers(lines, "MNB", "d", "vs", "vss", "vss", mirror, long_n, count(data, *ctat, "loop_fingers"))
+    fingers(lines, "MPJ", "vs", "vp", "vdd", "vdd", pair, p, count(data, *ctat, "injection_fingers"))
+
+    # output master
+    fingers(lines, "MNC", "po", "vs", "vss", "vss", mirror, long_n, count(data, *output, "copy_fingers"))
+    fingers(lines, "MPO", "po", "po", "vdd", "vdd", pair, long_p, count(data, *output, "master_fingers"))
 
     # bias outputs
-    fingers(lines, "MPX", "v_max", "vp", "vdd", "vdd", pair, p, count(data, "devices", "vmax_copy", "fingers"))
+    fingers(lines, "MPX", "v_max", "po", "vdd", "vdd", pair, long_p, count(data, "devices", "vmax_copy", "fingers"))
     fingers(lines, "MNX", "v_max", "v_max", "vss", "vss", mirror, n, count(data, "devices", "vmax_diode", "fingers"))
-    fingers(lines, "MPN", "v_min", "vp", "vdd", "vdd", pair, p, count(data, "devices", "vmin_copy", "fingers"))
+    fingers(lines, "MPN", "v_min", "po", "vdd", "vdd", pair, long_p, count(data, "devices", "vmin_copy", "fingers"))
     fingers(lines, "MNN", "v_min", "v_min", "vss", "vss", mirror, n, count(data, "devices", "vmin_diode", "fingers"))
-    fingers(lines, "MPI", "i0", "vp", "vdd", "vdd", pair, p, count(data, "devices", "i0_source", "fingers"))
+    fingers(lines, "MPI", "i0", "po", "vdd", "vdd", pair, long_p, count(data, "devices", "i0_source", "fingers"))
 
     # start-up
     startup = ("reference", "startup")
