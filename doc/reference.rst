@@ -85,22 +85,33 @@ Layout
 ------
 
 The n devices form one row in a substrate ring, gates up, and the p devices two
-rows in an n-well ring, gates down. MPK is split over the two p rows, so that
-the p block is no longer than the n row. Each device is drawn by the finger
-generator with its own body tap row. A single implant joins the outer taps to
-their ring, and the inner p row's taps reach vdd through the channel, with
-their implant carried across to the ring's sides.
+rows in an n-well ring, gates down. MPK is split over the two p rows. The row
+nearest the channel holds one half of MPK and the output master MPO between
+its copies MPX and MPN, with MPI at the end. The outer row holds MPD, the other
+half of MPK, the follower MF, MC beside it and MPJ. MC is the only device
+narrower than the unit, and it sits in the outer row, whose taps all reach the
+ring. The n row holds the core's mirror, the start-up devices, the output
+diodes, and MNS between MNB and MNC. Each device is drawn by the finger
+generator with its own body tap row. That generator draws no dummies, so MNS,
+MNB and MNC stand side by side without them. A single implant joins the outer
+taps to their ring, and the inner p row's taps reach vdd through the channel,
+with their implant carried across to the ring's sides.
 Between the rows runs a channel with one metal 2 track per net. Every pin
 reaches its track by a metal 3 drop at an x position of its own, so that no
 two drops can touch. The narrowest pins are placed first, and a one-finger
 device's gate bar and drain bus are carried out along the device so that each
-has room for its drop. The serpentine with its own ring sits beside the p row,
-and the MIM arrays beside the n row, each keeping 2 um of clearance to any
-other metal 3. The layout is written by ``walp/blocks/reference_layout.py``,
+has room for its drop. The two strings, each a serpentine in its own ring, sit
+side by side above the p rows, the core's over the pair, and their drops cross
+the p rows. The MIM arrays stand in a row below the n row, their top plates
+strapped up on metal 4, each keeping 2 um of clearance to any other metal 3.
+The layout is written by ``walp/blocks/reference_layout.py``,
 and the LVS netlist by ``walp/blocks/reference_netlist.py``, which imports
 nothing of the layout code, so a device dropped from the layout cannot drop out
-of the reference too. A test holds that. The cell is 7643 um^2 with 431 fF of
-wiring capacitance (walp_reference.area_um2 and wiring_fF of ``make``).
+of the reference too. A test holds that. The cell is 9362 um^2 with 657 fF of
+wiring capacitance (walp_reference.area_um2 and wiring_fF from the drawn checks
+of ``make``), against 7643 um^2 and 431 fF before the gate-source loop. Of the
+226 fF added, 87 fF is on the strings' inner nodes, 111 fF between the supplies
+and other nets, and 28 fF between signal nets.
 
 Results
 -------

@@ -12,6 +12,7 @@ from walp import benches, kit
 from walp.blocks import reference_layout, reference_netlist
 from walp.checks import guard_rings
 from walp.devices import printed_values, run_ngspice
+from walp.layermap import load_table
 from walp.primitives.layout import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,11 +130,57 @@ def layout(tmp_path_factory):
 
 
 def test_every_ring_of_the_layout_is_closed_and_tied(layout, capsys):
-    status = guard_rings.main(["--rings", "3", str(layout)])
+    status = guard_rings.main(["--rings", "4", str(layout)])
     lines = capsys.readouterr().out.splitlines()
     assert status == 0, lines
     kinds = sorted(line.split()[1:4] for line in lines)
-    assert kinds == [["nwell", "vdd", "pass"], ["substrate", "vss", "pass"], ["substrate", "vss", "pass"]]
+    assert kinds == [["nwell", "vdd", "pass"]] + [["substrate", "vss", "pass"]] * 3
+
+
+def resistor_legs(path):
+    import gdstk
+
+    number, datatype = load_table()[("poly", "res")]
+    (cell,) = gdstk.read_gds(str(path)).top_level()
+    return sum((polygon.layer, polygon.datatype) == (number, datatype) for polygon in cell.polygons)
+
+
+def test_layout_draws_both_strings_from_sizing(layout):
+    reference = SIZING["reference"]
+    assert resistor_legs(layout) == reference["legs"] + reference["ctat"]["legs"]
+
+
+# the ends of the leg counts that sizing may still choose, odd and even
+@pytest.mark.parametrize("legs, ctat_legs", [(20, 81), (41, 140)])
+def test_layout_with_other_leg_counts_keeps_its_rings(tmp_path, capsys, legs, ctat_legs):
+    data = copy.deepcopy(SIZING)
+    data["reference"]["legs"] = legs
+    data["reference"]["ctat"]["legs"] = ctat_legs
+    path = reference_layout.build(tmp_path, write_sizing(tmp_path, data))
+    assert resistor_legs(path) == legs + ctat_legs
+    status = guard_rings.main(["--rings", "4", str(path)])
+    assert status == 0, capsys.readouterr().out
+
+
+def test_layout_refuses_a_gate_source_device_of_another_flavour(tmp_path):
+    data = copy.deepcopy(SIZING)
+    data["reference"]["ctat"]["device"] = "pfet_01v8"
+    with pytest.raises(ParameterError, match=r"reference\.ctat\.device"):
+        reference_layout.draw(write_sizing(tmp_path, data))
+
+
+def test_layout_refuses_an_inner_row_whose_taps_do_not_line_up(tmp_path, monkeypatch):
+    # the short MC moved into the row nearest the channel
+    drawn = reference_layout.devices
+
+    def moved(get):
+        upper, lower = drawn(get)
+        short = [device for device in upper[1] if device[0] == "pc"]
+        return [upper[0] + short, [device for device in upper[1] if device[0] != "pc"]], lower
+
+    monkeypatch.setattr(reference_layout, "devices", moved)
+    with pytest.raises(ParameterError, match="taps do not line up"):
+        reference_layout.draw(write_sizing(tmp_path, SIZING))
 
 
 def test_wide_side_body_is_on_vdd():
@@ -149,10 +196,17 @@ def test_layout_labels_every_port(layout):
     assert set(reference_netlist.PORTS) <= labels
 
 
-def test_layout_refuses_missing_sizing(tmp_path):
+@pytest.mark.parametrize(
+    "path",
+    [("devices", "vmin_diode"), ("reference", "ctat", "legs"), ("reference", "output", "length_um"), ("reference", "startup", "cap_width_um")],
+)
+def test_layout_refuses_missing_sizing(tmp_path, path):
     data = copy.deepcopy(SIZING)
-    del data["devices"]["vmin_diode"]
-    with pytest.raises(ParameterError, match=r"devices\.vmin_diode"):
+    target = data
+    for key in path[:-1]:
+        target = target[key]
+    del target[path[-1]]
+    with pytest.raises(ParameterError, match=r"\.".join(path)):
         reference_layout.draw(write_sizing(tmp_path, data))
 
 

@@ -136,29 +136,46 @@ def devices(get):
     n = (get("units", mirror, "width_um"), get("units", mirror, "length_um"))
     diode, degenerated = get("reference", "pair_fingers")
     mirror_in, mirror_out = get("reference", "mirror_fingers")
-    startup = get("reference", "startup")
-    kick = (startup["device_width_um"], startup["device_length_um"])
-    # the wide side is split over two rows, so that the p block is no longer than the n row
+    kick = (get("reference", "startup", "device_width_um"), get("reference", "startup", "device_length_um"))
+    ctat, output = ("reference", "ctat"), ("reference", "output")
+    if get(*ctat, "device") != pair:
+        raise ParameterError(f"reference.ctat.device {get(*ctat, 'device')!r} is not the pair's {pair}")
+    sensing = (get(*ctat, "width_um"), get(*ctat, "length_um"))
+    long_n = (n[0], get(*ctat, "mirror_length_um"))
+    long_p = (p[0], get(*output, "length_um"))
+
+    # The wide side is split over the two rows. The output master sits between its copies in
+    # the row nearest the channel; the short MC stays in the outer row, whose taps all reach the
+    # ring, and beside MF.
     half = degenerated // 2
     upper = [
         [
-            ("pd", pair, *p, diode, "vp", "vp", "vdd"),
             ("pk_a", pair, *p, half, "vn", "vp", "vr"),
+            ("px", pair, *long_p, get("devices", "vmax_copy", "fingers"), "v_max", "po", "vdd"),
+            ("po", pair, *long_p, get(*output, "master_fingers"), "po", "po", "vdd"),
+            ("pn", pair, *long_p, get("devices", "vmin_copy", "fingers"), "v_min", "po", "vdd"),
+            ("pi", pair, *long_p, get("devices", "i0_source", "fingers"), "i0", "po", "vdd"),
         ],
         [
+            ("pd", pair, *p, diode, "vp", "vp", "vdd"),
             ("pk_b", pair, *p, degenerated - half, "vn", "vp", "vr"),
-            ("px", pair, *p, get("devices", "vmax_copy", "fingers"), "v_max", "vp", "vdd"),
-            ("pn", pair, *p, get("devices", "vmin_copy", "fingers"), "v_min", "vp", "vdd"),
-            ("pi", pair, *p, get("devices", "i0_source", "fingers"), "i0", "vp", "vdd"),
+            ("pf", pair, *p, get(*ctat, "follower_fingers"), "vs", "d", "c"),
+            ("pc", pair, *sensing, get(*ctat, "fingers"), "d", "c", "vdd"),
+            ("pj", pair, *p, get(*ctat, "injection_fingers"), "vs", "vp", "vdd"),
         ],
     ]
+
+    # the sum diode between its two copies
     lower = [
         ("nd", mirror, *n, mirror_in, "vn", "vn", "vss"),
         ("no", mirror, *n, mirror_out, "vp", "vn", "vss"),
-        ("ss", mirror, *n, startup["sense_fingers"], "st", "vn", "vss"),
+        ("ss", mirror, *n, get("reference", "startup", "sense_fingers"), "st", "vn", "vss"),
         ("st", mirror, *kick, 1, "vp", "st", "vss"),
         ("nx", mirror, *n, get("devices", "vmax_diode", "fingers"), "v_max", "v_max", "vss"),
         ("nn", mirror, *n, get("devices", "vmin_diode", "fingers"), "v_min", "v_min", "vss"),
+        ("nb", mirror, *long_n, get(*ctat, "loop_fingers"), "d", "vs", "vss"),
+        ("ns", mirror, *long_n, get(*ctat, "sum_fingers"), "vs", "vs", "vss"),
+        ("nc", mirror, *long_n, get(*output, "copy_fingers"), "po", "vs", "vss"),
     ]
     return upper, lower
 
@@ -220,7 +237,7 @@ def draw(sizing_path=SIZING):
     join_tap_implants(d, lower_box, lower_taps, "psdm", "low")
 
     # channel
-    nets = ["vss", "vn", "st", "v_max", "v_min", "vp", "i0", "vr", "vdd"]
+    nets = ["vss", "vn", "st", "v_max", "v_min", "vs", "d", "po", "vp", "i0", "c", "vr", "vdd"]
     channel_y0 = lower_ring[3] + CHANNEL_MARGIN
     tracks = {net: r.snap(channel_y0 + index * PITCH) for index, net in enumerate(nets)}
     channel_y1 = tracks[nets[-1]] + CHANNEL_MARGIN
@@ -241,6 +258,8 @@ def draw(sizing_path=SIZING):
     for _, _, taps in inner_rows:
         y0 = max(tap[1] for tap in taps) - r.IMPLANT_ENCLOSURE
         y1 = min(tap[3] for tap in taps) + r.IMPLANT_ENCLOSURE
+        if y1 <= y0:
+            raise ParameterError("an inner p row holds devices whose taps do not line up")
         d.rect("nsdm", upper_box[0] - r.RING_CLEARANCE, y0, upper_box[2] + r.RING_CLEARANCE, y1)
         for tap in taps:
             router.drop("vdd", "met1", tap)
@@ -255,30 +274,36 @@ def draw(sizing_path=SIZING):
     router.drop("vss", "met1", band(lower_ring, r.IMPLANT_ENCLOSURE, "top"))
     router.drop("vdd", "met1", band(upper_ring, r.NWELL_ENCLOSURE, "bottom"))
 
-    # resistor above the channel, right of the p rows
-    legs, leg = get("reference", "legs"), get("reference", "leg_length_um")
-    resistor = Serpentine(f"{NAME}_resistor", int(legs), float(leg)).draw()
-    rx0, ry0, rx1, ry1 = resistor.bounds()
-    right = max(lower_ring[2], upper_ring[2]) + BLOCK_GAP
-    resistor_pins = stamp(d, resistor, r.snap(right - rx0), r.snap(channel_y1 - ry0))
-    router.drop("vdd", "met2", pin_box(resistor_pins, "a")[1])
-    router.drop("vr", "met2", pin_box(resistor_pins, "b")[1])
-    router.drop("vss", "met1", pin_box(resistor_pins, "vss")[1])
-    d.pin("vss", "met1", pin_box(resistor_pins, "vss")[1])
-
-    # capacitors below the channel, right of the n row
-    startup = get("reference", "startup")
-    decoupling = get("reference", "decoupling")
-    capacitors = [
-        ("startup", MimArray(f"{NAME}_startup", float(startup["cap_width_um"]), float(startup["cap_length_um"]), 1, 1), "st", "vdd"),
-        ("max", MimArray(f"{NAME}_max", float(decoupling["unit_um"]), float(decoupling["unit_um"]), 1, int(decoupling["units"])), "v_max", "vss"),
-        ("min", MimArray(f"{NAME}_min", float(decoupling["unit_um"]), float(decoupling["unit_um"]), 1, int(decoupling["units"])), "v_min", "vss"),
+    # both strings above the p rows, side by side, the core's over the pair
+    strings = [
+        ("resistor", get("reference", "legs"), get("reference", "leg_length_um"), "vr"),
+        ("ctat_resistor", get("reference", "ctat", "legs"), get("reference", "ctat", "leg_length_um"), "c"),
     ]
-    x = lower_ring[2] + MIM_CLEARANCE + STUB
-    for _, array, top_net, bottom_net in capacitors:
+    x = upper_ring[0]
+    for name, legs, leg, bottom_net in strings:
+        resistor = Serpentine(f"{NAME}_{name}", int(legs), float(leg)).draw()
+        rx0, ry0, rx1, ry1 = resistor.bounds()
+        dx, dy = r.snap(x - rx0), r.snap(upper_ring[3] + BLOCK_GAP - ry0)
+        resistor_pins = stamp(d, resistor, dx, dy)
+        router.drop("vdd", "met2", pin_box(resistor_pins, "a")[1])
+        router.drop(bottom_net, "met2", pin_box(resistor_pins, "b")[1])
+        router.drop("vss", "met1", pin_box(resistor_pins, "vss")[1])
+        d.pin("vss", "met1", pin_box(resistor_pins, "vss")[1])
+        x = r.snap(rx1 + dx + BLOCK_GAP)
+
+    # capacitors in a row below the n row, top plates strapped up toward it
+    startup = (float(get("reference", "startup", "cap_width_um")), float(get("reference", "startup", "cap_length_um")))
+    side, units = float(get("reference", "decoupling", "unit_um")), int(get("reference", "decoupling", "units"))
+    capacitors = [
+        (MimArray(f"{NAME}_startup", *startup, 1, 1), "st", "vdd"),
+        (MimArray(f"{NAME}_max", side, side, units, 1), "v_max", "vss"),
+        (MimArray(f"{NAME}_min", side, side, units, 1), "v_min", "vss"),
+    ]
+    x = lower_ring[0] + STUB + MIM_CLEARANCE
+    for array, top_net, bottom_net in capacitors:
         drawing = array.draw()
         cx0, cy0, cx1, cy1 = drawing.bounds()
-        dx, dy = r.snap(x - cx0), r.snap(channel_y0 - CHANNEL_MARGIN - 2.0 - cy1)
+        dx, dy = r.snap(x - cx0), r.snap(lower_ring[1] - BLOCK_GAP - cy1)
         pins = stamp(d, drawing, dx, dy)
         top = pin_box(pins, "top")[1]
         bottom = pin_box(pins, "bottom")[1]
