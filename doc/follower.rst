@@ -226,7 +226,8 @@ resistor_tc  ``python3 -m walp.resistor_tc``, a command that ``signoff`` runs
              res_xhigh_po body by the kit's temperature term at the corner's
              temperature and runs the idle and 10 pF sine decks on that
              netlist. It prints ``idle_supply_ua``, ``sine_error_mv`` and
-             ``reference_na``, the current in the reference's resistor string.
+             ``reference_na``, the reference's output unit i_0 in the idle
+             bench.
 ===========  ===================================================================
 
 Results

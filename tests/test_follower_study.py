@@ -142,42 +142,61 @@ def hand_term(sheet, temperature):
 
 def test_slow_and_cold_crossing_scales_by_the_temperature_term_alone():
     # the header loads the high sheet already, so about 1.18, not 1.36
-    scale, model = study.crossing_scale("slow_cold", study.kit_folder())
+    scale, model = study.crossing_scale("ss_cold", study.kit_folder())
     assert scale == pytest.approx(hand_term(2300, -40), rel=1e-9)
     assert scale == pytest.approx(1.182, abs=1e-3)
     assert model["offset_um"] == pytest.approx(0.0592)
 
 
 @pytest.mark.parametrize("point, sheet, temperature", [
-    ("tt", 2000, 27), ("fast_hot_low_supply", 1700, 85), ("fast_devices_high_resistor", 2300, -40),
+    ("tt", 2000, 27), ("ff_hot", 1700, 85), ("ff_high_cold", 2300, -40), ("ss_low_hot", 1700, 85),
 ])
 def test_crossing_scale_at_the_header_sheet(point, sheet, temperature):
     assert study.crossing_scale(point, study.kit_folder())[0] == pytest.approx(hand_term(sheet, temperature), rel=1e-9)
 
 
 def test_header_sets_the_corner_factor_on_its_own_line():
-    assert "\n.param corner_factor=1\n" in study.header("slow_cold", study.kit_folder())
+    assert "\n.param corner_factor=1\n" in study.header("ss_cold", study.kit_folder())
 
 
-def test_crossing_scales_the_reference_string_only():
+def test_crossing_scales_both_strings_of_the_reference_only():
     plain = study.variant_netlist(SIZING, "design")
-    scale, model = study.crossing_scale("slow_cold", study.kit_folder())
+    scale, model = study.crossing_scale("ss_cold", study.kit_folder())
     scaled = study.variant_netlist(SIZING, "design", scale=scale, model=model)
     assert "Vresistor_tc_sense" not in scaled and "Vresistor_tc_sense" not in plain
+    assert "resistor_tc_probe" not in scaled
     assert scaled.count("res_xhigh_po_0p35") == plain.count("res_xhigh_po_0p35")
     assert scaled.split(".subckt walp_follower")[1] == plain.split(".subckt walp_follower")[1]
-    length = SIZING["reference"]["leg_length_um"]
-    assert f"l={0.0592 + (length - 0.0592) * scale:.6g}" in scaled.lower()
+    for string in (SIZING["reference"], SIZING["reference"]["ctat"]):
+        length = f"l={0.0592 + (string['leg_length_um'] - 0.0592) * scale:.6g}"
+        assert scaled.lower().count(length) >= string["legs"]
+    core, ctat = SIZING["reference"]["legs"], SIZING["reference"]["ctat"]["legs"]
+    lengthened = [line for line in scaled.splitlines() if "res_xhigh_po_0p35" in line and line.split()[1] == "vdd"]
+    assert [line.split()[0] for line in lengthened] == ["XR1", "XRC1"]
+    assert scaled.count("\nXR") == core + ctat
 
 
+@pytest.mark.parametrize("string", [("reference",), ("reference", "ctat")], ids=["core", "gate-source"])
 @pytest.mark.parametrize("legs", [-1, 1], ids=["one fewer", "one more"])
-def test_crossing_with_other_legs_than_sizing_fails(legs, monkeypatch):
+def test_crossing_with_other_legs_than_sizing_fails(string, legs, monkeypatch):
     # sizing.json counts one leg more or fewer than the reference's netlist, written from the original
     reference = study.reference_netlist.netlist(SIZING)
     monkeypatch.setattr(study.reference_netlist, "netlist", lambda data: reference)
     data = json.loads(json.dumps(SIZING))
-    data["reference"]["legs"] += legs
+    target = data
+    for key in string:
+        target = target[key]
+    target["legs"] += legs
     with pytest.raises(study.resistor_tc.ResistorError, match="res_xhigh_po legs"):
+        study.variant_netlist(data, "design", scale=1.0, model={"offset_um": 0.0592})
+
+
+def test_crossing_without_the_gate_source_length_in_sizing_fails(monkeypatch):
+    reference = study.reference_netlist.netlist(SIZING)
+    monkeypatch.setattr(study.reference_netlist, "netlist", lambda data: reference)
+    data = json.loads(json.dumps(SIZING))
+    del data["reference"]["ctat"]["leg_length_um"]
+    with pytest.raises(study.sizing_file.SizingFileError, match="reference.ctat.leg_length_um"):
         study.variant_netlist(data, "design", scale=1.0, model={"offset_um": 0.0592})
 
 
@@ -203,6 +222,9 @@ def test_crossing_table_gives_the_applied_scale_and_the_resistance_against_nomin
         results[(kind, name, point, load, offset)] = value[kind]
     study.print_crossings(results)
     rows = {line.split()[0]: line.split()[1:] for line in capsys.readouterr().out.splitlines()[1:]}
-    assert rows["slow_cold"] == ["1.235", "39.99", "40.0", "190.0", "1.182", "1.359"]
-    assert rows["fast_hot_low_supply"][4:] == ["0.871", "0.740"]
+    assert rows["ss_cold"] == ["1.235", "39.99", "40.0", "190.0", "1.182", "1.359"]
+    assert rows["ff_hot"][4:] == ["0.871", "0.740"]
+    # low sheet at -40 C: 1 + (1.47e-3 + 5e-7 * 1700) * 65 + 2.7e-6 * 65^2 = 1.1622, times 1700 / 2000
+    assert rows["ss_low_cold"][4:] == ["1.162", "0.988"]
     assert rows["tt"][4:] == ["0.995", "0.995"]
+    assert len(rows) == 9

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from walp import resistor_tc
+from walp import resistor_tc, waveforms
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "resistor_tc"
@@ -24,12 +24,18 @@ def header(resistor="high", temperature=-40, corner_factor=1):
     return "\n".join(lines) + "\n"
 
 
-def legs(*lines, name="walp_reference"):
-    return "\n".join([f".subckt {name} vdd vss", *lines, f".ends {name}"]) + "\n"
+def legs(*lines, name="walp_reference", ports="vdd vss v_max v_min i0"):
+    return "\n".join([f".subckt {name} {ports}", *lines, f".ends {name}"]) + "\n"
 
 
-TWO_LEGS = legs("XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=10",
-                "XR2 r1 vr vss sky130_fd_pr__res_xhigh_po_0p35 L=20")
+# both strings from vdd, and the output device into i0
+STRINGS = ("XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=10",
+           "XR2 r1 vr vss sky130_fd_pr__res_xhigh_po_0p35 L=20",
+           "XRC1 vdd rc1 vss sky130_fd_pr__res_xhigh_po_0p35 L=4",
+           "XRC2 rc1 c vss sky130_fd_pr__res_xhigh_po_0p35 L=6")
+OUTPUT = "XMPI i0 po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=6"
+REFERENCE = legs(*STRINGS, OUTPUT)
+SENSE = f"{resistor_tc.SENSE_SOURCE} i0 {resistor_tc.SENSED_PORT} 0"
 
 
 def lengths(text):
@@ -99,27 +105,58 @@ def test_temperature_reads_a_number():
 
 # netlist edit
 
-def test_every_body_is_lengthened_and_the_heads_stay():
-    text = resistor_tc.scaled_netlist(TWO_LEGS, 1.2, 0.0592, count=2, total_length=30)
-    assert lengths(text) == pytest.approx([0.0592 + (10 - 0.0592) * 1.2, 0.0592 + (20 - 0.0592) * 1.2], rel=1e-5)
+def test_every_body_of_both_strings_is_lengthened_and_the_heads_stay():
+    text = resistor_tc.scaled_netlist(REFERENCE, 1.2, 0.0592, count=4, total_length=40)
+    assert lengths(text) == pytest.approx([0.0592 + (length - 0.0592) * 1.2 for length in (10, 20, 4, 6)], rel=1e-5)
+    assert "XR1 vdd r1 vss " in text and "XRC1 vdd rc1 vss " in text
 
 
-def test_sense_sits_in_the_legs_subcircuit():
-    text = legs("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt W=3 L=1.5", name="other") + TWO_LEGS
+def test_output_is_sensed_at_the_reference_port():
+    text = legs("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt W=3 L=1.5", name="other", ports="a i0") + REFERENCE
     lines = resistor_tc.scaled_netlist(text, 1.0, 0.0592).splitlines()
     assert lines[0] == f".global {resistor_tc.PROBE}"
+    assert lines[1] == ".subckt other a i0"
+    assert f".subckt walp_reference vdd vss v_max v_min {resistor_tc.SENSED_PORT}" in lines
     ends = lines.index(".ends walp_reference")
-    assert lines[ends - 2] == f"{resistor_tc.SENSE_SOURCE} vdd {resistor_tc.SENSE_TOP} 0"
-    assert lines[ends - 1].startswith(f"Hresistor_tc_probe {resistor_tc.PROBE} 0 {resistor_tc.SENSE_SOURCE} ")
-    assert any(line.startswith(f"XR1 {resistor_tc.SENSE_TOP} r1 ") for line in lines)
+    assert lines[ends - 2] == SENSE
+    assert lines[ends - 1] == f"Hresistor_tc_probe {resistor_tc.PROBE} 0 {resistor_tc.SENSE_SOURCE} 1e9"
+    assert OUTPUT in lines
+    assert sum(resistor_tc.SENSE_SOURCE in line for line in lines) == 2
 
 
-def test_extracted_form_is_found_by_model_name():
-    text = legs("X113 net_88_28_42_03 vdd__2 vss sky130_fd_pr__res_xhigh_po_0p35 l=23.51",
-                "X4 net_95_28_42_03 net_94", "+ vss sky130_fd_pr__res_xhigh_po_0p35 l=23.51")
+def test_extracted_form_with_its_own_port_order_and_continuations():
+    text = (".subckt walp_reference i0 v_min vss\n+ vdd v_max\n"
+            "X113 net_88_28_42_03 vdd__2 vss sky130_fd_pr__res_xhigh_po_0p35 l=23.51\n"
+            "X4 net_95_28_42_03 net_94\n+ vss sky130_fd_pr__res_xhigh_po_0p35 l=23.51\n"
+            "X7 i0 po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6\n.ends\n")
     scaled = resistor_tc.scaled_netlist(text, 1.5, 0.0592, count=2, total_length=47.02)
     assert lengths(scaled) == pytest.approx([0.0592 + 23.4508 * 1.5] * 2, rel=1e-5)
-    assert f"{resistor_tc.SENSE_SOURCE} vdd__2 {resistor_tc.SENSE_TOP} 0" in scaled
+    lines = scaled.splitlines()
+    assert lines[1] == f".subckt walp_reference {resistor_tc.SENSED_PORT} v_min vss vdd v_max"
+    assert lines[-3:] == [SENSE, f"Hresistor_tc_probe {resistor_tc.PROBE} 0 {resistor_tc.SENSE_SOURCE} 1e9", ".ends"]
+
+
+def test_upper_case_names_are_found():
+    text = REFERENCE.replace("walp_reference", "WALP_REFERENCE").replace(".subckt", ".SUBCKT").replace(" i0", " I0")
+    scaled = resistor_tc.scaled_netlist(text, 1.0, 0.0592)
+    assert f".SUBCKT WALP_REFERENCE vdd vss v_max v_min {resistor_tc.SENSED_PORT}" in scaled
+    assert f"{resistor_tc.SENSE_SOURCE} I0 {resistor_tc.SENSED_PORT} 0" in scaled
+
+
+@pytest.mark.parametrize("text, message", [
+    (legs(*STRINGS, OUTPUT, name="walp_follower"), "0 subcircuits walp_reference"),
+    (REFERENCE + REFERENCE, "2 subcircuits walp_reference"),
+    (legs(*STRINGS, ports="vdd vss v_max v_min out"), "0 ports i0"),
+    (legs(*STRINGS, ports="vdd vss i0 v_min i0"), "2 ports i0"),
+    (REFERENCE.replace(".ends walp_reference", ".ends other"), "no .ends of its own"),
+    (REFERENCE.replace(".ends walp_reference\n", ""), "no .ends of its own"),
+    (REFERENCE.replace(".ends walp_reference", ".subckt other a\n.ends other"), "no .ends of its own"),
+], ids=["no reference", "two references", "no i0", "two i0", "other end", "no end", "next subcircuit first"])
+def test_netlist_without_one_reference_output_fails(text, message):
+    with pytest.raises(resistor_tc.ResistorError, match=message):
+        resistor_tc.scaled_netlist(text, 1.0, 0.0592)
+    # without the sense the same netlist scales
+    assert lengths(resistor_tc.scaled_netlist(text, 1.0, 0.0592, sense=False))
 
 
 def test_netlist_without_resistor_fails():
@@ -127,27 +164,20 @@ def test_netlist_without_resistor_fails():
         resistor_tc.scaled_netlist(legs("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt W=3 L=1.5"), 1.0, 0.0592)
 
 
-@pytest.mark.parametrize("count", [1, 3])
-def test_count_unlike_sizing_fails(count):
-    with pytest.raises(resistor_tc.ResistorError, match=f"2 res_xhigh_po legs, sizing.json {count}"):
-        resistor_tc.scaled_netlist(TWO_LEGS, 1.0, 0.0592, count=count, total_length=30)
+@pytest.mark.parametrize("count", [3, 5])
+def test_count_one_off_sizing_fails(count):
+    with pytest.raises(resistor_tc.ResistorError, match=f"4 res_xhigh_po legs, sizing.json {count}"):
+        resistor_tc.scaled_netlist(REFERENCE, 1.0, 0.0592, count=count, total_length=40)
 
 
-@pytest.mark.parametrize("total, fails", [(30 * (1 + 1.1e-3), True), (30 * (1 - 1.1e-3), True),
-                                          (30 * (1 + 0.9e-3), False), (30 * (1 - 0.9e-3), False)])
+@pytest.mark.parametrize("total, fails", [(40 * (1 + 1.1e-3), True), (40 * (1 - 1.1e-3), True),
+                                          (40 * (1 + 0.9e-3), False), (40 * (1 - 0.9e-3), False)])
 def test_total_length_just_past_the_tolerance_fails(total, fails):
     if fails:
-        with pytest.raises(resistor_tc.ResistorError, match="add up to 30 um"):
-            resistor_tc.scaled_netlist(TWO_LEGS, 1.0, 0.0592, count=2, total_length=total)
+        with pytest.raises(resistor_tc.ResistorError, match="add up to 40 um"):
+            resistor_tc.scaled_netlist(REFERENCE, 1.0, 0.0592, count=4, total_length=total)
     else:
-        resistor_tc.scaled_netlist(TWO_LEGS, 1.0, 0.0592, count=2, total_length=total)
-
-
-def test_two_legs_on_the_supply_fail():
-    text = legs("XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=10",
-                "XR2 vdd vr vss sky130_fd_pr__res_xhigh_po_0p35 L=20")
-    with pytest.raises(resistor_tc.ResistorError, match="2 res_xhigh_po legs touch vdd"):
-        resistor_tc.scaled_netlist(text, 1.0, 0.0592)
+        resistor_tc.scaled_netlist(REFERENCE, 1.0, 0.0592, count=4, total_length=total)
 
 
 @pytest.mark.parametrize("line", ["XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=ten",
@@ -155,13 +185,43 @@ def test_two_legs_on_the_supply_fail():
                                   "XR1 vdd r1 sky130_fd_pr__res_xhigh_po_0p35 L=10"])
 def test_garbled_resistor_line_fails(line):
     with pytest.raises(resistor_tc.ResistorError, match="resistor l"):
-        resistor_tc.scaled_netlist(legs(line), 1.0, 0.0592)
+        resistor_tc.scaled_netlist(legs(line, OUTPUT), 1.0, 0.0592)
 
 
-def test_sizing_gives_the_reference_string():
-    count, total = resistor_tc.expected_legs()
-    assert count == SIZING["reference"]["legs"]
-    assert total == pytest.approx(SIZING["reference"]["legs"] * SIZING["reference"]["leg_length_um"])
+def test_sizing_gives_both_strings():
+    count, total = resistor_tc.expected_legs(CASES / "two_strings.json")
+    assert count == 28 + 110
+    assert total == pytest.approx(28 * 24.5 + 110 * 23.51)
+
+
+def sizing_with(tmp_path, edit):
+    data = json.loads((CASES / "two_strings.json").read_text())
+    edit(data["reference"])
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda reference: reference.pop("ctat"), "no reference.ctat.legs"),
+    (lambda reference: reference["ctat"].pop("leg_length_um"), "no reference.ctat.leg_length_um"),
+    (lambda reference: reference.update(legs="28"), "reference.legs = '28' is not a whole count"),
+    (lambda reference: reference.update(legs=0), "reference.legs = 0 is not a whole count"),
+    (lambda reference: reference["ctat"].update(legs=True), "reference.ctat.legs = True is not a whole count"),
+    (lambda reference: reference["ctat"].update(leg_length_um=-23.51), "leg_length_um = -23.51 is not a positive"),
+    (lambda reference: reference.update(leg_length_um=None), "leg_length_um = None is not a positive"),
+], ids=["no ctat", "no ctat length", "text count", "zero count", "true count", "negative length", "no length"])
+def test_sizing_without_both_strings_fails(tmp_path, edit, message):
+    with pytest.raises((resistor_tc.ResistorError, resistor_tc.sizing_file.SizingFileError), match=message):
+        resistor_tc.expected_legs(sizing_with(tmp_path, edit))
+
+
+def test_garbled_sizing_fails(tmp_path):
+    (tmp_path / "sizing.json").write_text('{"reference": {"legs": 28,')
+    with pytest.raises(resistor_tc.sizing_file.SizingFileError):
+        resistor_tc.expected_legs(tmp_path / "sizing.json")
+    with pytest.raises(resistor_tc.sizing_file.SizingFileError):
+        resistor_tc.expected_legs(tmp_path / "missing.json")
 
 
 def test_bench_deck_refuses_its_own_models(tmp_path):
@@ -174,6 +234,12 @@ def test_bench_deck_refuses_its_own_models(tmp_path):
         resistor_tc.bench_deck(deck, "header.spice", "netlist.spice")
 
 
+def test_run_holds_ngspice_to_one_thread(tmp_path):
+    deck = "* threads\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho threads = $num_threads\n.endc\n.end\n"
+    printed = resistor_tc.run(deck, tmp_path)
+    assert "threads = 1" in printed
+
+
 def test_command_outside_signoff_fails():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "walp.resistor_tc"], cwd=ROOT, capture_output=True, text=True,
@@ -184,7 +250,7 @@ def test_command_outside_signoff_fails():
 
 def test_command_with_unreadable_temperature_fails(tmp_path):
     (tmp_path / "header.spice").write_text(header())
-    (tmp_path / "cells.spice").write_text(TWO_LEGS)
+    (tmp_path / "cells.spice").write_text(REFERENCE)
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_TEMP="cold", SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "walp.resistor_tc"], cwd=ROOT, capture_output=True, text=True,
@@ -195,12 +261,19 @@ def test_command_with_unreadable_temperature_fails(tmp_path):
 
 # in signoff's own model set
 
-def signoff_sim(config, bench, *arguments):
+def signoff_run(config, bench, *arguments):
+    """The values signoff sim prints for each corner and point, and the folder it ran in."""
     result = subprocess.run(["signoff", "sim", config, bench, *arguments], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     found = re.findall(rf"^{bench} (\S+)(?: (\S+))?: (.*)$", result.stdout, re.MULTILINE)
-    assert found, result.stdout
-    return {(corner, at): dict(pair.split("=") for pair in values.split(", ")) for corner, at, values in found}
+    folder = re.search(r"runs in (\S+)$", result.stdout, re.MULTILINE)
+    assert found and folder, result.stdout
+    values = {(corner, at): dict(pair.split("=") for pair in values.split(", ")) for corner, at, values in found}
+    return values, ROOT / folder.group(1)
+
+
+def signoff_sim(config, bench, *arguments):
+    return signoff_run(config, bench, *arguments)[0]
 
 
 def test_signoff_models_give_the_body_no_temperature_coefficient():
@@ -223,7 +296,13 @@ def test_one_scaled_leg_against_the_kit_formula():
         assert expected == pytest.approx(about, abs=0.005)
 
 
-def test_scaling_holds_on_the_reference_extraction():
+def string_lengths(scale, offset):
+    strings = [SIZING["reference"], SIZING["reference"]["ctat"]]
+    return sorted(offset + (string["leg_length_um"] - offset) * scale for string in strings
+                  for _ in range(string["legs"]))
+
+
+def test_scaling_and_sense_hold_on_the_reference_extraction():
     build("walp.blocks.reference_netlist", "walp.blocks.reference_layout")
     result = subprocess.run(["signoff", "extract", "signoff/walp.toml", "walp_reference"], cwd=ROOT,
                             capture_output=True, text=True)
@@ -232,11 +311,13 @@ def test_scaling_holds_on_the_reference_extraction():
     count, total = resistor_tc.expected_legs()
     model = resistor_tc.body_model(MODELS.read_text())
     scaled = resistor_tc.scaled_netlist(extracted, 1.25, model["offset_um"], count, total)
-    leg = SIZING["reference"]["leg_length_um"]
-    assert lengths(scaled) == pytest.approx([model["offset_um"] + (leg - model["offset_um"]) * 1.25] * count, rel=1e-5)
-    assert scaled.count(f"{resistor_tc.SENSE_SOURCE} vdd") == 1
-    with pytest.raises(resistor_tc.ResistorError, match="sizing.json"):
-        resistor_tc.scaled_netlist(extracted, 1.25, model["offset_um"], count + 1, total)
+    assert sorted(lengths(scaled)) == pytest.approx(string_lengths(1.25, model["offset_um"]), rel=1e-5)
+    head = next(line for line in scaled.splitlines() if line.lower().startswith(".subckt walp_reference"))
+    assert resistor_tc.SENSED_PORT in head.split() and "i0" not in head.lower().split()
+    assert scaled.count(f"{resistor_tc.SENSE_SOURCE} i0 {resistor_tc.SENSED_PORT} 0") == 1
+    for legs in (count - 1, count + 1):
+        with pytest.raises(resistor_tc.ResistorError, match="sizing.json"):
+            resistor_tc.scaled_netlist(extracted, 1.25, model["offset_um"], legs, total)
 
 
 def build(*modules):
@@ -248,19 +329,35 @@ def build(*modules):
 def test_stand_in_at_tt_agrees_with_the_plain_benches():
     # at 27 C the term is 0.995, so the stand-in must read as signoff's own idle and sine benches do
     build("walp.blocks.reference_netlist", "walp.blocks.follower_netlist", "walp.benches")
-    stand_in = signoff_sim("signoff/walp.toml", "resistor_tc", "--corner", "tt")[("tt", "")]
-    idle = signoff_sim("signoff/walp.toml", "idle", "--corner", "tt")[("tt", "")]
-    sine = signoff_sim("signoff/walp.toml", "sine", "--corner", "tt")[("tt", "")]
+    values, folder = signoff_run("signoff/walp.toml", "resistor_tc", "--corner", "tt")
+    stand_in = values[("tt", "")]
+    # the nominal runs alone: idle also runs mismatch samples at tt, all at once
+    idle = signoff_sim("signoff/walp.toml", "idle", "--corner", "tt", "--samples", "0")[("tt", "")]
+    sine = signoff_sim("signoff/walp.toml", "sine", "--corner", "tt", "--samples", "0")[("tt", "")]
     assert float(stand_in["temperature_scale"]) == pytest.approx(by_hand(2000, 27), rel=1e-4)
     assert float(stand_in["idle_supply_ua"]) == pytest.approx(float(idle["supply_ua"]), rel=0.02)
     assert float(stand_in["sine_error_mv"]) == pytest.approx(float(sine["error_mv"]), abs=1.0)
-    # the string's current against the hand sizing's I_ref, to catch a lost factor or sign of the probe
-    assert float(stand_in["reference_na"]) == pytest.approx(SIZING["currents"]["i_ref"] * 1e9, rel=0.05)
+
+    # the probe against MPI's own drain current in the idle bench without the sense, to catch a lost
+    # factor or sign of the probe and a sense that moves the reference
+    run = folder / "resistor_tc" / "tt"
+    device = "@m.xdut.xreference.xmpi.msky130_fd_pr__pfet_01v8_lvt[id]"
+    plain = run / "scaled_saved.spice"
+    plain.write_text((run / "scaled.spice").read_text() + f".save all {device}\n")
+    deck = resistor_tc.bench_deck(resistor_tc.IDLE_DECK, run / "header.spice", plain, [f"wrdata device.txt {device}"])
+    resistor_tc.run(deck, run / "device")
+    table = waveforms.load(run / "device" / "device.txt", ("time", device))
+    end = table["time"][-1]
+    drain = waveforms.window_mean(table["time"], table[device], end - 20e-6, end)
+    assert float(stand_in["reference_na"]) == pytest.approx(drain * 1e9, rel=0.01)
+    # and against the hand sizing's i_0, loosely, for a factor of 2
+    assert float(stand_in["reference_na"]) == pytest.approx(SIZING["currents"]["i_0"] * 1e9, rel=0.2)
 
 
 def test_plain_form_has_no_sense_and_the_same_lengths():
-    sensed = resistor_tc.scaled_netlist(TWO_LEGS, 1.2, 0.0592, count=2, total_length=30)
-    plain = resistor_tc.scaled_netlist(TWO_LEGS, 1.2, 0.0592, count=2, total_length=30, sense=False)
+    sensed = resistor_tc.scaled_netlist(REFERENCE, 1.2, 0.0592, count=4, total_length=40)
+    plain = resistor_tc.scaled_netlist(REFERENCE, 1.2, 0.0592, count=4, total_length=40, sense=False)
     assert lengths(plain) == lengths(sensed)
     assert resistor_tc.PROBE not in plain and resistor_tc.SENSE_SOURCE not in plain
-    assert plain.splitlines()[1] == "XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=11.9882"
+    assert plain.splitlines()[:2] == [".subckt walp_reference vdd vss v_max v_min i0",
+                                      "XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=11.9882"]

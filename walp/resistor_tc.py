@@ -21,10 +21,15 @@ NUMBER = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)"
 # total body length against sizing.json, for rounding of printed lengths
 LENGTH_TOLERANCE = 1e-3
 
-# sense of the string's current, brought out on a global node at 1 V per nA
+# sense of the reference's output i0, brought out on a global node at 1 V per nA
+REFERENCE = "walp_reference"
+OUTPUT_PORT = "i0"
+SENSED_PORT = "resistor_tc_i0"
 SENSE_SOURCE = "Vresistor_tc_sense"
-SENSE_TOP = "resistor_tc_top"
 PROBE = "resistor_tc_probe"
+
+# the core's string and the gate-source string, both in sizing.json
+STRINGS = (("reference",), ("reference", "ctat"))
 
 
 class ResistorError(ValueError):
@@ -139,11 +144,11 @@ def resistor_fields(line):
     return model, lengths[0], length
 
 
-def scaled_netlist(text, scale, offset, count=None, total_length=None, supply="vdd", sense=True):
+def scaled_netlist(text, scale, offset, count=None, total_length=None, sense=True):
     """The netlist with every res_xhigh_po body lengthened by scale, heads unchanged, and with sense the
-    current of the one leg on the supply brought out on the global node PROBE. count and total_length,
-    where given, are checked against the legs found."""
-    lines, found, on_supply = [], [], []
+    reference's output current brought out on the global node PROBE. count and total_length, where given,
+    are checked against the legs found."""
+    lines, found = [], []
     for line in joined_lines(text):
         fields = resistor_fields(line)
         if fields:
@@ -151,12 +156,6 @@ def scaled_netlist(text, scale, offset, count=None, total_length=None, supply="v
             _, position, length = fields
             found.append(length)
             tokens[position] = f"{tokens[position][:2]}{offset + (length - offset) * scale:.6g}"
-            terminals = [index for index in (1, 2) if tokens[index] == supply or tokens[index].startswith(supply + "__")]
-            if terminals:
-                on_supply.append(len(lines))
-                if sense:
-                    tokens[terminals[0]], sense_node = SENSE_TOP, tokens[terminals[0]]
-                    tokens.append(f"$ {sense_node}")
             line = " ".join(tokens)
         lines.append(line)
 
@@ -167,28 +166,53 @@ def scaled_netlist(text, scale, offset, count=None, total_length=None, supply="v
     if total_length is not None and abs(sum(found) - total_length) > LENGTH_TOLERANCE * total_length:
         raise ResistorError(f"the res_xhigh_po legs add up to {sum(found):.6g} um of length,"
                             f" sizing.json {total_length:.6g} um")
-    if len(on_supply) != 1:
-        raise ResistorError(f"{len(on_supply)} res_xhigh_po legs touch {supply}, expected one")
-
     if not sense:
         return "\n".join(lines) + "\n"
+    return "\n".join([f".global {PROBE}"] + sensed_output(lines)) + "\n"
 
-    # the sense source goes in the same subcircuit as its leg
-    index = on_supply[0]
-    line, sense_node = lines[index].rsplit(" $ ", 1)
-    lines[index] = line
-    ends = next((number for number in range(index, len(lines)) if lines[number].lower().startswith(".ends")), None)
-    if ends is None:
-        raise ResistorError("the leg on the supply sits in no subcircuit")
-    lines[ends:ends] = [f"{SENSE_SOURCE} {sense_node} {SENSE_TOP} 0",
+
+def sensed_output(lines):
+    """The joined lines with the reference's port i0 renamed SENSED_PORT, and a zero-volt source from the
+    inner i0 to that port, so that the current the reference sources into i0 reads positive on PROBE."""
+    starts = [number for number, line in enumerate(lines)
+              if [token.lower() for token in line.split()[:2]] == [".subckt", REFERENCE]]
+    if len(starts) != 1:
+        raise ResistorError(f"the netlist holds {len(starts)} subcircuits {REFERENCE}, expected one")
+    start = starts[0]
+    tokens = lines[start].split()
+    ports = [index for index in range(2, len(tokens)) if tokens[index].lower() == OUTPUT_PORT]
+    if len(ports) != 1:
+        raise ResistorError(f"the subcircuit {REFERENCE} has {len(ports)} ports {OUTPUT_PORT}, expected one")
+    inner, tokens[ports[0]] = tokens[ports[0]], SENSED_PORT
+    lines[start] = " ".join(tokens)
+
+    ends = next((number for number in range(start + 1, len(lines))
+                 if lines[number].split()[:1] and lines[number].split()[0].lower() in (".ends", ".subckt")), None)
+    names = [token.lower() for token in lines[ends].split()] if ends is not None else []
+    if names not in ([".ends"], [".ends", REFERENCE]):
+        raise ResistorError(f"the subcircuit {REFERENCE} has no .ends of its own")
+    lines[ends:ends] = [f"{SENSE_SOURCE} {inner} {SENSED_PORT} 0",
                         f"Hresistor_tc_probe {PROBE} 0 {SENSE_SOURCE} 1e9"]
-    return "\n".join([f".global {PROBE}"] + lines) + "\n"
+    return lines
 
 
 def expected_legs(sizing_path=SIZING):
-    get = sizing_file.reader(sizing_path)
-    legs, length = get("reference", "legs"), get("reference", "leg_length_um")
-    return legs, legs * length
+    return string_legs(sizing_file.reader(sizing_path))
+
+
+def string_legs(get):
+    """Legs of both strings and their total length, from a lookup get(*keys) into sizing.json."""
+    count, total = 0, 0.0
+    for string in STRINGS:
+        name = ".".join(string)
+        legs, length = get(*string, "legs"), get(*string, "leg_length_um")
+        if isinstance(legs, bool) or not isinstance(legs, int) or legs < 1:
+            raise ResistorError(f"sizing.json: {name}.legs = {legs!r} is not a whole count of at least 1")
+        if isinstance(length, bool) or not isinstance(length, (int, float)) or not 0 < length < math.inf:
+            raise ResistorError(f"sizing.json: {name}.leg_length_um = {length!r} is not a positive length")
+        count += legs
+        total += legs * length
+    return count, total
 
 
 # benches
@@ -212,6 +236,8 @@ def bench_deck(deck, header, netlist, extra=()):
 def run(deck_text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text)
+    # without it ngspice runs these decks on two threads
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -228,10 +254,11 @@ def figures(folder, header, sensed, plain):
     idle = waveforms.load(folder / "idle" / "idle.txt", waveforms.COLUMNS["idle"])
     reference = waveforms.load(folder / "idle" / "reference.txt", ("time", f"v({PROBE})"))
     end = reference["time"][-1]
+    # i_0, the reference's output unit into the follower
     reference_na = waveforms.window_mean(reference["time"], reference[f"v({PROBE})"], end - 20e-6, end)
 
-    # The sense moves ngspice's time steps enough to shift the sine error by up to 0.65 mV, so the
-    # sine runs on the netlist without it.
+    # The sense moves ngspice's time steps enough to shift the sine error, so the sine runs on the
+    # netlist without it.
     run(bench_deck(SINE_DECK, header, plain), folder / "sine")
     sine = waveforms.load(folder / "sine" / "sine.txt", waveforms.COLUMNS["sine"])
     return {"idle_supply_ua": waveforms.idle(idle)["supply_ua"], "sine_error_mv": waveforms.sine(sine)["error_mv"],

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from walp import benches, resistor_tc, waveforms
+from walp import benches, resistor_tc, sizing_file, waveforms
 from walp.blocks import follower_netlist, reference_crossings, reference_netlist
 from walp.devices import SizingError, printed_values, run_ngspice
 
@@ -104,10 +104,9 @@ def variant_netlist(data, name, offset=0.0, scale=None, model=None):
         text = text.replace(".ends walp_follower", f"Ioffset vdd r {offset:g}\n.ends walp_follower")
     reference = reference_netlist.netlist(data)
     if scale is not None:
-        legs = data["reference"]["legs"]
-        # no string sense: the study reads none, and it moves ngspice's time steps
-        reference = resistor_tc.scaled_netlist(reference, scale, model["offset_um"], legs,
-                                               legs * data["reference"]["leg_length_um"], sense=False)
+        legs, total_length = resistor_tc.string_legs(sizing_file.lookup(data))
+        # no sense of i0: the study reads none, and it moves ngspice's time steps
+        reference = resistor_tc.scaled_netlist(reference, scale, model["offset_um"], legs, total_length, sense=False)
     return reference + text
 
 
@@ -357,7 +356,8 @@ def main(argv=None):
         with tempfile.TemporaryDirectory(prefix="follower_study.") as folder:
             with ThreadPoolExecutor(arguments.jobs) as pool:
                 results = dict(pool.map(lambda case: run_case(case, data, kit_folder(), folder), selected))
-    except (OSError, StudyError, resistor_tc.ResistorError, SizingError, waveforms.WaveformError) as error:
+    except (OSError, StudyError, resistor_tc.ResistorError, SizingError, sizing_file.SizingFileError,
+            waveforms.WaveformError) as error:
         print(f"follower study: {error}", file=sys.stderr)
         return 1
     if arguments.crossings_only:

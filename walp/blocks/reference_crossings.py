@@ -13,19 +13,28 @@ import startup  # noqa: E402
 from walp import resistor_tc, sizing_file  # noqa: E402
 from walp.devices import SizingError, run_ngspice  # noqa: E402
 
-NETLIST = ROOT / "build" / "netlist" / "walp_reference.spice"
+NAME = "walp_reference"
+NETLIST = ROOT / "build" / "netlist" / f"{NAME}.spice"
 LIBRARY = "sky130.lib.spice"
 
 # name, process, supply, temperature, resistor corner
 POINTS = (
+    # signoff's corners
     ("tt", "tt", 1.80, 27, "nom"),
     ("ss_hot", "ss", 1.71, 85, "high"),
+    ("ss_cold", "ss", 1.71, -40, "high"),
     ("ff_cold", "ff", 1.89, -40, "low"),
-    ("slow_cold", "ss", 1.71, -40, "high"),
-    ("fast_hot_low_supply", "ff", 1.71, 85, "low"),
-    ("slow_devices_low_resistor", "ss", 1.71, 85, "low"),
-    ("fast_devices_high_resistor", "ff", 1.89, -40, "high"),
+    ("ff_hot", "ff", 1.89, 85, "low"),
+    # crossings: the sheet against the devices
+    ("ss_low_cold", "ss", 1.71, -40, "low"),
+    ("ss_low_hot", "ss", 1.71, 85, "low"),
+    ("ff_high_cold", "ff", 1.89, -40, "high"),
+    ("ff_high_hot", "ff", 1.89, 85, "high"),
 )
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+
+# the deck's nets on the reference's ports, by name, as an extraction may order them otherwise
+CONNECTIONS = {"vdd": "vdd", "vss": "0", "v_max": "v_max", "v_min": "v_min", resistor_tc.SENSED_PORT: "i0"}
 
 
 class StudyError(Exception):
@@ -63,8 +72,8 @@ def resistor_scale(section, corner, temperature):
 
 
 def sensed_netlist(text, scale, offset, count, total_length):
-    """The netlist scaled by the stand-in's edit, which senses the string's current on its probe, with the
-    kick device's drain current sensed too."""
+    """The netlist scaled by the stand-in's edit, which senses the reference's output i0 on its probe, with
+    the kick device's drain current sensed too."""
     lines = resistor_tc.scaled_netlist(text, scale, offset, count, total_length).splitlines()
 
     # the kick device by its nets (drain vp, gate st), which an extraction keeps and its instance name not
@@ -80,12 +89,25 @@ def sensed_netlist(text, scale, offset, count, total_length):
     return "\n".join(lines) + "\n"
 
 
+def instance(text):
+    """The deck's line for the reference, its nets in the order of the subcircuit's ports."""
+    lines = resistor_tc.joined_lines(text)
+    heads = [line.split() for line in lines if [token.lower() for token in line.split()[:2]] == [".subckt", NAME]]
+    if len(heads) != 1:
+        raise StudyError(f"the netlist holds {len(heads)} subcircuits {NAME}, expected one")
+    ports = [port.lower() for port in heads[0][2:]]
+    if sorted(ports) != sorted(CONNECTIONS):
+        raise StudyError(f"the subcircuit {NAME} has ports {' '.join(ports)}, expected {' '.join(CONNECTIONS)}")
+    return f"Xdut {' '.join(CONNECTIONS[port] for port in ports)} {NAME}"
+
+
 def run_point(point, netlist, legs, kit, folder):
     name, process, supply, temperature, corner = point
     scale, offset = resistor_scale(library_section(kit, process), corner, temperature)
     work = Path(folder) / name
     work.mkdir()
-    (work / "reference.spice").write_text(sensed_netlist(netlist, scale, offset, *legs))
+    sensed = sensed_netlist(netlist, scale, offset, *legs)
+    (work / "reference.spice").write_text(sensed)
     table = work / "startup.txt"
     deck = (
         f"""* crossing {name}
@@ -94,15 +116,18 @@ def run_point(point, netlist, legs, kit, folder):
 .temp {temperature}
 Vdd vdd 0 pwl(0 0 10u {supply})
 Vi0 i0 0 0.9
-Xdut vdd 0 v_max v_min i0 walp_reference
+{instance(sensed)}
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10n 60u
 let supply = -i(Vdd)
-let string = v({resistor_tc.PROBE}) * 1e-9
+let output = v({resistor_tc.PROBE}) * 1e-9
 let kick = i(v.xdut.vkick)
-wrdata {table} v(vdd) supply string kick
+* i0 as its sink reads it, which tests hold against the probe
+let sunk = i(Vi0)
+wrdata {table} v(vdd) supply output kick sunk
 quit
 .endc
 .end
@@ -120,9 +145,33 @@ quit
     start = startup.supply_settled_at(time, columns["v(vdd)"])
     settle, final = startup.settle_time(time, columns["supply"], start)
     window = [index for index, t in enumerate(time) if t >= time[-1] - 10e-6]
-    i_ref = sum(columns["string"][index] for index in window) / len(window)
+    output = sum(columns["output"][index] for index in window) / len(window)
     kick = sum(columns["kick"][index] for index in window) / len(window)
-    return name, process, supply, temperature, corner, scale, i_ref, final, settle, kick
+    return name, process, supply, temperature, corner, scale, output, final, settle, kick
+
+
+def spread(values):
+    """Greatest over least of currents that must all be positive."""
+    if not values or min(values) <= 0:
+        raise StudyError(f"i_0 of {values} is not positive at every point")
+    return max(values) / min(values)
+
+
+def report(rows):
+    """The printed table: i_0 at each point, against tt, and its spread over the corners and all points."""
+    found = {row[0]: row[6] for row in rows}
+    missing = [name for name in CORNERS if name not in found]
+    if missing:
+        raise StudyError(f"no result at {', '.join(missing)}")
+    nominal = found["tt"]
+    corners, every = spread([found[name] for name in CORNERS]), spread(list(found.values()))
+    lines = ["point process vdd_v temp_c resistor r_scale i0_na i0_relative supply_na reference_us kick_pa"]
+    for name, process, supply, temperature, corner, scale, output, final, settle, kick in rows:
+        lines.append(f"{name} {process} {supply:.2f} {temperature} {corner} {scale:.3f} {output * 1e9:.2f} "
+                     f"{output / nominal:.3f} {final * 1e9:.1f} {settle * 1e6:.2f} {kick * 1e12:.3g}")
+    lines.append(f"i0 greatest over least: {corners:.3f} over the {len(CORNERS)} corners, {every:.3f} over all"
+                 f" {len(rows)} points")
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -138,18 +187,12 @@ def main(argv=None):
         with tempfile.TemporaryDirectory(prefix="crossings.") as folder:
             with ThreadPoolExecutor(arguments.jobs) as pool:
                 rows = list(pool.map(lambda point: run_point(point, netlist, legs, kit, folder), POINTS))
+        text = report(rows)
     except (OSError, ValueError, StudyError, resistor_tc.ResistorError, startup.StartupError,
             sizing_file.SizingFileError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-
-    nominal = rows[0][6]
-    print("point process vdd_v temp_c resistor r_scale i_ref_na i_ref_relative supply_na reference_us kick_pa")
-    for name, process, supply, temperature, corner, scale, i_ref, final, settle, kick in rows:
-        print(
-            f"{name} {process} {supply:.2f} {temperature} {corner} {scale:.3f} "
-            f"{i_ref * 1e9:.1f} {i_ref / nominal:.2f} {final * 1e9:.1f} {settle * 1e6:.2f} {kick * 1e12:.3g}"
-        )
+    print(text)
     return 0
 
 
