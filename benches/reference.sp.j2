@@ -37,11 +37,10 @@ meas tran v_max_v avg v(v_max) from=30u to=40u
 meas tran v_min_v avg v(v_min) from=30u to=40u
 meas tran startup_gate_v avg v(xdut.st) from=30u to=40u
 
-* I_ref is the resistor's current; the pair's diode carries more, and the copies mirror the diode
+* I_ref is the core string's current; the outputs copy the master, which carries a share of the sum
 let supply_na = supply_a * 1e9
 let i0_na = i0_a * 1e9
 let i_ref_na = drop_v / (0.1 / copy_a) * 1e9
-let i_diode_na = i0_a * {{ diode_fingers }} / {{ i0_fingers }} * 1e9
 let i_max_ua = unit_max_a * {{ m2_fingers }} * 1e6
 let i_min_na = unit_min_a * {{ m3_fingers }} * 1e9
 let v_max_mv = v_max_v * 1e3
@@ -49,6 +48,6 @@ let v_min_mv = v_min_v * 1e3
 let supply_change_pct = (supply_high_a - supply_low_a) / supply_a * 100
 let i0_change_pct = (i0_high_a - i0_low_a) / i0_a * 100
 let startup_gate_mv = startup_gate_v * 1e3
-print supply_na i0_na i_ref_na i_diode_na i_max_ua i_min_na v_max_mv v_min_mv supply_change_pct i0_change_pct startup_gate_mv
+print supply_na i0_na i_ref_na i_max_ua i_min_na v_max_mv v_min_mv supply_change_pct i0_change_pct startup_gate_mv
 .endc
 .end

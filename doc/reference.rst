@@ -1,11 +1,15 @@
 Reference
 =========
 
-walp_reference is the follower's neighbour block. It is a weak-inversion beta
-multiplier with a res_xhigh_po_0p35 resistor and a start-up circuit that draws
-no current once the loop runs. It gives the maximum-limit bias v_max for M2,
-the minimum-current bias v_min for M3 and a small current i_0 for the
-comparator. Every size comes from ``walp/sizing.json``.
+walp_reference is the follower's neighbour block. It sums two currents that
+move in opposite senses with temperature: a weak-inversion beta multiplier
+(PTAT over its resistor) and the source-gate voltage of a pfet across a second
+resistor (CTAT). Both resistors are res_xhigh_po_0p35, whose value falls by
+about a quarter from -40 C to 85 C. The sum feeds an output master whose copies
+give the maximum-limit bias v_max for M2, the minimum-current bias v_min for M3
+and a small current i_0 for the comparator. A start-up circuit kicks the beta
+multiplier and draws no current once it runs. Every size comes from
+``walp/sizing.json``.
 
 Ports
 -----
@@ -23,29 +27,64 @@ i0        output     current i_0 sourced from vdd, for node X of the comparator
 Circuit
 -------
 
-The degenerated pair is pfet_01v8_lvt. The diode MPD (9 unit fingers) and MPK
-(72 fingers, K = 8) share the gate vp, and MPK's source sits on the resistor
+The core is the beta multiplier of the first design at half its current. The
+degenerated pair is pfet_01v8_lvt: the diode MPD (9 unit fingers) and MPK
+(72 fingers, K = 8) share the gate vp, and MPK's source sits on the core's
 string to vdd. A 1:1 nfet_01v8_lvt mirror (MND, MNO) closes the loop. In weak
-inversion the resistor's drop is about n U_T ln(K), so I_ref = n U_T ln(K) / R
-to first order. All pfets share one n-well on vdd, so MPK's threshold rises
-with the resistor's drop. MNO works at a drain voltage near vdd while MND sits
-at a few hundred millivolts, so MPD carries more than the resistor. Sizing
-models both terms and finishes R with two ngspice steps on this circuit (see
-Hand sizing). Copies of MPD feed the two output diodes and i_0:
+inversion the string's drop is about n U_T ln(K), so its current is
+n U_T ln(K) / R to first order, and it rises with temperature both through U_T
+and because R falls. All pfets share one n-well on vdd, so MPK's threshold
+rises with the string's drop, and MNO works at a drain voltage near vdd while
+MND sits at a few hundred millivolts, so MPD carries more than the string.
+Sizing models both terms and finishes the string with two ngspice steps on this
+circuit.
+
+The gate-source loop holds the source-gate voltage of MC (one pfet_01v8_lvt of
+W = 0.42 um, L = 4 um) across the second string, from vdd to c. The follower
+MF (4 unit pfet fingers, source on c, gate on MC's drain d) closes the loop:
+when MC carries more than its sink MNB, d rises, MF passes less and c rises
+until MC's current falls back. The string's current flows through MF into the
+long nfet diode MNS (5 fingers of W = 3 um, L = 4 um), and MPJ (one finger on
+vp) adds the core's share there. MNS therefore carries the sum, and MNB (one
+finger of the same device) returns a fifth of it to MC. Because MC runs near
+its threshold, its source-gate voltage falls by about 2 mV per kelvin, faster
+than the string's resistance falls, so the string's current is CTAT. MC's
+threshold is also higher at the slow corner, which goes with the high sheet,
+so the gate-source share offsets part of the sheet's spread as well.
+
+MNC (2 fingers like MNS) copies the sum into the output master MPO, a pfet of
+W = 3 um and L = 6 um, whose copies drive the outputs:
 
 =================  ==================  ==========================================
-device             fingers (unit)      output
+device             fingers             output
 =================  ==================  ==========================================
-MPX into MNX       2 into 1            v_max, I_max through M2's 440 fingers
-MPN into MNN       2 into 3            v_min, I_min through M3's 50 fingers
-MPI                1                   i_0, about I_min / 41
+MPX into MNX       2 into 1 unit       v_max, I_max through M2's fingers
+MPN into MNN       2 into the v_min    v_min, I_min through M3's fingers
+                   diode's count
+MPI                1                   i_0 into X
 =================  ==================  ==========================================
 
-The resistor is one string of res_xhigh_po_0p35 legs drawn by the serpentine
-generator, with the legs and leg length of ``sizing.json`` (15 legs of
-23.5 um, 2.60 MOhm). Two 8 um MIM units decouple each of v_max and v_min to
-vss, which holds the 0.18 pF that sizing asks of a bias node without the
-follower's gates on it.
+The master and its copies are 6 um long and MNS, MNB and MNC 4 um long,
+because in weak inversion a unit finger's current changes by tens of percent
+between a diode's drain voltage and the copies' (an ngspice probe of unit
+fingers in that place gave 1.4 to 1.8 times the diode's current per finger,
+against 1.2 to 1.4 at these lengths). What remains of that gain differs by
+corner (about 7 % higher at ff than at ss) and sets much of the residual spread.
+
+Sizing chooses the gate-source string's length. It scans the leg count,
+simulates the drawn reference at the five corners with every string lengthened
+by the kit's temperature coefficient at the corner's sheet, and keeps the count
+with the least ratio of the greatest to the least i_0. A short string leaves
+the sum CTAT-heavy and low at the fast and hot corner; a long one leaves the
+core's share too large at the cold corners. Hand sizing prints the scan and the
+per-corner currents, and a hand model of the sum at tt over temperature: the
+string's current V_SG(T) / (R t(T)), with V_SG simulated on MC alone and t the
+kit's temperature term, plus the core's share scaled as T / t(T). The test
+``test_temperature_model_against_simulation`` compares that model with the drawn
+circuit in ngspice.
+
+Two 8 um MIM units decouple each of v_max and v_min to vss, which holds the
+0.18 pF that sizing asks of a bias node without the follower's gates on it.
 
 Start-up
 --------
@@ -55,31 +94,31 @@ the supply rises and the loop is still off, st follows vdd and the kick device
 MST (W = 0.42 um, L = 1 um) pulls vp down, which turns the PMOS devices on. As
 soon as the loop carries current, vn rises and sixteen sense fingers MSS
 discharge st, so MST turns off.
-At rest st sits at vss and MST carries only leakage, 1 pA to 13 pA in the
-crossing study below, so the start-up adds nothing measurable to the idle
-current (the reference bench prints st as startup_gate_mv). The sizes
-of CS, MST and MSS are in the reference's startup section of ``sizing.json``.
+At rest st sits at vss and MST carries only leakage, so the start-up adds
+nothing measurable to the idle current (the reference bench prints st as
+startup_gate_mv). The sizes of CS, MST and MSS are in the reference's startup
+section of ``sizing.json``.
 
-The capacitor was first 0.6 pF with two sense fingers. The sense devices then
-took about 20 us to discharge st, and MST held the current high meanwhile,
-so the start-up itself missed the 5 us row. With the final sizing each sense
-finger carries only a few nanoamps, and in an intermediate form of the block
-0.2 pF with eight fingers took 6.5 us at slow and cold. A 0.1 pF capacitor with sixteen fingers settles
-within 1.2 us at every crossing below. These were schematic runs of decks
-like the start-up bench, made while the block was sized and not kept.
+The gate-source loop has a state at zero current of its own: with MC off, d
+and c sit near vdd and MF and MNS carry nothing. The core's share through MPJ
+removes it. As soon as the core runs, MPJ drives current into MNS, MNB pulls d
+down, MF turns on and draws current through the string, and MC follows. The
+loop therefore needs no start-up device of its own, and it cannot rest at zero
+while the core runs. The injection_open fault ties MPJ's gate to vdd and must
+fail the start-up bench's own row startup_reference_current.
 
-Without its start-up the loop still starts from leakage and the ramp's
+Without its start-up the core still starts from leakage and the ramp's
 displacement current, which is why the start-up row is our own
 startup_reference at 5 us and not the follower's 100 us. The startup_open fault
 ties MST's gate to vss in both the layout and the schematic and must fail that
-row. In the signoff run it does so at ff_cold only (9.49 us), because at tt
-and ss_hot the loop starts from the ramp alone within about 1 us.
+row.
 
-A supply that rises far more slowly than 10 us couples less charge into st.
-In schematic runs with 100 us and 1 ms ramps the reference still reached 90 %
-of its final current before the ramp ended, at tt, ss and ff. The start-up does
-not restart a reference that stops while the supply is steady, and no bench
-covers that case.
+A supply that rises far more slowly than 10 us couples less charge into st. In
+schematic runs of the first design with 100 us and 1 ms ramps the reference
+still reached 90 % of its final current before the ramp ended, at tt, ss and
+ff; those runs were not repeated on this design. The start-up does not restart
+a reference that stops while the supply is steady, and no bench covers that
+case.
 
 Layout
 ------

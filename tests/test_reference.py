@@ -1,6 +1,7 @@
 import ast
 import copy
 import json
+import re
 import subprocess
 import sys
 from collections import Counter
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from walp import benches, kit
+from walp import benches, kit, resistor_tc
 from walp.blocks import reference_layout, reference_netlist
 from walp.checks import guard_rings
 from walp.devices import printed_values, run_ngspice
@@ -48,13 +49,19 @@ def test_netlist_counts_follow_sizing():
     assert names["XMST"] == 1
 
 
-def test_netlist_resistor_is_one_string_from_vdd_to_vr():
-    legs = [fields for fields in instances(reference_netlist.netlist(SIZING)) if fields[0].startswith("XR")]
-    assert legs[0][1] == "vdd" and legs[-1][2] == "vr"
+@pytest.mark.parametrize("prefix, end, section", [("XR", "vr", ()), ("XRC", "c", ("ctat",))])
+def test_netlist_strings_run_from_vdd(prefix, end, section):
+    legs = [fields for fields in instances(reference_netlist.netlist(SIZING))
+            if fields[0].startswith(prefix) and fields[0][len(prefix):].isdigit()]
+    assert legs[0][1] == "vdd" and legs[-1][2] == end
     for before, after in zip(legs, legs[1:]):
         assert before[2] == after[1]
+    sizing = SIZING["reference"]
+    for key in section:
+        sizing = sizing[key]
     body = sum(float(fields[5].removeprefix("L=")) for fields in legs)
-    assert body == pytest.approx(SIZING["reference"]["legs"] * SIZING["reference"]["leg_length_um"])
+    assert len(legs) == sizing["legs"]
+    assert body == pytest.approx(sizing["legs"] * sizing["leg_length_um"])
 
 
 def test_netlist_multiplies_only_kit_models():
@@ -322,3 +329,37 @@ def test_sizing_file_reader_fails_on_bad_files(tmp_path):
         get("reference", "leg_length_um")
     with pytest.raises(sizing_file.SizingFileError, match=r"no reference\.legs\.count"):
         get("reference", "legs", "count")
+
+
+def test_temperature_model_against_simulation(tmp_path):
+    # the drawn reference at tt, both strings lengthened by the kit's temperature term, against sizing's hand model
+    models = (kit.combined_file("continuous", "models_resistors.spice")).read_text()
+    body = resistor_tc.body_model(models)
+    sheet = SIZING["reference"]["sheet_ohm"]
+    hand = SIZING["reference"]["ctat"]["temperature_model"]
+    simulated = {}
+    for temperature in (-40, 27, 85):
+        scale = resistor_tc.temperature_term(body, sheet, temperature)
+        text = reference_netlist.netlist(SIZING)
+        lines = [re.sub(r"L=([0-9.]+)$", lambda match: f"L={body['offset_um'] + (float(match.group(1)) - body['offset_um']) * scale:.6g}", line)
+                 if "res_xhigh_po" in line else line for line in text.splitlines()]
+        folder = tmp_path / str(temperature)
+        folder.mkdir()
+        (folder / "reference.spice").write_text("\n".join(lines) + "\n")
+        deck = f"""* sum of the reference at tt and {temperature} C
+.lib {kit.model_library()} tt
+.include {folder / "reference.spice"}
+.temp {temperature}
+Vdd vdd 0 1.8
+Vi0 i0 0 {SIZING['conditions']['x_v']}
+Xdut vdd 0 v_max v_min i0 walp_reference
+.control
+op
+let summed = abs(@m.xdut.xmns.msky130_fd_pr__nfet_01v8_lvt[id])
+print summed
+.endc
+.end
+"""
+        simulated[temperature] = printed_values(run_ngspice(deck, folder / "run"), ["summed"])["summed"]
+        assert simulated[temperature] == pytest.approx(hand[str(temperature)]["sum_a"], rel=0.10)
+    assert (simulated[85] - simulated[-40]) * (hand["85"]["sum_a"] - hand["-40"]["sum_a"]) > 0

@@ -41,7 +41,8 @@ SCHEMA = {
     "reference": {
         "i_ref_na": NUMBER, "k": NUMBER, "spread": NUMBERS, "resistor": TEXT, "leg_max_um": NUMBER,
         "copy_fingers": NUMBER, "vmax_diode_fingers": NUMBER, "vmin_diode_fingers_max": NUMBER, "i0_fingers": NUMBER,
-        "pair_fingers": NUMBER, "feed_fingers": NUMBER, "output_length_um": NUMBER,
+        "pair_fingers": NUMBER, "feed_fingers": NUMBER, "output_length_um": NUMBER, "gate_source_legs": NUMBERS,
+        "master_fingers_nominal": NUMBER,
     },
     "gate_source": {
         "width_um": NUMBER, "length_um": NUMBER, "fingers": NUMBER, "follower_fingers": NUMBER, "sum_fingers": NUMBER,
@@ -77,7 +78,7 @@ COUNTS = ("mirror_gain", "replica_ratio", "comparator_scale", "rectifier_gain", 
           "fold_cascode_fingers", "rectifier_cascode_fingers", "cascode_copy_fingers", "bias_fingers",
           "comparator_load_fingers", "driver_load_fingers", "switch_starve_fingers", "delay_on_fingers",
           "delay_off_fingers", "ramp_fingers", "ramp_copy_fingers", "on_level_stack", "pair_fingers",
-          "feed_fingers", "fingers", "follower_fingers", "sum_fingers", "loop_fingers", "injection_fingers")
+          "feed_fingers", "master_fingers_nominal", "fingers", "follower_fingers", "sum_fingers", "loop_fingers", "injection_fingers")
 SIZE_PAIRS = ("comparator_input_um", "comparator_follower_um", "logic_n_um", "logic_p_um", "drive_p_um",
               "drive_copy_p_um")
 
@@ -147,7 +148,11 @@ def check_limits(limits, where="limits"):
                 raise SizingError(f"{where}: corner {name!r} lacks a valid {key}")
         if corner["process"] not in ("tt", "ss", "ff"):
             raise SizingError(f"{where}: corner {name!r} has process {corner['process']!r}, expected tt, ss or ff")
-        table[name] = {"process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
+        resistor = corner.get("res", "nom")
+        if resistor not in ("nom", "low", "high"):
+            raise SizingError(f"{where}: corner {name!r} has res {resistor!r}, expected nom, low or high")
+        table[name] = {"process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+                       "res": resistor}
     if "tt" not in table:
         raise SizingError(f"{where}: no corner named tt")
     rows = {row.get("name"): row for row in limits.get("spec", [])}
@@ -432,11 +437,20 @@ class Design:
                    for diode in range(1, int(self.ref["vmin_diode_fingers_max"]) + 1)]
         return min(options, key=lambda counts: (counts["i_min"], counts["vmin_diode"]))
 
-    def outputs(self, master, vmin_diode):
-        key = (master, vmin_diode)
-        if key not in self.output_cache:
-            self.output_cache[key] = reference_sizing.outputs(self, self.reference_sizing, master, vmin_diode)
-        return self.output_cache[key]
+    def outputs(self, master, vmin_diode, corner="tt"):
+        """i_0, one tail finger on each bias at the tail voltage, and the copies' current, with master fingers
+        sharing the sum's copy; the gains of the copies and of i_0 over their finger ratios are simulated."""
+        measured = self.reference_sizing["master"]
+        per_finger = measured["fed_a"] / master
+        copy_current = int(self.ref["copy_fingers"]) * per_finger * measured["copy_gain"]
+        fit_n, u_t = self.fit(NFET, corner), self.u_t(corner)
+        tails = {}
+        for name, diode in (("per_vmax", int(self.ref["vmax_diode_fingers"])), ("per_vmin", vmin_diode)):
+            v_node = diode_vgs(fit_n, copy_current / diode, u_t)
+            tails[name] = float(finger_current(fit_n, v_node, u_t, vds=self.ota["tail_v"]))
+        i_0 = int(self.ref["i0_fingers"]) * per_finger * measured["i0_gain"]
+        return {"i_0": i_0, "copy": copy_current, "supply": measured["own_supply_a"] + i_0 + 2 * copy_current,
+                **tails}
 
     def _counts(self, p_ref, vmin_diode, i_max_needed, i_min_needed):
         copy, vmax_diode = int(self.ref["copy_fingers"]), int(self.ref["vmax_diode_fingers"])
@@ -444,8 +458,7 @@ class Design:
         per_vmax, per_vmin = simulated["per_vmax"], simulated["per_vmin"]
         m3 = self.scale * math.ceil(i_min_needed / per_vmin / self.scale - 1e-9)
         m2 = self.scale * math.ceil(i_max_needed / per_vmax / self.scale - 1e-9)
-        # the copies carry copy / i0_fingers times i_0 each; the rest of the supply is the reference's own
-        copies = 2 * copy * simulated["i_0"] / int(self.ref["i0_fingers"])
+        copies = 2 * simulated["copy"]
         return {"p_ref": p_ref, "reference_current": simulated["supply"] - copies - simulated["i_0"],
                 "m3": m3, "m2": m2, "fold": m3 // self.scale,
                 "i_min": m3 * per_vmin, "i_max": m2 * per_vmax, "i_0": simulated["i_0"],
@@ -465,6 +478,24 @@ class Design:
             v_p = diode_vgs(fit_p, narrow / p_ref, u_t)
             narrow = p_ref * float(finger_current(fit_n, v_n, u_t, vds=vdd - v_p))
         return v_n, narrow, diode_vgs(fit_p, narrow / p_ref, u_t)
+
+    def reference_window(self, counts, c_int, out):
+        """The least and greatest scale of every reference current at which the sine row at the sine corner and
+        the idle row at tt still hold, by bisection to 0.5 %."""
+        corner, spec = self.goal["sine_corner"], self.limits["spec"]
+        sine_limit, idle_limit = spec["sine_error"] * 1e-3, spec["idle_current"] * 1e-6
+
+        def bisect(holds, good, bad):
+            if not holds(good):
+                raise SizingError("a row misses at the nominal reference current, so it has no window")
+            while abs(good - bad) > 0.005:
+                middle = (good + bad) / 2
+                good, bad = (middle, bad) if holds(middle) else (good, middle)
+            return good
+
+        low = bisect(lambda spread: self.sine_error(corner, counts, c_int, spread) <= sine_limit, 1.0, 0.5)
+        high = bisect(lambda spread: self.idle(counts, spread, out)["total"] <= idle_limit, 1.0, 3.0)
+        return {"low": low, "high": high, "sine_corner": corner}
 
     def idle(self, counts, spread, out):
         i_min = spread * counts["i_min"]
@@ -600,6 +631,7 @@ class Design:
             "switching_ratio": {"min_bias": t_values["min"], "max_bias": t_values["max"]},
             "switching_ratio_comparator_scale_one": {"min_bias": t_fault["min"], "max_bias": t_fault["max"],
                                                      "reachable": bool(min(t_fault.values()) < 1)},
+            "reference_window": self.reference_window(counts, c_int, out),
         }
         units = {f: {"width_um": u["width_um"], "length_um": u["length_um"],
                      "fit": self.data["fits"][f]} for f, u in self.inputs["units"].items()}
@@ -710,14 +742,17 @@ def report(result):
     ctat = ref["ctat"]
     lines.append(f"Gate-source string: {ctat['resistance_ohm'] / 1e6:.4g} MOhm, {ctat['legs']} legs of"
                  f" {ctat['leg_length_um']:.4g} um; the core's share is {ctat['share']:.3f} of the sum at 27 C")
-    lines.append(f"  balanced between {' and '.join(ctat['balance'])}; MC carries {ctat['loop_gain']:.3f} times the"
-                 f" loop's ratio of the sum")
-    lines.append("  corner    V_SG (V)  R scale  I_R = V_SG / (R s) (nA)  core share (nA)  sum (nA)")
-    for corner in ctat["corners"]:
-        voltage, scale = ctat["source_gate_v"][corner], ctat["resistor_scale"][corner]
-        share, total = ctat["injection_a"][corner], ctat["sum_a"][corner]
-        lines.append(f"  {corner:8s}  {voltage:.4f}    {scale:.4f}   {(total - share) * 1e9:8.3f}"
-                     f"                 {share * 1e9:8.3f}         {total * 1e9:8.3f}")
+    lines.append("  legs scanned, greatest over least i_0 over the corners: "
+                 + ", ".join(f"{legs} {value:.3f}" for legs, value in ctat["scan"].items()))
+    lines.append("  corner    i_0 (nA)  sum (nA)  string (nA)  core share (nA)")
+    for corner, values in ctat["corners"].items():
+        lines.append(f"  {corner:8s}  {values['output'] * 1e9:8.3f}  {values['summed'] * 1e9:8.3f}"
+                     f"  {values['string'] * 1e9:8.3f}     {values['injected'] * 1e9:8.3f}")
+    lines.append("  by hand at tt: T (C)  V_SG (V)  t(T)    V_SG / (R t) (nA)  core share (nA)  sum (nA)")
+    for temperature, row in ctat["temperature_model"].items():
+        lines.append(f"  {temperature:>19s}  {row['source_gate_v']:.4f}    {row['resistor_term']:.4f}"
+                     f"  {row['string_a'] * 1e9:8.3f}           {row['injected_a'] * 1e9:8.3f}"
+                     f"         {row['sum_a'] * 1e9:8.3f}")
     caps = result["capacitors"]
     lines.append("Capacitors: " + ", ".join(f"{name} {value * 1e12:.4g} pF" if isinstance(value, float)
                                             else f"{name} {value}" for name, value in caps.items()))
@@ -738,6 +773,9 @@ def report(result):
     for name in ("switching_ratio", "switching_ratio_comparator_scale_one"):
         entry = result["budgets"][name]
         lines.append(f"  {name}: {entry['min_bias']:.4g} at minimum bias, {entry['max_bias']:.4g} at maximum bias")
+    window = result["budgets"]["reference_window"]
+    lines.append(f"  reference_window: {window['low']:.3f} to {window['high']:.3f} times every reference current"
+                 f" (sine row at {window['sine_corner']}, idle row at tt)")
     return "\n".join(lines)
 
 

@@ -171,6 +171,7 @@ def devices(get):
         ("no", mirror, *n, mirror_out, "vp", "vn", "vss"),
         ("ss", mirror, *n, get("reference", "startup", "sense_fingers"), "st", "vn", "vss"),
         ("st", mirror, *kick, 1, "vp", "st", "vss"),
+        ("sg", mirror, *kick, 1, "d", "st", "vss"),
         ("nx", mirror, *n, get("devices", "vmax_diode", "fingers"), "v_max", "v_max", "vss"),
         ("nn", mirror, *n, get("devices", "vmin_diode", "fingers"), "v_min", "v_min", "vss"),
         ("nb", mirror, *long_n, get(*ctat, "loop_fingers"), "d", "vs", "vss"),

@@ -131,6 +131,7 @@ def netlist(data):
     lines.append(f"XCS st vdd sky130_fd_pr__cap_mim_m3_1 W={cap[0]:g} L={cap[1]:g}")
     kick = (size(data, *startup, "device_width_um"), size(data, *startup, "device_length_um"))
     fingers(lines, "MST", "vp", "st", "vss", "vss", mirror, kick, 1)
+    fingers(lines, "MSG", "d", "st", "vss", "vss", mirror, kick, 1)
     fingers(lines, "MSS", "st", "vn", "vss", "vss", mirror, n, count(data, *startup, "sense_fingers"))
 
     # decoupling
