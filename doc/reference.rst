@@ -100,12 +100,18 @@ startup_gate_mv). The sizes of CS, MST and MSS are in the reference's startup
 section of ``sizing.json``.
 
 The gate-source loop has a state at zero current of its own: with MC off, d
-and c sit near vdd and MF and MNS carry nothing. The core's share through MPJ
-removes it. As soon as the core runs, MPJ drives current into MNS, MNB pulls d
-down, MF turns on and draws current through the string, and MC follows. The
-loop therefore needs no start-up device of its own, and it cannot rest at zero
-while the core runs. The injection_open fault ties MPJ's gate to vdd and must
-fail the start-up bench's own row startup_reference_current.
+and c sit near vdd and MF and MNS carry nothing. Two paths take it out of that
+state. A second kick device MSG, the same size as MST and on the same st,
+pulls d down while the supply rises, which turns MF on and draws current
+through the string, so that c falls and MC follows; MSS turns it off with MST.
+Once the core runs, the core's share through MPJ also drives current into MNS,
+so the loop cannot rest at zero while the core does. The share alone starts it
+slowly, because c moves only as fast as MF charges the string's capacitance:
+on the extracted block at ss_hot, without MSG, the reference took 9.49 us to
+come within 10 % of its final current, and 0.20 us with it (``signoff sim
+signoff/walp.toml startup_reference``). The loop_startup_open fault ties MSG's
+gate to vss in both the layout and the schematic and must fail
+startup_reference.
 
 Without its start-up the core still starts from leakage and the ramp's
 displacement current, which is why the start-up row is our own
