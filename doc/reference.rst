@@ -194,6 +194,26 @@ The supply sensitivity is that of single devices without cascodes, at L of
 1.5 um. i_0 moves by about 11 % over the supply range, because its own source
 sees the full change in drain voltage.
 
+Bounds of the output current
+----------------------------
+
+Our own row reference_current_tc holds i_0 in the idle bench of the stand-in
+resistor_tc, where every string carries the kit's temperature coefficient, to
+5.8 nA to 7.25 nA at every corner. Every output of the reference is a copy of
+the same master, so i_0 stands for I_max and I_min as well.
+
+The bounds come from the follower's budgets. Hand sizing scales every
+reference current together and finds the window in which the follower's rows
+still hold in its models: down to 0.645 times the nominal currents the sine
+error at ss_hot stays within the 40 mV of the sine row, and up to 1.746 times
+the idle current at tt stays within 1.5 uA (``make sizing``, budget
+reference_window). With sizing's i_0 of 6.47 nA the window is 4.17 nA to
+11.3 nA. The bounds lie inside it, at 0.9 and 1.12 times 6.47 nA, so that their
+ratio is the 1.25 of the flatness target. The window is wider than the bounds
+on both sides, because sizing's models of the sine and idle rows are not
+exact; the follower's own benches hold both rows at the five corners, with and
+without the coefficient.
+
 Crossed corners
 ---------------
 

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -301,6 +302,11 @@ def signoff_sim(config, bench, *arguments):
 
 
 def test_open_loop_by_an_inductor_agrees_with_the_bench():
+    # the deck's tail counts are written out, so they must follow sizing.json
+    counts = re.search(r"-i\(Bm3_drain\) \* (\d+) - i\(Bm2_drain\) \* (\d+)",
+                       (ROOT / "tests" / "cases" / "loop" / "open_loop.sp").read_text())
+    sizing = json.loads((ROOT / "walp" / "sizing.json").read_text())["devices"]
+    assert counts and [int(value) for value in counts.groups()] == [sizing["m3"]["fingers"], sizing["m2"]["fingers"]]
     for module in ("walp.blocks.reference_netlist", "walp.blocks.follower_netlist", "walp.benches"):
         built = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True, text=True)
         assert built.returncode == 0, built.stdout + built.stderr

@@ -242,7 +242,7 @@ def test_design_independent_of_corner_order(setup, kit_data, result):
 
 def result_counts(design, result):
     """The counts behind the result, rebuilt from its reference and diode fingers."""
-    return design._counts(result["reference"]["pair_fingers"][0], result["devices"]["vmin_diode"]["fingers"],
+    return design._counts(result["reference"]["output"]["master_fingers"], result["devices"]["vmin_diode"]["fingers"],
                           result["currents"]["i_max"] * (1 - 1e-9), result["currents"]["i_min"] * (1 - 1e-9))
 
 

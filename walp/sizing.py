@@ -485,9 +485,10 @@ class Design:
         corner, spec = self.goal["sine_corner"], self.limits["spec"]
         sine_limit, idle_limit = spec["sine_error"] * 1e-3, spec["idle_current"] * 1e-6
 
+        # no window where a row misses at the nominal currents already; the budgets report that miss
         def bisect(holds, good, bad):
             if not holds(good):
-                raise SizingError("a row misses at the nominal reference current, so it has no window")
+                return None
             while abs(good - bad) > 0.005:
                 middle = (good + bad) / 2
                 good, bad = (middle, bad) if holds(middle) else (good, middle)
@@ -774,8 +775,11 @@ def report(result):
         entry = result["budgets"][name]
         lines.append(f"  {name}: {entry['min_bias']:.4g} at minimum bias, {entry['max_bias']:.4g} at maximum bias")
     window = result["budgets"]["reference_window"]
-    lines.append(f"  reference_window: {window['low']:.3f} to {window['high']:.3f} times every reference current"
-                 f" (sine row at {window['sine_corner']}, idle row at tt)")
+    if window["low"] is None or window["high"] is None:
+        lines.append("  reference_window: none, a row misses at the nominal reference currents")
+    else:
+        lines.append(f"  reference_window: {window['low']:.3f} to {window['high']:.3f} times every reference current"
+                     f" (sine row at {window['sine_corner']}, idle row at tt)")
     return "\n".join(lines)
 
 

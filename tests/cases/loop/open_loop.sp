@@ -25,7 +25,7 @@ Xm2 m2_drain m2_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=1.5
 set wr_singlescale
 set wr_vecnames
 op
-let tail = (-i(Bm3_drain) * 50 - i(Bm2_drain) * 440) * 1e6
+let tail = (-i(Bm3_drain) * 75 - i(Bm2_drain) * 360) * 1e6
 echo "tail_ua = $&tail"
 
 ac dec 50 10 1g
