@@ -343,8 +343,10 @@ cases keep the figures that were found when each row was written.
      - The lock adds ss_cold and ff_hot, and every row runs at five corners.
        The reference is to be made flat over temperature; not done yet.
      - CI, schematic: idle 1.824 uA and bias_return 1.903 uA at ff_hot (at
-       1, 10 and 100 pF), reference_supply 196.1 nA; the other four corners
-       hold (idle at most 1.106 uA). Listed in signoff/pending. Open.
+       1, 10 and 100 pF), reference_supply 196.1 nA. With the reference flat
+       over temperature (signoff run of commit 1c28882, schematic): idle at
+       most 1.173 uA, bias_return at most 1.254 uA, both at ff_cold, and
+       reference_supply at most 150.2 nA at every corner. Closed.
    * - R25
      - Sine over mismatch at the slow corners: 29.2 mV to 42.1 mV over 40
        samples of seed 4242 at ss_hot, 30.9 mV to 47.7 mV over 20 fixed
@@ -381,8 +383,10 @@ cases keep the figures that were found when each row was written.
      - The plan drops the series option in favour of a CTAT share. No change
        here.
      - reference_current_tc spread (CI, schematic): 20.7 nA at ss_cold to
-       59.1 nA at ff_hot, 2.86 to 1, against the 1.25 to 1 that the flat
-       reference must reach. Open.
+       59.1 nA at ff_hot, 2.86 to 1, on the beta multiplier alone. With the
+       gate-source share (signoff run of 1c28882): i_0 5.764 nA to 6.790 nA,
+       1.18 to 1; the row's lower bound of 5.8 nA misses at ss_cold by 0.6 %,
+       listed in signoff/pending. Closed for the spread.
    * - R28
      - A flat reference in ``signoff``'s models reads about 1.39 times more
        current at -40 C than at 85 C, so ss_hot becomes the slowest corner
@@ -393,7 +397,10 @@ cases keep the figures that were found when each row was written.
        (resistor_tc), at every corner.
      - mismatch_sine at ss_hot and ss_cold, idle_current and sine_error beside
        idle_current_tc and sine_error_tc at five corners (CI, schematic).
-       Holds as a set of rows; the flat reference is not built yet.
+       With the flat reference (signoff run of 1c28882) i_0 reads 0.82 times
+       its tt value at ss_hot without the coefficient, the sine there is
+       37.4 mV against 30.2 mV at ss_cold, and 12 of the 20 samples of
+       mismatch_sine at ss_hot miss (worst 44.5 mV). Open, with R25.
    * - R29
      - The follower study loaded the corner's sheet and then lengthened each
        leg by a scale that held sheet over nominal again, so its slow and

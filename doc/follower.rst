@@ -233,14 +233,56 @@ resistor_tc  ``python3 -m walp.resistor_tc``, a command that ``signoff`` runs
 Results
 -------
 
-Figures from ``signoff run`` in ``.ci/run`` on a clean clone of the commit
-named in the README, on the schematic, at the five corners of the limits file
+The follower now runs on the reference flat over temperature (Reference).
+The figures below come from ``signoff run signoff/walp.toml`` on a clean clone
+of commit 1c28882, on the schematic, at the five corners of the limits file
 (ss with high passives at 1.71 V, ff with low passives at 1.89 V, each at
--40 C and 85 C, and tt). The limits are the specification's or our own rows';
-1 pF and 100 pF are printed without a limit; they ran in CI up to that commit and
-have since moved to ``signoff sim`` outside CI, for the datasheet. The rows marked "tc" come from
-the stand-in bench resistor_tc, which gives every res_xhigh_po body the kit's
-temperature coefficient (see below).
+-40 C and 85 C, and tt). Sizing re-derived the follower from the new
+reference: I_max fell from 7.1 uA to 5.1 uA at tt, because sizing's lowest
+reference current rose from 0.58 to 0.8 times nominal, I_min stayed at
+271 nA, and M2 and M3 now have 360 and 75 fingers (were 440 and 50). The rows
+marked "tc" come from the stand-in bench resistor_tc, which gives every
+res_xhigh_po body the kit's temperature coefficient (see below). The slope
+bench's figures of that run are not given here, because its post script did
+not run in that clone; the CI run named in the README holds them.
+
+==================================  ======  ======  =======  =======  ======  ======
+figure                              tt      ss_hot  ss_cold  ff_cold  ff_hot  limit
+==================================  ======  ======  =======  =======  ======  ======
+idle supply current (uA)            0.900   0.756   0.932    1.173    0.960   1.5
+idle, tc (uA)                       0.905   0.894   0.788    1.006    1.082   1.5
+dc error (mV)                       3.75    5.16    3.86     2.52     4.54    10 at tt
+settling, 10 pF (us)                2.64    3.95    2.67     1.80     3.33    10
+sine error, 10 pF (mV)              29.1    37.4    27.5     23.0     33.8    40
+sine error, tc (mV)                 28.7    33.5    30.2     24.5     30.7    40
+start-up settling (us)              72.2    81.6    71.4     54.3     54.3    100
+I_max at 90 % (us)                  174     209     148      128      184     300
+rest supply, worst load (uA)        0.950   0.791   0.998    1.254    0.999   1.5
+turn-ons at rest                    0       0       0        0        0       0
+adaptive path while on / static     1.00    0.88    0.85     1.11     1.00    1.5
+phase margin, min bias, 1 pF (deg)  71.4    72.8    72.8     68.5     71.5    45
+phase margin, max bias, 1 pF (deg)  65.2    67.3    68.3     62.8     62.0    45
+reference i_0, tc (nA)              6.02    5.93    5.76     6.79     5.95    5.8 to 7.25
+reference i_0 into 0.9 V (nA)       6.47    5.29    7.52     8.80     5.57
+reference supply (nA)               119.2   103.5   119.3    150.2    131.7   200
+reference start-up (us)             0.65    0.20    1.35     1.09     0.42    5
+==================================  ======  ======  =======  =======  ======  ======
+
+Every row of the table holds at every corner, idle, rest and idle with the
+coefficient included, which missed at ff_hot before (1.824 uA, 1.903 uA and
+2.024 uA). The reference's i_0 spans 1.18 to 1 over the five corners with the
+coefficient and 1.66 to 1 without it, where ss_hot reads the least, as
+design review R28 expected, so the slowest sine is now at ss_hot (37.4 mV).
+The spread row reference_current_tc misses its lower bound at ss_cold by
+0.6 % (Reference, Bounds of the output current). Over 20 mismatch samples at
+tt the idle current spreads from 0.734 uA to 1.009 uA and the rest supply from
+0.774 uA to 1.065 uA. Over 20 samples at each slow corner the sine error
+spreads from 35.2 mV to 44.5 mV at ss_hot (12 samples over 40 mV) and from
+26.5 mV to 35.1 mV at ss_cold (none over); before the change 1 and 7 samples
+were over. mismatch_sine stays listed in ``signoff/pending``; it belongs to
+the issue on the sine over mismatch.
+
+Before the change, on the beta-multiplier reference alone (CI run of b46d2fd):
 
 ==================================  ======  ======  =======  =======  ======  ======
 figure                              tt      ss_hot  ss_cold  ff_cold  ff_hot  limit
@@ -267,12 +309,12 @@ reference supply (nA)               122.9   112.0   82.1     144.9    196.1   20
 Over 20 mismatch samples at tt the idle current spreads from 0.775 uA to
 1.094 uA and the rest supply from 0.815 uA to 1.152 uA, against 1.5 uA.
 
-Two rows miss at ff_hot, idle (1.824 uA) and the rest supply (1.903 uA), and
-the idle row misses there by more with the coefficient (2.024 uA). The
+Two rows missed at ff_hot, idle (1.824 uA) and the rest supply (1.903 uA), and
+the idle row missed there by more with the coefficient (2.024 uA). The
 weak-inversion reference draws the most current when hot, and with it every
-bias copy of the follower (design review R24). The sine row is met at every
-corner, but with the coefficient it holds at ss_cold by 0.18 mV, where the
-reference string carries 20.7 nA against 35.2 nA at tt.
+bias copy of the follower (design review R24). The sine row was met at every
+corner, but with the coefficient it held at ss_cold by 0.18 mV, where the
+reference string carried 20.7 nA against 35.2 nA at tt.
 
 Over 20 mismatch samples at each slow corner (row mismatch_sine), the sine
 error spreads from 31.2 mV to 40.1 mV at ss_hot (median 35.1 mV, sigma

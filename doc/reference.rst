@@ -161,38 +161,37 @@ and other nets, and 28 fF between signal nets.
 Results
 -------
 
-The figures below are from ``signoff sim signoff/walp.toml reference`` and
-``signoff sim signoff/walp.toml startup`` on the extracted netlist, with the
-sizes of ``sizing.json`` at commit 71b1667 (unchanged up to 9e50ace, whose CI
-run gives the same supply current and start-up times). I_ref is
-the string's current, read from its drop and a copy of the string in the
-bench. I_max and I_min are one unit finger on v_max and on v_min, at 0.5 V of
-drain voltage, times the finger counts of M2 and M3. The supply current
-includes i_0, which the bench sinks at 0.9 V, and the bias copies.
+The figures below are from ``signoff run signoff/walp.toml`` on a clean clone
+of commit 1c28882, on the extracted netlist of walp_reference, in ``signoff``'s
+models, which give the strings no temperature coefficient. I_ref is the core
+string's current, read from its drop and a copy of the string in the bench.
+I_max and I_min are one unit finger on v_max and on v_min, at 0.5 V of drain
+voltage, times the finger counts of M2 and M3. The supply current includes
+i_0, which the bench sinks at 0.9 V, and the bias copies.
 
-==========================  =======  =======  ========  =========
-figure                      tt       ss_hot   ff_cold   sizing
-==========================  =======  =======  ========  =========
-I_ref (nA)                  35.0     33.1     39.2      35
-I_max (uA)                  7.10     6.28     8.64      7.16
-I_min (nA)                  275      244      334       277
-i_0 (nA)                    6.70     5.94     8.17      6.69
-supply (nA)                 123      112      145
+==========================  =======  =======  ========  ========  =======  =========
+figure                      tt       ss_hot   ss_cold   ff_cold   ff_hot   sizing
+==========================  =======  =======  ========  ========  =======  =========
+I_ref, core (nA)            17.5     16.8     12.1      19.1      27.0     17.5
+I_max (uA)                  5.16     4.24     5.85      6.95      4.53     5.12
+I_min (nA)                  275      226      311       370       242      271
+i_0 (nA)                    6.47     5.29     7.52      8.80      5.57     6.47
+supply (nA)                 119.2    103.5    119.3     150.2     131.7
 supply change, 1.71 V to
-1.89 V (%)                  7.2      6.5      8.3
-reference_us (us)           1.73     2.04     1.29
-==========================  =======  =======  ========  =========
+1.89 V (%)                  5.5      5.1      5.9       6.1       5.3
+reference_us (us)           0.65     0.20     1.35      1.09      0.42
+==========================  =======  =======  ========  ========  =======  =========
 
-The own rows startup_reference (at most 5 us) and reference_supply (at most
-200 nA, the reference's share of the idle budget) hold at all three corners
-in ``make``. The reference bench also prints st at rest (startup_gate_mv),
-which stays within a microvolt of vss, so MST draws only leakage. The test
-``test_currents_against_sizing_in_ngspice`` holds the schematic's I_ref,
-I_max, I_min and i_0 at tt within 10 % of ``sizing.json``.
+Without the coefficient i_0 spans 1.66 to 1, least at ss_hot and greatest at
+ff_cold: the gate-source string keeps its value when hot, so its current falls
+with V_SG, while the core's share rises only with U_T. With the coefficient the
+same corners span 1.18 to 1 in the follower's idle bench (resistor_tc) and
+1.19 to 1 in the crossing study below. The rows startup_reference (at most
+5 us) and reference_supply (at most 200 nA) hold at all five corners.
 
-The supply sensitivity is that of single devices without cascodes, at L of
-1.5 um. i_0 moves by about 11 % over the supply range, because its own source
-sees the full change in drain voltage.
+The first design, a beta multiplier alone at 35 nA, read 123 nA, 112 nA and
+145 nA of supply at tt, ss_hot and ff_cold, and its string current spanned
+0.59 to 1.64 times nominal over the crossings with the coefficient.
 
 Bounds of the output current
 ----------------------------
@@ -217,47 +216,44 @@ without the coefficient.
 Crossed corners
 ---------------
 
-ngspice 45 does not apply the kit's tc1 and tc2 to this resistor, so the
+ngspice 45 does not apply the kit's tc1 and tc2 to these resistors, so the
 resistance does not move with temperature in any signoff run. The crossing
 study runs the schematic netlist with each leg's body lengthened, by the same
-code as the follower's resistor_tc bench: it finds the legs by their model,
-checks their count and total length against ``sizing.json``, and senses the
-string's current at its top, which is I_ref below. Its deck loads the kit's
-``.lib`` section of the process, which loads the nominal sheet, so the scale
-is the corner's sheet over the nominal one times 1 + tc1 dT + tc2 dT^2 at the
-corner's sheet, both read from the kit's model files (tc1 = -2.47e-3 per K
-and tc2 = 2.7e-6 per K^2 at the nominal sheet). The follower's benches load
-the corner's own sheet and take the temperature term alone. The study uses
-the start-up bench's supply ramp.
+code as the follower's resistor_tc bench: it finds the legs of both strings
+by their model, checks their count and total length against ``sizing.json``,
+and senses i_0 at the reference's port. Its deck loads the kit's ``.lib``
+section of the process, which loads the nominal sheet, so the scale is the
+corner's sheet over the nominal one times the temperature term at the
+corner's sheet. Besides the five corners it runs the four crossings, where the
+threshold no longer moves with the sheet: slow devices with the low sheet and
+fast devices with the high sheet, each at -40 C and 85 C.
 
 The table is the output of ``make crossings`` (``python3 -m
-walp.blocks.reference_crossings``) on commit a484bfa, which reads the same to
-every digit as the study's run before it took the shared code. MST is the kick
-device's drain current at rest, sensed in the schematic.
+walp.blocks.reference_crossings --jobs 3``) on the schematic of commit
+1c28882. MST is the kick device's drain current at rest.
 
-==============================  =======  =====  ======  ========  =======  ========  ============  =======
-point                           process  vdd    temp    resistor  R scale  I_ref     reference_us  MST
-==============================  =======  =====  ======  ========  =======  ========  ============  =======
-tt                              tt       1.80   27      nom       0.995    35.2 nA   0.38          1.8 pA
-ss_hot                          ss       1.71   85      high      0.980    39.0 nA   0.31          3.3 pA
-ff_cold                         ff       1.89   -40     low       0.988    33.3 nA   0.36          1.6 pA
-slow and cold                   ss       1.71   -40     high      1.359    20.7 nA   1.12          1.3 pA
-fast and hot, low supply        ff       1.71   85      low       0.740    57.8 nA   0.05          13 pA
-slow devices, low resistor      ss       1.71   85      low       0.740    52.0 nA   0.13          3.3 pA
-fast devices, high resistor     ff       1.89   -40     high      1.359    23.6 nA   0.78          1.6 pA
-==============================  =======  =====  ======  ========  =======  ========  ============  =======
+============  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
+point         process  vdd    temp  resistor  R scale  i_0     relative  supply     reference_us  MST
+============  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
+tt            tt       1.80   27    nom       0.995    6.50    1.000     119.8 nA   0.04          1.8 pA
+ss_hot        ss       1.71   85    high      0.980    6.29    0.968     122.5 nA   0.03          3.4 pA
+ss_cold       ss       1.71   -40   high      1.359    6.32    0.972     100.2 nA   1.50          1.3 pA
+ff_cold       ff       1.89   -40   low       0.988    7.50    1.154     128.0 nA   0.03          1.6 pA
+ff_hot        ff       1.89   85    low       0.740    6.39    0.982     150.6 nA   1.54          14 pA
+ss_low_cold   ss       1.71   -40   low       0.988    8.80    1.353     139.8 nA   0.27          1.3 pA
+ss_low_hot    ss       1.71   85    low       0.740    8.56    1.316     165.1 nA   0.01          3.3 pA
+ff_high_cold  ff       1.89   -40   high      1.359    5.35    0.823     91.2 nA    7.04          1.6 pA
+ff_high_hot   ff       1.89   85    high      0.980    4.86    0.747     115.0 nA   3.34          14 pA
+============  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
 
-The spread runs from 0.59 to 1.64 times tt. The budgets carry 0.58 to 1.62,
-so fast and hot at low supply lies 1 % beyond them. Sizing's idle at the
-spread's high end (1.42 uA against 1.5 uA) scales to about 1.44 uA there,
-but the follower's idle bench at that crossing reads 1.87 uA, over the row
-(Adaptive follower, Crossings). The start-up holds its 5 us at every point.
-Note that the CI corners pair the hot corner with the high resistor and the
-cold one with the low, so with tc1 and tc2 applied their resistance is within
-2 % of nominal, and I_ref moves by only -5 % to +11 % between them.
-
-On the extracted walp_reference (``signoff extract`` of the layout, then
-``python3 -m walp.blocks.reference_crossings --netlist`` on it, commit
-a484bfa) I_ref and the supply current are the same to 0.1 nA at every point,
-while reference_us is 0.69 us to 3.02 us, longest at slow and cold, and MST
-draws 1.2 pA to 13.6 pA.
+i_0 spans 1.19 to 1 over the five corners and 1.81 to 1 over all nine points,
+inside the 2 to 1 of the plan. The crossings spread it most: with the
+threshold no longer paired with the sheet, the gate-source share follows the
+sheet alone. At fast devices with the high sheet and -40 C the reference took
+7.04 us to come within 10 % of its final current, over the 5 us of
+startup_reference, which runs at the five corners only; that miss is listed
+under plan:study:corner_crossings. The study's deck uses ``.options
+method=gear`` like every bench since this change. On an earlier sizing of
+this design that moved the start-up time at tt from 38.4 us to 0.04 us and
+left i_0 unchanged, so the start-up column is not comparable with the first
+design's.
