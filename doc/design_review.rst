@@ -457,9 +457,10 @@ cases keep the figures that were found when each row was written.
      - The logic pfets were lengthened to 1 um, which took 126 nA of leakage
        away at that point. A reference flat over temperature is needed to
        meet the row there; not done yet.
-     - listed in signoff/pending under plan:study:corner_crossings with the
-       figure of the study on commit 11af5ce. In CI, idle misses at ff_hot
-       (1.824 uA, R24).
+     - the study on commit 11af5ce gave 1.868 uA there. With the flat
+       reference (study on commit 1c28882, nine points with the
+       coefficient) idle is at most 1.201 uA (slow devices, low sheet,
+       85 C), and in the signoff run of 1c28882 at most 1.173 uA. Closed.
    * - N2
      - Sine at slow and cold (crossing): 41.5 mV with the resistor's
        temperature coefficient applied (study, slow_cold), where the reference
@@ -472,10 +473,10 @@ cases keep the figures that were found when each row was written.
      - The layout must keep x at or below about 5 fF of wiring and the
        rectifier nodes local, and the sine is re-run on the extraction. The
        crossing needs a reference flat over temperature, as N1; not done yet.
-     - listed in signoff/pending under plan:study:corner_crossings, where the
-       margin of 0.18 mV is no larger than the sine bench's numerical spread
-       (0.10 mV to 0.32 mV between runs with and without a zero-volt sense in
-       the netlist); the sine bench on the extraction waits for the layout.
+     - with the flat reference the study on commit 1c28882 gives 30.23 mV at
+       slow and cold and at most 38.35 mV over the nine points (fast devices,
+       high sheet, 85 C). Closed for the reference; the sine bench on the
+       extraction waits for the layout.
    * - N3
      - Rest after a falling edge to 0.9 V, tt, 10 pF, mismatch sample 14:
        the bias switched every 1.5 us for 90 us and the supply over the last

@@ -1131,6 +1131,36 @@ study lengthened the legs by the sheet ratio as well and so counted the sheet
 twice (design review R29): its slow and cold point ran at 1.56 times nominal
 R instead of 1.36.
 
+With the reference flat over temperature the study runs at the five corners
+and the four crossings of the reference's study (Reference, Crossed corners),
+slow devices with the low sheet and fast devices with the high sheet, each at
+-40 C and 85 C. The figures come from ``python3 -m walp.blocks.follower_study
+--crossings-only --jobs 6`` on the schematic of commit 1c28882.
+
+============  =====  =====  ========  =======  =====  =========  =========
+point         idle   sine   start-up  I_max    R      R against  limit met
+              (uA)   (mV)   (us)      at 90 %  scale  nominal
+                                      (us)
+============  =====  =====  ========  =======  =====  =========  =========
+tt            0.905  29.13  71.9      173      0.995  0.995      yes
+ss_hot        0.894  33.25  70.8      182      0.853  0.980      yes
+ss_cold       0.788  30.23  72.9      161      1.182  1.359      yes
+ff_cold       1.006  24.34  58.9      143      1.162  0.988      yes
+ff_hot        1.080  30.91  48.6      164      0.871  0.740      yes
+ss_low_cold   1.087  25.27  67.2      138      1.162  0.988      yes
+ss_low_hot    1.201  27.30  53.2      143      0.871  0.740      yes
+ff_high_cold  0.726  30.44  63.3      166      1.182  1.359      yes
+ff_high_hot   0.856  38.35  62.7      199      0.853  0.980      yes
+============  =====  =====  ========  =======  =====  =========  =========
+
+Idle, sine and start-up hold at all nine points. The sine's least margin is
+at fast devices with the high sheet and 85 C (38.35 mV), where the
+reference's i_0 is 0.75 times its tt value. Fast and hot at 1.71 V, the idle
+miss of the first reference, is no longer a point of the study, because the
+reference's study now pairs its supply with the process as the limits do.
+
+Before the change, on the beta-multiplier reference alone:
+
 The figures come from ``python3 -m walp.blocks.follower_study
 --crossings-only --jobs 3`` on commit 11af5ce, whose netlists carry no sense of
 the string current. Runs with that sense in the netlist (commit a484bfa)

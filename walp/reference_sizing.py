@@ -149,15 +149,9 @@ def drawn_reference(design, core_sizing, legs, leg):
                         "length_um": float(design.ref["output_length_um"])})
 
 
-def corner_currents(design, reference_sizing, corner):
-    """i_0, the sum, the gate-source string's current and the core's share in the drawn reference at a corner, with
-    both strings scaled by the kit's temperature coefficient, from ngspice."""
+def operating_point(design, text, corner, probes):
+    """Device currents of a reference netlist at a corner, with i_0 sunk at X's voltage, from an ngspice op."""
     point = design.corners[corner]
-    text = scaled_strings(reference_netlist.netlist(netlist_data(design, reference_sizing, 1, 1)),
-                          resistor_scale(design, corner), design.data["resistor"]["length_offset_um"])
-    probes = {name: f"abs(@m.xdut.x{device}.msky130_fd_pr__{flavour}[id])"
-              for name, device, flavour in (("summed", "mns", NFET), ("string", "mf", PFET),
-                                            ("injected", "mpj", PFET))}
     deck = [
         f"* reference currents at {corner}",
         f".lib {kit.model_library()} {point['process']}",
@@ -166,335 +160,132 @@ def corner_currents(design, reference_sizing, corner):
         f"vdd vdd 0 {point['vdd']}",
         f"vi0 i0 0 {design.ota['x_v']}",
         "xdut vdd 0 v_max v_min i0 walp_reference",
-        ".control", "op", "let output = i(vi0)",
-        *[f"let {name} = {probe}" for name, probe in probes.items()],
-        "print output " + " ".join(probes), ".endc", ".end", "",
-    ]
-    with tempfile.TemporaryDirectory(prefix="walp_corner.") as folder:
-        return printed_values(run_ngspice("\n".join(deck), Path(folder)), ["output", *probes])
-
-
-def gate_source(design, core_sizing):
-    """The gate-source string whose length gives the least spread of i_0 over the corners, with the kit's
-    temperature coefficient applied, from a scan over its leg count."""
-    ctat, model = design.inputs["gate_source"], design.data["resistor"]
-    # legs as long as the core's, so that both serpentines share a pitch
-    leg = core_sizing["leg_length_um"]
-    per_leg = model["sheet_ohm"] / model["effective_width_um"] * (leg - model["length_offset_um"]) + 2 * model["head_ohm"]
-    scan = {}
-
-    def spread(legs):
-        if legs not in scan:
-            drawn = drawn_reference(design, core_sizing, legs, leg)
-            corners = sorted(design.corners)
-            with ThreadPoolExecutor(len(corners)) as pool:
-                currents = dict(zip(corners, pool.map(lambda corner: corner_currents(design, drawn, corner), corners)))
-            outputs = [values["output"] for values in currents.values()]
-            scan[legs] = (max(outputs) / min(outputs), currents)
-        return scan[legs][0]
-
-    # coarse steps, then halved steps on both sides of the best down to single legs
-    low, high, step = (int(value) for value in design.ref["gate_source_legs"])
-    best = min(range(low, high + 1, step), key=lambda legs: (spread(legs), legs))
-    while step > 1:
-        step = max(1, step // 2)
-        best = min((legs for legs in (best - step, best, best + step) if low <= legs <= high),
-                   key=lambda legs: (spread(legs), legs))
-    ratio, currents = scan[best]
-    resistance = best * per_leg
-    return {"device": PFET, "width_um": float(ctat["width_um"]), "length_um": float(ctat["length_um"]),
-            "fingers": int(ctat["fingers"]), "follower_fingers": int(ctat["follower_fingers"]),
-            "sum_fingers": int(ctat["sum_fingers"]), "loop_fingers": int(ctat["loop_fingers"]),
-            "injection_fingers": int(ctat["injection_fingers"]), "mirror_length_um": float(ctat["mirror_length_um"]),
-            "resistance_ohm": resistance, "legs": best, "leg_length_um": leg, "spread": ratio,
-            "scan": {str(legs): scan[legs][0] for legs in sorted(scan)},
-            "corners": {corner: {name: currents[corner][name] for name in ("output", "summed", "string", "injected")}
-                        for corner in sorted(currents)},
-            "share": currents["tt"]["injected"] / currents["tt"]["summed"]}
-
-
-def temperature_model(design, reference_sizing):
-    """The sum at tt and COLD, NOMINAL and HOT by hand: V_SG(T) / (R t(T)) plus the core's share as PTAT over its
-    own string, I_p T / T_0 t(T_0) / t(T), with V_SG simulated on MC alone at the drawn loop's current."""
-    ctat, nominal = reference_sizing["ctat"], reference_sizing["ctat"]["corners"]["tt"]
-    path = kit.combined_file("continuous", "models_resistors.spice")
-    model = resistor_tc.body_model(path.read_text(), str(path))
-    sheet = design.data["resistor"]["sheet_ohm"]
-    terms = {t: resistor_tc.temperature_term(model, sheet, t) for t in (COLD, NOMINAL, HOT)}
-    string_ohm = ctat["resistance_ohm"]
-    sensing = nominal["summed"] * int(ctat["loop_fingers"]) / int(ctat["sum_fingers"])
-    rows = {}
-    for temperature in (COLD, NOMINAL, HOT):
-        voltage = sensing_voltage(design, sensing, "tt", temperature)
-        share = nominal["injected"] * (temperature + 273.15) / (NOMINAL + 273.15) * terms[NOMINAL] / terms[temperature]
-        rows[temperature] = {"source_gate_v": voltage, "resistor_term": terms[temperature],
-                             "string_a": voltage / (string_ohm * terms[temperature]), "injected_a": share}
-        rows[temperature]["sum_a"] = rows[temperature]["string_a"] + share
-    return rows
-
-
-# The reference depends on its own inputs only, and the follower's sizing runs again and again in the
-# tests with other targets, so each set of reference inputs is sized once.
-CACHE = {}
-
-
-def reference(design):
-    key = json.dumps([design.ref, design.inputs["gate_source"], design.inputs["startup"], design.inputs["units"],
-                      design.corners, design.data["resistor"], design.search["diffusion_length_um"],
-                      design.ota["x_v"], design.ota["tail_v"]], sort_keys=True)
-    if key not in CACHE:
-        sizing = core(design)
-        sizing["ctat"] = gate_source(design, sizing)
-        sizing["output"] = {"copy_fingers": int(design.ref["feed_fingers"]),
-                            "length_um": float(design.ref["output_length_um"])}
-        sizing["ctat"]["temperature_model"] = {str(t): row for t, row in temperature_model(design, sizing).items()}
-        sizing["master"] = master(design, sizing)
-        CACHE[key] = sizing
-    return json.loads(json.dumps(CACHE[key]))
-
-
-def master(design, reference_sizing):
-    """The sum's copy into the output master, and what the copies and i_0 carry against their bare finger
-    ratios of it, in the drawn reference at tt with the nominal master, from ngspice."""
-    fingers = int(design.ref["master_fingers_nominal"])
-    text = reference_netlist.netlist(netlist_data(design, reference_sizing, fingers, 1))
-    point = design.corners["tt"]
-    probes = {name: f"abs(@m.xdut.x{device}.msky130_fd_pr__{PFET}[id])"
-              for name, device in (("fed", "mpo"), ("copied", "mpx"))}
-    deck = [
-        "* output master at tt",
-        f".lib {kit.model_library()} {point['process']}",
-        f".temp {point['temp']}",
-        text,
-        f"vdd vdd 0 {point['vdd']}",
-        f"vi0 i0 0 {design.ota['x_v']}",
-        "xdut vdd 0 v_max v_min i0 walp_reference",
         ".control", "op", "let supply = -i(vdd)", "let output = i(vi0)",
-        *[f"let {name} = {probe}" for name, probe in probes.items()],
-        "print supply output fed copied", ".endc", ".end", "",
-    ]
-    with tempfile.TemporaryDirectory(prefix="walp_master.") as folder:
-        values = printed_values(run_ngspice("\n".join(deck), Path(folder)), ["supply", "output", "fed", "copied"])
-    copies = 2 * int(design.ref["copy_fingers"])
-    per_finger = values["fed"] / fingers
-    copy_gain = values["copied"] / (int(design.ref["copy_fingers"]) * per_finger)
-    i0_gain = values["output"] / (int(design.ref["i0_fingers"]) * per_finger)
-    own = values["supply"] - values["output"] - copies * values["copied"] / int(design.ref["copy_fingers"])
-    return {"fingers": fingers, "fed_a": values["fed"], "copy_gain": copy_gain, "i0_gain": i0_gain, "own_supply_a": own}
-
-
-def netlist_data(design, reference_sizing, master, vmin_diode):
-    """The netlister's view of a reference with the given master and v_min diode fingers."""
-    reference = dict(reference_sizing, output=dict(reference_sizing["output"], master_fingers=master))
-    reference["startup"] = {key: design.inputs["startup"][key] for key in
-                            ("cap_width_um", "cap_length_um", "device_width_um", "device_length_um")}
-    reference["startup"]["sense_fingers"] = int(design.inputs["startup"]["sense_fingers"])
-    reference["decoupling"] = {"unit_um": design.inputs["startup"]["decoupling_unit_um"], "units": 1}
-    devices = {"vmax_copy": {"fingers": int(design.ref["copy_fingers"])},
-               "vmin_copy": {"fingers": int(design.ref["copy_fingers"])},
-               "i0_source": {"fingers": int(design.ref["i0_fingers"])},
-               "vmax_diode": {"fingers": int(design.ref["vmax_diode_fingers"])},
-               "vmin_diode": {"fingers": vmin_diode}}
-    units = {flavour: {"width_um": unit["width_um"], "length_um": unit["length_um"]}
-             for flavour, unit in design.inputs["units"].items()}
-    return {"units": units, "reference": reference, "devices": devices}
-
-
-def scaled_strings(text, scale, offset):
-    """Every res_xhigh_po body of a netlist lengthened by scale, its heads left alone."""
-    def lengthened(match):
-        return f"L={offset + (float(match.group(1)) - offset) * scale:.6g}"
-    return "\n".join(re.sub(r"L=([0-9.]+)$", lengthened, line) if "res_xhigh_po" in line else line
-                      for line in text.splitlines()) + "\n"
-
-
-def drawn_reference(design, core_sizing, legs, leg):
-    ctat = design.inputs["gate_source"]
-    return dict(core_sizing, ctat=dict(ctat, legs=legs, leg_length_um=leg, device=PFET),
-                output={"copy_fingers": int(design.ref["feed_fingers"]),
-                        "length_um": float(design.ref["output_length_um"])})
-
-
-def corner_currents(design, reference_sizing, corner):
-    """i_0, the sum, the gate-source string's current and the core's share in the drawn reference at a corner, with
-    both strings scaled by the kit's temperature coefficient, from ngspice."""
-    point = design.corners[corner]
-    text = scaled_strings(reference_netlist.netlist(netlist_data(design, reference_sizing, 1, 1)),
-                          resistor_scale(design, corner), design.data["resistor"]["length_offset_um"])
-    probes = {name: f"abs(@m.xdut.x{device}.msky130_fd_pr__{flavour}[id])"
-              for name, device, flavour in (("summed", "mns", NFET), ("string", "mf", PFET),
-                                            ("injected", "mpj", PFET))}
-    deck = [
-        f"* reference currents at {corner}",
-        f".lib {kit.model_library()} {point['process']}",
-        f".temp {point['temp']}",
-        text,
-        f"vdd vdd 0 {point['vdd']}",
-        f"vi0 i0 0 {design.ota['x_v']}",
-        "xdut vdd 0 v_max v_min i0 walp_reference",
-        ".control", "op", "let output = i(vi0)",
-        *[f"let {name} = {probe}" for name, probe in probes.items()],
-        "print output " + " ".join(probes), ".endc", ".end", "",
-    ]
-    with tempfile.TemporaryDirectory(prefix="walp_corner.") as folder:
-        return printed_values(run_ngspice("\n".join(deck), Path(folder)), ["output", *probes])
-
-
-def gate_source(design, core_sizing):
-    """The gate-source string whose length gives the least spread of i_0 over the corners, with the kit's
-    temperature coefficient applied, from a scan over its leg count."""
-    ctat, model = design.inputs["gate_source"], design.data["resistor"]
-    # legs as long as the core's, so that both serpentines share a pitch
-    leg = core_sizing["leg_length_um"]
-    per_leg = model["sheet_ohm"] / model["effective_width_um"] * (leg - model["length_offset_um"]) + 2 * model["head_ohm"]
-    scan = {}
-
-    def spread(legs):
-        if legs not in scan:
-            drawn = drawn_reference(design, core_sizing, legs, leg)
-            corners = sorted(design.corners)
-            with ThreadPoolExecutor(len(corners)) as pool:
-                currents = dict(zip(corners, pool.map(lambda corner: corner_currents(design, drawn, corner), corners)))
-            outputs = [values["output"] for values in currents.values()]
-            scan[legs] = (max(outputs) / min(outputs), currents)
-        return scan[legs][0]
-
-    # coarse steps, then halved steps on both sides of the best down to single legs
-    low, high, step = (int(value) for value in design.ref["gate_source_legs"])
-    best = min(range(low, high + 1, step), key=lambda legs: (spread(legs), legs))
-    while step > 1:
-        step = max(1, step // 2)
-        best = min((legs for legs in (best - step, best, best + step) if low <= legs <= high),
-                   key=lambda legs: (spread(legs), legs))
-    ratio, currents = scan[best]
-    resistance = best * per_leg
-    return {"device": PFET, "width_um": float(ctat["width_um"]), "length_um": float(ctat["length_um"]),
-            "fingers": int(ctat["fingers"]), "follower_fingers": int(ctat["follower_fingers"]),
-            "sum_fingers": int(ctat["sum_fingers"]), "loop_fingers": int(ctat["loop_fingers"]),
-            "injection_fingers": int(ctat["injection_fingers"]), "mirror_length_um": float(ctat["mirror_length_um"]),
-            "resistance_ohm": resistance, "legs": best, "leg_length_um": leg, "spread": ratio,
-            "scan": {str(legs): scan[legs][0] for legs in sorted(scan)},
-            "corners": {corner: {name: currents[corner][name] for name in ("output", "summed", "string", "injected")}
-                        for corner in sorted(currents)},
-            "share": currents["tt"]["injected"] / currents["tt"]["summed"]}
-
-
-def temperature_model(design, reference_sizing):
-    """The sum at tt and COLD, NOMINAL and HOT by hand: V_SG(T) / (R t(T)) plus the core's share as PTAT over its
-    own string, I_p T / T_0 t(T_0) / t(T), with V_SG simulated on MC alone at the drawn loop's current."""
-    ctat, nominal = reference_sizing["ctat"], reference_sizing["ctat"]["corners"]["tt"]
-    path = kit.combined_file("continuous", "models_resistors.spice")
-    model = resistor_tc.body_model(path.read_text(), str(path))
-    sheet = design.data["resistor"]["sheet_ohm"]
-    terms = {t: resistor_tc.temperature_term(model, sheet, t) for t in (COLD, NOMINAL, HOT)}
-    string_ohm = ctat["resistance_ohm"]
-    sensing = nominal["summed"] * int(ctat["loop_fingers"]) / int(ctat["sum_fingers"])
-    rows = {}
-    for temperature in (COLD, NOMINAL, HOT):
-        voltage = sensing_voltage(design, sensing, "tt", temperature)
-        share = nominal["injected"] * (temperature + 273.15) / (NOMINAL + 273.15) * terms[NOMINAL] / terms[temperature]
-        rows[temperature] = {"source_gate_v": voltage, "resistor_term": terms[temperature],
-                             "string_a": voltage / (string_ohm * terms[temperature]), "injected_a": share}
-        rows[temperature]["sum_a"] = rows[temperature]["string_a"] + share
-    return rows
-
-
-# The reference depends on its own inputs only, and the follower's sizing runs again and again in the
-# tests with other targets, so each set of reference inputs is sized once.
-CACHE = {}
-
-
-def reference(design):
-    key = json.dumps([design.ref, design.inputs["gate_source"], design.inputs["startup"], design.inputs["units"],
-                      design.corners, design.data["resistor"], design.search["diffusion_length_um"],
-                      design.ota["x_v"], design.ota["tail_v"]], sort_keys=True)
-    if key not in CACHE:
-        sizing = core(design)
-        sizing["ctat"] = gate_source(design, sizing)
-        sizing["output"] = {"copy_fingers": int(design.ref["feed_fingers"]),
-                            "length_um": float(design.ref["output_length_um"])}
-        sizing["ctat"]["temperature_model"] = {str(t): row for t, row in temperature_model(design, sizing).items()}
-        sizing["master"] = master(design, sizing)
-        CACHE[key] = sizing
-    return json.loads(json.dumps(CACHE[key]))
-
-
-def master(design, reference_sizing):
-    """The sum's copy into the output master, and what the copies and i_0 carry against their bare finger
-    ratios of it, in the drawn reference at tt with the nominal master, from ngspice."""
-    fingers = int(design.ref["master_fingers_nominal"])
-    text = reference_netlist.netlist(netlist_data(design, reference_sizing, fingers, 1))
-    point = design.corners["tt"]
-    probes = {name: f"abs(@m.xdut.x{device}.msky130_fd_pr__{PFET}[id])"
-              for name, device in (("fed", "mpo"), ("copied", "mpx"))}
-    deck = [
-        "* output master at tt",
-        f".lib {kit.model_library()} {point['process']}",
-        f".temp {point['temp']}",
-        text,
-        f"vdd vdd 0 {point['vdd']}",
-        f"vi0 i0 0 {design.ota['x_v']}",
-        "xdut vdd 0 v_max v_min i0 walp_reference",
-        ".control", "op", "let supply = -i(vdd)", "let output = i(vi0)",
-        *[f"let {name} = {probe}" for name, probe in probes.items()],
-        "print supply output fed copied", ".endc", ".end", "",
-    ]
-    with tempfile.TemporaryDirectory(prefix="walp_master.") as folder:
-        values = printed_values(run_ngspice("\n".join(deck), Path(folder)), ["supply", "output", "fed", "copied"])
-    copies = 2 * int(design.ref["copy_fingers"])
-    per_finger = values["fed"] / fingers
-    copy_gain = values["copied"] / (int(design.ref["copy_fingers"]) * per_finger)
-    i0_gain = values["output"] / (int(design.ref["i0_fingers"]) * per_finger)
-    own = values["supply"] - values["output"] - copies * values["copied"] / int(design.ref["copy_fingers"])
-    return {"fingers": fingers, "fed_a": values["fed"], "copy_gain": copy_gain, "i0_gain": i0_gain, "own_supply_a": own}
-
-
-def netlist_data(design, reference_sizing, master, vmin_diode):
-    """The netlister's view of a reference with the given master and v_min diode fingers."""
-    reference = dict(reference_sizing, output=dict(reference_sizing["output"], master_fingers=master))
-    reference["startup"] = {key: design.inputs["startup"][key] for key in
-                            ("cap_width_um", "cap_length_um", "device_width_um", "device_length_um")}
-    reference["startup"]["sense_fingers"] = int(design.inputs["startup"]["sense_fingers"])
-    reference["decoupling"] = {"unit_um": design.inputs["startup"]["decoupling_unit_um"], "units": 1}
-    devices = {"vmax_copy": {"fingers": int(design.ref["copy_fingers"])},
-               "vmin_copy": {"fingers": int(design.ref["copy_fingers"])},
-               "i0_source": {"fingers": int(design.ref["i0_fingers"])},
-               "vmax_diode": {"fingers": int(design.ref["vmax_diode_fingers"])},
-               "vmin_diode": {"fingers": vmin_diode}}
-    units = {flavour: {"width_um": unit["width_um"], "length_um": unit["length_um"]}
-             for flavour, unit in design.inputs["units"].items()}
-    return {"units": units, "reference": reference, "devices": devices}
-
-
-def outputs(design, reference_sizing, master, vmin_diode, corner="tt"):
-    """Currents of the drawn reference in ngspice: i_0 into X, one tail finger on each bias at the tail voltage,
-    and the supply."""
-    try:
-        text = reference_netlist.netlist(netlist_data(design, reference_sizing, master, vmin_diode))
-    except reference_netlist.SizingError as error:
-        raise SizingError(str(error)) from None
-    point = design.corners[corner]
-    unit = design.inputs["units"][NFET]
-    deck = [
-        f"* reference outputs at {corner}",
-        f".lib {kit.model_library()} {point['process']}",
-        f".temp {point['temp']}",
-        text,
-        f"vdd vdd 0 {point['vdd']}",
-        f"vi0 i0 0 {design.ota['x_v']}",
-        f"vmax drain_max 0 {design.ota['tail_v']}",
-        f"vmin drain_min 0 {design.ota['tail_v']}",
-        "xdut vdd 0 v_max v_min i0 walp_reference",
-        f"xmax drain_max v_max 0 0 sky130_fd_pr__{NFET} W={unit['width_um']:g} L={unit['length_um']:g}",
-        f"xmin drain_min v_min 0 0 sky130_fd_pr__{NFET} W={unit['width_um']:g} L={unit['length_um']:g}",
-        ".control", "op",
-        "let supply = -i(vdd)", "let i_zero = i(vi0)", "let unit_max = -i(vmax)", "let unit_min = -i(vmin)",
-        "print supply i_zero unit_max unit_min", ".endc", ".end", "",
+        *[f"let {name} = abs(@m.xdut.x{device}.msky130_fd_pr__{flavour}[id])"
+          for name, (device, flavour) in probes.items()],
+        "print supply output " + " ".join(probes), ".endc", ".end", "",
     ]
     with tempfile.TemporaryDirectory(prefix="walp_reference.") as folder:
-        values = printed_values(run_ngspice("\n".join(deck), Path(folder)), ["supply", "i_zero", "unit_max", "unit_min"])
-    return {"supply": values["supply"], "i_0": values["i_zero"], "per_vmax": values["unit_max"],
-            "per_vmin": values["unit_min"]}
+        return printed_values(run_ngspice("\n".join(deck), Path(folder)), ["supply", "output", *probes])
+
+
+def corner_currents(design, reference_sizing, corner):
+    """i_0, the sum, the gate-source string's current and the core's share in the drawn reference at a corner, with
+    both strings scaled by the kit's temperature coefficient, from ngspice."""
+    text = scaled_strings(reference_netlist.netlist(netlist_data(design, reference_sizing, 1, 1)),
+                          resistor_scale(design, corner), design.data["resistor"]["length_offset_um"])
+    return operating_point(design, text, corner,
+                           {"summed": ("mns", NFET), "string": ("mf", PFET), "injected": ("mpj", PFET)})
+
+
+def gate_source(design, core_sizing):
+    """The gate-source string whose length gives the least spread of i_0 over the corners, with the kit's
+    temperature coefficient applied, from a scan over its leg count."""
+    ctat, model = design.inputs["gate_source"], design.data["resistor"]
+    # legs as long as the core's, so that both serpentines share a pitch
+    leg = core_sizing["leg_length_um"]
+    per_leg = model["sheet_ohm"] / model["effective_width_um"] * (leg - model["length_offset_um"]) + 2 * model["head_ohm"]
+    scan = {}
+
+    def spread(legs):
+        if legs not in scan:
+            drawn = drawn_reference(design, core_sizing, legs, leg)
+            corners = sorted(design.corners)
+            with ThreadPoolExecutor(len(corners)) as pool:
+                currents = dict(zip(corners, pool.map(lambda corner: corner_currents(design, drawn, corner), corners)))
+            outputs = [values["output"] for values in currents.values()]
+            scan[legs] = (max(outputs) / min(outputs), currents)
+        return scan[legs][0]
+
+    # coarse steps, then halved steps on both sides of the best down to single legs
+    low, high, step = (int(value) for value in design.ref["gate_source_legs"])
+    best = min(range(low, high + 1, step), key=lambda legs: (spread(legs), legs))
+    while step > 1:
+        step = max(1, step // 2)
+        best = min((legs for legs in (best - step, best, best + step) if low <= legs <= high),
+                   key=lambda legs: (spread(legs), legs))
+    ratio, currents = scan[best]
+    resistance = best * per_leg
+    return {"device": PFET, "width_um": float(ctat["width_um"]), "length_um": float(ctat["length_um"]),
+            "fingers": int(ctat["fingers"]), "follower_fingers": int(ctat["follower_fingers"]),
+            "sum_fingers": int(ctat["sum_fingers"]), "loop_fingers": int(ctat["loop_fingers"]),
+            "injection_fingers": int(ctat["injection_fingers"]), "mirror_length_um": float(ctat["mirror_length_um"]),
+            "resistance_ohm": resistance, "legs": best, "leg_length_um": leg, "spread": ratio,
+            "scan": {str(legs): scan[legs][0] for legs in sorted(scan)},
+            "corners": {corner: {name: currents[corner][name] for name in ("output", "summed", "string", "injected")}
+                        for corner in sorted(currents)},
+            "share": currents["tt"]["injected"] / currents["tt"]["summed"]}
+
+
+def temperature_model(design, reference_sizing):
+    """The sum at tt and COLD, NOMINAL and HOT by hand: V_SG(T) / (R t(T)) plus the core's share as PTAT over its
+    own string, I_p T / T_0 t(T_0) / t(T), with V_SG simulated on MC alone at the drawn loop's current."""
+    ctat, nominal = reference_sizing["ctat"], reference_sizing["ctat"]["corners"]["tt"]
+    path = kit.combined_file("continuous", "models_resistors.spice")
+    model = resistor_tc.body_model(path.read_text(), str(path))
+    sheet = design.data["resistor"]["sheet_ohm"]
+    terms = {t: resistor_tc.temperature_term(model, sheet, t) for t in (COLD, NOMINAL, HOT)}
+    string_ohm = ctat["resistance_ohm"]
+    sensing = nominal["summed"] * int(ctat["loop_fingers"]) / int(ctat["sum_fingers"])
+    rows = {}
+    for temperature in (COLD, NOMINAL, HOT):
+        voltage = sensing_voltage(design, sensing, "tt", temperature)
+        share = nominal["injected"] * (temperature + 273.15) / (NOMINAL + 273.15) * terms[NOMINAL] / terms[temperature]
+        rows[temperature] = {"source_gate_v": voltage, "resistor_term": terms[temperature],
+                             "string_a": voltage / (string_ohm * terms[temperature]), "injected_a": share}
+        rows[temperature]["sum_a"] = rows[temperature]["string_a"] + share
+    return rows
+
+
+# The reference depends on its own inputs only, and the follower's sizing runs again and again in the
+# tests with other targets, so each set of reference inputs is sized once.
+CACHE = {}
+
+
+def reference(design):
+    key = json.dumps([design.ref, design.inputs["gate_source"], design.inputs["startup"], design.inputs["units"],
+                      design.corners, design.data["resistor"], design.search["diffusion_length_um"],
+                      design.ota["x_v"], design.ota["tail_v"]], sort_keys=True)
+    if key not in CACHE:
+        sizing = core(design)
+        sizing["ctat"] = gate_source(design, sizing)
+        sizing["output"] = {"copy_fingers": int(design.ref["feed_fingers"]),
+                            "length_um": float(design.ref["output_length_um"])}
+        sizing["ctat"]["temperature_model"] = {str(t): row for t, row in temperature_model(design, sizing).items()}
+        sizing["master"] = master(design, sizing)
+        CACHE[key] = sizing
+    return json.loads(json.dumps(CACHE[key]))
+
+
+def master(design, reference_sizing):
+    """The sum's copy into the output master, and what the copies and i_0 carry against their bare finger
+    ratios of it, in the drawn reference at tt with the nominal master, from ngspice."""
+    fingers = int(design.ref["master_fingers_nominal"])
+    text = reference_netlist.netlist(netlist_data(design, reference_sizing, fingers, 1))
+    values = operating_point(design, text, "tt", {"fed": ("mpo", PFET), "copied": ("mpx", PFET)})
+    copies = 2 * int(design.ref["copy_fingers"])
+    per_finger = values["fed"] / fingers
+    copy_gain = values["copied"] / (int(design.ref["copy_fingers"]) * per_finger)
+    i0_gain = values["output"] / (int(design.ref["i0_fingers"]) * per_finger)
+    own = values["supply"] - values["output"] - copies * values["copied"] / int(design.ref["copy_fingers"])
+    return {"fingers": fingers, "fed_a": values["fed"], "copy_gain": copy_gain, "i0_gain": i0_gain, "own_supply_a": own}
+
+
+def netlist_data(design, reference_sizing, master, vmin_diode):
+    """The netlister's view of a reference with the given master and v_min diode fingers."""
+    reference = dict(reference_sizing, output=dict(reference_sizing["output"], master_fingers=master))
+    reference["startup"] = {key: design.inputs["startup"][key] for key in
+                            ("cap_width_um", "cap_length_um", "device_width_um", "device_length_um")}
+    reference["startup"]["sense_fingers"] = int(design.inputs["startup"]["sense_fingers"])
+    reference["decoupling"] = {"unit_um": design.inputs["startup"]["decoupling_unit_um"], "units": 1}
+    devices = {"vmax_copy": {"fingers": int(design.ref["copy_fingers"])},
+               "vmin_copy": {"fingers": int(design.ref["copy_fingers"])},
+               "i0_source": {"fingers": int(design.ref["i0_fingers"])},
+               "vmax_diode": {"fingers": int(design.ref["vmax_diode_fingers"])},
+               "vmin_diode": {"fingers": vmin_diode}}
+    units = {flavour: {"width_um": unit["width_um"], "length_um": unit["length_um"]}
+             for flavour, unit in design.inputs["units"].items()}
+    return {"units": units, "reference": reference, "devices": devices}
 
 
 def decoupling(design, counts):
