@@ -14,7 +14,10 @@ such review of the start-up and rest benches and of the copy's separate
 turn-off delay; the reviewer ran two small probes of single devices and
 reasoned the rest from the documents. R24 to R31 come from a review of the
 follower's schematic at 63baab9 at crossed corners and new mismatch seeds,
-and from one reviewer's reading of the plan changed for them. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
+and from one reviewer's reading of the plan changed for them. F1 to F6 come
+from a review of the flat reference at commit 941fd7e, given only the
+specification and the plan, with the reviewer's own start-up, supply and
+mismatch runs. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
 on a clean clone of the commit named in the README; figures marked "study"
 are from one run of ``make follower-study`` on commit f7b37bf. The failing
 cases keep the figures that were found when each row was written.
@@ -558,6 +561,60 @@ cases keep the figures that were found when each row was written.
        the output settles within 52 us (follower study).
      - follower study on commit 11af5ce, crossings table in Adaptive
        follower.
+   * - F1
+     - The flat reference's start-up row times the supply current to its own
+       end value, so a reference that settles in a wrong state passes it:
+       with MST open at ss_cold on the schematic the core stayed at zero and
+       the supply settled at 444 nA in 3.97 us.
+     - major
+     - None yet. startup_reference should also time the core current and
+       i_0 and hold their end values to the reference bench's within a band.
+     - reviewer's runs on commit 941fd7e (schematic and extraction). Open,
+       listed in signoff/pending under plan:review:reference_startup.
+   * - F2
+     - loop_startup_open (MSG's gate to vss) is caught at ss_hot only
+       (8.105 us against 5 us, extraction); MPJ alone starts the loop at the
+       other corners within 1.24 us.
+     - major
+     - None yet; the row of F1 on i_0 would see it at more corners (i_0 to
+       10 % of its end value takes 9.9 us at ss_hot with the fault and 4.2 us
+       without).
+     - reviewer's ``signoff run --only faults`` on 941fd7e; the faults check
+       of .ci/run. Open with F1.
+   * - F3
+     - MSS is turned on by pfet leakage on vn before the core runs, so with a
+       10 ms ramp at ss_cold the kick fires at only 0.32 V and the core starts
+       from leakage.
+     - minor
+     - None needed for the rows: every ramp of 10 us to 10 ms reached the
+       intended state before the ramp ended. Slow ramps rely on leakage.
+     - reviewer's runs with 1 ms, 3 ms and 10 ms ramps (schematic). Holds;
+       no bench covers ramps beyond 10 us.
+   * - F4
+     - Mismatch of the outputs: i_0 sigma 9.1 % and I_max 9.4 % at tt over 30
+       samples, set by the copy chain (MPI, MPO, MNC, MNS) and for I_max by
+       the one-finger v_max diode MNX (7.4 % alone), not by the core.
+     - major
+     - None yet. About four times the area in the master, its copies and the
+       v_max diode would halve it; this belongs to the issue on the sine over
+       mismatch, whose samples include the reference.
+     - reviewer's 30 samples at tt (seeds 1 to 30); mismatch_sine in CI.
+       Open, with R25.
+   * - F5
+     - Supply sensitivity: every output moves 6.3 % to 8.3 % from 1.71 V to
+       1.89 V, 4 to 5 points of it from MNC's drain following vdd.
+     - minor
+     - None needed: every corner runs at its own supply and the rows hold.
+       A cascode on MNC would bring i_0 to 2.5 % at tt.
+     - reference bench, i0_change_pct (CI); reviewer's runs with an ideal
+       cascode. Holds.
+   * - F6
+     - Without the resistor's coefficient i_0 spans 1.66 to 1 (ss_hot to
+       ff_cold).
+     - minor
+     - None needed: the follower holds its rows in signoff's models at the
+       five corners (idle at most 1.173 uA, sine at most 37.37 mV).
+     - signoff run of commit 1c28882. Holds.
 
 Switching ratio bounds
 ----------------------

@@ -111,7 +111,8 @@ on the extracted block at ss_hot, without MSG, the reference took 9.49 us to
 come within 10 % of its final current, and 0.20 us with it (``signoff sim
 signoff/walp.toml startup_reference``). The loop_startup_open fault ties MSG's
 gate to vss in both the layout and the schematic and must fail
-startup_reference.
+startup_reference. It does so at ss_hot only, where the review's run read
+8.105 us (design review F2).
 
 Without its start-up the core still starts from leakage and the ramp's
 displacement current, which is why the start-up row is our own
