@@ -569,8 +569,9 @@ cases keep the figures that were found when each row was written.
      - major
      - None yet. startup_reference should also time the core current and
        i_0 and hold their end values to the reference bench's within a band.
-     - reviewer's runs on commit 941fd7e (schematic and extraction). Open,
-       listed in signoff/pending under plan:review:reference_startup.
+     - reviewer's runs on commit 941fd7e (schematic and extraction). Open;
+       no pending row carries it, because the locked list of pending rows
+       holds none for it.
    * - F2
      - loop_startup_open (MSG's gate to vss) is caught at ss_hot only
        (8.105 us against 5 us, extraction); MPJ alone starts the loop at the
