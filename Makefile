@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all benches cells ci-budget crossings follower-study layers signoff sizing test venv clean
+.PHONY: all benches cells ci-budget crossings follower-study layers montecarlo signoff sizing test venv clean
 
 all: signoff
 
@@ -34,6 +34,13 @@ crossings: cells
 # and static I_max, outside CI
 follower-study: cells
 	$(PYTHON) -m walp.blocks.follower_study --jobs $(or $(JOBS),2)
+
+# long fixed-seed mismatch runs of one bench at one corner, outside CI, e.g.
+# make montecarlo BENCH=sine CORNER=ss_cold SAMPLES=300 SEED=1; the summary goes to build/montecarlo
+montecarlo: cells benches
+	@test -n "$(BENCH)" -a -n "$(CORNER)" -a -n "$(SAMPLES)" -a -n "$(SEED)" || { echo "make: montecarlo needs BENCH, CORNER, SAMPLES and SEED" >&2; exit 1; }
+	$(PYTHON) -m walp.montecarlo --bench $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --seed $(SEED) \
+		--jobs $(or $(JOBS),2) $(if $(SCHEMATIC),--schematic)
 
 layers: venv
 	$(PYTHON) -m walp.layermap

@@ -19,6 +19,11 @@ CORNERS = {
     "ss_hot": ("ss", 1.71, 85, "high", "high"),
     "ff_cold": ("ff", 1.89, -40, "low", "low"),
 }
+# corners that the study's tables leave out, for the studies that need them
+OTHER_CORNERS = {
+    "ss_cold": ("ss", 1.71, -40, "high", "high"),
+    "ff_hot": ("ff", 1.89, 85, "low", "low"),
+}
 RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 
 # the reference's crossing points, where the resistor's temperature coefficient is applied by hand
@@ -54,7 +59,7 @@ kit_folder = reference_crossings.kit_folder
 
 
 def header(corner, kit):
-    process, supply, temperature, resistor, capacitor = CORNERS.get(corner) or CROSSINGS[corner]
+    process, supply, temperature, resistor, capacitor = CORNERS.get(corner) or OTHER_CORNERS.get(corner) or CROSSINGS[corner]
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{resistor}.spice",
              f"continuous/parameters_cap_{capacitor}.spice"]
     files += [f"continuous/models_{kind}.spice"
