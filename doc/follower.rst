@@ -41,13 +41,13 @@ study.
 OTA core
 ~~~~~~~~
 
-The pair MA/MB (30 fingers each) sits on the tail node. M3 (50 fingers, gate
-v_min) carries I_min, and M1 (10 fingers) in series with M2 (440 fingers,
+The pair MA/MB (30 fingers each) sits on the tail node. M3 (75 fingers, gate
+v_min) carries I_min, and M1 (10 fingers) in series with M2 (360 fingers,
 gate v_max) forms the adaptive path. The in-side diode MPA (20 fingers) drives
 the output device MPO, and the fb-side diode MPB drives the left copy MPL into
 the cascoded NMOS mirror MND/MNO, so both output devices are cascoded (MPOC,
-MNOC) and so is the left copy (MPLC, design review R20). C_int is eleven MIM
-units of 10.4 um on out, 2.45 pF.
+MNOC) and so is the left copy (MPLC, design review R20). C_int is ten MIM
+units of 10.4 um on out, 2.23 pF.
 
 The cascode gates vcp and vcn follow the tail current. One finger on each of
 da and db feeds a narrow diode MKN (0.42 um by 8 um), whose copy MKM feeds the
@@ -79,9 +79,9 @@ after each switch it recovered as C n U_T / t for microseconds, long enough
 to fire the comparator again with the output at rest.
 
 The comparator's reference comes from a copy of the tail at a fifth (M3C,
-M1C, M2C with 10, 2 and 88 fingers). Its cascode MTC (12 fingers, the pair's
+M1C, M2C with 15, 2 and 72 fingers). Its cascode MTC (12 fingers, the pair's
 current density) has its gate on in, so the copy's drain follows the tail
-node (R14). The folding mirror MFD/MFO (10 fingers each, cascoded) sources the
+node (R14). The folding mirror MFD/MFO (15 fingers each, cascoded) sources the
 copy into x through the small cascode MFOC, and walp_reference's i_0 joins
 below that cascode on node fold_source (R15).
 
@@ -552,7 +552,7 @@ Planted faults
 
 Two faults of the follower are patches in ``tests/faults/`` with their
 [[fault]] entries. comparator_scale_one gives the tail copy M1C, M2C and M3C
-as many fingers as M1, M2 and M3 (10, 440 and 50) in ``walp/sizing.json``.
+as many fingers as M1, M2 and M3 (10, 360 and 75) in ``walp/sizing.json``.
 The netlister and, once it is drawn, the follower's layout both take their
 counts from that file, so the patch will change both alike. replica_half_width
 writes the replica devices MPR, MPRC, MNR and MNRC with fingers of half the

@@ -59,7 +59,8 @@ kit_folder = reference_crossings.kit_folder
 
 
 def header(corner, kit):
-    process, supply, temperature, resistor, capacitor = CORNERS.get(corner) or OTHER_CORNERS.get(corner) or CROSSINGS[corner]
+    found = CORNERS.get(corner) or OTHER_CORNERS.get(corner) or CROSSINGS[corner]
+    process, supply, temperature, resistor, capacitor = found
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{resistor}.spice",
              f"continuous/parameters_cap_{capacitor}.spice"]
     files += [f"continuous/models_{kind}.spice"
