@@ -17,7 +17,7 @@ follower's schematic at 63baab9 at crossed corners and new mismatch seeds,
 and from one reviewer's reading of the plan changed for them. F1 to F6 come
 from a review of the flat reference at commit 941fd7e, given only the
 specification and the plan, with the reviewer's own start-up, supply and
-mismatch runs. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
+mismatch runs. G1 comes from the study of the sine over mismatch. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
 on a clean clone of the commit named in the README; figures marked "study"
 are from one run of ``make follower-study`` on commit f7b37bf. The failing
 cases keep the figures that were found when each row was written.
@@ -360,7 +360,9 @@ cases keep the figures that were found when each row was written.
        the sine over mismatch; not done yet.
      - mismatch_sine (CI, schematic): 31.2 mV to 40.1 mV at ss_hot (1 over),
        30.9 mV to 47.7 mV at ss_cold (7 over), sigma 2.7 mV and 4.1 mV.
-       Listed in signoff/pending. Open.
+       With the flat reference, ss_hot misses in 12 of 20 and ss_cold holds
+       (G1). ``make montecarlo`` exists; its 300-sample runs are in Adaptive
+       follower, The sine over mismatch. Listed in signoff/pending. Open.
    * - R26
      - The resistor's temperature coefficient. The kit's res_xhigh_po body is
        a behavioural resistor, and ngspice applies no tc1 or tc2 to it, so no
@@ -522,7 +524,15 @@ cases keep the figures that were found when each row was written.
        turn-on. A per-sample margin figure (the least offset current into r
        that starts the switching) is not written.
      - ``signoff sim`` runs of the rest bench on commit f7b37bf (Adaptive
-       follower, The rest state). Open.
+       follower, The rest state). The rest bench now also holds the input at
+       1.4 V and at 0.4 V after a step to each, under bias_return,
+       rest_turn_ons and mismatch_rest: at most 1.335 uA (ff_cold, 1.4 V)
+       over five corners at 10 pF, 0.813 uA to 1.122 uA over 20 samples at
+       tt, no turn-on (``signoff sim`` on commit 79ccd0e with the new
+       bench). The same 20 samples at ff_cold, which no row runs, reach
+       1.511 uA in two samples at the 1.4 V hold, a standing current with
+       no turn-on. Open for the per-sample margin and the idle margin at
+       ff_cold.
    * - N6
      - A switch pulse shorter than the copy's turn-on delay (0.13 us at
        ff_cold) leaves the turn-off kick without the copy's cover, as when
@@ -616,6 +626,27 @@ cases keep the figures that were found when each row was written.
      - None needed: the follower holds its rows in signoff's models at the
        five corners (idle at most 1.173 uA, sine at most 37.37 mV).
      - signoff run of commit 1c28882. Holds.
+   * - G1
+     - Sine at ss_hot over mismatch with the flat reference: 35.2 mV to
+       44.5 mV over samples 1 to 20 (12 over 40 mV), median 41.5 mV against
+       the nominal 37.4 mV. After each turn-off the copy of the tail holds
+       the comparator's reference up for about 1.5 us at ss_hot, while the
+       error grows at about 11 mV/us; that hold is about 15 mV of the error.
+       No one group of devices dominates the spread (reference 1.81 mV,
+       rectifier 1.04 mV, output mirrors 1.02 mV, bias lines 0.94 mV,
+       replica 0.77 mV, pair 0.70 mV, all 2.62 mV).
+     - critical
+     - None that holds the other rows. I_min 27 % higher gives 33.9 mV at
+       ss_hot but 1.626 uA of rest supply at ff_cold and 1.4 V. A shorter
+       hold and a faster comparator give 33.7 mV and a sample spread of
+       29.5 mV to 38.4 mV over 20 samples, but a mismatch sample at tt and
+       four at ff_cold keep the bias switching with the input at 0.4 V.
+       A hold that depends on the pulse before it, or a rectifier that
+       recovers fast enough for a short hold, is the next step.
+     - ``python3 -m walp.blocks.sine_mismatch`` (groups, seeds 10001 to
+       10010 at ss_hot), exploration runs and ``signoff sim`` of the rest
+       bench over 20 samples (Adaptive follower, The sine over mismatch).
+       mismatch_sine listed in signoff/pending. Open.
 
 Switching ratio bounds
 ----------------------

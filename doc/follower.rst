@@ -182,9 +182,9 @@ startup      vdd from 0 V in 10 us, in at 0.9 V, 10 pF. ``settle_us`` runs from
              90 % of their final values, and ``bias_us`` is the later of the
              two. ``reference_us`` reads the reference on a copy of its nfet
              diode.
-rest         in steps from 0.65 V up to 0.9 V, up to 1.15 V and down to
-             0.9 V, 100 us apart, at 1 pF, 10 pF and 100 pF, and over 20
-             mismatch samples at 10 pF. ``supply_ua`` is the largest mean
+rest         in steps from 0.65 V up to 0.9 V, up to 1.15 V, down to
+             0.9 V, up to 1.4 V and down to 0.4 V, 100 us apart, at 1 pF,
+             10 pF and 100 pF, and over 20 mismatch samples at 10 pF. ``supply_ua`` is the largest mean
              supply current over the last 20 us before each next edge, and
              ``turn_ons`` counts the switch's turn-ons from 50 us after each
              edge to the next.
@@ -1196,6 +1196,174 @@ Every crossing has I_max at 90 % by 193 us, before the first edge at
 300 us, and the output settles within 52 us. Both rows at the crossings
 stand in ``signoff/pending`` (design review N1 and N2). Lengthening the logic
 pfets from 0.35 um to 1 um took 126 nA of leakage away at fast and hot.
+
+The sine over mismatch
+----------------------
+
+The sine row holds on the nominal schematic at every corner, but not over
+mismatch at ss_hot. In the CI run of commit bfea04b (schematic, samples 1 to
+20) the sine error at ss_hot spread from 35.2 mV to 44.5 mV, median 41.5 mV
+and sigma 2.8 mV, 12 samples over 40 mV; at ss_cold it stayed at or below
+35.1 mV. The mismatch raises the median by about 4 mV over the nominal
+37.4 mV, because the error is the larger of the two half-cycles' peaks and a
+mismatch that delays one sign's turn-on shows in full.
+
+Where the spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m walp.blocks.sine_mismatch`` runs the sine bench with mismatch on
+one group of devices at a time. The kit scales each device's threshold
+mismatch by 1/sqrt(l w mult), and mult does nothing else in the model, so the
+other devices get mult = 1e12 and keep their size. With every device so
+quieted the deck reads 37.43 mV, against 37.37 mV from ``signoff sim`` at
+ss_hot. The table comes from ``--corners ss_hot --samples 10 --seed 1`` (seeds
+10001 to 10010, the same draw for every group) on the design of commit
+6185776, the reference's subgroups from a second run with the same seeds.
+
+======================  =====================================================  ==========  ===========  =============  ==========
+group                   devices                                                least (mV)  median (mV)  greatest (mV)  sigma (mV)
+======================  =====================================================  ==========  ===========  =============  ==========
+reference               all of walp_reference                                  35.43       37.39        40.76          1.81
+reference: output loop  MC, MF, MNS, MNB, MPJ, MNC, MPO                        35.76       37.73        40.07          1.39
+reference: v_min copy   MPN, MNN                                               35.15       37.49        39.45          1.34
+reference: v_max copy   MPX, MNX                                               37.25       37.85        38.21          0.31
+reference: core         MPD, MPK, MND, MNO, start-up                           37.03       37.70        37.86          0.29
+reference: i_0 copy     MPI                                                    37.33       37.72        38.08          0.25
+rectifier               MRN, MRP, MRPD, MRPO, MRPC, MRD, MRO, MROC, gate bias  36.58       37.31        39.52          1.04
+output mirrors          MPA, MPB, MPO, MPL, MND, MNO, cascodes                 36.88       38.73        40.34          1.02
+bias lines              MPBN, MPBD, MNBS, MNBD                                 36.42       37.41        39.34          0.94
+replica                 MPR, MPRC, MNR, MNRC                                   37.19       38.19        39.24          0.77
+pair                    MA, MB                                                 37.31       38.11        39.28          0.70
+switch drive            on-level, drivers, delay cell                          37.35       37.62        38.61          0.39
+tail copy               M3C, M1C, M2C, MTC                                     37.07       37.74        38.10          0.32
+fold                    MFD, MFDC, MFO, MFOC                                   37.23       37.63        38.13          0.30
+tail                    M3, M1, M2                                             37.36       37.76        38.21          0.25
+cascode bias            MKA, MKB, MKN, MKM, MKP                                37.42       37.62        38.10          0.23
+comparator              MCN, MCL, MXN, MXP, MSN, MSL, inverters                37.22       37.57        37.78          0.22
+all                     every device                                           35.52       39.01        44.68          2.62
+======================  =====================================================  ==========  ===========  =============  ==========
+
+The groups' variances add up to 2.80 mV against 2.62 mV with every device at
+once. The reference moves the error most, through I_min and the bias lines,
+which follow v_min: its output loop and its v_min copy carry about equal
+shares. The rectifier, the output mirrors, the bias lines, the replica and the
+pair come next, each 0.7 mV to 1.0 mV. No single group dominates, so no one
+change of area halves the spread: making the reference's share vanish
+altogether would leave 1.9 mV.
+
+What sets the error
+~~~~~~~~~~~~~~~~~~~
+
+A run of the sine deck at ss_hot that writes the inner nodes (outside the
+repository, the follower study's header and netlist) shows one cycle of the
+switch near the steepest part of the sine. The switch opens at 497.8 us with
+the error at 7 mV, and the error grows again at about 11 mV/us. The copy of
+the tail stays on: swbd rises after the copy's turn-off delay, and g1c only
+falls through M1C's threshold from about 498.9 us on, so the comparator's
+reference stays above the sensed current. The error passes the static
+switching point (about 20 mV at ss_hot) at 498.9 us, but x falls and the
+switch closes only at 500.4 us, with the error at 35 mV; the peak is 37.4 mV
+at 500.7 us. The comparator itself takes about 0.2 us of that. The hold of
+the copy after a turn-off, about 1.5 us at ss_hot, therefore costs about
+15 mV of the sine error.
+
+That hold is what keeps the bias at its minimum at rest (see The rest
+state): after a turn-off the sensed current decays slowly, and a copy that
+turns off sooner lets the comparator fire again. The sine error and the rest
+state pull the same delay in opposite directions.
+
+What was tried
+~~~~~~~~~~~~~~
+
+Exploration runs of the sine at ss_hot (10 pF) and of the held input at
+ff_cold (0.9 V, 10 pF, the idle current), each with ``sizing.json`` edited,
+on the follower study's header and decks from a script outside the
+repository. The design reads 37.37 mV and 1.173 uA there.
+
+======================================================================================================  ================  =================
+change                                                                                                  sine ss_hot (mV)  idle ff_cold (uA)
+======================================================================================================  ================  =================
+I_min +20 % (M3 90 fingers, tail copy and fold 18)                                                      34.61             1.359
+I_min +27 % (M3 95, tail copy and fold 19)                                                              33.90             1.420
+comparator load on 2 fingers                                                                            36.95
+switch inverter starved by 4 fingers                                                                    36.93
+driver load on 4 fingers                                                                                38.20
+bias lines pb and nb at twice the current                                                               34.85
+I_min +27 %, bias lines at twice the current                                                            31.66
+I_min +27 %, copy's turn-on on 8 fingers                                                                34.78
+I_min +27 %, copy's turn-off on 4 fingers                                                               31.81
+I_min +27 %, both ramps on twice the fingers                                                            33.67
+I_min +20 %, bias lines at 1.5 times                                                                    33.02             1.390
+I_min +20 %, bias lines at 1.5 times, copy's turn-on on 2 fingers                                       32.22
+I_min +20 %, copy's turn-off on 3 fingers                                                               33.09
+I_min +20 %, comparator scale 6                                                                         33.58
+I_min +7 %, bias lines at 1.5 times, delay MIMs of 2.7 um, copy's turn-on on 2 fingers, main ramp on 2  33.74             1.267
+======================================================================================================  ================  =================
+
+Three ways were followed to the rows that they touch:
+
+1. I_min up by 27 %, as ``make sizing`` gives with a sine budget of 26 mV
+   instead of 30 mV. The sine reads 33.9 mV at ss_hot, 26.5, 25.1, 21.2 and
+   31.0 mV at tt, ss_cold, ff_cold and ff_hot, but the idle current at
+   ff_cold rises to 1.420 uA, and the rest bench at ff_cold reads 1.626 uA
+   at its 1.4 V hold, so bias_return misses. The held 1.4 V raises the tail
+   node by 0.5 V, and with the unit fit's 0.0102 V/V of drain-induced shift
+   M3 carries about a fifth more at -40 C (5.1 mV over n U_T = 26.6 mV).
+2. The controller's timing (the last row): a shorter hold and a faster
+   comparator. Over 20 samples at ss_hot (seeds 10001 to 10020) the sine
+   error spread from 29.5 mV to 38.4 mV, median 33.1 mV, so mismatch_sine
+   would hold. But the rest bench over mismatch found samples that keep the
+   bias switching with the input held at 0.4 V: sample 18 of 20 at tt
+   (8.29 uA over the last 20 us, about 40 % of the time on), and samples 3, 5,
+   8 and 9 of the 13 that ran at ff_cold (5.6 uA to 6.4 uA; the run was stopped there); the design holds
+   the same 40 samples without a turn-on.
+3. The switching point: a comparator scale of 6 instead of 5 takes 1 mV off
+   at ss_hot, but it lowers the switching ratio by a sixth, to about 0.18 at
+   the maximum bias against the trip rows' lower bound of 0.175, and with it
+   the replica offset that the rest state tolerates.
+
+The design is left as it is. mismatch_sine stays listed in
+``signoff/pending`` with its figure, and the nominal sine error of 37.4 mV at
+ss_hot misses the 34 mV that the issue on the sine over mismatch asked for.
+Meeting both needs a controller whose hold after a turn-off depends on what
+went before (long after a large step, short between the sine's small
+pulses), or a rectifier whose sensed current recovers fast enough for a short
+hold; neither was tried.
+
+Long runs
+~~~~~~~~~
+
+``make montecarlo BENCH=sine CORNER=ss_hot SAMPLES=300 SEED=1`` runs
+``signoff sim`` with those samples and seed outside CI (``SCHEMATIC=1`` adds
+``--schematic``, ``JOBS`` the cores) and writes the summary into
+``build/montecarlo``: least, median, greatest, sigma, the count past the
+row's limit and the worst sample.
+
+LONGRUNS
+
+The rest at the ends of the input range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The paper's buffer kept its bias high outside its input range (design review
+N5). The rest bench now also steps the input up to 1.4 V and down to 0.4 V
+and holds each for 100 us, under bias_return, rest_turn_ons and mismatch_rest.
+``signoff sim signoff/walp.toml rest --at cload=10p`` on commit 79ccd0e with
+the new bench:
+
+===============================  =====  ======  =======  =======  ======
+figure                           tt     ss_hot  ss_cold  ff_cold  ff_hot
+===============================  =====  ======  =======  =======  ======
+rest supply, worst hold (uA)     0.999  0.826   1.063    1.335    1.037
+turn-ons after 50 us             0      0       0        0        0
+===============================  =====  ======  =======  =======  ======
+
+The worst hold is now the one at 1.4 V at every corner (1.254 uA at ff_cold
+was the hold at 1.15 V). Over 20 samples at tt the rest supply spreads from
+0.813 uA to 1.122 uA with no turn-on. The same 20 samples at ff_cold, which
+no row runs, spread from 1.067 uA to 1.511 uA, also without a turn-on: two
+samples draw 1.511 uA at the 1.4 V hold, the standing current of a bias at its
+minimum, and not a bias that stays high. That leaves the design without idle
+margin at fast devices, -40 C and the top of the input range over mismatch.
 
 Simulation notes
 ----------------

@@ -64,17 +64,21 @@ Extraction sees no substrate coupling, so `python3 -m walp.checks.guard_rings [-
 
 `make test` builds every cell into a temporary folder and runs the check on each one, with `--rings 1` on those that have a ring, and on the layouts that `tests/cases/guard_rings/make_cases.py` writes.
 
+`python3 -m walp.checks.antenna GDS CELL` runs `walp/checks/antenna.tcl` in Magic, which extracts the cell and runs `antennacheck` with the antenna ratios of the kit's tech file, because `signoff` runs no antenna rules. It exits with 1 on any violation and with 2 when Magic cannot run or the GDS or cell is missing. `make test` runs it on walp_reference and on a minimum gate with a metal 1 strap 35 um long, just past the kit's sidewall ratio of 400 (Magic fails it from 34.26 um on), which must fail; walp_follower has no layout yet.
+
 ## Hand sizing
 
 `make sizing` (or `python -m walp.sizing` in the venv) characterises the unit fingers with ngspice on the kit, sizes the follower from equations (1) and (2) of the reference paper and the plan's budgets, prints the floors and sizes, and writes `walp/sizing.json`, which is committed. It exits with 1 when a target is unmet, after printing it with the best value. `doc/sizing.rst` describes the method, the results and every key of the file, and a test in `make test` checks that the committed file matches a fresh run.
 
 ## Follower and its benches
 
-`python3 -m walp.blocks.follower_netlist` (run by `make cells`) writes walp_follower from `walp/sizing.json`, with walp_reference as an instance. It shares no code with any placement. `python3 -m walp.benches` renders the decks of `benches/` that need a size into `build/benches`: dc, step, sine, slope, startup, rest, loop and trip, the step, sine and slope decks also at 1 pF and 100 pF. No row names the 1 pF and 100 pF decks (step_1p, step_100p, sine_1p, sine_100p, slope_1p and slope_100p), so `signoff run` leaves them out to save CI time, and `signoff sim signoff/walp.toml BENCH` runs each for the datasheet, outside CI. Each starts from a supply ramp and places its first input edge at 300 us, after the startup bench's slower bias time (I_max at 90 % by 202 us at ss_hot). `benches/startup.py` is the startup bench's post script, `python3 -m walp.loop` the loop bench's, which prints the phase margins at the minimum and maximum bias, and `python3 -m walp.slope` the slope bench's, which fits the power slope and prints the ideal floor beside it. `python3 -m walp.waveforms BENCH` is the post script that turns each other deck's waveforms into its figures. `signoff run` runs every bench at the five corners of the locked limits (tt, and ss with high passives at 1.71 V and ff with low passives at 1.89 V, each at -40 C and 85 C), the rest bench at 1 pF, 10 pF and 100 pF, the loop bench at 1 pF and 100 pF, the idle and rest benches over 20 mismatch samples at tt, the sine bench over 20 samples at ss_hot and at ss_cold, the offset bench over 30 samples at tt, and the trip bench for each sign of load; the figures are in `doc/follower.rst`.
+`python3 -m walp.blocks.follower_netlist` (run by `make cells`) writes walp_follower from `walp/sizing.json`, with walp_reference as an instance. It shares no code with any placement. `python3 -m walp.benches` renders the decks of `benches/` that need a size into `build/benches`: dc, step, sine, slope, startup, rest, loop and trip, the step, sine and slope decks also at 1 pF and 100 pF. No row names the 1 pF and 100 pF decks (step_1p, step_100p, sine_1p, sine_100p, slope_1p and slope_100p), so `signoff run` leaves them out to save CI time, and `signoff sim signoff/walp.toml BENCH` runs each for the datasheet, outside CI. Each starts from a supply ramp and places its first input edge at 300 us, after the startup bench's slower bias time (I_max at 90 % by 202 us at ss_hot). `benches/startup.py` is the startup bench's post script, `python3 -m walp.loop` the loop bench's, which prints the phase margins at the minimum and maximum bias, and `python3 -m walp.slope` the slope bench's, which fits the power slope and prints the ideal floor beside it. `python3 -m walp.waveforms BENCH` is the post script that turns each other deck's waveforms into its figures. `signoff run` runs every bench at the five corners of the locked limits (tt, and ss with high passives at 1.71 V and ff with low passives at 1.89 V, each at -40 C and 85 C), the rest bench (holds at 0.9 V, 1.15 V, 0.9 V, 1.4 V and 0.4 V) at 1 pF, 10 pF and 100 pF, the loop bench at 1 pF and 100 pF, the idle and rest benches over 20 mismatch samples at tt, the sine bench over 20 samples at ss_hot and at ss_cold, the offset bench over 30 samples at tt, and the trip bench for each sign of load; the figures are in `doc/follower.rst`.
 
 ngspice applies no temperature coefficient to the body of res_xhigh_po, which the kit writes as a behavioural resistor, so `signoff`'s own benches see the resistor at its sheet value at every temperature (`tests/cases/resistor_tc/one_resistor.sp` shows it, and a 'tool:' row in `signoff/pending` says so). The bench resistor_tc, `python3 -m walp.resistor_tc`, stands in: `signoff` runs it at every corner on the netlist it hands over, and it lengthens each res_xhigh_po body by the kit's temperature term at the corner's temperature (the corner's sheet is already in `signoff`'s header), after checking the count and total length of the legs against `walp/sizing.json`. It runs the idle and sine decks on that netlist and prints `idle_supply_ua`, `sine_error_mv` and `reference_na`, which our own rows idle_current_tc, sine_error_tc and reference_current_tc hold. `walp/resistor_tc.py` is also the scaling of both crossing studies.
 
 `make follower-study` runs, outside CI, the sine and rest-state benches with each design fix taken back, the rest state's tolerance of an offset current in the replica, the switching point, the copy's delays, the static I_max, and the idle, sine and startup benches at the reference's crossing points, with each resistor leg lengthened by the kit's temperature coefficient as the resistor_tc bench does; `python3 -m walp.blocks.follower_study --crossings-only` runs the crossing points alone.
+
+`make montecarlo BENCH=sine CORNER=ss_cold SAMPLES=300 SEED=1` runs `signoff sim` on one bench at one corner with that many mismatch samples and that seed, outside CI, and writes a summary of the bench's mismatch row into `build/montecarlo/` (least, median, greatest, sigma, the count past the row's limit and the worst sample); `SCHEMATIC=1` adds `--schematic` and `JOBS=N` sets the cores. `python3 -m walp.blocks.sine_mismatch` runs the sine bench with mismatch on one group of the follower's or the reference's devices at a time (`doc/follower.rst`, The sine over mismatch).
 
 ## Layer table
 
