@@ -17,7 +17,9 @@ follower's schematic at 63baab9 at crossed corners and new mismatch seeds,
 and from one reviewer's reading of the plan changed for them. F1 to F6 come
 from a review of the flat reference at commit 941fd7e, given only the
 specification and the plan, with the reviewer's own start-up, supply and
-mismatch runs. G1 comes from the study of the sine over mismatch. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
+mismatch runs. G1 comes from the study of the sine over mismatch, and G2 to G7 from a
+review of the controller at commit 771af65, given only the specification and
+the plan, with the reviewer's own ngspice runs on ``signoff``'s decks. Figures marked "CI" are from ``signoff run`` in ``.ci/run``
 on a clean clone of the commit named in the README; figures marked "study"
 are from one run of ``make follower-study`` on commit f7b37bf. The failing
 cases keep the figures that were found when each row was written.
@@ -647,6 +649,67 @@ cases keep the figures that were found when each row was written.
        10010 at ss_hot), exploration runs and ``signoff sim`` of the rest
        bench over 20 samples (Adaptive follower, The sine over mismatch).
        mismatch_sine listed in signoff/pending. Open.
+   * - G2
+     - Sizing's model of the sine treats the copy as a step after the delay
+       cell's delay and leaves out the copy's ramp and the fold's recovery:
+       it budgets 29.9 mV at ss_hot where the schematic reads 37.37 mV. At
+       ss_hot the reference lets go about 2.2 us after the tail, and over
+       the 2.69 us off phase the error grows from 6.76 mV to 35.50 mV.
+     - medium
+     - Take the off phase from a transient of the schematic (swbd's edge,
+       g1c's ramp, fc's recovery). Not done.
+     - Reviewer's ss_hot sine run with inner nets. Open.
+   * - G3
+     - ss_hot is the worst corner because the turn-off error and the
+       minimum bias's transconductance scale with U_T (30.9 mV at 85 C
+       against 20.1 mV at -40 C): the bias turns off at 6.76 mV against
+       3.84 mV, the off phase lasts 2.69 us against 2.29 us, and the error
+       grows at 10.7 mV/us against 9.0 mV/us. Why the lag is longer when hot
+       was not shown.
+     - info
+     - None.
+     - Reviewer's ss_hot and ss_cold sine runs. Noted.
+   * - G4
+     - Sample 17 at ss_hot (44.49 mV, reproduced) with one group's mismatch
+       removed at a time: 38.57 mV without the reference's, 42.43 mV without
+       the output mirrors' (the error then turns symmetric), 44.4 mV to
+       45.0 mV without the rectifier's, replica's, tail copy's and fold's,
+       or switch drive's. Only this sample was broken down.
+     - high
+     - Find which of the reference's devices dominate and give them area
+       (with G1's group study: the output loop and the v_min copy). Not
+       done.
+     - Seven reviewer's runs of sample 17. Open, with G1.
+   * - G5
+     - Candidate F (the copy's turn-off stages and ramp on four fingers, the
+       comparator load on two, the switch's starving on eight) reads
+       32.70 mV at ss_hot and 34.65 mV on sample 17, but keeps switching at
+       rest from 8 nA of offset into r at ss_hot and 1 pF, where the design
+       starts at 10 nA.
+     - high
+     - Not adopted: it spends the rest margin.
+     - Reviewer's offset runs at 0, 6, 8 and 10 nA. Closed, not taken.
+   * - G6
+     - Candidate lat (comparator load on two fingers, the switch's starving
+       on eight) shortens only the comparator's latency: 35.96 mV at ss_hot
+       (-1.41 mV), 41.52 mV on sample 17, the same rest threshold as the
+       design, idle at ff_cold 1.194 uA (+0.02 uA). The copy's off delay
+       halved reads 35.44 mV, a faster copy ramp 35.62 mV, both 34.73 mV,
+       and a longer hold of M1 37.62 mV.
+     - low
+     - Worth taking, but it does not close mismatch_sine alone; the trip
+       rows, settling, slope, loop and ss_cold were not run on it. Not done.
+     - Reviewer's sine, offset and idle runs. Open.
+   * - G7
+     - The replica node r stays at 1.19 V to 1.20 V while out holds 0.4 V,
+       0.9 V or 1.4 V, against the plan's replica drain near the output's
+       voltage. With 6 nA to 8 nA of offset into r the design turns on once
+       or twice within 15 us of the step to 0.4 V, which rest_turn_ons, from
+       50 us after each edge, does not count. No failing case.
+     - low
+     - Make r follow out or correct the plan; run mismatch_rest also at
+       ss_hot and 1 pF, where the rest margin is least. Not done.
+     - Reviewer's rest and offset runs at ss_hot. Open.
 
 Switching ratio bounds
 ----------------------

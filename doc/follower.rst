@@ -276,11 +276,15 @@ design review R28 expected, so the slowest sine is now at ss_hot (37.4 mV).
 The spread row reference_current_tc misses its lower bound at ss_cold by
 0.6 % (Reference, Bounds of the output current). Over 20 mismatch samples at
 tt the idle current spreads from 0.734 uA to 1.009 uA and the rest supply from
-0.774 uA to 1.065 uA. Over 20 samples at each slow corner the sine error
+0.774 uA to 1.065 uA. The rest row of the table and these spreads are those
+of the rest bench before it held the input at 1.4 V and 0.4 V; with those
+holds (CI run of commit ae412e1) the rest supply reads 0.999, 0.826, 1.063,
+1.335 and 1.037 uA at the five corners, the same at every load, and 0.813 uA
+to 1.122 uA over the 20 samples at tt. Over 20 samples at each slow corner the sine error
 spreads from 35.2 mV to 44.5 mV at ss_hot (12 samples over 40 mV) and from
 26.5 mV to 35.1 mV at ss_cold (none over); before the change 1 and 7 samples
-were over. mismatch_sine stays listed in ``signoff/pending``; it belongs to
-the issue on the sine over mismatch.
+were over. mismatch_sine stays listed in ``signoff/pending`` (see The sine over
+mismatch).
 
 Before the change, on the beta-multiplier reference alone (CI run of b46d2fd):
 
@@ -1330,6 +1334,15 @@ went before (long after a large step, short between the sine's small
 pulses), or a rectifier whose sensed current recovers fast enough for a short
 hold; neither was tried.
 
+A fresh review of the controller (design review G2 to G7) reached the same
+account of the error and broke sample 17 of mismatch_sine at ss_hot
+(44.49 mV) down by group: without the reference's mismatch it reads 38.57 mV,
+without the output mirrors' 42.43 mV. Of its candidates, a comparator load on
+two fingers with the switch's inverter starved by eight fingers shortens only
+the comparator's latency: 35.96 mV at ss_hot, the same rest threshold under an
+offset current into r, and 0.02 uA more idle current at ff_cold. It was not
+taken this time, because the other rows were not run on it.
+
 Long runs
 ~~~~~~~~~
 
@@ -1347,8 +1360,8 @@ The rest at the ends of the input range
 The paper's buffer kept its bias high outside its input range (design review
 N5). The rest bench now also steps the input up to 1.4 V and down to 0.4 V
 and holds each for 100 us, under bias_return, rest_turn_ons and mismatch_rest.
-``signoff sim signoff/walp.toml rest --at cload=10p`` on commit 79ccd0e with
-the new bench:
+The CI run of commit ae412e1 (schematic), at 10 pF; 1 pF and 100 pF read
+the same to within 0.5 nA:
 
 ===============================  =====  ======  =======  =======  ======
 figure                           tt     ss_hot  ss_cold  ff_cold  ff_hot
@@ -1359,8 +1372,9 @@ turn-ons after 50 us             0      0       0        0        0
 
 The worst hold is now the one at 1.4 V at every corner (1.254 uA at ff_cold
 was the hold at 1.15 V). Over 20 samples at tt the rest supply spreads from
-0.813 uA to 1.122 uA with no turn-on. The same 20 samples at ff_cold, which
-no row runs, spread from 1.067 uA to 1.511 uA, also without a turn-on: two
+0.813 uA to 1.122 uA with no turn-on. The same 20 samples at ff_cold
+(``signoff sim signoff/walp.toml rest --corner ff_cold --at cload=10p
+--samples 20`` on the tree of commit 771af65), which no row runs, spread from 1.067 uA to 1.511 uA, also without a turn-on: two
 samples draw 1.511 uA at the 1.4 V hold, the standing current of a bias at its
 minimum, and not a bias that stays high. That leaves the design without idle
 margin at fast devices, -40 C and the top of the input range over mismatch.
