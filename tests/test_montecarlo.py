@@ -41,11 +41,27 @@ def test_missing_values_file_fails(tmp_path):
         montecarlo.read_samples(tmp_path / "values.csv", "mismatch_sine", "ss_cold")
 
 
-@pytest.mark.parametrize("name, match", [("garbled.csv", "not a number"), ("bad_where.csv", "sample N"),
+@pytest.mark.parametrize("name, match", [("garbled.csv", "not a number"), ("bad_where.csv", "sample N'"),
                                          ("bad_header.csv", "header")])
 def test_garbled_values_file_fails(name, match):
     with pytest.raises(montecarlo.MonteCarloError, match=match):
         montecarlo.read_samples(CASES / name, "mismatch_sine", "ss_cold")
+
+
+def test_samples_of_a_row_with_settings():
+    found = montecarlo.read_samples(CASES / "values.csv", "mismatch_rest", "tt")
+    assert found == [(1, 0.8787), (2, 1.015)]
+
+
+def test_samples_under_two_settings_fail():
+    with pytest.raises(montecarlo.MonteCarloError, match="2 settings"):
+        montecarlo.read_samples(CASES / "two_settings.csv", "mismatch_rest", "tt")
+
+
+def test_own_rows_are_read():
+    names = [row["name"] for row in montecarlo.rows()["spec"]]
+    assert "mismatch_sine" in names and "mismatch_rest" in names
+    assert montecarlo.sampled_row(montecarlo.rows(), "rest")[0] == "mismatch_rest"
 
 
 def test_no_sample_at_the_corner_fails():

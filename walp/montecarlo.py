@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/walp.toml"
 LIMITS = ROOT / "signoff" / "walp.limits.toml"
+OWN = ROOT / CONFIG
 OUTPUT = ROOT / "build" / "montecarlo"
 MISSED = re.compile(r"^row \S+, missed ")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -21,7 +22,7 @@ class MonteCarloError(Exception):
 
 
 def sampled_row(limits, bench):
-    """The one row of the limits with mismatch samples whose figure the bench prints."""
+    """The one row with mismatch samples whose figure the bench prints."""
     rows = [row for row in limits.get("spec", []) if row.get("samples")
             and str(row.get("figure", "")).split(".")[0] == bench]
     if len(rows) != 1:
@@ -53,9 +54,10 @@ def read_samples(path, row, corner):
                 raise MonteCarloError(f"{path}:{number}: {len(fields)} fields, not {len(COLUMNS)}")
             if fields[0] != row:
                 continue
+            # corner, the row's settings if it has an at, then the sample
             where = fields[1].split()
-            if len(where) != 3 or where[1] != "sample" or not where[2].isdigit():
-                raise MonteCarloError(f"{path}:{number}: {fields[1]!r} is not 'corner sample N'")
+            if len(where) < 3 or where[-2] != "sample" or not where[-1].isdigit():
+                raise MonteCarloError(f"{path}:{number}: {fields[1]!r} is not 'corner [settings] sample N'")
             try:
                 value = float(fields[2])
             except ValueError:
@@ -63,10 +65,13 @@ def read_samples(path, row, corner):
             if not math.isfinite(value):
                 raise MonteCarloError(f"{path}:{number}: value {fields[2]!r} is not finite")
             if where[0] == corner:
-                samples.append((int(where[2]), value))
+                samples.append((" ".join(where[1:-2]), int(where[-1]), value))
     if not samples:
         raise MonteCarloError(f"{path} holds no sample of {row} at {corner}")
-    return samples
+    settings = sorted({setting for setting, _, _ in samples})
+    if len(settings) > 1:
+        raise MonteCarloError(f"{path}: samples of {row} at {corner} under {len(settings)} settings ({', '.join(settings)})")
+    return [(sample, value) for _, sample, value in samples]
 
 
 def past(value, bounds):
@@ -109,10 +114,17 @@ def report(bench, corner, seed, row, bounds, unit, found):
     return "\n".join(lines) + "\n"
 
 
+def rows():
+    """The [[spec]] rows of the locked limits and of the project's own configuration."""
+    found = []
+    for path in (LIMITS, OWN):
+        with path.open("rb") as handle:
+            found += tomllib.load(handle).get("spec", [])
+    return {"spec": found}
+
+
 def run(bench, corner, samples, seed, jobs, schematic, output=OUTPUT):
-    with LIMITS.open("rb") as handle:
-        limits = tomllib.load(handle)
-    row, bounds, unit = sampled_row(limits, bench)
+    row, bounds, unit = sampled_row(rows(), bench)
     folder = Path(output) / f"{bench}_{corner}_seed{seed}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "--seed", str(seed),
                "-j", str(jobs), "--out", str(folder)] + (["--schematic"] if schematic else [])
