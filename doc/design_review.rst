@@ -363,8 +363,9 @@ cases keep the figures that were found when each row was written.
      - mismatch_sine (CI, schematic): 31.2 mV to 40.1 mV at ss_hot (1 over),
        30.9 mV to 47.7 mV at ss_cold (7 over), sigma 2.7 mV and 4.1 mV.
        With the flat reference, ss_hot misses in 12 of 20 and ss_cold holds
-       (G1). ``make montecarlo`` exists; its 300-sample runs are in Adaptive
-       follower, The sine over mismatch. Listed in signoff/pending. Open.
+       (G1). ``make montecarlo`` exists; its 300-sample run at ss_hot is in
+       Adaptive follower, The sine over mismatch, and the one at ss_cold was
+       not finished. Listed in signoff/pending. Open.
    * - R26
      - The resistor's temperature coefficient. The kit's res_xhigh_po body is
        a behavioural resistor, and ngspice applies no tc1 or tc2 to it, so no

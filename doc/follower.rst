@@ -1352,7 +1352,29 @@ Long runs
 ``build/montecarlo``: least, median, greatest, sigma, the count past the
 row's limit and the worst sample.
 
-LONGRUNS
+``make montecarlo BENCH=sine CORNER=ss_hot SAMPLES=300 SEED=1 JOBS=4
+SCHEMATIC=1`` on the design of this section (the follower of commit 6185776,
+from the tree of commit ae412e1):
+
+======  ====  =======  ==========  ===========  =============  ==========  ==========  ============
+corner  seed  samples  least (mV)  median (mV)  greatest (mV)  sigma (mV)  over 40 mV  worst sample
+======  ====  =======  ==========  ===========  =============  ==========  ==========  ============
+ss_hot  1     300      33.42       39.48        48.11          2.49        114         10243
+======  ====  =======  ==========  ===========  =============  ==========  ==========  ============
+
+``signoff sim`` prints the same least, greatest, sigma, count and worst
+sample for that run. At ss_hot 38 % of the samples miss the row. For 20
+samples to hold with some confidence the median should lie about 2.5 sigma
+under 40 mV, which asks for about 6 mV less error at ss_hot, or 3 mV less
+with half the spread.
+
+The 300-sample run at ss_cold was not finished: with mismatch the sine at
+ss_cold took about two minutes a sample against 85 s at ss_hot (eight runs
+on eight cores), and the
+run was stopped for time after 19 samples of seed 1 (10001 to 10019). Read
+from their run folders, they lie between 26.02 mV and 35.14 mV, median
+29.33 mV, sigma 2.44 mV, none over 40 mV; the CI run's 20 samples at ss_cold
+read 26.46 mV to 35.10 mV.
 
 The rest at the ends of the input range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
