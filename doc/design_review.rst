@@ -711,6 +711,12 @@ cases keep the figures that were found when each row was written.
      - Make r follow out or correct the plan; run mismatch_rest also at
        ss_hot and 1 pF, where the rest margin is least. Not done.
      - Reviewer's rest and offset runs at ss_hot. Open.
+   * - G8
+     - Sine at fast devices, high sheet, 85 C, 1.71 V, a crossing left out
+       of the study: 40.73 mV, i_0 4.47 nA.
+     - minor
+     - None; the specification allows listing it.
+     - Crossing study on commit 491ec9f; listed in signoff/pending. Open.
 
 Switching ratio bounds
 ----------------------

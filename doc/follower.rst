@@ -284,7 +284,8 @@ to 1.122 uA over the 20 samples at tt. Over 20 samples at each slow corner the s
 spreads from 35.2 mV to 44.5 mV at ss_hot (12 samples over 40 mV) and from
 26.5 mV to 35.1 mV at ss_cold (none over); before the change 1 and 7 samples
 were over. mismatch_sine stays listed in ``signoff/pending`` (see The sine over
-mismatch).
+mismatch). Outside the five corners, the sine misses at the crossing of fast
+devices, the high sheet, 85 C and 1.71 V (Crossings).
 
 Before the change, on the beta-multiplier reference alone (CI run of b46d2fd):
 
@@ -1136,32 +1137,38 @@ twice (design review R29): its slow and cold point ran at 1.56 times nominal
 R instead of 1.36.
 
 With the reference flat over temperature the study runs at the five corners
-and the four crossings of the reference's study (Reference, Crossed corners),
+and the six crossings of the reference's study (Reference, Crossed corners):
 slow devices with the low sheet and fast devices with the high sheet, each at
--40 C and 85 C. The figures come from ``python3 -m walp.blocks.follower_study
---crossings-only --jobs 6`` on the schematic of commit 1c28882.
+-40 C and 85 C, and fast devices at 85 C and 1.71 V with each sheet. The
+capacitors take the resistor's corner. The figures come from ``python3 -m
+walp.blocks.follower_study --crossings-only --jobs 5`` on the schematic of
+commit 491ec9f.
 
-============  =====  =====  ========  =======  =====  =========  =========
-point         idle   sine   start-up  I_max    R      R against  limit met
-              (uA)   (mV)   (us)      at 90 %  scale  nominal
-                                      (us)
-============  =====  =====  ========  =======  =====  =========  =========
-tt            0.905  29.13  71.9      173      0.995  0.995      yes
-ss_hot        0.894  33.25  70.8      182      0.853  0.980      yes
-ss_cold       0.788  30.23  72.9      161      1.182  1.359      yes
-ff_cold       1.006  24.34  58.9      143      1.162  0.988      yes
-ff_hot        1.080  30.91  48.6      164      0.871  0.740      yes
-ss_low_cold   1.087  25.27  67.2      138      1.162  0.988      yes
-ss_low_hot    1.201  27.30  53.2      143      0.871  0.740      yes
-ff_high_cold  0.726  30.44  63.3      166      1.182  1.359      yes
-ff_high_hot   0.856  38.35  62.7      199      0.853  0.980      yes
-============  =====  =====  ========  =======  =====  =========  =========
+================  =====  =====  ========  =======  =====  =========  =========
+point             idle   sine   start-up  I_max    R      R against  limit met
+                  (uA)   (mV)   (us)      at 90 %  scale  nominal
+                                          (us)
+================  =====  =====  ========  =======  =====  =========  =========
+tt                0.905  29.13  71.9      173      0.995  0.995      yes
+ss_hot            0.894  33.25  70.8      182      0.853  0.980      yes
+ss_cold           0.788  30.23  72.9      161      1.182  1.359      yes
+ff_cold           1.006  24.34  58.9      143      1.162  0.988      yes
+ff_hot            1.080  30.91  48.6      164      0.871  0.740      yes
+ss_low_cold       1.087  25.27  67.2      138      1.162  0.988      yes
+ss_low_hot        1.201  27.30  53.2      143      0.871  0.740      yes
+ff_high_cold      0.726  30.44  63.3      166      1.182  1.359      yes
+ff_high_hot       0.856  38.35  62.7      199      0.853  0.980      yes
+ff_hot_1v71       1.003  32.84  52.3      178      0.871  0.740      yes
+ff_high_hot_1v71  0.796  40.73  67.5      217      0.853  0.980      sine no
+================  =====  =====  ========  =======  =====  =========  =========
 
-Idle, sine and start-up hold at all nine points. The sine's least margin is
-at fast devices with the high sheet and 85 C (38.35 mV), where the
-reference's i_0 is 0.75 times its tt value. Fast and hot at 1.71 V, the idle
-miss of the first reference, is no longer a point of the study, because the
-reference's study now pairs its supply with the process as the limits do.
+Idle and start-up hold at all eleven points, and the sine at ten. At fast
+devices with the high sheet, 85 C and 1.71 V the sine error is 40.73 mV
+against the 40 mV of sine_error. There the reference's i_0 is 4.47 nA, 0.69
+times its tt value and the least of all points, and the minimum tail current
+follows it. The same point reads 38.35 mV at 1.89 V and 32.84 mV with the
+low sheet at 1.71 V. The miss is listed under sine_error and
+plan:study:corner_crossings in ``signoff/pending``.
 
 Before the change, on the beta-multiplier reference alone:
 

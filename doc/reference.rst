@@ -225,35 +225,40 @@ by their model, checks their count and total length against ``sizing.json``,
 and senses i_0 at the reference's port. Its deck loads the kit's ``.lib``
 section of the process, which loads the nominal sheet, so the scale is the
 corner's sheet over the nominal one times the temperature term at the
-corner's sheet. Besides the five corners it runs the four crossings, where the
-threshold no longer moves with the sheet: slow devices with the low sheet and
-fast devices with the high sheet, each at -40 C and 85 C.
+corner's sheet. Besides the five corners it runs six crossings: slow devices
+with the low sheet and fast devices with the high sheet, each at -40 C and
+85 C, where the threshold no longer moves with the sheet, and fast devices at
+85 C and 1.71 V with each sheet, the fast and hot point at low supply.
 
 The table is the output of ``make crossings`` (``python3 -m
 walp.blocks.reference_crossings --jobs 3``) on the schematic of commit
-1c28882. MST is the kick device's drain current at rest.
+491ec9f with the eleven points. MST is the kick device's drain current at
+rest.
 
-============  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
-point         process  vdd    temp  resistor  R scale  i_0     relative  supply     reference_us  MST
-============  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
-tt            tt       1.80   27    nom       0.995    6.50    1.000     119.8 nA   0.04          1.8 pA
-ss_hot        ss       1.71   85    high      0.980    6.29    0.968     122.5 nA   0.03          3.4 pA
-ss_cold       ss       1.71   -40   high      1.359    6.32    0.972     100.2 nA   1.50          1.3 pA
-ff_cold       ff       1.89   -40   low       0.988    7.50    1.154     128.0 nA   0.03          1.6 pA
-ff_hot        ff       1.89   85    low       0.740    6.39    0.982     150.6 nA   1.54          14 pA
-ss_low_cold   ss       1.71   -40   low       0.988    8.80    1.353     139.8 nA   0.27          1.3 pA
-ss_low_hot    ss       1.71   85    low       0.740    8.56    1.316     165.1 nA   0.01          3.3 pA
-ff_high_cold  ff       1.89   -40   high      1.359    5.35    0.823     91.2 nA    7.04          1.6 pA
-ff_high_hot   ff       1.89   85    high      0.980    4.86    0.747     115.0 nA   3.34          14 pA
-============  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
+================  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
+point             process  vdd    temp  resistor  R scale  i_0     relative  supply     reference_us  MST
+================  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
+tt                tt       1.80   27    nom       0.995    6.50    1.000     119.8 nA   0.04          1.8 pA
+ss_hot            ss       1.71   85    high      0.980    6.29    0.968     122.5 nA   0.03          3.4 pA
+ss_cold           ss       1.71   -40   high      1.359    6.32    0.972     100.2 nA   1.50          1.3 pA
+ff_cold           ff       1.89   -40   low       0.988    7.50    1.154     128.0 nA   0.03          1.6 pA
+ff_hot            ff       1.89   85    low       0.740    6.39    0.982     150.6 nA   1.54          14 pA
+ss_low_cold       ss       1.71   -40   low       0.988    8.80    1.353     139.8 nA   0.27          1.3 pA
+ss_low_hot        ss       1.71   85    low       0.740    8.56    1.316     165.1 nA   0.01          3.3 pA
+ff_high_cold      ff       1.89   -40   high      1.359    5.35    0.823     91.2 nA    7.04          1.6 pA
+ff_high_hot       ff       1.89   85    high      0.980    4.86    0.747     115.0 nA   3.34          14 pA
+ff_hot_1v71       ff       1.71   85    low       0.740    5.88    0.904     142.6 nA   1.86          13 pA
+ff_high_hot_1v71  ff       1.71   85    high      0.980    4.47    0.687     108.9 nA   3.60          13 pA
+================  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
 
-i_0 spans 1.19 to 1 over the five corners and 1.81 to 1 over all nine points,
-inside the 2 to 1 of the plan. The crossings spread it most: with the
+i_0 spans 1.19 to 1 over the five corners and 1.97 to 1 over all eleven
+points, inside the 2 to 1 of the plan. The crossings spread it most: with the
 threshold no longer paired with the sheet, the gate-source share follows the
-sheet alone. At fast devices with the high sheet and -40 C the reference took
-7.04 us to come within 10 % of its final current, over the 5 us of
-startup_reference, which runs at the five corners only; that miss is listed
-under plan:study:corner_crossings. The study's deck uses ``.options
+sheet alone, and the least, 4.47 nA, lies at fast devices with the high sheet,
+85 C and 1.71 V. At fast devices with the high sheet and -40 C the schematic
+takes 7.04 us to come within 10 % of its final current, over the 5 us of
+startup_reference, which runs at the five corners only; that miss is listed under
+plan:study:corner_crossings. The study's deck uses ``.options
 method=gear`` like every bench since this change. On an earlier sizing of
 this design that moved the start-up time at tt from 38.4 us to 0.04 us and
 left i_0 unchanged, so the start-up column is not comparable with the first

@@ -234,15 +234,16 @@ def test_corners_are_signoffs():
         assert tuple(points[name]) == expected[name]
 
 
-def test_crossings_put_the_sheet_against_the_devices():
+def test_crossings_put_the_sheet_against_the_devices_and_fast_hot_at_the_low_supply():
     crossed = [point[1:] for point in crossings.POINTS if point[0] not in crossings.CORNERS]
     assert sorted(crossed) == sorted([("ss", 1.71, -40, "low"), ("ss", 1.71, 85, "low"),
-                                      ("ff", 1.89, -40, "high"), ("ff", 1.89, 85, "high")])
-    assert len({point[0] for point in crossings.POINTS}) == 9
+                                      ("ff", 1.89, -40, "high"), ("ff", 1.89, 85, "high"),
+                                      ("ff", 1.71, 85, "low"), ("ff", 1.71, 85, "high")])
+    assert len({point[0] for point in crossings.POINTS}) == 11
 
 
 def rows(currents):
-    """Table rows of the nine points with the given i_0, A."""
+    """Table rows of the eleven points with the given i_0, A."""
     return [(name, process, supply, temperature, corner, 1.0, currents.get(name, 10e-9), 120e-9, 40e-6, 1e-12)
             for name, process, supply, temperature, corner in crossings.POINTS]
 
@@ -264,13 +265,13 @@ def test_report_against_tt_and_the_spreads():
     lines = {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
     assert lines["ss_cold"][6:8] == ["12.00", "1.200"]
     assert lines["ss_low_hot"][6:8] == ["6.00", "0.600"]
-    assert text.splitlines()[-1] == "i0 greatest over least: 1.500 over the 5 corners, 2.500 over all 9 points"
+    assert text.splitlines()[-1] == "i0 greatest over least: 1.500 over the 5 corners, 2.500 over all 11 points"
 
 
 def test_report_with_the_extremes_the_other_way():
     text = crossings.report(rows({"tt": 10e-9, "ss_cold": 8e-9, "ff_hot": 12e-9, "ss_low_hot": 15e-9,
                                   "ff_high_cold": 6e-9}))
-    assert text.splitlines()[-1] == "i0 greatest over least: 1.500 over the 5 corners, 2.500 over all 9 points"
+    assert text.splitlines()[-1] == "i0 greatest over least: 1.500 over the 5 corners, 2.500 over all 11 points"
 
 
 def test_report_without_a_corner_or_with_a_dead_point_fails():

@@ -150,9 +150,17 @@ def test_slow_and_cold_crossing_scales_by_the_temperature_term_alone():
 
 @pytest.mark.parametrize("point, sheet, temperature", [
     ("tt", 2000, 27), ("ff_hot", 1700, 85), ("ff_high_cold", 2300, -40), ("ss_low_hot", 1700, 85),
+    ("ff_hot_1v71", 1700, 85), ("ff_high_hot_1v71", 2300, 85),
 ])
 def test_crossing_scale_at_the_header_sheet(point, sheet, temperature):
     assert study.crossing_scale(point, study.kit_folder())[0] == pytest.approx(hand_term(sheet, temperature), rel=1e-9)
+
+
+def test_fast_hot_low_supply_crossing_loads_the_high_passives_at_1v71():
+    text = study.header("ff_high_hot_1v71", study.kit_folder())
+    assert "\n.param vdd=1.71\n" in text + "\n" and "\n.temp 85\n" in text
+    assert "parameters_fet_ff.spice" in text and "parameters_cap_high.spice" in text
+    assert "rescap/res_high__cap_high.spice" in text and "parameters_res_high.spice" in text
 
 
 def test_header_sets_the_corner_factor_on_its_own_line():
@@ -227,4 +235,6 @@ def test_crossing_table_gives_the_applied_scale_and_the_resistance_against_nomin
     # low sheet at -40 C: 1 + (1.47e-3 + 5e-7 * 1700) * 65 + 2.7e-6 * 65^2 = 1.1622, times 1700 / 2000
     assert rows["ss_low_cold"][4:] == ["1.162", "0.988"]
     assert rows["tt"][4:] == ["0.995", "0.995"]
-    assert len(rows) == 9
+    # fast and hot at 1.71 V with the high sheet: 1 + (-1.47e-3 - 5e-7 * 2300) * 60 + 2.7e-6 * 60^2 = 0.8525, times 2300 / 2000
+    assert rows["ff_high_hot_1v71"][4:] == ["0.853", "0.980"]
+    assert len(rows) == 11

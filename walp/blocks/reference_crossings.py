@@ -30,6 +30,9 @@ POINTS = (
     ("ss_low_hot", "ss", 1.71, 85, "low"),
     ("ff_high_cold", "ff", 1.89, -40, "high"),
     ("ff_high_hot", "ff", 1.89, 85, "high"),
+    # crossings: fast and hot at the low supply, both sheets
+    ("ff_hot_1v71", "ff", 1.71, 85, "low"),
+    ("ff_high_hot_1v71", "ff", 1.71, 85, "high"),
 )
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
