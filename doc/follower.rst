@@ -23,10 +23,26 @@ pin   direction  meaning
 ====  =========  ===================================================
 in    input      non-inverting input, 0.4 V to 1.4 V
 fb    input      inverting input, tied to out in use
-out   output     buffer output, 1 pF to 100 pF load
+out   output     buffer output, for a capacitive load of 1 pF to
+                 100 pF; a DC load current moves out and switches
+                 the bias: at tt the trip bench turns the bias on
+                 at 69 nA of load with 18.1 mV of error on the
+                 277 nA minimum tail, so tens of nanoamps already
+                 move out by more than the DC error's 10 mV, and
+                 a load between that point and the turn-off at
+                 1.10 uA keeps switching the bias on and off
+                 (Switching ratio)
 vdd   supply     1.71 V to 1.89 V
 vss   ground     the only net that taps the substrate
 ====  =========  ===================================================
+
+A resistor from out to vss shows the same at tt, in at 0.9 V and 10 pF (an
+exploration run on the follower study's deck, commit 2db4535, from 300 us to
+400 us): 20 MOhm, 44 nA, holds out 11.5 mV below in with no turn-on, and
+4 MOhm, 221 nA, turns the bias on 34 times in 100 us and draws 5.06 uA.
+By hand, the pair's I_min tanh(e / 2 n U_T) through the trip bench's turn-on
+point (0.2498 of 276.5 nA at 18.1 mV, so 2 n U_T = 70.9 mV) gives 11.5 mV
+for 44.4 nA, against the 11.5 mV of the run.
 
 Circuit
 -------
@@ -466,10 +482,9 @@ because M1's gate follows within about 0.1 us: in a first trial at tt the
 path already carried 2.4 uA when sw passed mid-supply.
 
 The load is a fraction of the tail current rather than a fixed current. The
-maximum tail current spans 4.2 uA at ss_cold to 12.2 uA at ff_hot, and a
-fixed load large enough to hold the bias at its maximum at ff_hot would
-exceed what the OTA carries at ss_cold. A fraction keeps the load below
-I_tail everywhere and gives one clean edge at each bias. Under a fixed load
+maximum tail current spans 4.03 uA at ss_hot to 6.70 uA at ff_cold in the
+run below, and a fraction keeps the load below I_tail at every corner and
+gives one clean edge at each bias. Under a fixed load
 ramp at ff_hot (a first trial, load drawn from out), the bias did not hold at
 its maximum anywhere between 0.7 uA and 5 uA. It switched on and off every
 0.8 us to 1.1 us, and held only once a faster ramp to a plateau of 8 uA or
@@ -480,7 +495,7 @@ output current instead of 1/k = 0.2; the comparator then lets the bias fall
 with the output at about 0.3 of the tail current. With the proportional load
 the bias held at ff_hot once the fraction passed about 0.31 (a trial with a
 single ramp at twice the rising rate), and ratio_max for the load drawn from
-out reads 0.277 there against 0.209 to 0.244 at every other corner and sign.
+out reads 0.283 there against 0.214 to 0.239 at every other corner and sign.
 
 The comparator's delay moves both readings. Halving both slow rates at tt
 moves ratio_min from 0.2446 to 0.2430 (load drawn from out) and from 0.2481
@@ -489,26 +504,28 @@ to 0.2179. The delay therefore adds about 0.003 to 0.004 to ratio_min
 (1.5 %) and takes about 0.002 from ratio_max (0.7 %) at the bench's rates,
 twice what one halving removes.
 
-The figures below come from ``signoff sim signoff/walp.toml trip --corner C``
-on commit 2e41b87, on the schematic, each corner with both signs of load.
+The figures below come from ``signoff sim signoff/walp.toml trip
+--schematic`` on commit 491ec9f, each corner with both signs of load.
 
 ==========================  ======  ======  =======  =======  ======
 figure                      tt      ss_hot  ss_cold  ff_cold  ff_hot
 ==========================  ======  ======  =======  =======  ======
-ratio_min, drawn from out   0.2446  0.2379  0.2631   0.2602   0.2537
-ratio_min, pushed into out  0.2481  0.2375  0.3012   0.2725   0.2430
-ratio_max, drawn from out   0.2215  0.2313  0.2255   0.2241   0.2771
-ratio_max, pushed into out  0.2171  0.2117  0.2435   0.2277   0.2093
-I_min at the turn-on (nA)   277     248     166      331      512
-tail at the turn-off (uA)   6.75    5.96    4.22     8.24     12.2
-error at the turn-on (mV)   17.7    19.8    16.9     16.0     20.6
+ratio_min, drawn from out   0.2498  0.2449  0.2641   0.2642   0.3115
+ratio_min, pushed into out  0.2556  0.2459  0.3028   0.2805   0.3079
+ratio_max, drawn from out   0.2220  0.2324  0.2234   0.2249   0.2834
+ratio_max, pushed into out  0.2192  0.2137  0.2386   0.2296   0.2184
+I_min at the turn-on (nA)   277     230     303      365      249
+tail at the turn-off (uA)   4.95    4.03    5.68     6.70     4.34
+error at the turn-on (mV)   18.1    20.4    17.3     16.3     25.6
 ==========================  ======  ======  =======  =======  ======
 
 The last three rows are for the load drawn from out. At tt, ratio_min reads
-0.245 and 0.248, 9 % and 11 % above sizing's 0.224, and the error at the
-turn-on, 17.7 mV, is 3 % below the follower study's switching error of
+0.250 and 0.256, 12 % and 14 % above sizing's 0.224, and the error at the
+turn-on, 18.1 mV, is 0.5 % below the follower study's switching error of
 18.2 mV from a plain current ramp (Switching point and sensing delay). The
-sink side reads highest at ss_cold, 0.301 against 0.263 for the source side.
+sink side reads 0.303 at ss_cold against 0.264 for the source side, and
+ff_hot reads highest, 0.312 and 0.308 for the two signs, 0.003 under the
+row's 0.315.
 
 Bounds
 ~~~~~~
@@ -541,8 +558,8 @@ delta or more, and sigma is 0.139 at ss_cold, its worst corner (2t = 0.4 at
 rounded up to 0.175. The rest state switches at smaller offsets than the
 static latch point (see The rest state), which the mismatch benches judge.
 
-The design reads 0.238 to 0.301 at the minimum bias and 0.209 to 0.277 at
-the maximum. With the replica devices at half their finger width (the fault
+The design reads 0.245 to 0.312 at the minimum bias and 0.214 to 0.283 at
+the maximum (the trip run of commit 491ec9f above). With the replica devices at half their finger width (the fault
 below) ratio_min falls to 0.119 to 0.202 with the load drawn from out, and
 with the load pushed in the switch never turns on up to a fraction of 0.8,
 except at ff_hot, where it reads 0.669. In weak inversion at tt a finger

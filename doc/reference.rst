@@ -257,7 +257,11 @@ threshold no longer paired with the sheet, the gate-source share follows the
 sheet alone, and the least, 4.47 nA, lies at fast devices with the high sheet,
 85 C and 1.71 V. At fast devices with the high sheet and -40 C the schematic
 takes 7.04 us to come within 10 % of its final current, over the 5 us of
-startup_reference, which runs at the five corners only; that miss is listed under
+startup_reference, which runs at the five corners only. The laid-out
+walp_reference, which is what ships, misses the 5 us there by far more: its
+extraction (``signoff extract`` on commit 491ec9f, run through the same study
+with ``--netlist``) takes 22.50 us at that point, while every other point of
+it starts within 1.58 us. Both misses are listed under
 plan:study:corner_crossings. The study's deck uses ``.options
 method=gear`` like every bench since this change. On an earlier sizing of
 this design that moved the start-up time at tt from 38.4 us to 0.04 us and

@@ -36,7 +36,7 @@ The first of them to run creates `build/venv` with the packages pinned in `requi
 | walp_res_serpentine | res_xhigh_po_0p35 | 12 legs of 17 um joined on metal 1, 1.50 MOhm, substrate ring | DRC and LVS clean |
 | walp_mim_array, walp_mim_decap | cap_mim_m3_1 | 3 x 3 units of 10.4 um (2.0 pF) and 2 x 1 units of 8 um (0.27 pF) | DRC and LVS clean |
 | walp_reference | a beta multiplier summed with a gate-source current, with start-up | pfet_01v8_lvt pair with K = 8 on one res_xhigh_po_0p35 string, a pfet's source-gate voltage across a second string, an output master whose copies give v_max, v_min and i0, sizes from `walp/sizing.json` | DRC, LVS and extraction clean, ring check passes, own rows startup_reference, reference_supply and reference_current_tc |
-| walp_follower | the buffer, with walp_reference inside | a schematic written from `walp/sizing.json`, not laid out yet | DC, settling, sine, power slope, phase margin, start-up, mismatch_idle and own rows mismatch_rest, tail_limit, bias_start, rest_turn_ons, sine_error_tc, trip_ratio_min and trip_ratio_max met on the schematic at five corners; idle, bias_return and idle_current_tc miss at ff_hot and mismatch_sine at the slow corners; the misses, the layout and the other benches are listed in `signoff/pending` |
+| walp_follower | the buffer, with walp_reference inside | a schematic written from `walp/sizing.json`, not laid out yet | idle, DC, settling, sine, power slope, phase margin, start-up, mismatch_idle, bias_return and own rows mismatch_rest, tail_limit, bias_start, rest_turn_ons, idle_current_tc, sine_error_tc, trip_ratio_min and trip_ratio_max met on the schematic at five corners; mismatch_sine misses at ss_hot, reference_current_tc misses by 0.6 % at ss_cold, and the sine misses at the crossing of fast devices, the high sheet, 85 C and 1.71 V; the misses, the layout and the other benches are listed in `signoff/pending` |
 
 The passive cells and their figures are described in `doc/passives.rst`, the reference in `doc/reference.rst`, whose crossed-corner study runs outside CI by `make crossings`, and the follower in `doc/follower.rst`, whose study of each design fix and of the rest state's tolerance of replica offset runs outside CI by `make follower-study`. The primitive cells above carry test sizes, while walp_reference takes every count from `walp/sizing.json`, as the follower will. The single-device cells come from `walp/primitives/fet.py`, which takes the flavour, finger width, length, finger count and gate contact side. The fingers share diffusion. The gates are joined by a poly bar on the contact side, the sources by a metal 1 bus on the other side, and the drains by a metal 2 bus across the device. A body tap row runs beyond the source bus (a p-tap for the nfet, an n-tap in the pfet's own n-well). The ports are d, g, s and b, labelled on metal.
 
