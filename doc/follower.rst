@@ -559,10 +559,11 @@ rounded up to 0.175. The rest state switches at smaller offsets than the
 static latch point (see The rest state), which the mismatch benches judge.
 
 The design reads 0.245 to 0.312 at the minimum bias and 0.214 to 0.283 at
-the maximum (the trip run of commit 491ec9f above). With the replica devices at half their finger width (the fault
-below) ratio_min falls to 0.119 to 0.202 with the load drawn from out, and
-with the load pushed in the switch never turns on up to a fraction of 0.8,
-except at ff_hot, where it reads 0.669. In weak inversion at tt a finger
+the maximum (the trip run of commit 491ec9f above). With the replica
+devices at half their finger width (the fault below, run on commit 2e41b87)
+ratio_min fell to 0.119 to 0.202 with the load drawn from out, and with the
+load pushed in the switch never turned on up to a fraction of 0.8, except at
+ff_hot, where it read 0.669. In weak inversion at tt a finger
 of half width carries 0.46 of a whole finger's current as nfet_01v8_lvt and
 0.70 to 0.77 as pfet_01v8_lvt (an operating-point run of single fingers), so
 the narrow replica's PMOS side outweighs its NMOS side at zero output. The
@@ -709,28 +710,28 @@ than 50 % with sw held high. In the runs below the operating point was the
 ramp's state at every corner and load, with the reference equal to six
 digits and the tails within 0.7 %.
 
-The figures come from ``signoff sim signoff/walp.toml loop --corner C --at
-cload=1p,100p`` at each corner on commit bec340c, on the schematic.
-Every sweep crossed unity once.
+The figures come from the loop bench of ``.ci/run`` on a clean clone of
+commit 5c0d801, on the schematic, at each corner and both loads (post.log of
+each run). Every sweep crossed unity once.
 
 =================================  ======  ======  =======  =======  ======  =====
 figure                             tt      ss_hot  ss_cold  ff_cold  ff_hot  limit
 =================================  ======  ======  =======  =======  ======  =====
-margin, minimum bias, 1 pF (deg)   72.52   73.77   74.61    69.81    69.90   45
-margin, maximum bias, 1 pF (deg)   65.43   67.05   70.19    63.35    57.23   45
-margin, minimum bias, 100 pF       89.37   89.37   89.40    89.33    89.34   45
-margin, maximum bias, 100 pF       89.09   89.08   89.22    89.08    88.78   45
-unity gain, minimum, 1 pF (kHz)    164.6   118.4   103.7    250.8    293.6
-unity gain, maximum, 1 pF (kHz)    3328    2412    2173     4888     5504
-unity gain, minimum, 100 pF (kHz)  6.162   4.785   4.199    8.738    10.19
-unity gain, maximum, 100 pF (kHz)  129.1   101.1   90.2     176.5    204.5
-tail, minimum bias (uA)            0.277   0.248   0.167    0.332    0.513
-tail, maximum bias (uA)            6.73    5.92    4.19     8.23     12.16
+margin, minimum bias, 1 pF (deg)   71.44   72.77   72.84    68.46    71.49   45
+margin, maximum bias, 1 pF (deg)   65.23   67.27   68.32    62.79    62.01   45
+margin, minimum bias, 100 pF       89.37   89.38   89.37    89.32    89.43   45
+margin, maximum bias, 100 pF       89.13   89.15   89.19    89.11    89.08   45
+unity gain, minimum, 1 pF (kHz)    174.4   117.2   195.5    291.0    152.7
+unity gain, maximum, 1 pF (kHz)    2654    1792    3051     4280     2286
+unity gain, minimum, 100 pF (kHz)  6.171   4.462   7.487    9.625    4.980
+unity gain, maximum, 100 pF (kHz)  97.02   70.36   120.0    146.5    77.87
+tail, minimum bias (uA)            0.277   0.230   0.304    0.366    0.250
+tail, maximum bias (uA)            4.95    4.03    5.67     6.70     4.30
 =================================  ======  ======  =======  =======  ======  =====
 
-The least margin is 57.2 deg, at ff_hot, 1 pF and the maximum bias, where
-the hot reference gives the largest tail. At 100 pF the load puts the unity
-gain far below the mirror poles, and every margin is close to 90 deg. One
+The least margin is 62.0 deg, at ff_hot, 1 pF and the maximum bias. At
+100 pF the load puts the unity gain far below the mirror poles, and every
+margin is close to 90 deg. On commit bec340c, before the flat reference, one
 run of the deck (both followers, one load) took 18.4 s on one core at tt and
 16.5 s at ss_cold, with the machine shared (load average 12). The ``op`` and
 the two sweeps alone took 2.9 s at tt; the ramp takes the rest.
@@ -742,12 +743,13 @@ A second method
 ``tests/cases/loop/open_loop.sp``, on one follower with sw held high. There
 a 1 GH inductor from out to fb closes the loop for the operating point and
 opens it above a few mHz, a 1 F capacitor feeds the AC source into fb, and
-T = -v(out)/v(fb). It reads 63.06 deg at 3.662 MHz against the bench's
-65.43 deg at 3.328 MHz, and the test holds the two within 3 deg. In that deck
-out drives no fb, so its unity gain is higher and its margin lower. With
-fb's input capacitance, 0.375 pF read from the same deck's first analysis,
-added on out, it reads 65.43 deg at 3.329 MHz, and the test holds that within
-0.5 deg and 1 %. The same probe on two linear loops of known return ratio in
+T = -v(out)/v(fb). On commit 5c0d801 (``signoff sim
+tests/cases/loop/second_method.toml open_loop --corner tt``) it reads
+62.73 deg at 2.932 MHz against the bench's 65.23 deg at 2.654 MHz, and the
+test holds the two within 3 deg. In that deck out drives no fb, so its unity
+gain is higher and its margin lower. With fb's input capacitance, 0.368 pF
+read from the same deck's first analysis, added on out, it reads 65.25 deg at
+2.654 MHz, and the test holds that within 0.5 deg and 1 %. The same probe on two linear loops of known return ratio in
 ngspice (``tests/cases/loop/linear_loop.sp``) gives the hand margins within
 0.05 deg, where the voltage injection alone reads 18 deg and 21 deg too high.
 
@@ -758,15 +760,17 @@ Sizing holds r, the ratio of the slowest mirror node's pole to the unity-gain
 frequency at 1 pF, at 3.5 or more at the high end of the reference's spread
 (``budgets.pole_ratio`` in ``walp/sizing.json``). For one non-dominant pole
 the margin is about 90 - atan(1/r). At tt that is
-90 - atan(1/3.644) = 90 - 15.3 = 74.7 deg at the maximum bias and
-90 - atan(1/5.215) = 90 - 10.9 = 79.1 deg at the minimum, against 65.4 and
-72.5 deg from the bench. The single pole leaves out about half of the lag. A
+90 - atan(1/3.842) = 90 - 14.6 = 75.4 deg at the maximum bias and
+90 - atan(1/5.006) = 90 - 11.3 = 78.7 deg at the minimum, against 65.2 and
+71.4 deg from the bench. The single pole leaves out about half of the lag. A
 change of fb reaches out by two paths, each with half of the pair's current:
 through the tail and the in-side diode MPA (one mirror node), and through the
 fb-side diode MPB and the NMOS mirror (two nodes). With every node at the
-ratio r the lag at the crossing is (1 + 2)/2 atan(1/r), 1.5 x 15.3 = 23.0 deg
-at the maximum bias and 1.5 x 10.9 = 16.3 deg at the minimum, which gives
-67.0 and 73.7 deg, 1.6 and 1.2 deg above the bench.
+ratio r the lag at the crossing is (1 + 2)/2 atan(1/r), 1.5 x 14.6 = 21.9 deg
+at the maximum bias and 1.5 x 11.3 = 16.9 deg at the minimum, which gives
+68.1 and 73.1 deg, 2.9 and 1.6 deg above the bench. The ratios are those
+of ``sizing.json``; the bench figures are those of the loop table above (CI
+run of commit 5c0d801).
 
 .. list-table:: Margin at 1 pF from sizing's ratio r and from the bench (deg)
    :header-rows: 1
@@ -781,58 +785,55 @@ at the maximum bias and 1.5 x 10.9 = 16.3 deg at the minimum, which gives
      - 90 - 1.5 atan(1/r)
      - bench
    * - tt
-     - 3.644
-     - 74.7
-     - 67.0
-     - 65.43
-     - 5.215
-     - 79.1
-     - 73.7
-     - 72.52
+     - 3.842
+     - 75.4
+     - 68.1
+     - 65.23
+     - 5.006
+     - 78.7
+     - 73.1
+     - 71.44
    * - ss_hot
-     - 3.758
-     - 75.1
-     - 67.6
-     - 67.05
-     - 5.315
-     - 79.3
-     - 74.0
-     - 73.77
+     - 3.951
+     - 75.8
+     - 68.7
+     - 67.27
+     - 5.089
+     - 78.9
+     - 73.3
+     - 72.77
    * - ss_cold
-     - 3.647
-     - 74.7
-     - 67.0
-     - 70.19
-     - 4.976
-     - 78.6
-     - 73.0
-     - 74.61
+     - 3.610
+     - 74.5
+     - 66.8
+     - 68.32
+     - 4.762
+     - 78.1
+     - 72.2
+     - 72.84
    * - ff_cold
-     - 3.671
-     - 74.8
-     - 67.1
-     - 63.35
-     - 4.950
+     - 3.638
+     - 74.6
+     - 66.9
+     - 62.79
+     - 4.750
+     - 78.1
+     - 72.2
+     - 68.46
+   * - ff_hot
+     - 3.842
+     - 75.4
+     - 68.1
+     - 62.01
+     - 4.965
      - 78.6
      - 72.9
-     - 69.81
-   * - ff_hot
-     - 3.520
-     - 74.1
-     - 66.2
-     - 57.23
-     - 5.270
-     - 79.3
-     - 73.9
-     - 69.90
+     - 71.49
 
-The count lies within 4 deg of the bench everywhere but at ff_hot and the
-maximum bias, where the bench reads 9 deg less. The tail there is 12.2 uA,
-1.70 times sizing's I_max of 7.16 uA and past the 1.62 of the reference's
-spread that sizing allows for, but sizing's own node model evaluated at
-12.2 uA (a run outside the tree) still gives ratios of 3.83, 3.48 and 4.00
-and a count of 67.6 deg, so the current alone does not explain it. The cause
-was not found. The cascode gates vcn and vcp, which follow da and db through
+The count lies within 4.2 deg of the bench everywhere but at ff_hot and the
+maximum bias, where the bench reads 6.1 deg less. The tail there is 4.30 uA,
+below tt's 4.95 uA, so a larger current does not explain it; the cause was
+not found. The cascode gates vcn and vcp, which follow da and db through
 their own copies, are a path that the count leaves out; it was not checked.
 
 The rest state
