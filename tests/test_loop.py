@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -301,7 +302,7 @@ def signoff_sim(config, bench, *arguments):
     return {name: float(value) for name, value in (pair.split("=") for pair in found[0].split(", "))}
 
 
-def test_open_loop_by_an_inductor_agrees_with_the_bench():
+def test_open_loop_by_an_inductor_agrees_with_the_bench(tmp_path):
     # the deck's tail counts are written out, so they must follow sizing.json
     counts = re.search(r"-i\(Bm3_drain\) \* (\d+) - i\(Bm2_drain\) \* (\d+)",
                        (ROOT / "tests" / "cases" / "loop" / "open_loop.sp").read_text())
@@ -310,8 +311,13 @@ def test_open_loop_by_an_inductor_agrees_with_the_bench():
     for module in ("walp.blocks.reference_netlist", "walp.blocks.follower_netlist", "walp.benches"):
         built = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True, text=True)
         assert built.returncode == 0, built.stdout + built.stderr
-    bench = signoff_sim("signoff/walp.toml", "loop", "--at", "cload=1p")
-    broken = signoff_sim("tests/cases/loop/second_method.toml", "open_loop")
+    # side by side, each in its own folder
+    with ThreadPoolExecutor(2) as pool:
+        bench = pool.submit(signoff_sim, "signoff/walp.toml", "loop", "--at", "cload=1p",
+                            "--out", str(tmp_path / "loop"))
+        broken = pool.submit(signoff_sim, "tests/cases/loop/second_method.toml", "open_loop",
+                             "--out", str(tmp_path / "open_loop"))
+        bench, broken = bench.result(), broken.result()
     assert broken["tail_ua"] == pytest.approx(bench["tail_max_ua"], rel=1e-3)
 
     # out drives no fb in the open loop, so its unity crossing is higher and its margin lower

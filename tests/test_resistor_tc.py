@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -326,14 +327,21 @@ def build(*modules):
         assert result.returncode == 0, result.stdout + result.stderr
 
 
-def test_stand_in_at_tt_agrees_with_the_plain_benches():
+def test_stand_in_at_tt_agrees_with_the_plain_benches(tmp_path):
     # at 27 C the term is 0.995, so the stand-in must read as signoff's own idle and sine benches do
     build("walp.blocks.reference_netlist", "walp.blocks.follower_netlist", "walp.benches")
-    values, folder = signoff_run("signoff/walp.toml", "resistor_tc", "--corner", "tt")
-    stand_in = values[("tt", "")]
     # the nominal runs alone: idle also runs mismatch samples at tt, all at once
-    idle = signoff_sim("signoff/walp.toml", "idle", "--corner", "tt", "--samples", "0")[("tt", "")]
-    sine = signoff_sim("signoff/walp.toml", "sine", "--corner", "tt", "--samples", "0")[("tt", "")]
+    runs = {"resistor_tc": ("--corner", "tt"), "idle": ("--corner", "tt", "--samples", "0"),
+            "sine": ("--corner", "tt", "--samples", "0")}
+    # side by side, each in its own folder
+    with ThreadPoolExecutor(len(runs)) as pool:
+        started = {bench: pool.submit(signoff_run, "signoff/walp.toml", bench, *arguments,
+                                      "--out", str(tmp_path / bench))
+                   for bench, arguments in runs.items()}
+        found = {bench: future.result() for bench, future in started.items()}
+    values, folder = found["resistor_tc"]
+    stand_in = values[("tt", "")]
+    idle, sine = found["idle"][0][("tt", "")], found["sine"][0][("tt", "")]
     assert float(stand_in["temperature_scale"]) == pytest.approx(by_hand(2000, 27), rel=1e-4)
     assert float(stand_in["idle_supply_ua"]) == pytest.approx(float(idle["supply_ua"]), rel=0.02)
     assert float(stand_in["sine_error_mv"]) == pytest.approx(float(sine["error_mv"]), abs=1.0)
