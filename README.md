@@ -98,6 +98,8 @@ One run of each follower bench on one core, on the schematic at ss_cold (the bud
 
 `.ci/run` on two clean clones of commit 5c0d801, side by side with an empty HOME each, passed on both, ending with `SIGNOFF OPEN`, and both took over the 60 minutes. On six cores (`taskset -c 2-7`) it took 3878 s: 939 tests in 746 s, the drc, lvs and pex groups in 37 s, 32 s and 32 s, the benches in 2494 s and the five faults in 618 s. On two cores (`taskset -c 0,1`) it took 9664 s, 2.7 times the limit: the tests in 828 s, the benches in 7686 s and the faults in 1129 s. Commit 51b2ca4 runs the signoff sims of two tests side by side (the stand-in's agreement with the plain benches, 341 s to 170 s; the loop's second method, 105 s to 88 s); `.ci/run` on a clean clone of it, on six cores beside the two-core run, took 3766 s, with the tests in 591 s and the benches in 2632 s.
 
+`.ci/run` on a clean clone of commit 2ece572 on all eight cores, with nothing else running and an empty HOME, passed in 3245 s, inside the 60 minutes on eight cores: the tests in 538 s, the drc, lvs and pex groups in 39 s, 35 s and 35 s, the benches in 2032 s and the five faults in 649 s, ending with `SIGNOFF OPEN`.
+
 `make ci-budget` (`python3 -m walp.ci_budget`) predicts the CI time on two cores for when every bench runs on the follower's extraction, from the times in `walp/ci_budget_times.toml`, and exits with 1 when the prediction is over 45 minutes. It counts the runs of every row as signoff does (each corner and `at` combination, samples in place of a row's plain runs, runs shared between rows of one bench, and each fault's row again), costs every corner at ss_cold's time, and adds the other steps of `.ci/run`. `--measure` writes the follower and the reference with one instance per finger into `build/ci_budget/` and times one run of each bench at ss_cold, one ngspice thread per run and up to four runs at once; `--measure-steps FOLDER` times the install, `make test` and the cell build, and replays the DRC, LVS and extraction runs that a signoff run recorded in FOLDER. The benches that the lock names but that are not written yet carry estimates in the table, each with how it was derived.
 
 The prediction misses by far. `make ci-budget` on commit 0380f48 gives 467.7 minutes on two cores against 45, for the rows and faults of today's configuration on a follower with one instance per finger (1159 kit instances, 528 of their fingers in the M2 group). Each bench runs 12 to 18 times slower on that netlist than on the schematic at ss_cold (sine 500 s a run against 32 s, dc 700 s against 41 s, both with the machine shared and about 20 % apart from run to run), and the sine bench, which mismatch_sine runs 40 times, takes 188 of the minutes. The slope, loop and offset benches, timed the same way (862 s, 197 s and 48 s a run), add 64 minutes; the trip bench, written since, is counted from its old estimate (700.8 s a run, for 2000 us of ramps against the 150 us it simulates now), because its deck takes `load_sign` from its rows, which `--measure` does not set. Wire resistance is not modelled. No cut was made, because the cuts that leave the circuit and every corner, sample and binding row alone fall short even together. By the script's arithmetic, with overlaps:
