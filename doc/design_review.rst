@@ -716,7 +716,7 @@ cases keep the figures that were found when each row was written.
        of the study: 40.73 mV, i_0 4.47 nA.
      - minor
      - None; the specification allows listing it.
-     - Crossing study on commit 491ec9f; listed in signoff/pending. Open.
+     - Crossing study on commit 2db4535; listed in signoff/pending. Open.
 
 Switching ratio bounds
 ----------------------

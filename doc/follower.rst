@@ -1159,8 +1159,8 @@ and the six crossings of the reference's study (Reference, Crossed corners):
 slow devices with the low sheet and fast devices with the high sheet, each at
 -40 C and 85 C, and fast devices at 85 C and 1.71 V with each sheet. The
 capacitors take the resistor's corner. The figures come from ``python3 -m
-walp.blocks.follower_study --crossings-only --jobs 5`` on the schematic of
-commit 491ec9f.
+walp.blocks.follower_study --crossings-only --jobs 5`` on commit 2db4535,
+whose schematic is that of 491ec9f.
 
 ================  =====  =====  ========  =======  =====  =========  =========
 point             idle   sine   start-up  I_max    R      R against  limit met

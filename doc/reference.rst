@@ -231,8 +231,8 @@ with the low sheet and fast devices with the high sheet, each at -40 C and
 85 C and 1.71 V with each sheet, the fast and hot point at low supply.
 
 The table is the output of ``make crossings`` (``python3 -m
-walp.blocks.reference_crossings --jobs 3``) on the schematic of commit
-491ec9f with the eleven points. MST is the kick device's drain current at
+walp.blocks.reference_crossings --jobs 3``) on commit 2db4535, whose
+schematic is that of 491ec9f. MST is the kick device's drain current at
 rest.
 
 ================  =======  =====  ====  ========  =======  ======  ========  =========  ============  =======
@@ -259,8 +259,8 @@ sheet alone, and the least, 4.47 nA, lies at fast devices with the high sheet,
 takes 7.04 us to come within 10 % of its final current, over the 5 us of
 startup_reference, which runs at the five corners only. The laid-out
 walp_reference, which is what ships, misses the 5 us there by far more: its
-extraction (``signoff extract`` on commit 491ec9f, run through the same study
-with ``--netlist``) takes 22.50 us at that point, while every other point of
+extraction (``signoff extract`` of the layout of commit 491ec9f, run through
+the study of commit 2db4535 with ``--netlist``) takes 22.50 us at that point, while every other point of
 it starts within 1.58 us. Both misses are listed under
 plan:study:corner_crossings. The study's deck uses ``.options
 method=gear`` like every bench since this change. On an earlier sizing of
